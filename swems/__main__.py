@@ -1,0 +1,3 @@
+from swems.cli import run
+
+run()

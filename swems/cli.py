@@ -1,0 +1,218 @@
+"""The swems command."""
+
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+
+from swems import SwemsError, benches
+from swems.benches import CS_LOADS, FIGURES
+from swems.mismatch import card, fit, reference, standin, stats
+from swems.mismatch.device import Device, parse_geometry
+from swems.spice.runner import Runner, ngspice_version
+
+PREDICT_SAMPLES = 20000
+PREDICT_SEED = 3000
+CHECK_SAMPLES = 2000
+CHECK_LIMIT = 0.10
+
+
+def _device(args):
+    w, l = parse_geometry(args.geometry)
+    return Device(args.flavour, w, l, kit=args.kit)
+
+
+def _runner(args):
+    return Runner(args.build, workers=args.jobs, progress=not args.quiet)
+
+
+def _reference_path(args, device):
+    return Path(args.reference or Path(args.build, "reference", f"{device.flavour}_{device.key}.csv"))
+
+
+def command_bias(args):
+    device = _device(args)
+    print(f"vgs = {device.bias(_runner(args)):.3f}")
+
+
+def command_reference(args):
+    device, runner = _device(args), _runner(args)
+    vgs = device.bias(runner)
+    started = time.time()
+    frame = reference.run(runner, device, vgs, list(CS_LOADS), samples=args.samples, base_seed=args.seed)
+    path = _reference_path(args, device)
+    reference.save(frame, path)
+    _record(args, device, "reference", {"wall_seconds": time.time() - started, "cpu_seconds": runner.cpu_seconds,
+                                        "decks": runner.runs, "cache_hits": runner.hits, "samples": args.samples,
+                                        "seed": args.seed, "vgs": vgs})
+    print(f"{len(frame)} samples of {device.label} at VGS = {vgs:.3f} V written to {path}")
+
+
+def _record(args, device, step, values):
+    path = Path(args.build, "runs", f"{device.flavour}_{device.key}.json")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    known = json.loads(path.read_text()) if path.is_file() else {}
+    known[step] = values
+    path.write_text(json.dumps(known, indent=1, sort_keys=True))
+
+
+def command_fit(args):
+    device, runner = _device(args), _runner(args)
+    vgs = device.bias(runner)
+    path = _reference_path(args, device)
+    if not path.is_file():
+        command_reference(args)
+    frame = reference.load(path)
+    seeds = {int(seed) for seed in frame["chunk"]}
+    cpu_before = runner.cpu_seconds
+    result = fit.Fitter(runner, device, vgs, frame).run()
+    result.reference_seed, result.ngspice = args.seed, ngspice_version()
+    details = {
+        "cpu_seconds": runner.cpu_seconds - cpu_before, "wall_seconds": result.seconds, "evaluations": result.evaluations,
+        "stage_one": {"sources": vars(result.stage_one.sources), "note": result.stage_one.note},
+        "stage_two": {"sources": vars(result.stage_two.sources), "note": result.stage_two.note},
+        "checked": {stage: {f"cs_{load}_{figure}": error for (load, figure), error in errors.items()}
+                    for stage, errors in result.checked.items()},
+        "means": {f"cs_{load}_{figure}": error for (load, figure), error in result.means.items()},
+        "bands": _bands(frame), "misses": [[f"cs_{load}_{figure}", error, kind] for (load, figure), error, kind in result.misses],
+        "chunks": len(seeds), "vgs": vgs, "sigma_vth_kit_mv": device.sigma_vth * 1e3,
+    }
+    _record(args, device, "fit", details)
+    if result.misses:
+        lines = [f"  cs_{load}_{figure}: SD error {error:+.2%} ({kind})" for (load, figure), error, kind in result.misses]
+        raise fit.FitError(f"{device.label} misses the acceptance of {fit.ACCEPT:.1%}, so no card entry is written:\n"
+                           + "\n".join(lines))
+    run = f"swems fit {device.flavour} {device.w:g}/{device.l:g}"
+    entry = card.entry_of(result, run)
+    card_path = Path(args.card or Path("cards", f"{device.flavour}.toml"))
+    card.write(card_path, device.flavour, device.kit, device.key, entry)
+    print(card.render(device.flavour, device.kit, {device.key: entry}))
+    print(f"card written to {card_path}", file=sys.stderr)
+
+
+def _bands(frame):
+    found = {}
+    for load, part in frame.groupby("load"):
+        for figure in FIGURES:
+            low, high = stats.bootstrap_band(part[figure].to_numpy(dtype=float))
+            found[f"cs_{load}_{figure}"] = {"low": low, "high": high, "sd": stats.sd(part[figure]),
+                                            "mean": float(part[figure].mean())}
+    return found
+
+
+def _predicted(args, device, runner, entry, samples, seed, loads):
+    draws = {load: standin.fresh_draws(seed + index, samples) for index, load in enumerate(loads)}
+    frame = standin.run(runner, device, entry["vgs"], loads, card.sources_of(entry), draws, label=f"predict {device.label}")
+    return standin.spreads(frame)
+
+
+def _card_entry(args, device):
+    chosen = card.read(args.card)
+    if chosen["flavour"] != device.flavour:
+        raise card.CardError(f"{args.card} is the card of {chosen['flavour']}, not {device.flavour}")
+    key, entry = card.geometry(chosen, device.w, device.l)
+    for name, value in (("SIGNOFF_VDD", entry.get("vdd")), ("SIGNOFF_TEMP", entry.get("temp"))):
+        if os.environ.get(name) and value is not None and abs(float(os.environ[name]) - value) > 1e-9:
+            raise card.CardError(f"the card was fitted at {name[8:].lower()} {value:g}, and this corner asks for {os.environ[name]}")
+    return entry
+
+
+def command_predict(args):
+    device, runner = _device(args), _runner(args)
+    entry = _card_entry(args, device)
+    found = _predicted(args, device, runner, entry, args.samples, args.seed, list(CS_LOADS))
+    for (load, figure), (sd, mean) in found.items():
+        print(f"cs_{load}_{figure}_sd = {sd:.8g}")
+        print(f"cs_{load}_{figure}_mean = {mean:.8g}")
+
+
+def command_check(args):
+    """Own check: the card's predictions against the project's own reference."""
+    device, runner = _device(args), _runner(args)
+    entry = _card_entry(args, device)
+    frame = reference.load(_reference_path(args, device))
+    target = fit.reference_spreads(frame, list(CS_LOADS))
+    found = _predicted(args, device, runner, entry, args.samples, args.seed, list(CS_LOADS))
+    errors = fit.errors_of(found, target)
+    for (load, figure), error in errors.items():
+        print(f"cs_{load}_{figure}_own_error_pct = {100 * error:.4f}")
+    misses = fit.accepted(errors, CHECK_LIMIT)
+    if misses:
+        (load, figure), error = misses[0]
+        print(f"PREDICTION MISS: {len(misses)} figures over {CHECK_LIMIT:.0%}, worst cs_{load}_{figure} at {error:+.2%}")
+        return 0 if args.figures else 1
+    print(f"all {len(errors)} figures within {CHECK_LIMIT:.0%} of the own reference")
+    return 0
+
+
+def command_deck(args):
+    device = _device(args)
+    runner = _runner(args)
+    text = signoff_deck(device, device.bias(runner))
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    print(f"deck written to {args.out}", file=sys.stderr)
+
+
+def signoff_deck(device, vgs):
+    copies = [benches.Copy(f"cs_{load}", load, device.l) for load in CS_LOADS]
+    return benches.render_cs(
+        title=f"swems signoff bench {device.label}, every cs load; generated by swems deck",
+        models_line='.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt_mm',
+        flavour=device.flavour, w=device.w, vgs=vgs, copies=copies, temp=None)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="swems", description="Stand-in mismatch sources for sky130 devices.")
+    parser.add_argument("--build", default="build", help="folder for runs, cache and results (default build)")
+    parser.add_argument("--jobs", "-j", type=int, default=None, help="ngspice runs at once (default: all cores)")
+    parser.add_argument("--kit", default="sky130A", help="kit under $PDK_ROOT (default sky130A)")
+    parser.add_argument("--quiet", action="store_true", help="no progress bars")
+    steps = parser.add_subparsers(dest="step", required=True)
+
+    def step(name, function, text):
+        sub = steps.add_parser(name, help=text, description=text)
+        sub.add_argument("flavour", help="device flavour, such as nfet_01v8")
+        sub.add_argument("geometry", help="W/L in um, such as 1/0.15")
+        sub.set_defaults(function=function)
+        return sub
+
+    step("bias", command_bias, "gate bias of the benches for one flavour and geometry")
+    sub = step("reference", command_reference, "1000-sample kit mismatch Monte Carlo of the cs bench")
+    sub.add_argument("--samples", type=int, default=reference.SAMPLES)
+    sub.add_argument("--seed", type=int, default=reference.BASE_SEED, help="base seed; chunk k takes base plus k")
+    sub.add_argument("--reference", help="sample file (default build/reference/FLAVOUR_GEOMETRY.csv)")
+    sub = step("fit", command_fit, "two-stage fit of the stand-in sources and the card entry")
+    sub.add_argument("--samples", type=int, default=reference.SAMPLES)
+    sub.add_argument("--seed", type=int, default=reference.BASE_SEED)
+    sub.add_argument("--reference", help="sample file; run when it does not exist")
+    sub.add_argument("--card", help="card to write (default cards/FLAVOUR.toml)")
+    for name, function, text, samples in (
+            ("predict", command_predict, "SD and mean of every figure from the card's stand-in sources", PREDICT_SAMPLES),
+            ("check", command_check, "the card's predictions against the own reference, within 10%", CHECK_SAMPLES)):
+        sub = step(name, function, text)
+        sub.add_argument("--card", required=True)
+        sub.add_argument("--samples", type=int, default=samples)
+        sub.add_argument("--seed", type=int, default=PREDICT_SEED)
+        sub.add_argument("--reference", help="sample file (check only)")
+        if name == "check":
+            sub.add_argument("--figures", action="store_true", help="exit 0 after a miss, for signoff, whose rows judge the figures")
+    sub = step("deck", command_deck, "the committed signoff deck of one flavour and geometry")
+    sub.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    try:
+        return args.function(args) or 0
+    except SwemsError as error:
+        print(f"swems: error: {error}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        return 130
+
+
+def run():
+    sys.exit(main())
+
+

@@ -1,0 +1,78 @@
+"""The kit's threshold mismatch of one device, read from its own delvto expression."""
+
+import math
+import re
+
+from swems.kit.library import KitError, _expand, _is_parameter_file, subcircuit_text
+
+DRAW = "__draw"
+FUNCTIONS = {"sqrt": math.sqrt, "exp": math.exp, "log": math.log, "abs": abs, "min": min, "max": max, "pow": pow}
+
+
+def _joined(text):
+    lines = [re.split(r";|\$\s", line)[0] for line in text.splitlines() if not line.lstrip().startswith("*")]
+    return re.sub(r"\n\s*\+", " ", "\n".join(lines))
+
+
+def _assignments(text):
+    """name = value pairs of .param statements, with comments dropped."""
+    found = {}
+    for line in _joined(text).splitlines():
+        if not line.lower().lstrip().startswith(".param"):
+            continue
+        body = line.strip()[len(".param"):]
+        for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)", body):
+            found[name.lower()] = value.strip("{}'")
+    return found
+
+
+def _python(expression):
+    text = re.sub(r"(?i)\bagauss\s*\(\s*0\s*,\s*1(\.0*)?\s*,\s*1\s*\)", DRAW, expression)
+    if re.search(r"(?i)\b(a?gauss|aunif|unif)\s*\(", text):
+        raise KitError(f"the threshold expression draws in a form this reader does not know: {expression}")
+    return text.replace("^", "**").lower()
+
+
+def evaluate(expression, scope, draw):
+    values = {}
+
+    def value(name, depth=0):
+        if name in values:
+            return values[name]
+        if name not in scope or depth > 50:
+            raise KitError(f"parameter {name} of the threshold expression is not defined by the kit")
+        values[name] = compute(scope[name], depth + 1)
+        return values[name]
+
+    def compute(text, depth):
+        code = _python(text)
+        names = set(re.findall(r"[a-z_]\w*", code)) - set(FUNCTIONS) - {DRAW, "e"}
+        local = {name: value(name, depth) for name in names}
+        try:
+            return float(eval(code, {"__builtins__": {}}, {**FUNCTIONS, **local, DRAW: draw}))
+        except (SyntaxError, ZeroDivisionError, TypeError, NameError) as error:
+            raise KitError(f"can't evaluate {text!r}: {error}") from None
+
+    return compute(expression, 0)
+
+
+def sigma_vth(path, section, flavour, w, l, mult=1):
+    """Sigma of delvto in volts: its change for a one-sigma draw, with mismatch on."""
+    files = [file for include in section.includes for file in _expand(include)]
+    scope = {}
+    for file in files:
+        text = file.read_text(errors="replace")
+        if _is_parameter_file(text):
+            scope |= _assignments(text)
+    scope |= {name.lower(): str(value) for name, value in section.params.items()}
+    subcircuit = _joined(subcircuit_text(files, flavour))
+    scope |= _assignments(subcircuit)
+    scope |= {"l": repr(float(l)), "w": repr(float(w)), "mult": repr(float(mult)), "nf": "1.0"}
+    found = re.search(r"(?i)\bdelvto\s*=\s*(\{[^}]*\}|'[^']*')", subcircuit)
+    if not found:
+        raise KitError(f"sky130_fd_pr__{flavour} has no delvto expression, so its threshold draw is not in delvto")
+    expression = found[1].strip("{}'")
+    if not re.search(r"(?i)agauss", expression) and not any(re.search(r"(?i)agauss", scope.get(name, ""))
+                                                           for name in re.findall(r"\w+", expression.lower())):
+        raise KitError(f"the delvto expression of {flavour} draws nothing")
+    return abs(evaluate(expression, scope, 1.0) - evaluate(expression, scope, 0.0))

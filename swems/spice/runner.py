@@ -1,0 +1,155 @@
+"""ngspice in batch mode: one run folder a worker, a cache keyed by deck, models and version."""
+
+import concurrent.futures
+import functools
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
+
+from swems import SwemsError
+
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+
+ERRORS = re.compile(
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|no convergence|"
+    r"could not find a valid modelname|undefined parameter|unable to open|gmin stepping failed|"
+    r"source stepping failed|is not a valid .* line|no such vector|unknown subckt|cannot compute",
+    re.I)
+VALUE = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.I)
+
+
+class RunError(SwemsError):
+    pass
+
+
+@functools.cache
+def ngspice_version():
+    try:
+        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise RunError("ngspice is not on PATH") from None
+    found = re.search(r"ngspice-(\S+)", done.stdout + done.stderr)
+    if not found:
+        raise RunError(f"can't read the ngspice version from: {done.stdout[:200]}")
+    return found[1]
+
+
+def cache_key(deck, models):
+    digest = hashlib.sha256()
+    for part in (deck, models, ngspice_version()):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
+def parse(text, wanted):
+    """{name: value} of the wanted measures; an ngspice error or a missing measure raises."""
+    errors = [line.strip() for line in text.splitlines() if ERRORS.search(line)]
+    if errors:
+        raise RunError("ngspice: " + "; ".join(errors[:3]))
+    values = {}
+    for line in text.splitlines():
+        if found := VALUE.match(line):
+            values[found[1].lower()] = float(found[2])
+    missing = [name for name in wanted if name.lower() not in values]
+    if missing:
+        raise RunError(f"{len(missing)} measures missing, first {missing[0]}")
+    return {name: values[name.lower()] for name in wanted}
+
+
+class Runner:
+    """Runs decks, each with its own model file, through a pool of workers."""
+
+    def __init__(self, build="build", workers=None, executor=None, progress=True):
+        self.build = Path(build)
+        self.workers = workers or max(1, os.cpu_count() or 1)
+        self.executor = executor
+        self.progress = progress
+        self.local = threading.local()
+        self.counter = 0
+        self.lock = threading.Lock()
+        self.hits = 0
+        self.runs = 0
+        self.cpu_seconds = 0.0
+
+    def _folder(self):
+        if not hasattr(self.local, "folder"):
+            with self.lock:
+                self.counter += 1
+                self.local.folder = self.build / "run" / f"worker{self.counter}"
+            self.local.folder.mkdir(parents=True, exist_ok=True)
+            (self.local.folder / ".spiceinit").write_text(SPICEINIT)
+        return self.local.folder
+
+    def _cached(self, key):
+        path = self.build / "cache" / key[:2] / f"{key}.json"
+        return path, json.loads(path.read_text()) if path.is_file() else None
+
+    def run(self, deck, models, wanted):
+        key = cache_key(deck, models)
+        path, values = self._cached(key)
+        if values is not None and set(wanted) <= set(values):
+            with self.lock:
+                self.hits += 1
+            return {name: values[name] for name in wanted}
+        folder = self._folder()
+        (folder / "models.spice").write_text(models)
+        (folder / "deck.sp").write_text(deck)
+        environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder.resolve()), "OMP_NUM_THREADS": "1"}
+        before = os.times()
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                              env=environment, stdin=subprocess.DEVNULL)
+        after = os.times()
+        with self.lock:
+            self.runs += 1
+            self.cpu_seconds += (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        text = done.stdout + done.stderr
+        try:
+            if done.returncode:
+                raise RunError(f"ngspice exited with {done.returncode}: " + "; ".join(text.strip().splitlines()[-2:]))
+            values = parse(text, wanted)
+        except RunError as error:
+            kept = self.build / "failed" / key[:16]
+            kept.mkdir(parents=True, exist_ok=True)
+            for name in ("deck.sp", "models.spice"):
+                shutil.copy(folder / name, kept / name)
+            (kept / "ngspice.log").write_text(text)
+            raise RunError(f"{error}; deck kept in {kept}") from None
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(values))
+        return values
+
+    def map(self, jobs, label=""):
+        """Runs (deck, models, wanted) jobs; returns their values in order, or raises the first error."""
+        jobs = list(jobs)
+        results = [None] * len(jobs)
+        own = self.executor is None
+        pool = self.executor or concurrent.futures.ThreadPoolExecutor(self.workers)
+        try:
+            futures = {pool.submit(self.run, *job): index for index, job in enumerate(jobs)}
+            done_count, shown = 0, -1
+            for future in concurrent.futures.as_completed(futures):
+                results[futures[future]] = future.result()
+                done_count += 1
+                step = done_count * 20 // max(1, len(jobs))
+                if self.progress and len(jobs) > 4 and step != shown:
+                    shown = step
+                    bar = "#" * step + "." * (20 - step)
+                    print(f"\r{label} [{bar}] {done_count}/{len(jobs)} decks", end="", file=sys.stderr, flush=True)
+            if self.progress and len(jobs) > 4:
+                print(file=sys.stderr)
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+        finally:
+            if own:
+                pool.shutdown(wait=True, cancel_futures=True)
+        return results
