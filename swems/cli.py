@@ -1,6 +1,7 @@
 """The swems command."""
 
 import argparse
+import dataclasses
 import json
 import os
 import sys
@@ -68,7 +69,8 @@ def command_fit(args):
     frame = reference.load(path)
     seeds = {int(seed) for seed in frame["chunk"]}
     cpu_before = runner.cpu_seconds
-    result = fit.Fitter(runner, device, vgs, frame).run()
+    fitter = fit.Fitter(runner, device, vgs, frame)
+    result = fitter.run()
     result.reference_seed, result.ngspice = args.seed, ngspice_version()
     details = {
         "cpu_seconds": runner.cpu_seconds - cpu_before, "wall_seconds": result.seconds, "evaluations": result.evaluations,
@@ -78,6 +80,7 @@ def command_fit(args):
                     for stage, errors in result.checked.items()},
         "means": {f"cs_{load}_{figure}": error for (load, figure), error in result.means.items()},
         "bands": _bands(frame), "misses": [[f"cs_{load}_{figure}", error, kind] for (load, figure), error, kind in result.misses],
+        "history": [[*dataclasses.astuple(sources), size] for sources, size in fitter.history],
         "chunks": len(seeds), "vgs": vgs, "sigma_vth_kit_mv": device.sigma_vth * 1e3,
     }
     _record(args, device, "fit", details)

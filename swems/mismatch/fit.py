@@ -101,6 +101,7 @@ class Fitter:
         self.evaluations = 0
         self.best = None
         self.seen = {}
+        self.history = []
 
     def _draws(self, load, index):
         part = self.reference[self.reference["load"] == load].sort_values("sample")
@@ -130,6 +131,7 @@ class Fitter:
         if self.best is None or size < self.best[0]:
             self.best = (size, sources, errors)
         self.seen[key] = errors
+        self.history.append((sources, size))
         return errors
 
     def stage_one(self):

@@ -67,9 +67,14 @@ def check(frame):
     missing = [name for name in ("load", "chunk", *FIGURES) if name not in frame.columns]
     if missing:
         raise ReferenceError(f"the reference lacks the columns {', '.join(missing)}")
+    # chunks of one seed draw the same sequence, so compare the draws (or gm, which no load changes) over the
+    # length of the shortest chunk
+    column = "delvto" if "delvto" in frame.columns else "gm"
+    chunks = {number: part.sort_values("sample")[column].to_numpy(dtype=float) for number, part in frame.groupby("chunk")}
+    shortest = min(len(values) for values in chunks.values())
     seen = {}
-    for number, part in frame.groupby("chunk", sort=True):
-        signature = tuple(np.round(part[list(FIGURES)].to_numpy().ravel(), 12))
+    for number, values in sorted(chunks.items()):
+        signature = tuple(np.round(values[:shortest], 12))
         if signature in seen:
             raise ReferenceError(f"chunks {seen[signature]} and {number} repeat each other, so a seed was reused")
         seen[signature] = number

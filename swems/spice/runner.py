@@ -90,7 +90,10 @@ class Runner:
 
     def _cached(self, key):
         path = self.build / "cache" / key[:2] / f"{key}.json"
-        return path, json.loads(path.read_text()) if path.is_file() else None
+        try:
+            return path, json.loads(path.read_text())
+        except (FileNotFoundError, json.JSONDecodeError):
+            return path, None
 
     def run(self, deck, models, wanted):
         key = cache_key(deck, models)
@@ -103,27 +106,31 @@ class Runner:
         (folder / "models.spice").write_text(models)
         (folder / "deck.sp").write_text(deck)
         environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder.resolve()), "OMP_NUM_THREADS": "1"}
-        before = os.times()
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              env=environment, stdin=subprocess.DEVNULL)
-        after = os.times()
+        with open(folder / "ngspice.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                       env=environment, stdin=subprocess.DEVNULL)
+            # wait4 gives this child's own CPU time, where os.times would mix in the other workers' runs
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
         with self.lock:
             self.runs += 1
-            self.cpu_seconds += (after.children_user - before.children_user) + (after.children_system - before.children_system)
-        text = done.stdout + done.stderr
+            self.cpu_seconds += usage.ru_utime + usage.ru_stime
+        text = (folder / "ngspice.log").read_text(errors="replace")
         try:
-            if done.returncode:
-                raise RunError(f"ngspice exited with {done.returncode}: " + "; ".join(text.strip().splitlines()[-2:]))
+            if process.returncode:
+                raise RunError(f"ngspice exited with {process.returncode}: " + "; ".join(text.strip().splitlines()[-2:]))
             values = parse(text, wanted)
         except RunError as error:
             kept = self.build / "failed" / key[:16]
             kept.mkdir(parents=True, exist_ok=True)
             for name in ("deck.sp", "models.spice"):
                 shutil.copy(folder / name, kept / name)
-            (kept / "ngspice.log").write_text(text)
+            shutil.copy(folder / "ngspice.log", kept / "ngspice.log")
             raise RunError(f"{error}; deck kept in {kept}") from None
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(values))
+        spare = path.with_suffix(f".{threading.get_ident()}.tmp")
+        spare.write_text(json.dumps(values))
+        os.replace(spare, path)
         return values
 
     def map(self, jobs, label=""):

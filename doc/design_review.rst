@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reviewers who had only the requirements and the plan. The
+table keeps each finding with its failing case, how severe it was, what we changed, and the test or run that
+covers it now. Findings whose part is not built yet name the step that will cover them, and stand on
+``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - O1
+     - gm read in the Av run is gm ro/(ro + Z) on cs and capacitive noise on the source follower.
+     - high
+     - gm has its own AC run of the same sample, with the drain shorted for AC by a 1 F capacitor switched in
+       with ``alter``.
+     - ``tests/test_bench.py``: the shorted run's gm equals the DC slope within 1%, and Av equals gm times
+       Rout at every load. The source follower comes with the next step.
+   * - O2
+     - A plain Pelgrom law misses nfet_01v8 at W = 0.65 by 21%, because the kit scales its threshold term with
+       W and L.
+     - high
+     - The law takes its shape from the kit's own ``delvto`` expression. The reader of that expression is built
+       (55.4, 32.8, 32.2 and 20.4 mV at L = 0.15), the law is not.
+     - ``tests/test_kit.py`` for the reader. The law comes with the cell geometries (pending
+       ``review:O2``).
+   * - O3
+     - Dropping the pair factor of root two changed no prediction, so the planted fault was not caught.
+     - high
+     - Single sigmas are fitted without the conversion, and the OTA offset goes through it one way. The
+       conversion exists in the card code, the OTA does not.
+     - ``tests/test_card.py`` checks the factor. The OTA offset goal comes with the ota5 bench (pending
+       ``review:O3``).
+   * - O4
+     - CI was costed at 6.8 s a signoff sample.
+     - high
+     - Measured instead. A signoff sample of the nfet_01v8 deck (six transistors, three AC runs) is one
+       ngspice run with the full kit section.
+     - The CI run in ``reports/nfet_01v8.md`` gives the spec check's time. The budget of the full device set
+       stays pending (``review:O4``).
+   * - O5
+     - At 55 mV of threshold sigma and gm/Id of 10 to 15, gm and Rout are far from Gaussian, and a perfect
+       stand-in fails 10% on 15 to 50% of figures.
+     - high
+     - Each bench is biased so that (gm/Id) times the kit's sigma is 0.2, predictions use 20,000 samples, and
+       the report gives a bootstrap band for every reference SD.
+     - ``tests/test_bench.py`` checks the bias at 0.2 within 0.01. The bands are in
+       ``reports/nfet_01v8.md``.
+   * - L1
+     - Playback read ``delvto`` with the polarity's sign, so the slope fell below 0.8 on nor3_2.
+     - high
+     - Minus ``delvto`` for both polarities, read in the project's own Monte Carlo. The fit's paired draws
+       already use minus ``delvto``.
+     - Playback comes with the cells (pending ``review:L1``).
+   * - L2
+     - A fit accepted at 8% fails an independent 10% gate with probability 0.26.
+     - medium
+     - A card entry needs every fitted and predicted figure within 3.5% of the own reference.
+     - ``tests/test_fit.py`` at 3.49% and 3.51%. The nfet_01v8 fit in ``reports/nfet_01v8.md``.
+   * - L3
+     - With two widths in a bin, holding one out leaves one, and the held-out goal has no figure.
+     - medium
+     - A flavour needs three fitted widths in a bin for a law, or it refuses new geometries.
+     - Comes with the scaling law (pending ``review:L3``).
+   * - B1
+     - 273 signoff rows of 1000 samples were 26 h of CPU.
+     - high
+     - Every bench of a geometry sits in one deck, so a sample is one run. CI runs a fixed sample, nfet_01v8
+       at 1/0.15 so far.
+     - The CI run of ``signoff/swems.toml``.
+   * - B2
+     - The cell validation Monte Carlo had no budget (12,600 runs for signoff and as many for playback).
+     - high
+     - Playback at one point an arc, and a fixed CI sample of arcs.
+     - Comes with the cells (pending ``review:B2``).
+   * - B3
+     - The 200-sample SD's own 9.8% band left about 5% of the 15% cell gate for the device fit.
+     - high
+     - Stage two reaches 3% at the cell geometries.
+     - Comes with the cell geometries (pending ``review:B3``).
+   * - B4
+     - The evaluation count left out the first guess and the bisection, and lmfit's default step was lost in
+       the printed digits.
+     - medium
+     - One cap of 60 evaluations over both stages, a finite difference step of 1%, and chunks of at most 100
+       transistors.
+     - ``tests/test_fit.py`` (cap at 60, stage two moves), ``tests/test_reference.py`` (chunk limit).
+   * - B5
+     - Memory of the largest chunk.
+     - none
+     - A chunk of 100 transistors with mismatch on takes about 0.12 GB, so eight workers fit in 24 GB.
+     - Measured with ``/usr/bin/time -v`` on one reference chunk of nfet_01v8.
+   * - K1
+     - A stand-in draw below the kit's minimum length has no bin, and ngspice stops with "could not find a
+       valid modelname".
+     - high
+     - The run-time model file lowers ``lmin`` of the shortest bin by 30 nm, and sigma_l is bounded at 4.5
+       sigma inside it.
+     - ``tests/test_model_file.py``: identical numbers to the full library, unchanged currents at and above
+       0.15 um, a smooth drain current through the old edge.
