@@ -34,9 +34,10 @@ covers it now. Findings whose part is not built yet name the step that will cove
      - Dropping the pair factor of root two changed no prediction, so the planted fault was not caught.
      - high
      - Single sigmas are fitted without the conversion, and the OTA offset goes through it one way. The
-       conversion exists in the card code, the OTA does not.
-     - ``tests/test_card.py`` checks the factor. The OTA offset goal comes with the ota5 bench (pending
-       ``review:O3``).
+       conversion exists in the card code, and the own check holds the card's pair sigma against pairs of the
+       own reference. The OTA does not exist yet.
+     - ``tests/test_card.py`` checks the factor, and the fault ``pair_difference_sigma`` must fail the pair
+       row. The OTA offset goal comes with the ota5 bench (pending ``review:O3``).
    * - O4
      - CI was costed at 6.8 s a signoff sample.
      - high
@@ -104,3 +105,102 @@ covers it now. Findings whose part is not built yet name the step that will cove
        sigma inside it.
      - ``tests/test_model_file.py``: identical numbers to the full library, unchanged currents at and above
        0.15 um, a smooth drain current through the old edge.
+   * - R1
+     - CI judged the committed card and never ran the fit, so a landing that broke ``swems fit`` (say, a gate
+       sigma too large by root two) kept passing on the old card.
+     - high
+     - ``make test`` refits the CI sample into ``build/``, signoff's command benches read that card, and a
+       ``[[rebuilt]]`` entry holds the committed card equal to the built one.
+     - Every CI run: ``make ci-fit`` then ``signoff run signoff/swems.toml`` (checks rebuilt, spec, goals).
+   * - R2
+     - In the common-gate gm run nothing grounds the source for AC, so the source follows the gate and the
+       drain current is close to zero. With nfet_01v8 at 1/0.15 and 26.6 uA, gm read 1.3e-8 S against
+       2.6e-4 S on the cs bench.
+     - high
+     - The cg gm run must also short the source to AC ground with 1 F. With it, gm is 2.56e-4 S, 1.6% under
+       the cs bench because the source sits at 0.31 V. The cg bench is not built yet.
+     - ``tests/test_review_cases.py`` (probe decks in ``tests/cases/review/``), pending ``bench:cg``.
+   * - R3
+     - The NMOS and PMOS sign swap was to be planted on nor3_2 Y rise. There the two signs do differ
+       (-0.002 and +0.039 ps/mV for the NMOS and PMOS on A), but the NMOS term is so small that a swap moves
+       the playback slope by well under 1%, so the fault would pass.
+     - high
+     - Plant it on einvp_1 TE to Z rise, where the enable inverter's NMOS and the output PMOS give -0.055 and
+       +0.056 ps/mV. Cell propagation is not built yet.
+     - ``tests/test_review_cases.py``, pending ``fault:nmos_pmos_signs_swapped``.
+
+Review of the first slice's changes
+-----------------------------------
+
+Building the first slice changed the plan in a few places: the faults are caught by binding rows of an own
+check instead of goals (signoff's ``[[fault]]`` takes no goal as its catching check), CI refits its sample,
+the predicted loads must meet the same 3.5% acceptance, the fit's gate draws are paired with the reference's
+own ``delvto``, and sigma_id may enter when a predicted load misses. One fresh reviewer, who had only the
+requirements, the plan and a list of these changes, worked cases through them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - C1
+     - The CI sample's CPU grows with every bench and geometry. At 20,000 prediction samples, a full deck of
+       about 27 transistors would need over an hour of CPU for its predictions alone.
+     - high
+     - None in this slice, whose CI run is measured in ``reports/nfet_01v8.md``. The next step sizes its CI
+       sample on measured costs, and may lower the prediction count with the sampling error that follows.
+     - CI run time. Pending ``review:O4``.
+   * - C2
+     - ``[[rebuilt]]`` can't hold a card that names its run by a hash or a time.
+     - medium
+     - Already avoided: the card names the command and its seeds, and holds no time or hash.
+     - The ``rebuilt`` check of every CI run.
+   * - C3
+     - The pair fault had no catcher once goals could not catch faults.
+     - high
+     - The own check prints the card's pair sigma, through the pair conversion, against the standard deviation
+       of ``delvto`` differences of sample pairs in the own reference, and a binding row holds it within 10%.
+       The fault ``pair_difference_sigma`` moves it by -29%.
+     - ``signoff/swems.toml`` fault ``pair_difference_sigma``. The OTA offset goal still comes later.
+   * - C4
+     - The reference half of ``seed_reused`` never ran in signoff, because the check reads the reference
+       that the fit wrote before.
+     - medium
+     - A second fault entry plants the same patch and runs a 200-sample reference, which must refuse the
+       repeated chunks.
+     - Fault ``seed_reused_reference``, and ``tests/test_faults.py``.
+   * - C5
+     - sigma_id was tried only above 5% for fitted figures, so a fitted figure at 4.2% was neither helped nor
+       accepted.
+     - medium
+     - sigma_id is tried when any fitted or predicted figure is over the 3.5% acceptance. The card records
+       which figure triggered it, and the report says that the predicted loads took part in that choice.
+     - ``tests/test_fit.py``.
+   * - C6
+     - With sigma_l at the 4.5 sigma bound, one of 120,000 prediction draws falls below the widened bin with
+       probability 0.33, and ngspice stops.
+     - medium
+     - sigma_l is bounded at 5.6 sigma inside the bin (under 1% at 540,000 draws), and a draw below the bin
+       is refused with its sample number before any run.
+     - ``tests/test_fit.py`` for the bound.
+   * - C7
+     - A source that starts at zero has no slope, so least squares never moves it.
+     - low
+     - Every source starts above zero (sigma_vgs at the kit's sigma, sigma_id at 1%). special_nfet_01v8, whose
+       ``delvto`` is zero, comes later.
+     - Pending ``flavour:special_nfet_01v8``.
+   * - C8
+     - About 63 cell validation points at 5% sampling error each miss 15% somewhere 16% of the time with a
+       perfect surrogate.
+     - medium
+     - Cells come later. The brief allows one measured wider bound for a class of arcs.
+     - Pending ``review:B2``.
+   * - C9
+     - The validation and playback budget rows imply 21 and 50 arcs.
+     - low
+     - Cells come later, and the arcs will be counted then.
+     - Pending ``review:B2``.

@@ -8,6 +8,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 
 from swems import SwemsError, benches
 from swems.benches import CS_LOADS, FIGURES
@@ -140,8 +142,9 @@ def command_check(args):
     target = fit.reference_spreads(frame, list(CS_LOADS))
     found = _predicted(args, device, runner, entry, args.samples, args.seed, list(CS_LOADS))
     errors = fit.errors_of(found, target)
+    errors[("pair", "sigma")] = pair_error(entry, frame)
     for (load, figure), error in errors.items():
-        print(f"cs_{load}_{figure}_own_error_pct = {100 * error:.4f}")
+        print(f"cs_{load}_{figure}_own_error_pct = {100 * error:.4f}" if load != "pair" else f"pair_own_error_pct = {100 * error:.4f}")
     misses = fit.accepted(errors, CHECK_LIMIT)
     if misses:
         (load, figure), error = misses[0]
@@ -149,6 +152,20 @@ def command_check(args):
         return 0 if args.figures else 1
     print(f"all {len(errors)} figures within {CHECK_LIMIT:.0%} of the own reference")
     return 0
+
+
+def pair_error(entry, frame):
+    """The card's pair sigma, through the pair conversion, against the kit's own delvto differences of sample pairs."""
+    if "delvto" not in frame.columns:
+        raise reference.ReferenceError("the reference has no delvto column, so the pair sigma can't be checked")
+    differences = []
+    for _, part in frame.groupby("load"):
+        draws = part.sort_values("sample")["delvto"].to_numpy(dtype=float)
+        count = len(draws) // 2 * 2
+        differences.append(draws[0:count:2] - draws[1:count:2])
+    measured = stats.sd(np.concatenate(differences)) * 1e3
+    predicted = card.pair_sigma(entry["sigma_vgs_mv"], entry["w"], entry["l"]) / np.sqrt(entry["w"] * entry["l"])
+    return stats.sd_error(predicted, measured)
 
 
 def command_deck(args):

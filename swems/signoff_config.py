@@ -45,13 +45,22 @@ def render():
                 goals += ["[[goal]]", f'figure = "{key}.{name}.sd_error_pct"', f'value = "{error}"', f"max = {GATE_PCT}", ""]
                 means += ["[[goal]]", f'figure = "{key}.{name}.mean_error_pct"',
                           f'value = "abs(spec.{key}.{name}.mean / spec.{key}.{name}.mc_mean - 1) * 100"', ""]
+        specs += ["[[spec]]", f'name = "{key}.pair.own_error"', f'figure = "{key}_own.pair_own_error_pct"',
+                  f"min = -{OWN_PCT}", f"max = {OWN_PCT}", 'unit = "%"',
+                  'about = "pair sigma of the card, through the pair conversion, against the own reference\'s delvto pairs"', ""]
         every = ", ".join(f"{key}.cs_{load}_{figure}.sd_error_pct" for load in CS_LOADS for figure in FIGURES)
         means += ["# worst SD error, against the paper's 5% second stage", "[[goal]]", f'figure = "{key}.worst_sd_error_pct"',
                   f'value = "max({every})"', ""]
     faults = ["[[fault]]", 'name = "seed_reused"', 'patch = "tests/faults/seed_reused.patch"',
               'fails = "spec:nfet_01v8_w1_l0p15.*.own_error"', "",
+              "# the same bug, where it sits in the reference: chunks of one seed must be refused",
+              "[[fault]]", 'name = "seed_reused_reference"', 'patch = "tests/faults/seed_reused.patch"',
+              'command = "python -m swems --quiet --build build/fault reference nfet_01v8 1/0.15 --samples 200"',
+              'says = "repeat each other"', "",
               "[[fault]]", 'name = "gate_source_dropped"', 'patch = "tests/faults/gate_source_dropped.patch"',
-              'fails = "spec:nfet_01v8_w1_l0p15.cs_open_gm.own_error"', ""]
+              'fails = "spec:nfet_01v8_w1_l0p15.cs_open_gm.own_error"', "",
+              "[[fault]]", 'name = "pair_difference_sigma"', 'patch = "tests/faults/pair_difference_sigma.patch"',
+              'fails = "spec:nfet_01v8_w1_l0p15.pair.own_error"', ""]
     rebuilt = ["[[rebuilt]]", 'committed = "cards/nfet_01v8.toml"', 'built = "build/cards/nfet_01v8.toml"', ""]
     return "\n".join(lines + specs + goals + means + rebuilt + faults)
 

@@ -2,8 +2,8 @@
 {{ models_line }}
 {% if seed is not none %}.option seed={{ seed }}
 {% endif %}{% if temp is not none %}.temp {{ temp }}
-.param vdd={{ vdd }}
-{% endif %}
+{% endif %}.param vdd={{ vdd }}
+
 vdd vdd 0 {vdd}
 vg g 0 dc {{ vgs }} ac 1
 {% for c in copies %}

@@ -31,7 +31,10 @@ def _value(value):
     if isinstance(value, int):
         return str(value)
     if isinstance(value, float):
-        return f"{value:.4g}" if value != int(value) or abs(value) >= 1e4 else f"{value:.1f}"
+        if not math.isfinite(value):
+            raise CardError(f"can't write {value!r} into a card")
+        text = f"{value:.4g}"
+        return text if any(mark in text for mark in ".e") else text + ".0"
     if isinstance(value, str):
         return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
     raise CardError(f"can't write {value!r} into a card")

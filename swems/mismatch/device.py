@@ -66,9 +66,10 @@ class Device:
         """Kit's threshold sigma in volts, from its delvto expression."""
         return threshold.sigma_vth(self.path, self.sections[0], self.flavour, self.w, self.l)
 
+    @functools.cached_property
     def lmin_um(self):
-        text = self.models(False)
-        return library.shortest_lmin(text) * 1e6
+        """Shortest length that the run-time model file's bins accept."""
+        return library.shortest_lmin(self.models(False)) * 1e6
 
     def bias(self, runner):
         """Gate voltage at which gm/Id times the kit's threshold sigma is TARGET_SPREAD, on the nominal device."""

@@ -18,6 +18,8 @@ STAGE_TWO_TARGET = 0.05
 ACCEPT = 0.035
 FIRST_SIGMA_L_NM = 0.5
 SIGMA_ID_START = 0.01
+# sigma_l is written to the deck in steps of 1e-4 nm, so a narrower bracket only repeats runs
+BISECTION_NM = 1e-3
 DIFF_STEP = 0.01
 # the SD errors are known to about 0.1%, so tighter tolerances only spend evaluations
 TOLERANCE = 1e-3
@@ -32,9 +34,14 @@ class CapReached(Exception):
     pass
 
 
+# 5.6 sigma keeps every draw of a 20,000-sample prediction of several benches inside the bin (P under 1% at
+# 540,000 draws), where 4.5 sigma would lose one draw in three at 120,000
+BOUND_SIGMAS = 5.6
+
+
 def length_bound_nm(margin_um=LMIN_MARGIN_UM):
-    """Largest sigma_l whose 4.5 sigma stays inside the widened shortest bin."""
-    return margin_um * 1e3 / 4.5
+    """Largest sigma_l whose BOUND_SIGMAS sigma stays inside the widened shortest bin."""
+    return margin_um * 1e3 / BOUND_SIGMAS
 
 
 def reference_spreads(frame, loads):
@@ -152,6 +159,9 @@ class Fitter:
                     continue
             else:
                 high = sigma
+            if low is not None and high - low < BISECTION_NM:
+                note = f"bisection closed at {sigma:.4g} nm with the Av SD error at {max(gain, key=abs):+.1%}"
+                break
             sigma = (low + high) / 2 if low is not None else high / 2
         return Stage(Sources(sigma_l=sigma), errors, self.evaluations, note)
 
@@ -186,14 +196,20 @@ class Fitter:
 
     def run(self):
         started = time.time()
-        one = self.stage_one()
+        try:
+            one = self.stage_one()
+        except CapReached:
+            _, sources, errors = self.best
+            worst = max(errors.items(), key=lambda pair: abs(pair[1]))
+            raise FitError(f"{self.device.label}: stage one used all {self.cap} evaluations; its best sigma_l of "
+                           f"{sources.sigma_l:.4g} nm left cs_{worst[0][0]}_{worst[0][1]} at {worst[1]:+.2%}") from None
         two = self.stage_two(one.sources, with_drain=False)
-        fitted_over = [key for key, error in two.errors.items() if abs(error) > STAGE_TWO_TARGET]
+        fitted_over = [key for key, error in two.errors.items() if abs(error) > min(ACCEPT, STAGE_TWO_TARGET)]
         predicted_over = accepted(self.predicted(two.sources, "check two sources"))
         drain_reason = ""
         if (fitted_over or predicted_over) and self.evaluations < self.cap:
             (load, figure), error = (fitted_over[0], two.errors[fitted_over[0]]) if fitted_over else predicted_over[0]
-            kind = f"over the {STAGE_TWO_TARGET:.0%} aim" if fitted_over else f"a predicted figure over the {ACCEPT:.1%} acceptance"
+            kind = f"a fitted figure over the {ACCEPT:.1%} acceptance" if fitted_over else f"a predicted figure over the {ACCEPT:.1%} acceptance"
             drain_reason = f"cs_{load}_{figure} was {error:+.2%} with two sources, {kind}"
             two = self.stage_two(two.sources, with_drain=True)
         misses = [(key, error, "fitted") for key, error in accepted(two.errors)]

@@ -34,11 +34,14 @@ def fresh_draws(seed, count):
     return {name: table[:, column] for column, name in enumerate(SOURCES)}
 
 
-def copies_for(load, sources, draws, l_um, first, count):
+def copies_for(load, sources, draws, l_um, first, count, shortest_um=0.0):
     """Copies of one chunk with their drawn length, gate source and drain source."""
     copies = []
     for index in range(first, first + count):
         length = l_um + sources.sigma_l * 1e-3 * draws["sigma_l"][index]
+        if length < shortest_um:
+            raise SwemsError(f"sample {index} draws L = {length:.5f} um, below the widened bin's {shortest_um:.5f} um; "
+                             f"sigma_l of {sources.sigma_l:g} nm is too large for this many samples")
         gate = sources.sigma_vgs * 1e-3 * draws["sigma_vgs"][index]
         drain = sources.sigma_id * draws["sigma_id"][index]
         copies.append(Copy(f"c{index - first}", load, round(float(length), 7), dvgs=float(f"{gate:.7g}"),
@@ -55,7 +58,7 @@ def run(runner, device, vgs, loads, sources, draws, label="stand-in"):
         count = len(draws[load]["sigma_vgs"])
         for first in range(0, count, benches.MAX_TRANSISTORS):
             size = min(benches.MAX_TRANSISTORS, count - first)
-            copies = copies_for(load, sources, draws[load], device.l, first, size)
+            copies = copies_for(load, sources, draws[load], device.l, first, size, device.lmin_um)
             deck = benches.render_cs(
                 title=f"swems stand-in {device.label} cs R_D {load} samples {first}-{first + size - 1}",
                 models_line=".include models.spice", flavour=device.flavour, w=device.w, vgs=vgs, copies=copies,

@@ -1,5 +1,6 @@
 """ngspice in batch mode: one run folder a worker, a cache keyed by deck, models and version."""
 
+import atexit
 import concurrent.futures
 import functools
 import hashlib
@@ -9,8 +10,8 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import threading
-import time
 from pathlib import Path
 
 from swems import SwemsError
@@ -72,21 +73,34 @@ class Runner:
         self.workers = workers or max(1, os.cpu_count() or 1)
         self.executor = executor
         self.progress = progress
-        self.local = threading.local()
         self.counter = 0
         self.lock = threading.Lock()
         self.hits = 0
         self.runs = 0
         self.cpu_seconds = 0.0
+        self.folders = []
+        self.free = []
+        atexit.register(self.close)
 
-    def _folder(self):
-        if not hasattr(self.local, "folder"):
-            with self.lock:
-                self.counter += 1
-                self.local.folder = self.build / "run" / f"worker{self.counter}"
-            self.local.folder.mkdir(parents=True, exist_ok=True)
-            (self.local.folder / ".spiceinit").write_text(SPICEINIT)
-        return self.local.folder
+    def _take_folder(self):
+        # a folder of its own for each running worker of each process, because signoff runs two swems commands at once
+        with self.lock:
+            if self.free:
+                return self.free.pop()
+            self.counter += 1
+            number = self.counter
+        (self.build / "run").mkdir(parents=True, exist_ok=True)
+        folder = Path(tempfile.mkdtemp(prefix=f"worker{number}-", dir=self.build / "run"))
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        with self.lock:
+            self.folders.append(folder)
+        return folder
+
+    def close(self):
+        """Removes this runner's worker folders; failed decks were copied to build/failed already."""
+        for folder in self.folders:
+            shutil.rmtree(folder, ignore_errors=True)
+        self.folders.clear()
 
     def _cached(self, key):
         path = self.build / "cache" / key[:2] / f"{key}.json"
@@ -102,7 +116,14 @@ class Runner:
             with self.lock:
                 self.hits += 1
             return {name: values[name] for name in wanted}
-        folder = self._folder()
+        folder = self._take_folder()
+        try:
+            return self._run_in(folder, key, path, deck, models, wanted)
+        finally:
+            with self.lock:
+                self.free.append(folder)
+
+    def _run_in(self, folder, key, path, deck, models, wanted):
         (folder / "models.spice").write_text(models)
         (folder / "deck.sp").write_text(deck)
         environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder.resolve()), "OMP_NUM_THREADS": "1"}
@@ -118,7 +139,8 @@ class Runner:
         text = (folder / "ngspice.log").read_text(errors="replace")
         try:
             if process.returncode:
-                raise RunError(f"ngspice exited with {process.returncode}: " + "; ".join(text.strip().splitlines()[-2:]))
+                said = [line.strip() for line in text.splitlines() if ERRORS.search(line)] or text.strip().splitlines()[-2:]
+                raise RunError(f"ngspice exited with {process.returncode}: " + "; ".join(said[:3]))
             values = parse(text, wanted)
         except RunError as error:
             kept = self.build / "failed" / key[:16]

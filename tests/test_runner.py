@@ -1,0 +1,75 @@
+import pytest
+
+from swems.spice import runner as spice
+from swems.spice.runner import RunError, cache_key, parse
+
+DIVIDER = """* divider
+v1 a 0 dc 1 ac 1
+r1 a b 1k
+r2 b 0 3k
+.control
+op
+let vb = v(b)
+{tail}
+.endc
+.end
+"""
+
+
+def test_parse_picks_values():
+    text = "Circuit: * x\nc0_gm = 1.234560000e-04\nc0_av = -2.5E+01\nnote = text\n"
+    assert parse(text, ["c0_gm", "C0_AV"]) == {"c0_gm": 1.23456e-4, "C0_AV": -25.0}
+
+
+@pytest.mark.parametrize("line", ["Error: measure  y  when(WHEN) : out of interval", "could not find a valid modelname",
+                                  "doAnalyses: TRAN:  Timestep too small", "Warning: singular matrix:  check node b"])
+def test_parse_refuses_error_lines(line):
+    with pytest.raises(RunError, match="ngspice: "):
+        parse(f"vb = 0.75\n{line}\n", ["vb"])
+
+
+def test_parse_refuses_missing_measure():
+    with pytest.raises(RunError, match="1 measures missing, first c0_rout"):
+        parse("c0_gm = 1e-4\n", ["c0_gm", "c0_rout"])
+
+
+def test_cache_key_follows_deck_models_and_version(monkeypatch):
+    monkeypatch.setattr(spice, "ngspice_version", lambda: "45")
+    first = cache_key("deck", "models")
+    assert first == cache_key("deck", "models")
+    assert cache_key("deck ", "models") != first
+    assert cache_key("deck", "models ") != first
+    assert cache_key("deckmodels", "") != cache_key("deck", "models")
+    monkeypatch.setattr(spice, "ngspice_version", lambda: "0-other")
+    assert cache_key("deck", "models") != first
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("tail", ["print vb nothere", "ac lin 3 1k 10k\nmeas ac vx when v(b)=5\nprint vx"])
+def test_failed_measure_keeps_deck(fresh_runner, tail):
+    deck = DIVIDER.format(tail=tail)
+    with pytest.raises(RunError, match="deck kept in"):
+        fresh_runner.run(deck, "* no models\n", ["vb", "vx"] if "meas" in tail else ["vb"])
+    kept = list((fresh_runner.build / "failed").iterdir())
+    assert len(kept) == 1
+    assert (kept[0] / "deck.sp").read_text() == deck
+    assert (kept[0] / "models.spice").read_text() == "* no models\n"
+    assert (kept[0] / "ngspice.log").read_text()
+    assert not (fresh_runner.build / "cache").exists()
+
+
+@pytest.mark.spice
+def test_second_run_is_a_cache_hit(fresh_runner):
+    deck = DIVIDER.format(tail="print vb")
+    assert fresh_runner.run(deck, "", ["vb"]) == {"vb": pytest.approx(0.75)}
+    assert (fresh_runner.runs, fresh_runner.hits) == (1, 0)
+    assert fresh_runner.run(deck, "", ["vb"]) == {"vb": pytest.approx(0.75)}
+    assert (fresh_runner.runs, fresh_runner.hits) == (1, 1)
+    fresh_runner.run(deck, "* other models\n", ["vb"])
+    assert (fresh_runner.runs, fresh_runner.hits) == (2, 1)
+
+
+@pytest.mark.spice
+def test_map_keeps_job_order(fresh_runner):
+    jobs = [(DIVIDER.replace("3k", value).format(tail="print vb"), "", ["vb"]) for value in ("1k", "3k", "9k")]
+    assert [values["vb"] for values in fresh_runner.map(jobs)] == pytest.approx([0.5, 0.75, 0.9])
