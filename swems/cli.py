@@ -69,11 +69,13 @@ def command_fit(args):
     if not path.is_file():
         command_reference(args)
     frame = reference.load(path)
-    seeds = {int(seed) for seed in frame["chunk"]}
+    chunks = frame["chunk"].nunique()
     cpu_before = runner.cpu_seconds
     fitter = fit.Fitter(runner, device, vgs, frame)
     result = fitter.run()
-    result.reference_seed, result.ngspice = args.seed, ngspice_version()
+    if "seed" not in frame.columns:
+        raise reference.ReferenceError(f"{path} has no seed column, so the card could not name the reference's seeds")
+    result.reference_seed, result.ngspice = int((frame["seed"] - frame["chunk"]).min()), ngspice_version()
     details = {
         "cpu_seconds": runner.cpu_seconds - cpu_before, "wall_seconds": result.seconds, "evaluations": result.evaluations,
         "stage_one": {"sources": vars(result.stage_one.sources), "note": result.stage_one.note},
@@ -83,7 +85,7 @@ def command_fit(args):
         "means": {f"cs_{load}_{figure}": error for (load, figure), error in result.means.items()},
         "bands": _bands(frame), "misses": [[f"cs_{load}_{figure}", error, kind] for (load, figure), error, kind in result.misses],
         "history": [[*dataclasses.astuple(sources), size] for sources, size in fitter.history],
-        "chunks": len(seeds), "vgs": vgs, "sigma_vth_kit_mv": device.sigma_vth * 1e3,
+        "chunks": int(chunks), "vgs": vgs, "sigma_vth_kit_mv": device.sigma_vth * 1e3,
     }
     _record(args, device, "fit", details)
     if result.misses:

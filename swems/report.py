@@ -31,7 +31,7 @@ def _need(table, keys, what):
 
 def signoff_figures(report, key):
     """{figure: {mc_sd, mc_mean, sd, mean, sd_error_pct, mean_error_pct}} of one geometry from signoff's report.json."""
-    figures = {name: entry["value"] for name, entry in report.get("figures", {}).items()}
+    figures = report.get("figures", {})
     found = {}
     for load in CS_LOADS:
         for figure in FIGURES:
@@ -40,11 +40,14 @@ def signoff_figures(report, key):
                       "sd": f"spec.{key}.{name}.sd", "mean": f"spec.{key}.{name}.mean",
                       "sd_error_pct": f"{key}.{name}.sd_error_pct", "mean_error_pct": f"{key}.{name}.mean_error_pct"}
             _need(figures, wanted.values(), "signoff report")
-            found[name] = {field: figures[source] for field, source in wanted.items()}
+            if not all(isinstance(figures[source], (int, float)) for source in wanted.values()):
+                raise ReportError(f"the signoff report gives {name} in a form that is not a number")
+            found[name] = {field: float(figures[source]) for field, source in wanted.items()}
     return found
 
 
-def render(flavour, key, runs, signoff=None, card_entry=None, signoff_seconds=None, cores=None):
+def render(flavour, key, runs, signoff=None, card_entry=None, signoff_seconds=None, cores=None, run="`make test`",
+           budget=()):
     _need(runs, ("reference", "fit"), "run record")
     reference, fitted = runs["reference"], runs["fit"]
     _need(fitted, ("checked", "bands", "means", "stage_one", "stage_two", "evaluations", "cpu_seconds", "wall_seconds"),
@@ -54,7 +57,7 @@ def render(flavour, key, runs, signoff=None, card_entry=None, signoff_seconds=No
     _need(checked, ("one", "two"), "fit record's checks")
     cores = cores or os.cpu_count()
     two = fitted["stage_two"]["sources"]
-    lines = [f"# {flavour} at {key}: stand-in fit and signoff", ""]
+    lines = [f"# {flavour} at W/L = {key_geometry(key)}: stand-in fit and signoff", ""]
     lines += [
         "The cs bench of this geometry was fitted on R_D open and 10 kohm and predicted at the other four loads. "
         "Our own reference is 1000 samples of the kit's tt_mm section, and signoff's own 1000-sample Monte Carlo of "
@@ -73,9 +76,12 @@ def render(flavour, key, runs, signoff=None, card_entry=None, signoff_seconds=No
         lines += [f"sigma_id: {card_entry['sigma_id_reason']}. The predicted loads decided whether sigma_id entered, "
                   "so they are not wholly unseen by the fit, although its value was fitted on the fit loads alone."]
     lines += ["", "## SD errors", "",
-              "Band is the 95% bootstrap band of our own reference SD. Errors are in percent.", "",
-              "| figure | role | own SD | band | stage one | stage two | mean | signoff MC SD | predicted SD | SD error | mean error |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "Errors are in percent, signed as prediction over reference less one. The band is the 95% bootstrap band "
+              "of our own reference SD. The last three columns are against signoff's Monte Carlo: the prediction's SD "
+              "error (the gated figure, whose magnitude the goal bounds at 10%), its mean error, and our own "
+              "reference's SD against signoff's, which shows how far two 1000-sample Monte Carlos of the same kit lie apart.", "",
+              "| figure | role | own SD | band | stage one | stage two | mean | signoff MC SD | predicted SD | SD error | mean error | own vs signoff |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for load in CS_LOADS:
         for figure in FIGURES:
             name = f"cs_{load}_{figure}"
@@ -85,9 +91,10 @@ def render(flavour, key, runs, signoff=None, card_entry=None, signoff_seconds=No
                    f"{100 * checked['two'][name]:+.2f}", f"{100 * fitted['means'][name]:+.3f}"]
             if signoff:
                 item = signoff[name]
-                row += [f"{item['mc_sd']:.4g}", f"{item['sd']:.4g}", f"{item['sd_error_pct']:.2f}", f"{item['mean_error_pct']:.3f}"]
+                row += [f"{item['mc_sd']:.4g}", f"{item['sd']:.4g}", f"{100 * (item['sd'] / item['mc_sd'] - 1):+.2f}",
+                        f"{100 * (item['mean'] / item['mc_mean'] - 1):+.3f}", f"{100 * (band['sd'] / item['mc_sd'] - 1):+.2f}"]
             else:
-                row += ["not run"] * 4
+                row += ["not run"] * 5
             lines.append("| " + " | ".join(row) + " |")
     if signoff:
         worst = max(signoff.items(), key=lambda pair: pair[1]["sd_error_pct"])
@@ -102,9 +109,10 @@ def render(flavour, key, runs, signoff=None, card_entry=None, signoff_seconds=No
               f"| fit, {fitted['evaluations']} evaluations and 2 checks | - | {fitted['wall_seconds']:.0f} s | {fitted['cpu_seconds']:.0f} s |"]
     if signoff_seconds is not None:
         lines.append(f"| signoff spec check (1000-sample Monte Carlo, 20,000-sample prediction, own check) | - | {signoff_seconds:.0f} s | - |")
+    lines += [f"| {step} | {decks} | {wall} | {cpu} |" for step, decks, wall, cpu in budget]
     lines += ["", f"Wall times are on {cores} cores ({platform.machine()}), one ngspice thread a run.", ""]
     lines += ["## Runs", "",
-              f"Every figure above comes from `make test` of this commit: `swems fit {flavour} {key_geometry(key)} --card "
+              f"Every figure above comes from {run}: `swems fit {flavour} {key_geometry(key)} --card "
               f"build/cards/{flavour}.toml` (reference base seed {reference['seed']}, chunk k seeded base plus k, "
               f"stand-in draw seed 2000) and then `signoff run signoff/swems.toml` (its own seeds, prediction seed 3000). "
               "The report was written by `python -m swems.report` from their records.", ""]
@@ -125,6 +133,9 @@ def main(argv=None):
     parser.add_argument("key", help="geometry key, such as w1_l0p15")
     parser.add_argument("--build", default="build")
     parser.add_argument("--out", default=None)
+    parser.add_argument("--run", default="`make test`", help="words naming the run, such as the commit it ran on")
+    parser.add_argument("--budget", action="append", default=[],
+                        help="an extra run-time row, 'step;decks;wall;CPU', for figures measured apart")
     args = parser.parse_args(argv)
     try:
         runs = _read(Path(args.build, "runs", f"{args.flavour}_{args.key}.json"), "run record")
@@ -133,7 +144,10 @@ def main(argv=None):
         seconds = report.get("checks", {}).get("spec", {}).get("seconds")
         card_path = Path(args.build, "cards", f"{args.flavour}.toml")
         entry = tomllib.loads(card_path.read_text())["geometry"][args.key] if card_path.is_file() else None
-        text = render(args.flavour, args.key, runs, figures, entry, seconds)
+        budget = [tuple(part.strip() for part in row.split(";")) for row in args.budget]
+        if any(len(row) != 4 for row in budget):
+            raise ReportError("a --budget row is 'step;decks;wall;CPU'")
+        text = render(args.flavour, args.key, runs, figures, entry, seconds, run=args.run, budget=budget)
     except SwemsError as error:
         print(f"swems report: error: {error}")
         return 2

@@ -1,6 +1,7 @@
 import pytest
 
 from swems.kit.library import LMIN_MARGIN_UM
+from swems import cli
 from swems.mismatch import fit, standin
 from swems.mismatch.standin import Sources
 from test_fit import Stub, made_up
@@ -31,3 +32,17 @@ def test_drain_source_enters_for_a_fitted_miss_under_the_aim():
 def test_drain_source_stays_out_when_two_sources_hold():
     result = Stub().run()
     assert not result.used_sigma_id and result.drain_reason == ""
+
+
+def test_stage_one_stops_just_inside_ten_percent():
+    # made-up Av spread that crosses the 10% limit between the first two points
+    spreads = {0.5: 0.8995, 1.0: 0.9005}
+    stub = Stub(truth=None, spread=lambda sources, figure: spreads.get(sources.sigma_l, 1.0))
+    stage = stub.stage_one()
+    assert [sources.sigma_l for sources in stub.visited] == [0.5, 1.0]
+    assert stage.errors[("open", "av")] == pytest.approx(-0.0995, abs=1e-4)
+
+
+@pytest.mark.parametrize("error, misses", [(0.1001, 1), (-0.1001, 1), (0.0999, 0), (-0.0999, 0)])
+def test_own_check_limit(error, misses):
+    assert len(fit.accepted({("open", "gm"): error}, cli.CHECK_LIMIT)) == misses

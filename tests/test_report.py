@@ -21,9 +21,8 @@ def _signoff(error=3.0):
     figures = {}
     for name in NAMES:
         key = f"nfet_01v8_w1_l0p15.{name}"
-        figures |= {f"spec.{key}.mc_sd": {"value": 1.0}, f"spec.{key}.mc_mean": {"value": 2.0},
-                    f"spec.{key}.sd": {"value": 1.03}, f"spec.{key}.mean": {"value": 2.0},
-                    f"{key}.sd_error_pct": {"value": error}, f"{key}.mean_error_pct": {"value": 0.1}}
+        figures |= {f"spec.{key}.mc_sd": 1.0, f"spec.{key}.mc_mean": 2.0, f"spec.{key}.sd": 1.03, f"spec.{key}.mean": 2.0,
+                    f"{key}.sd_error_pct": error, f"{key}.mean_error_pct": 0.1}
     return {"figures": figures}
 
 
@@ -51,6 +50,13 @@ def test_missing_signoff_figure_fails():
     figures = _signoff()
     del figures["figures"]["nfet_01v8_w1_l0p15.cs_open_av.sd_error_pct"]
     with pytest.raises(report.ReportError, match="cs_open_av.sd_error_pct"):
+        report.signoff_figures(figures, "nfet_01v8_w1_l0p15")
+
+
+def test_garbled_signoff_figure_fails():
+    figures = _signoff()
+    figures["figures"]["nfet_01v8_w1_l0p15.cs_open_av.sd_error_pct"] = "n/a"
+    with pytest.raises(report.ReportError, match="not a number"):
         report.signoff_figures(figures, "nfet_01v8_w1_l0p15")
 
 

@@ -204,13 +204,13 @@ class Fitter:
             raise FitError(f"{self.device.label}: stage one used all {self.cap} evaluations; its best sigma_l of "
                            f"{sources.sigma_l:.4g} nm left cs_{worst[0][0]}_{worst[0][1]} at {worst[1]:+.2%}") from None
         two = self.stage_two(one.sources, with_drain=False)
-        fitted_over = [key for key, error in two.errors.items() if abs(error) > min(ACCEPT, STAGE_TWO_TARGET)]
+        fitted_over = accepted(two.errors)
         predicted_over = accepted(self.predicted(two.sources, "check two sources"))
         drain_reason = ""
         if (fitted_over or predicted_over) and self.evaluations < self.cap:
-            (load, figure), error = (fitted_over[0], two.errors[fitted_over[0]]) if fitted_over else predicted_over[0]
-            kind = f"a fitted figure over the {ACCEPT:.1%} acceptance" if fitted_over else f"a predicted figure over the {ACCEPT:.1%} acceptance"
-            drain_reason = f"cs_{load}_{figure} was {error:+.2%} with two sources, {kind}"
+            kind = "fitted" if fitted_over else "predicted"
+            (load, figure), error = (fitted_over or predicted_over)[0]
+            drain_reason = f"cs_{load}_{figure} was {error:+.2%} with two sources, a {kind} figure over the {ACCEPT:.1%} acceptance"
             two = self.stage_two(two.sources, with_drain=True)
         misses = [(key, error, "fitted") for key, error in accepted(two.errors)]
         checked, means = {}, {}

@@ -52,7 +52,7 @@ def run(runner, device, vgs, loads, samples=SAMPLES, base_seed=BASE_SEED):
     rows = []
     for (load, number, first, copies), values in zip(owners, results):
         for offset, copy in enumerate(copies):
-            rows.append({"load": load, "sample": first + offset, "chunk": number,
+            rows.append({"load": load, "sample": first + offset, "chunk": number, "seed": chunk_seed(base_seed, number),
                          **{figure: values[f"{copy.tag}_{figure}"] for figure in (*FIGURES, "delvto")}})
     frame = pd.DataFrame(rows)
     check(frame)

@@ -80,6 +80,7 @@ class Runner:
         self.cpu_seconds = 0.0
         self.folders = []
         self.free = []
+        self.written = {}
         atexit.register(self.close)
 
     def _take_folder(self):
@@ -124,7 +125,10 @@ class Runner:
                 self.free.append(folder)
 
     def _run_in(self, folder, key, path, deck, models, wanted):
-        (folder / "models.spice").write_text(models)
+        digest = hashlib.sha256(models.encode()).hexdigest()
+        if self.written.get(folder) != digest:
+            (folder / "models.spice").write_text(models)
+            self.written[folder] = digest
         (folder / "deck.sp").write_text(deck)
         environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder.resolve()), "OMP_NUM_THREADS": "1"}
         with open(folder / "ngspice.log", "w") as log:
