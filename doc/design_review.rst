@@ -42,9 +42,9 @@ covers it now. Findings whose part is not built yet name the step that will cove
      - CI was costed at 6.8 s a signoff sample.
      - high
      - Measured instead. A signoff sample of the nfet_01v8 deck (six transistors, three AC runs) is one
-       ngspice run with the full kit section.
-     - The CI run in ``reports/nfet_01v8.md`` gives the spec check's time. The budget of the full device set
-       stays pending (``review:O4``).
+       ngspice run with the full kit section, and takes 0.37 s of CPU.
+     - ``signoff sim`` of 100 samples and the CI run, both in ``reports/nfet_01v8.md``. The budget of the full
+       device set stays pending (``review:O4``).
    * - O5
      - At 55 mV of threshold sigma and gm/Id of 10 to 15, gm and Rout are far from Gaussian, and a perfect
        stand-in fails 10% on 15 to 50% of figures.

@@ -50,7 +50,7 @@ def command_reference(args):
     reference.save(frame, path)
     _record(args, device, "reference", {"wall_seconds": time.time() - started, "cpu_seconds": runner.cpu_seconds,
                                         "decks": runner.runs, "cache_hits": runner.hits, "samples": args.samples,
-                                        "seed": args.seed, "vgs": vgs})
+                                        "seed": args.seed, "vgs": vgs, "workers": runner.workers})
     print(f"{len(frame)} samples of {device.label} at VGS = {vgs:.3f} V written to {path}")
 
 
@@ -78,6 +78,7 @@ def command_fit(args):
     result.reference_seed, result.ngspice = int((frame["seed"] - frame["chunk"]).min()), ngspice_version()
     details = {
         "cpu_seconds": runner.cpu_seconds - cpu_before, "wall_seconds": result.seconds, "evaluations": result.evaluations,
+        "workers": runner.workers,
         "stage_one": {"sources": vars(result.stage_one.sources), "note": result.stage_one.note},
         "stage_two": {"sources": vars(result.stage_two.sources), "note": result.stage_two.note},
         "checked": {stage: {f"cs_{load}_{figure}": error for (load, figure), error in errors.items()}

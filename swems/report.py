@@ -55,7 +55,7 @@ def render(flavour, key, runs, signoff=None, card_entry=None, signoff_seconds=No
     _need(reference, ("cpu_seconds", "wall_seconds", "samples", "seed", "vgs", "decks"), "reference record")
     checked = fitted["checked"]
     _need(checked, ("one", "two"), "fit record's checks")
-    cores = cores or os.cpu_count()
+    cores = cores or fitted.get("workers") or os.cpu_count()
     two = fitted["stage_two"]["sources"]
     lines = [f"# {flavour} at W/L = {key_geometry(key)}: stand-in fit and signoff", ""]
     lines += [
@@ -110,12 +110,14 @@ def render(flavour, key, runs, signoff=None, card_entry=None, signoff_seconds=No
     if signoff_seconds is not None:
         lines.append(f"| signoff spec check (1000-sample Monte Carlo, 20,000-sample prediction, own check) | - | {signoff_seconds:.0f} s | - |")
     lines += [f"| {step} | {decks} | {wall} | {cpu} |" for step, decks, wall, cpu in budget]
-    lines += ["", f"Wall times are on {cores} cores ({platform.machine()}), one ngspice thread a run.", ""]
+    lines += ["", f"Wall times are with {cores} workers on {os.cpu_count()} cores ({platform.machine()}), one ngspice "
+              "thread a run.", ""]
     lines += ["## Runs", "",
               f"Every figure above comes from {run}: `swems fit {flavour} {key_geometry(key)} --card "
               f"build/cards/{flavour}.toml` (reference base seed {reference['seed']}, chunk k seeded base plus k, "
               f"stand-in draw seed 2000) and then `signoff run signoff/swems.toml` (its own seeds, prediction seed 3000). "
-              "The report was written by `python -m swems.report` from their records.", ""]
+              "The report was written by `python -m swems.report` from their records."
+              + (" The run-time rows after the signoff spec check were measured apart, as each says." if budget else ""), ""]
     return "\n".join(lines)
 
 

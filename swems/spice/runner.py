@@ -70,7 +70,7 @@ class Runner:
 
     def __init__(self, build="build", workers=None, executor=None, progress=True):
         self.build = Path(build)
-        self.workers = workers or max(1, os.cpu_count() or 1)
+        self.workers = workers or max(1, len(os.sched_getaffinity(0)))
         self.executor = executor
         self.progress = progress
         self.counter = 0

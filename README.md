@@ -33,9 +33,10 @@ has no spread. The stand-in runs use the nominal `tt` section with up to three s
 | sigma_vgs | voltage source in series with the gate | mV |
 | sigma_id | current-controlled source across drain and source, a share of the device's own current | 1 |
 
-Stage one raises sigma_l alone, by doubling and then bisection, until the SD error of Av is under 10%. It stops
-at the length bound, and stage two takes over. The bound keeps 5.6 sigma inside the widened shortest bin, so no
-draw of a 20,000-sample prediction falls out of it (a draw that would is refused before any run). Stage two adds
+Stage one raises sigma_l alone, by doubling and then bisection, until the SD error of Av is under 10%. Where it
+reaches the length bound first, it stops there and stage two takes over. The bound keeps 5.6 sigma inside the
+widened shortest bin, which leaves under 1% chance that any of 540,000 draws falls out of it, and a draw that
+would is refused before any run. Stage two adds
 sigma_vgs and refines with lmfit least squares (finite difference step of 1%) over gm, Rout and Av of the fit
 benches, aiming at 5%. sigma_id enters when a fitted or a predicted figure is still over the 3.5% acceptance
 with two sources, and the card records which figure it was. Both stages share one cap of 60 evaluations. A card entry
