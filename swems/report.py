@@ -110,8 +110,7 @@ def render(flavour, key, runs, signoff=None, card_entry=None, signoff_seconds=No
     if signoff_seconds is not None:
         lines.append(f"| signoff spec check (1000-sample Monte Carlo, 20,000-sample prediction, own check) | - | {signoff_seconds:.0f} s | - |")
     lines += [f"| {step} | {decks} | {wall} | {cpu} |" for step, decks, wall, cpu in budget]
-    lines += ["", f"Wall times are with {cores} workers on {os.cpu_count()} cores ({platform.machine()}), one ngspice "
-              "thread a run.", ""]
+    lines += ["", f"Wall times are with {cores} ngspice workers at once, one thread a run, on {platform.machine()}.", ""]
     lines += ["## Runs", "",
               f"Every figure above comes from {run}: `swems fit {flavour} {key_geometry(key)} --card "
               f"build/cards/{flavour}.toml` (reference base seed {reference['seed']}, chunk k seeded base plus k, "

@@ -67,8 +67,9 @@ def entry_of(result, run):
         "sigma_vth_kit_mv": device.sigma_vth * 1e3, "a_vt_mv_um": pair_sigma(sources.sigma_vgs, device.w, device.l),
         "samples": result.samples, "reference_seed": result.reference_seed, "draw_seed": result.draw_seed,
         "draws": "paired" if result.paired else "fresh", "evaluations": result.evaluations,
-        "sigma_id_used": result.used_sigma_id, "sigma_id_reason": result.drain_reason or "two sources held every bench", "stage_one_note": result.stage_one.note or "reached 10% on Av",
-        "stage_two_note": result.stage_two.note or "converged", "run": run, "ngspice": result.ngspice,
+        "sigma_id_used": result.used_sigma_id, "sigma_id_reason": result.drain_reason or "two sources held every bench",
+        "stage_one_note": result.stage_one.note or "reached 10% on Av", "stage_two_note": result.stage_two.note or "converged",
+        "run": run, "ngspice": result.ngspice,
     }
     entry["stage_one_pct"] = {f"cs_{load}_{figure}": round(100 * error, 2) for (load, figure), error in result.checked["one"].items()}
     entry["stage_two_pct"] = {f"cs_{load}_{figure}": round(100 * error, 2) for (load, figure), error in result.checked["two"].items()}

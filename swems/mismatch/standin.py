@@ -10,7 +10,6 @@ from swems.benches import FIGURES, Copy
 from swems.mismatch import seeds
 
 SOURCES = ("sigma_l", "sigma_vgs", "sigma_id")
-UNITS = {"sigma_l": "nm", "sigma_vgs": "mV", "sigma_id": "1"}
 
 
 @dataclasses.dataclass

@@ -48,14 +48,16 @@ The largest SD error against signoff's Monte Carlo is 4.01% (cs_open_rout), insi
 
 | step | decks | wall | CPU |
 |---|---|---|---|
-| reference, 6 loads x 1000 samples | 60 | 5 s | 34 s |
-| fit, 60 evaluations and 2 checks | - | 133 s | 807 s |
-| signoff spec check (1000-sample Monte Carlo, 20,000-sample prediction, own check) | - | 146 s | - |
+| reference, 6 loads x 1000 samples | 60 | 17 s | 34 s |
+| fit, 60 evaluations and 2 checks | - | 400 s | 764 s |
+| signoff spec check (1000-sample Monte Carlo, 20,000-sample prediction, own check) | - | 511 s | - |
+| whole `.ci/run` of that clean clone, on 2 cores | - | 1079 s | - |
+| whole `.ci/run` of a clean clone of commit 5c87a71, on 8 cores | - | 375 s | - |
 | signoff deck, 100 mismatch samples (`signoff sim` on commit 5c87a71, one run a sample, 0.37 s of CPU each) | 100 | 6 s | 37 s |
-| prediction, 20,000 samples x 6 loads (`swems predict` on commit 5c87a71, empty cache) | 1200 | 106 s | 796 s |
+| prediction, 20,000 samples x 6 loads (`swems predict` on commit 5c87a71, 8 workers, empty cache) | 1200 | 106 s | 796 s |
 
-Wall times are with 8 workers on 8 cores (x86_64), one ngspice thread a run.
+Wall times are with 2 ngspice workers at once, one thread a run, on x86_64.
 
 ## Runs
 
-Every figure above comes from `make test` in a clean clone of commit 5c87a71 on 2026-12-19: `swems fit nfet_01v8 1/0.15 --card build/cards/nfet_01v8.toml` (reference base seed 1000, chunk k seeded base plus k, stand-in draw seed 2000) and then `signoff run signoff/swems.toml` (its own seeds, prediction seed 3000). The report was written by `python -m swems.report` from their records. The run-time rows after the signoff spec check were measured apart, as each says.
+Every figure above comes from `make test` in a clean clone of commit 96fad8e on 2026-12-19, held to 2 cores with taskset: `swems fit nfet_01v8 1/0.15 --card build/cards/nfet_01v8.toml` (reference base seed 1000, chunk k seeded base plus k, stand-in draw seed 2000) and then `signoff run signoff/swems.toml` (its own seeds, prediction seed 3000). The report was written by `python -m swems.report` from their records. The run-time rows after the signoff spec check were measured apart, as each says.
