@@ -32,3 +32,11 @@ def test_two_runners_on_one_build_keep_apart(tmp_path):
     first.run(DECK.format(index=0, volts=1), "* models of the first\n", ["vb"])
     second.run(DECK.format(index=1, volts=2), "* models of the second\n", ["vb"])
     assert len(set(first.folders) | set(second.folders)) == 2
+
+
+@pytest.mark.spice
+def test_runner_works_after_close(tmp_path):
+    runner = Runner(tmp_path / "build", workers=1, progress=False)
+    runner.run(DECK.format(index=0, volts=1), "* models\n", ["vb"])
+    runner.close()
+    assert runner.run(DECK.format(index=1, volts=2), "* models\n", ["vb"])["vb"] == pytest.approx(1.5)

@@ -99,9 +99,12 @@ class Runner:
 
     def close(self):
         """Removes this runner's worker folders; failed decks were copied to build/failed already."""
-        for folder in self.folders:
-            shutil.rmtree(folder, ignore_errors=True)
-        self.folders.clear()
+        with self.lock:
+            for folder in self.folders:
+                shutil.rmtree(folder, ignore_errors=True)
+            self.folders.clear()
+            self.free.clear()
+            self.written.clear()
 
     def _cached(self, key):
         path = self.build / "cache" / key[:2] / f"{key}.json"
