@@ -10,7 +10,6 @@ from pathlib import Path
 
 import numpy as np
 
-
 from swems import SwemsError, benches
 from swems.benches import CS_LOADS, FIGURES
 from swems.mismatch import card, fit, reference, standin, stats
@@ -71,10 +70,10 @@ def command_fit(args):
     frame = reference.load(path)
     chunks = frame["chunk"].nunique()
     cpu_before = runner.cpu_seconds
-    fitter = fit.Fitter(runner, device, vgs, frame)
-    result = fitter.run()
     if "seed" not in frame.columns:
         raise reference.ReferenceError(f"{path} has no seed column, so the card could not name the reference's seeds")
+    fitter = fit.Fitter(runner, device, vgs, frame)
+    result = fitter.run()
     result.reference_seed, result.ngspice = int((frame["seed"] - frame["chunk"]).min()), ngspice_version()
     details = {
         "cpu_seconds": runner.cpu_seconds - cpu_before, "wall_seconds": result.seconds, "evaluations": result.evaluations,
@@ -144,14 +143,14 @@ def command_check(args):
     frame = reference.load(_reference_path(args, device))
     target = fit.reference_spreads(frame, list(CS_LOADS))
     found = _predicted(args, device, runner, entry, args.samples, args.seed, list(CS_LOADS))
-    errors = fit.errors_of(found, target)
-    errors[("pair", "sigma")] = pair_error(entry, frame)
-    for (load, figure), error in errors.items():
-        print(f"cs_{load}_{figure}_own_error_pct = {100 * error:.4f}" if load != "pair" else f"pair_own_error_pct = {100 * error:.4f}")
+    errors = {f"cs_{load}_{figure}": error for (load, figure), error in fit.errors_of(found, target).items()}
+    errors["pair"] = pair_error(entry, frame)
+    for name, error in errors.items():
+        print(f"{name}_own_error_pct = {100 * error:.4f}")
     misses = fit.accepted(errors, CHECK_LIMIT)
     if misses:
-        (load, figure), error = misses[0]
-        print(f"PREDICTION MISS: {len(misses)} figures over {CHECK_LIMIT:.0%}, worst cs_{load}_{figure} at {error:+.2%}")
+        name, error = misses[0]
+        print(f"PREDICTION MISS: {len(misses)} figures over {CHECK_LIMIT:.0%}, worst {name} at {error:+.2%}")
         return 0 if args.figures else 1
     print(f"all {len(errors)} figures within {CHECK_LIMIT:.0%} of the own reference")
     return 0
