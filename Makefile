@@ -5,6 +5,11 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
+# ngspice runs at once, for swems and the swems commands that signoff starts; empty means every core
+JOBS ?=
+export SWEMS_JOBS := $(JOBS)
+CARD := cards/nfet_01v8.toml
+
 .PHONY: install run test ci-fit signoff clean
 
 install: $(VENV)/installed
@@ -17,11 +22,14 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 run: install
-	$(PYTHON) -m swems fit nfet_01v8 1/0.15
+	$(PYTHON) -m swems fit nfet_01v8 1/0.15 --card $(CARD)
 
-# CI refits its sample into build/, so signoff judges what was just built
+# CI refits its sample into a copy of the committed card, so the other geometries stay as committed and signoff
+# judges what was just built
 ci-fit: install
-	$(PYTHON) -m swems fit nfet_01v8 1/0.15 --card build/cards/nfet_01v8.toml
+	mkdir -p build/cards
+	cp $(CARD) build/$(CARD)
+	$(PYTHON) -m swems fit nfet_01v8 1/0.15 --card build/$(CARD)
 
 signoff: install
 	signoff run signoff/swems.toml

@@ -57,7 +57,7 @@ covers it now. Findings whose part is not built yet name the step that will cove
      - Playback read ``delvto`` with the polarity's sign, so the slope fell below 0.8 on nor3_2.
      - high
      - Minus ``delvto`` for both polarities, read in the project's own Monte Carlo. The fit's paired draws
-       already use minus ``delvto``.
+       already use minus (``delvto`` less its nominal value), finding C-R6.
      - Playback comes with the cells (pending ``review:L1``).
    * - L2
      - A fit accepted at 8% fails an independent 10% gate with probability 0.26.
@@ -101,8 +101,8 @@ covers it now. Findings whose part is not built yet name the step that will cove
      - A stand-in draw below the kit's minimum length has no bin, and ngspice stops with "could not find a
        valid modelname".
      - high
-     - The run-time model file lowers ``lmin`` of the shortest bin by 30 nm, and sigma_l is bounded at 4.5
-       sigma inside it.
+     - The run-time model file lowers ``lmin`` of the shortest bin by 30 nm, and sigma_l is bounded at 5.6
+       sigma inside it (finding C6).
      - ``tests/test_model_file.py``: identical numbers to the full library, unchanged currents at and above
        0.15 um, a smooth drain current through the old edge.
    * - R1
@@ -204,3 +204,62 @@ requirements, the plan and a list of these changes, worked cases through them.
      - low
      - Cells come later, and the arcs will be counted then.
      - Pending ``review:B2``.
+
+Second round: the cell-level plan
+---------------------------------
+
+One fresh reviewer read the requirements and the plan after the device method landed and worked cases through
+its cell-level part. Findings whose part is not built yet stand on ``signoff/pending`` until their step lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - C-R1
+     - nor3_2 Y fall at 10 ps and 92.5 fF drives X7 and X8 at VGS = 1.8 V, where a sigma_id of 2.3% fitted at
+       the bench bias (and invisible there) would put that share of the delay sigma 11% to 23% high.
+     - high
+     - Every card entry that a cell uses is checked at VGS = VDS = 1.8 V against the kit's own reference and
+       refitted with that point where it misses. Comes with the nor3_2 step.
+     - Pending ``review:C-R1``.
+   * - C-R2
+     - With several geometries in ``cards/nfet_01v8.toml``, CI's refit of one geometry wrote a one-table file,
+       so ``[[rebuilt]]`` failed on every landing and the cell rows found no entry for the other geometries.
+     - high
+     - ``make ci-fit`` copies the committed card into ``build/cards/`` and the fit writes only its own geometry
+       into that copy, under a file lock. The other entries are read and written back unchanged.
+     - ``tests/test_card.py::test_refit_into_a_copy_rewrites_only_its_own_geometry`` (a card of two
+       geometries), and the ``rebuilt`` check of every CI run.
+   * - C-R3
+     - einvp_1 Z tables indexed by the deck capacitor count Z's own three-state capacitance twice in OpenSTA,
+       about +23% on TE to Z rise.
+     - high
+     - Index by total net load, with the deck capacitor less Z's capacitance measured with the driver off.
+       Comes with the einvp_1 step.
+     - Pending ``review:C-R3``.
+   * - C-R4
+     - dfxtp_1 has no DC function, and its clock-to-Q copy starts from whatever state the operating point
+       found, so a one-sigma keeper step can leave Q still.
+     - medium
+     - A transient vector run checks the function, and the measured edge follows one that stores the
+       opposite value. Comes with the dfxtp_1 step.
+     - Pending ``review:C-R4``.
+   * - C-R5
+     - special_nfet_01v8 keeps ``delvto`` at zero, so its fit could not be paired with the reference draws.
+     - medium
+     - Pair through each reference instance's operating-point threshold shift. Comes with that flavour.
+     - Pending ``review:C-R5``.
+   * - C-R6
+     - pfet_01v8_hvt carries ``delvto`` = -14.0 mV in the nominal ``tt`` section at 1/0.15, one mismatch
+       sigma, so minus ``delvto`` over sigma put every paired draw one sigma off.
+     - high
+     - The fit's paired draw is minus (``delvto`` less its nominal value), with the nominal value read by an
+       ``op`` run of the same instance on the nominal section. nfet_01v8 reads 0 there, so its card is
+       unchanged. Playback takes the same rule when it is built.
+     - ``tests/test_nominal_delvto.py`` (the pfet_01v8_hvt draws' mean within three standard errors of zero).
+       Playback is pending ``review:L1``.

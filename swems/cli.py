@@ -4,14 +4,16 @@ import argparse
 import dataclasses
 import json
 import os
+import re
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from swems import SwemsError, benches
+from swems import SwemsError, benches, files
 from swems.benches import CS_LOADS, FIGURES
+from swems.kit import library
 from swems.mismatch import card, fit, reference, standin, stats
 from swems.mismatch.device import Device, parse_geometry
 from swems.spice.runner import Runner, ngspice_version
@@ -24,15 +26,31 @@ CHECK_LIMIT = 0.10
 
 def _device(args):
     w, l = parse_geometry(args.geometry)
-    return Device(args.flavour, w, l, kit=args.kit)
+    device = Device(args.flavour, w, l, kit=args.kit)
+    library.check_geometry(device.sections[1], device.flavour, w, l)
+    return device
 
 
 def _runner(args):
-    return Runner(args.build, workers=args.jobs, progress=not args.quiet)
+    return Runner(args.build, workers=args.jobs or _jobs_of_environment(), progress=not args.quiet)
 
 
-def _reference_path(args, device):
-    return Path(args.reference or Path(args.build, "reference", f"{device.flavour}_{device.key}.csv"))
+def _jobs_of_environment():
+    text = os.environ.get("SWEMS_JOBS", "").strip()
+    if not text:
+        return None
+    try:
+        return _count(text)
+    except argparse.ArgumentTypeError as error:
+        raise SwemsError(f"SWEMS_JOBS: {error}") from None
+
+
+def _reference_path(args, device, seed=None, samples=None):
+    if getattr(args, "reference", None):
+        return Path(args.reference)
+    seed = args.seed if seed is None else seed
+    samples = args.samples if samples is None else samples
+    return Path(args.build, "reference", reference.file_name(device.flavour, device.key, seed, samples))
 
 
 def command_bias(args):
@@ -42,39 +60,62 @@ def command_bias(args):
 
 def command_reference(args):
     device, runner = _device(args), _runner(args)
-    vgs = device.bias(runner)
-    started = time.time()
-    frame = reference.run(runner, device, vgs, list(CS_LOADS), samples=args.samples, base_seed=args.seed)
     path = _reference_path(args, device)
-    reference.save(frame, path)
-    _record(args, device, "reference", {"wall_seconds": time.time() - started, "cpu_seconds": runner.cpu_seconds,
-                                        "decks": runner.runs, "cache_hits": runner.hits, "samples": args.samples,
-                                        "seed": args.seed, "vgs": vgs, "workers": runner.workers})
-    print(f"{len(frame)} samples of {device.label} at VGS = {vgs:.3f} V written to {path}")
+    # a second command of the same seed waits here and then takes every run from the cache
+    with files.locked(path):
+        vgs = device.bias(runner)
+        started = time.time()
+        loads = list(CS_LOADS)
+        frame = reference.run(runner, device, vgs, loads, samples=args.samples, base_seed=args.seed)
+        reference.save(frame, path, {"flavour": device.flavour, "kit": device.kit, "w": device.w, "l": device.l,
+                                     "vgs": vgs, "seed": args.seed, "samples": args.samples, "loads": loads})
+    _record(args, device, "reference", args.seed,
+            {"wall_seconds": time.time() - started, "cpu_seconds": runner.cpu_seconds, "decks": runner.runs,
+             "cache_hits": runner.hits, "samples": args.samples, "seed": args.seed, "vgs": vgs, "workers": runner.workers,
+             "file": str(path)})
+    print(f"{args.samples} samples at each of {len(loads)} loads of {device.label} at VGS = {vgs:.3f} V "
+          f"written to {path}")
 
 
-def _record(args, device, step, values):
+def _record(args, device, step, seed, values):
+    """Run record of one device, a table a step and a reference seed."""
     path = Path(args.build, "runs", f"{device.flavour}_{device.key}.json")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    known = json.loads(path.read_text()) if path.is_file() else {}
-    known[step] = values
-    path.write_text(json.dumps(known, indent=1, sort_keys=True))
+    with files.locked(path):
+        known = {}
+        if path.is_file():
+            try:
+                known = json.loads(path.read_text())
+            except json.JSONDecodeError as error:
+                raise SwemsError(f"{path} is not readable JSON: {error}") from None
+        known.setdefault(step, {})[str(seed)] = values
+        files.write_atomic(path, json.dumps(known, indent=1, sort_keys=True) + "\n")
+
+
+def _card_to_write(args, device):
+    """Path of the card that fit will write, refused before any run when it holds another flavour or kit."""
+    path = Path(args.card or Path("cards", f"{device.flavour}.toml"))
+    if path.exists():
+        found = card.read(path)
+        if found["flavour"] != device.flavour or found["kit"] != device.kit:
+            raise card.CardError(f"{path} is the card of {found['flavour']} on {found['kit']}, not {device.flavour} "
+                                 f"on {device.kit}")
+    return path
 
 
 def command_fit(args):
     device, runner = _device(args), _runner(args)
+    card_path = _card_to_write(args, device)
     vgs = device.bias(runner)
     path = _reference_path(args, device)
     if not path.is_file():
         command_reference(args)
     frame = reference.load(path)
+    seed = reference.seed_of(frame, reference.read_record(path), path, device, vgs)
     chunks = frame["chunk"].nunique()
     cpu_before = runner.cpu_seconds
-    if "seed" not in frame.columns:
-        raise reference.ReferenceError(f"{path} has no seed column, so the card could not name the reference's seeds")
-    fitter = fit.Fitter(runner, device, vgs, frame)
+    fitter = fit.Fitter(runner, device, vgs, frame, nominal_delvto=device.nominal_delvto(runner))
     result = fitter.run()
-    result.reference_seed, result.ngspice = int((frame["seed"] - frame["chunk"]).min()), ngspice_version()
+    result.reference_seed, result.ngspice = seed, ngspice_version()
     details = {
         "cpu_seconds": runner.cpu_seconds - cpu_before, "wall_seconds": result.seconds, "evaluations": result.evaluations,
         "workers": runner.workers,
@@ -85,16 +126,17 @@ def command_fit(args):
         "means": {f"cs_{load}_{figure}": error for (load, figure), error in result.means.items()},
         "bands": _bands(frame), "misses": [[f"cs_{load}_{figure}", error, kind] for (load, figure), error, kind in result.misses],
         "history": [[*dataclasses.astuple(sources), size] for sources, size in fitter.history],
-        "chunks": int(chunks), "vgs": vgs, "sigma_vth_kit_mv": device.sigma_vth * 1e3,
+        "chunks": int(chunks), "vgs": vgs, "sigma_vth_kit_mv": device.sigma_vth * 1e3, "reference_seed": seed,
+        "nominal_delvto_mv": result.nominal_delvto_mv,
+        "reference": str(path),
     }
-    _record(args, device, "fit", details)
+    _record(args, device, "fit", seed, details)
     if result.misses:
         lines = [f"  cs_{load}_{figure}: SD error {error:+.2%} ({kind})" for (load, figure), error, kind in result.misses]
         raise fit.FitError(f"{device.label} misses the acceptance of {fit.ACCEPT:.1%}, so no card entry is written:\n"
                            + "\n".join(lines))
     run = f"swems fit {device.flavour} {device.w:g}/{device.l:g}"
     entry = card.entry_of(result, run)
-    card_path = Path(args.card or Path("cards", f"{device.flavour}.toml"))
     card.write(card_path, device.flavour, device.kit, device.key, entry)
     print(card.render(device.flavour, device.kit, {device.key: entry}))
     print(f"card written to {card_path}", file=sys.stderr)
@@ -140,7 +182,9 @@ def command_check(args):
     """Own check: the card's predictions against the project's own reference."""
     device, runner = _device(args), _runner(args)
     entry = _card_entry(args, device)
-    frame = reference.load(_reference_path(args, device))
+    path = _reference_path(args, device, seed=entry["reference_seed"], samples=entry["samples"])
+    frame = reference.load(path)
+    reference.seed_of(frame, reference.read_record(path), path, device, entry["vgs"])
     target = fit.reference_spreads(frame, list(CS_LOADS))
     found = _predicted(args, device, runner, entry, args.samples, args.seed, list(CS_LOADS))
     errors = {f"cs_{load}_{figure}": error for (load, figure), error in fit.errors_of(found, target).items()}
@@ -174,8 +218,7 @@ def command_deck(args):
     device = _device(args)
     runner = _runner(args)
     text = signoff_deck(device, device.bias(runner))
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(text)
+    files.write_atomic(args.out, text)
     print(f"deck written to {args.out}", file=sys.stderr)
 
 
@@ -187,44 +230,94 @@ def signoff_deck(device, vgs):
         flavour=device.flavour, w=device.w, vgs=vgs, copies=copies, temp=None)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="swems", description="Stand-in mismatch sources for sky130 devices.")
-    parser.add_argument("--build", default="build", help="folder for runs, cache and results (default build)")
-    parser.add_argument("--jobs", "-j", type=int, default=None, help="ngspice runs at once (default: all cores)")
-    parser.add_argument("--kit", default="sky130A", help="kit under $PDK_ROOT (default sky130A)")
-    parser.add_argument("--quiet", action="store_true", help="no progress bars")
+def _count(text):
+    if not re.fullmatch(r"\s*\+?\d+\s*", text) or int(text) < 1:
+        raise argparse.ArgumentTypeError(f"want a whole number above 0, not {text!r}")
+    return int(text)
+
+
+class _Parser(argparse.ArgumentParser):
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        # Take a word such as -1/0.15 as an argument, not as an unknown option, so that the geometry check names it.
+        self._negative_number_matcher = re.compile(r"-\.?\d")
+
+    # one line, as for every other refused input
+    def error(self, message):
+        self.exit(2, f"{self.prog}: error: {message}\n")
+
+
+def _global_options(step):
+    """Options taken before or after the step; on a step they default to SUPPRESS, so a value given before it stays."""
+    def default(value):
+        return argparse.SUPPRESS if step else value
+
+    options = argparse.ArgumentParser(add_help=False)
+    options.add_argument("--build", metavar="PATH", default=default("build"),
+                         help="folder for runs, cache and results (default build)")
+    options.add_argument("--jobs", "-j", metavar="N", type=_count, default=default(None),
+                         help="ngspice runs at once (default $SWEMS_JOBS, else every core this process may use)")
+    options.add_argument("--kit", default=default("sky130A"), help="kit under $PDK_ROOT (default sky130A)")
+    options.add_argument("--quiet", action="store_true", default=default(False),
+                         help="no progress bars (default: progress on stderr)")
+    return options
+
+
+def build_parser():
+    parser = _Parser(prog="swems", description="Stand-in mismatch sources for sky130 devices.",
+                     parents=[_global_options(step=False)])
     steps = parser.add_subparsers(dest="step", required=True)
+    common = _global_options(step=True)
 
     def step(name, function, text):
-        sub = steps.add_parser(name, help=text, description=text)
+        sub = steps.add_parser(name, help=text.replace("%", "%%"), description=text, parents=[common])
         sub.add_argument("flavour", help="device flavour, such as nfet_01v8")
-        sub.add_argument("geometry", help="W/L in um, such as 1/0.15")
+        sub.add_argument("geometry", help="W/L in um, such as 1/0.15, inside the kit's bins of the flavour")
         sub.set_defaults(function=function)
         return sub
 
     step("bias", command_bias, "gate bias of the benches for one flavour and geometry")
-    sub = step("reference", command_reference, "1000-sample kit mismatch Monte Carlo of the cs bench")
-    sub.add_argument("--samples", type=int, default=reference.SAMPLES)
-    sub.add_argument("--seed", type=int, default=reference.BASE_SEED, help="base seed; chunk k takes base plus k")
-    sub.add_argument("--reference", help="sample file (default build/reference/FLAVOUR_GEOMETRY.csv)")
+
+    sub = step("reference", command_reference, "the kit's mismatch Monte Carlo of the cs bench")
+    sub.add_argument("--samples", type=_count, default=reference.SAMPLES,
+                     help=f"samples at each load (default {reference.SAMPLES})")
+    sub.add_argument("--seed", type=int, default=reference.BASE_SEED,
+                     help=f"base seed; chunk k takes base plus k (default {reference.BASE_SEED})")
+    sub.add_argument("--reference", metavar="PATH",
+                     help="sample file to write (default under BUILD/reference, named by geometry, seed and samples)")
+
     sub = step("fit", command_fit, "two-stage fit of the stand-in sources and the card entry")
-    sub.add_argument("--samples", type=int, default=reference.SAMPLES)
-    sub.add_argument("--seed", type=int, default=reference.BASE_SEED)
-    sub.add_argument("--reference", help="sample file; run when it does not exist")
-    sub.add_argument("--card", help="card to write (default cards/FLAVOUR.toml)")
+    sub.add_argument("--samples", type=_count, default=reference.SAMPLES,
+                     help=f"reference samples at each load (default {reference.SAMPLES})")
+    sub.add_argument("--seed", type=int, default=reference.BASE_SEED,
+                     help=f"base seed of the reference (default {reference.BASE_SEED})")
+    sub.add_argument("--reference", metavar="PATH",
+                     help="sample file, run when missing (default under BUILD/reference, as for reference)")
+    sub.add_argument("--card", metavar="PATH", help="card to write (default cards/FLAVOUR.toml)")
+
     for name, function, text, samples in (
             ("predict", command_predict, "SD and mean of every figure from the card's stand-in sources", PREDICT_SAMPLES),
-            ("check", command_check, "the card's predictions against the own reference, within 10%", CHECK_SAMPLES)):
+            ("check", command_check, f"the card's predictions against the own reference, within {CHECK_LIMIT:.0%}",
+             CHECK_SAMPLES)):
         sub = step(name, function, text)
-        sub.add_argument("--card", required=True)
-        sub.add_argument("--samples", type=int, default=samples)
-        sub.add_argument("--seed", type=int, default=PREDICT_SEED)
-        sub.add_argument("--reference", help="sample file (check only)")
+        sub.add_argument("--card", metavar="PATH", required=True, help="parameter card to read (required)")
+        sub.add_argument("--samples", type=_count, default=samples,
+                         help=f"stand-in samples at each load (default {samples})")
+        sub.add_argument("--seed", type=int, default=PREDICT_SEED,
+                         help=f"seed of the stand-in draws (default {PREDICT_SEED})")
         if name == "check":
-            sub.add_argument("--figures", action="store_true", help="exit 0 after a miss, for signoff, whose rows judge the figures")
+            sub.add_argument("--reference", metavar="PATH",
+                             help="own reference's sample file (default the card's one under BUILD/reference)")
+            sub.add_argument("--figures", action="store_true",
+                             help="exit 0 after a miss, for signoff, whose rows judge the figures (default: exit 1)")
+
     sub = step("deck", command_deck, "the committed signoff deck of one flavour and geometry")
-    sub.add_argument("--out", required=True)
-    args = parser.parse_args(argv)
+    sub.add_argument("--out", metavar="PATH", required=True, help="deck file to write (required)")
+    return parser
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
     try:
         return args.function(args) or 0
     except SwemsError as error:

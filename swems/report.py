@@ -120,6 +120,18 @@ def render(flavour, key, runs, signoff=None, card_entry=None, signoff_seconds=No
     return "\n".join(lines)
 
 
+def runs_of_seed(record, seed):
+    """The reference and fit records of one reference seed, from a run record keyed by step and seed."""
+    found = {}
+    for step in ("reference", "fit"):
+        table = record.get(step)
+        if not isinstance(table, dict) or str(seed) not in table:
+            seeds = ", ".join(sorted(table)) if isinstance(table, dict) else "none"
+            raise ReportError(f"the run record holds no {step} of seed {seed}; it has {seeds}")
+        found[step] = table[str(seed)]
+    return found
+
+
 def key_geometry(key):
     w, l = key[1:].split("_l")
     return f"{w.replace('p', '.')}/{l.replace('p', '.')}"
@@ -133,13 +145,14 @@ def main(argv=None):
     parser.add_argument("flavour")
     parser.add_argument("key", help="geometry key, such as w1_l0p15")
     parser.add_argument("--build", default="build")
+    parser.add_argument("--seed", type=int, default=1000, help="base seed of the reference that the fit used (default 1000)")
     parser.add_argument("--out", default=None)
     parser.add_argument("--run", default="`make test`", help="words naming the run, such as the commit it ran on")
     parser.add_argument("--budget", action="append", default=[],
                         help="an extra run-time row, 'step;decks;wall;CPU', for figures measured apart")
     args = parser.parse_args(argv)
     try:
-        runs = _read(Path(args.build, "runs", f"{args.flavour}_{args.key}.json"), "run record")
+        runs = runs_of_seed(_read(Path(args.build, "runs", f"{args.flavour}_{args.key}.json"), "run record"), args.seed)
         report = _read(Path(args.build, "signoff", "swems", "report.json"), "signoff report")
         figures = signoff_figures(report, f"{args.flavour}_{args.key}")
         seconds = report.get("checks", {}).get("spec", {}).get("seconds")

@@ -36,7 +36,7 @@ def test_write_keeps_other_geometries(tmp_path):
 
 def test_card_of_another_flavour(tmp_path):
     path = write_card(tmp_path / "card.toml", flavour="special_nfet_01v8")
-    with pytest.raises(CardError, match="is the card of special_nfet_01v8, not nfet_01v8"):
+    with pytest.raises(CardError, match="is the card of special_nfet_01v8 on sky130A, not nfet_01v8 on sky130A"):
         card.write(path, "nfet_01v8", "sky130A", "w1_l0p15", ENTRY)
 
 
@@ -92,3 +92,40 @@ def test_pair_and_single_sigma(single, w, l):
 def test_pair_sigma_by_hand():
     # 10 mV on one device of W L = 1 um^2 is 14.14 mV between two, so A_vt = 14.14 mV um
     assert card.pair_sigma(10, 2, 0.5) == pytest.approx(14.142, abs=1e-3)
+
+
+def test_refit_into_a_copy_rewrites_only_its_own_geometry(tmp_path):
+    other = ENTRY | {"w": 0.42, "sigma_vgs_mv": 55.37, "stage_two_pct": {"cs_open_gm": 0.5, "cs_10k_av": -1.75}}
+    committed = write_card(tmp_path / "committed.toml", entries={"w1_l0p15": ENTRY, "w0p42_l0p15": other})
+    copy = tmp_path / "build.toml"
+    copy.write_bytes(committed.read_bytes())
+
+    card.write(copy, "nfet_01v8", "sky130A", "w1_l0p15", ENTRY)
+    assert copy.read_text() == committed.read_text()
+
+    card.write(copy, "nfet_01v8", "sky130A", "w1_l0p15", ENTRY | {"sigma_vgs_mv": 20.5})
+    built = card.read(copy)["geometry"]
+    assert built["w0p42_l0p15"] == card.read(committed)["geometry"]["w0p42_l0p15"]
+    assert built["w1_l0p15"]["sigma_vgs_mv"] == 20.5
+    changed = [line for line in copy.read_text().splitlines() if line not in committed.read_text().splitlines()]
+    assert changed == ["sigma_vgs_mv = 20.5"]
+
+
+def test_card_of_another_kit(tmp_path):
+    path = write_card(tmp_path / "card.toml")
+    with pytest.raises(CardError, match="is the card of nfet_01v8 on sky130A, not nfet_01v8 on nokit"):
+        card.write(path, "nfet_01v8", "nokit", "w1_l0p15", ENTRY)
+
+
+def test_binary_card(tmp_path):
+    path = tmp_path / "card.toml"
+    path.write_bytes(bytes(range(256)))
+    with pytest.raises(CardError, match="card.toml is not a readable card"):
+        card.read(path)
+
+
+def test_card_whose_geometry_is_not_a_table(tmp_path):
+    path = tmp_path / "card.toml"
+    path.write_text('flavour = "nfet_01v8"\nkit = "sky130A"\ngeometry = 3\n')
+    with pytest.raises(CardError, match="geometry is not a table"):
+        card.read(path)

@@ -183,4 +183,4 @@ def test_fitter_refuses_a_reference_without_a_fit_load():
 
 def test_paired_draws_need_delvto():
     with pytest.raises(fit.FitError, match="need the reference's delvto"):
-        Fitter(None, DEVICE, 0.8, reference_for(lambda figure: 1.0), paired=True)
+        Fitter(None, DEVICE, 0.8, reference_for(lambda figure: 1.0), paired=True, nominal_delvto=0.0)

@@ -1,3 +1,5 @@
+import types
+
 import numpy as np
 import pandas as pd
 import pytest
@@ -84,17 +86,128 @@ def test_check_refuses_a_missing_column():
         check(frame().drop(columns="gm"))
 
 
+RECORD = {"flavour": "nfet_01v8", "w": 1.0, "l": 0.15, "vgs": 0.834, "seed": 1000, "samples": 10, "loads": ["open"]}
+
+
+def numbered():
+    """Two chunks of five at one load, numbered on through the chunks as a run numbers them."""
+    samples = frame()
+    samples["sample"] = range(len(samples))
+    return samples
+
+
+def saved(tmp_path, samples=None, record=RECORD):
+    path = tmp_path / "samples.csv"
+    samples = numbered() if samples is None else samples
+    samples["seed"] = 1000 + samples["chunk"]
+    reference.save(samples, path, record)
+    return path
+
+
+def two_loads():
+    samples = frame(chunks=(0, 1), size=5)
+    samples.loc[samples["chunk"] == 1, "load"] = "10k"
+    return samples
+
+
 def test_save_load_round_trip(tmp_path):
-    saved = frame()
-    reference.save(saved, tmp_path / "samples.csv")
-    loaded = reference.load(tmp_path / "samples.csv")
-    assert np.allclose(loaded[list(FIGURES)], saved[list(FIGURES)], rtol=1e-9)
+    samples = numbered()
+    loaded = reference.load(saved(tmp_path, samples))
+    assert np.allclose(loaded[list(FIGURES)], samples[list(FIGURES)], rtol=1e-9)
+    assert reference.read_record(tmp_path / "samples.csv")["rows"] == 10
+
+
+def test_load_refuses_a_file_one_sample_short_at_one_load(tmp_path):
+    path = saved(tmp_path, two_loads(), RECORD | {"loads": ["open", "10k"], "samples": 5})
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:-1]))
+    with pytest.raises(ReferenceError, match=r"samples.csv: R_D 10k holds 4 samples, and its run record says 5"):
+        reference.load(path)
+
+
+def test_load_refuses_a_file_cut_mid_line(tmp_path):
+    path = saved(tmp_path, two_loads(), RECORD | {"loads": ["open", "10k"], "samples": 5})
+    text = path.read_text()
+    path.write_text(text[:text.index("\n", 3 * len(text) // 4) - 4])
+    with pytest.raises(ReferenceError, match=r"samples.csv: R_D 10k holds [0-4] samples, and its run record says 5"):
+        reference.load(path)
+
+
+def test_load_refuses_a_file_cut_in_its_last_value(tmp_path):
+    path = saved(tmp_path)
+    path.write_text(path.read_text()[:-3])
+    with pytest.raises(ReferenceError, match="samples.csv: its text differs from the file that its run record names"):
+        reference.load(path)
+
+
+def test_load_refuses_a_file_cut_before_a_load(tmp_path):
+    path = saved(tmp_path, two_loads(), RECORD | {"loads": ["open", "10k"], "samples": 5})
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:6]))
+    with pytest.raises(ReferenceError, match="holds the loads open, and its run record names open, 10k"):
+        reference.load(path)
+
+
+def test_load_refuses_a_changed_value(tmp_path):
+    path = saved(tmp_path)
+    lines = path.read_text().splitlines(keepends=True)
+    fields = lines[3].split(",")
+    fields[3] = "1.5"
+    lines[3] = ",".join(fields)
+    path.write_text("".join(lines))
+    with pytest.raises(ReferenceError, match="differs from the file that its run record names"):
+        reference.load(path)
+
+
+def test_load_names_the_file_of_a_bad_value(tmp_path):
+    samples = numbered()
+    samples.loc[3, "av"] = np.nan
+    with pytest.raises(ReferenceError, match="samples.csv: av at R_D open has a value that is not finite"):
+        reference.load(saved(tmp_path, samples))
+
+
+def test_load_refuses_a_missing_record(tmp_path):
+    path = saved(tmp_path)
+    path.with_suffix(".json").unlink()
+    with pytest.raises(ReferenceError, match="samples.json is missing"):
+        reference.load(path)
+
+
+def test_load_refuses_a_garbled_record(tmp_path):
+    path = saved(tmp_path)
+    path.with_suffix(".json").write_text('{"samples": 5, "loads": ["open"]')
+    with pytest.raises(ReferenceError, match="samples.json is not a readable run record"):
+        reference.load(path)
+
+
+def test_save_refuses_a_record_without_counts(tmp_path):
+    with pytest.raises(ReferenceError, match="lacks samples"):
+        reference.save(frame(), tmp_path / "samples.csv", {"loads": ["open"], "seed": 1})
 
 
 def test_load_refuses_an_empty_file(tmp_path):
-    (tmp_path / "empty.csv").write_text("")
-    with pytest.raises(ReferenceError, match="empty.csv is not a sample file"):
-        reference.load(tmp_path / "empty.csv")
+    path = saved(tmp_path)
+    path.write_text("")
+    with pytest.raises(ReferenceError, match="samples.csv is not a sample file"):
+        reference.load(path)
+
+
+def test_file_name_holds_seed_and_samples():
+    assert reference.file_name("nfet_01v8", "w1_l0p15", 7000, 1000) == "nfet_01v8_w1_l0p15_seed7000_n1000.csv"
+    assert reference.file_name("nfet_01v8", "w1_l0p15", 7000, 1000) != reference.file_name("nfet_01v8", "w1_l0p15", 8000, 1000)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"vgs": 0.835}, "vgs 0.835, and this fit needs 0.834"), ({"w": 0.42}, "w 0.42, and this fit needs 1"),
+    ({"flavour": "nokit"}, "flavour nokit, and this fit needs nfet_01v8"), ({"seed": 1001}, r"base seeds \[1000\]"),
+])
+def test_seed_of_refuses_another_run(tmp_path, change, message):
+    path = saved(tmp_path)
+    device = types.SimpleNamespace(flavour="nfet_01v8", w=1, l=0.15)
+    loaded = reference.load(path)
+    assert reference.seed_of(loaded, reference.read_record(path), path, device, 0.834) == 1000
+    with pytest.raises(ReferenceError, match=message):
+        reference.seed_of(loaded, reference.read_record(path) | change, path, device, 0.834)
 
 
 def test_load_refuses_a_missing_file(tmp_path):

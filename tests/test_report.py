@@ -69,3 +69,14 @@ def test_garbled_record_fails(tmp_path):
 
 def test_geometry_key_reads_back():
     assert report.key_geometry("w0p42_l0p15") == "0.42/0.15"
+
+
+def test_runs_of_seed_picks_the_seed():
+    record = {"reference": {"1000": {"seed": 1000}, "7000": {"seed": 7000}}, "fit": {"7000": {"n": 1}, "1000": {"n": 2}}}
+    assert report.runs_of_seed(record, 7000) == {"reference": {"seed": 7000}, "fit": {"n": 1}}
+    assert report.runs_of_seed(record, 1000) == {"reference": {"seed": 1000}, "fit": {"n": 2}}
+
+
+def test_runs_of_a_missing_seed_fail():
+    with pytest.raises(report.ReportError, match="no fit of seed 1000; it has 7000"):
+        report.runs_of_seed({"reference": {"1000": {}}, "fit": {"7000": {}}}, 1000)

@@ -1,3 +1,5 @@
+import io
+
 import pytest
 
 from swems.spice import runner as spice
@@ -73,3 +75,35 @@ def test_second_run_is_a_cache_hit(fresh_runner):
 def test_map_keeps_job_order(fresh_runner):
     jobs = [(DIVIDER.replace("3k", value).format(tail="print vb"), "", ["vb"]) for value in ("1k", "3k", "9k")]
     assert [values["vb"] for values in fresh_runner.map(jobs)] == pytest.approx([0.5, 0.75, 0.9])
+
+
+class Stream(io.StringIO):
+    def __init__(self, terminal):
+        super().__init__()
+        self.terminal = terminal
+
+    def isatty(self):
+        return self.terminal
+
+
+def test_progress_in_a_log_is_a_line_a_tenth():
+    stream = Stream(terminal=False)
+    progress = spice.Progress("reference", 1456, stream)
+    for done in range(1, 1457):
+        progress.show(done)
+    progress.close()
+    lines = stream.getvalue().splitlines()
+    assert "\r" not in stream.getvalue()
+    assert len(lines) == 11
+    assert lines[0] == "reference: 1/1456 decks" and lines[-1] == "reference: 1456/1456 decks"
+    assert max(map(len, lines)) < 80
+
+
+def test_progress_on_a_terminal_redraws_one_bar():
+    stream = Stream(terminal=True)
+    progress = spice.Progress("fit", 40, stream)
+    for done in range(1, 41):
+        progress.show(done)
+    progress.close()
+    text = stream.getvalue()
+    assert text.count("\r") == 21 and text.endswith("[####################] 40/40 decks\n")

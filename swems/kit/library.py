@@ -14,6 +14,12 @@ SWITCHES = ("MC_MM_SWITCH", "MC_PR_SWITCH")
 # Lowering lmin of the shortest bin lets a stand-in draw below the kit's minimum length find a model.
 LMIN_MARGIN_UM = 0.03
 
+BIN_LIMITS = ("lmin", "lmax", "wmin", "wmax")
+
+# A bin holds from its lmin up to but not including its lmax, as ngspice picks bins, so a size at the kit's
+# longest lmax or widest wmax finds no model. The relative tolerance only absorbs the rounding of um against metres.
+EDGE = 1e-9
+
 
 class KitError(SwemsError):
     pass
@@ -139,6 +145,86 @@ def shortest_lmin(subcircuit):
     if not values:
         raise KitError("the subcircuit has no binned model with lmin")
     return min(values)
+
+
+@dataclasses.dataclass(frozen=True)
+class Bin:
+    """Length and width range of one binned model card, in um."""
+
+    model: str
+    lmin: float
+    lmax: float
+    wmin: float
+    wmax: float
+
+    def holds(self, w, l):
+        return _within(l, self.lmin, self.lmax) and _within(w, self.wmin, self.wmax)
+
+
+def _within(value, low, high):
+    return low * (1 - EDGE) <= value < high * (1 - EDGE)
+
+
+def _cards(subcircuit):
+    """Logical lines of a subcircuit, with continuation lines joined and comment lines dropped."""
+    cards = []
+    for line in subcircuit.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and cards:
+            cards[-1] += " " + stripped[1:]
+        else:
+            cards.append(stripped)
+    return cards
+
+
+def bins(subcircuit):
+    """Every binned model card of a subcircuit, in um; the cards give their limits in metres."""
+    head = subcircuit.split(maxsplit=2)
+    name = head[1] if len(head) > 1 else "the subcircuit"
+    found = []
+    for card in _cards(subcircuit):
+        words = card.split()
+        if words[0].lower() != ".model":
+            continue
+        model = words[1] if len(words) > 1 else "without a name"
+        limits = re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([^\s()]*)", card, re.I)
+        if not limits:
+            continue
+        keys = [key.lower() for key, _ in limits]
+        if sorted(keys) != sorted(BIN_LIMITS):
+            raise KitError(f"model {model} of {name} has bin limits {', '.join(keys)}; "
+                           f"a bin needs each of {', '.join(BIN_LIMITS)} once")
+        values = {key.lower(): _number(value) for key, value in limits}
+        if any(value is None or not math.isfinite(value) for value in values.values()):
+            text = " ".join(f"{key}={value}" for key, value in limits)
+            raise KitError(f"model {model} of {name} has a bin limit that is not a number: {text}")
+        edges = Bin(model, *(values[key] * 1e6 for key in BIN_LIMITS))
+        if not (0 < edges.lmin < edges.lmax and 0 < edges.wmin < edges.wmax):
+            raise KitError(f"model {model} of {name} has an empty or negative bin: "
+                           f"L {edges.lmin:g} to {edges.lmax:g} um, W {edges.wmin:g} to {edges.wmax:g} um")
+        found.append(edges)
+    if not found:
+        raise KitError(f"{name} has no binned model card with {', '.join(BIN_LIMITS)}")
+    return found
+
+
+def flavour_bins(section, flavour):
+    """The kit's own bins of a flavour, before any run-time widening."""
+    files = [file for include in section.includes for file in _expand(include)]
+    return bins(subcircuit_text(files, flavour))
+
+
+def check_geometry(section, flavour, w, l):
+    """Refuses a W/L that no bin of the flavour holds, naming the kit's range."""
+    found = flavour_bins(section, flavour)
+    if any(edges.holds(w, l) for edges in found):
+        return
+    lengths = min(edges.lmin for edges in found), max(edges.lmax for edges in found)
+    widths = min(edges.wmin for edges in found), max(edges.wmax for edges in found)
+    raise KitError(f"no bin of {flavour} in the kit holds W/L = {w:.12g}/{l:.12g}; its bins take W from {widths[0]:g} "
+                   f"to under {widths[1]:g} um and L from {lengths[0]:g} to under {lengths[1]:g} um")
 
 
 def lower_lmin(subcircuit, margin_um=LMIN_MARGIN_UM):

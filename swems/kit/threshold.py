@@ -3,9 +3,11 @@
 import math
 import re
 
-from swems.kit.library import KitError, _expand, _is_parameter_file, subcircuit_text
+from swems import benches
+from swems.kit.library import KitError, _expand, _is_parameter_file, _number, subcircuit_text
 
 DRAW = "__draw"
+NOMINAL_MEASURE = "nominal_delvto"
 FUNCTIONS = {"sqrt": math.sqrt, "exp": math.exp, "log": math.log, "abs": abs, "min": min, "max": max, "pow": pow}
 
 
@@ -76,3 +78,29 @@ def sigma_vth(path, section, flavour, w, l, mult=1):
                                                            for name in re.findall(r"\w+", expression.lower())):
         raise KitError(f"the delvto expression of {flavour} draws nothing")
     return abs(evaluate(expression, scope, 1.0) - evaluate(expression, scope, 0.0))
+
+
+def polarity(models, flavour):
+    """Polarity, n or p, of the model cards of the flavour's subcircuit in a run-time model file."""
+    name = f"sky130_fd_pr__{flavour}"
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\s+{re.escape(name)}\b", models)
+    if not found:
+        raise KitError(f"the model file holds no subcircuit {name}")
+    kinds = {kind.lower() for kind in re.findall(r"(?im)^\.model\s+\S+\s+([np])mos\b", found[0])}
+    if len(kinds) != 1:
+        raise KitError(f"the model cards of {name} are not all of one polarity: {', '.join(sorted(kinds)) or 'none'}")
+    return kinds.pop()
+
+
+def nominal_delvto(runner, models, flavour, w, l, vdd=1.8, temp=25):
+    """delvto in volts of one instance at W/L, read by ngspice after an op under a model file with mismatch off."""
+    # a model file with mismatch on would return one random draw as the nominal, so it is refused
+    switches = re.findall(r"(?im)^\.param\s.*?\bmc_mm_switch\s*=\s*([^\s{}']+)", models)
+    if not switches or any(_number(value) != 0 for value in switches):
+        raise KitError(f"the model file for the nominal delvto of {flavour} must set MC_MM_SWITCH to 0, "
+                       f"it sets {', '.join(switches) or 'nothing'}")
+
+    deck = benches._environment.get_template("delvto.sp.j2").render(
+        title=f"nominal delvto {flavour} W/L = {w:g}/{l:g}", temp=temp, vdd=f"{vdd:g}", polarity=polarity(models, flavour),
+        flavour=flavour, w=f"{w:g}", l=f"{l:g}", measure=NOMINAL_MEASURE)
+    return runner.run(deck, models, [NOMINAL_MEASURE])[NOMINAL_MEASURE]

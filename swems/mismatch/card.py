@@ -4,7 +4,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from swems import SwemsError
+from swems import SwemsError, files
 from swems.mismatch.standin import Sources
 
 REQUIRED = ("w", "l", "vgs", "sigma_l_nm", "sigma_vgs_mv", "sigma_id", "samples", "reference_seed", "draw_seed", "draws",
@@ -71,6 +71,9 @@ def entry_of(result, run):
         "stage_one_note": result.stage_one.note or "reached 10% on Av", "stage_two_note": result.stage_two.note or "converged",
         "run": run, "ngspice": result.ngspice,
     }
+    if result.paired:
+        # the paired gate draw is minus (delvto less this), read in the nominal section
+        entry["nominal_delvto_mv"] = result.nominal_delvto_mv
     entry["stage_one_pct"] = {f"cs_{load}_{figure}": round(100 * error, 2) for (load, figure), error in result.checked["one"].items()}
     entry["stage_two_pct"] = {f"cs_{load}_{figure}": round(100 * error, 2) for (load, figure), error in result.checked["two"].items()}
     return entry
@@ -79,15 +82,15 @@ def entry_of(result, run):
 def write(path, flavour, kit, key, entry):
     """Adds or replaces one geometry and keeps the others."""
     path = Path(path)
-    entries = {}
-    if path.is_file():
-        old = read(path)
-        if old["flavour"] != flavour:
-            raise CardError(f"{path} is the card of {old['flavour']}, not {flavour}")
-        entries = old["geometry"]
-    entries[key] = entry
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render(flavour, kit, entries))
+    with files.locked(path):
+        entries = {}
+        if path.is_file():
+            old = read(path)
+            if old["flavour"] != flavour or old["kit"] != kit:
+                raise CardError(f"{path} is the card of {old['flavour']} on {old['kit']}, not {flavour} on {kit}")
+            entries = old["geometry"]
+        entries[key] = entry
+        files.write_atomic(path, render(flavour, kit, entries))
 
 
 def read(path):
@@ -96,11 +99,13 @@ def read(path):
         raise CardError(f"no parameter card at {path}")
     try:
         card = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise CardError(f"{path} is not a readable card: {error}") from None
     for name in ("flavour", "kit", "geometry"):
         if name not in card:
             raise CardError(f"{path} lacks the key {name}")
+    if not isinstance(card["geometry"], dict) or not all(isinstance(entry, dict) for entry in card["geometry"].values()):
+        raise CardError(f"{path}: geometry is not a table of geometry tables")
     for key, entry in card["geometry"].items():
         missing = [name for name in REQUIRED if name not in entry]
         if missing:

@@ -66,6 +66,11 @@ class Device:
         """Kit's threshold sigma in volts, from its delvto expression."""
         return threshold.sigma_vth(self.path, self.sections[0], self.flavour, self.w, self.l)
 
+    def nominal_delvto(self, runner):
+        """delvto in volts of the nominal device, which the kit's own expression need not set to zero."""
+        return threshold.nominal_delvto(runner, self.models(False), self.flavour, self.w, self.l, vdd=self.vdd,
+                                        temp=self.temp)
+
     @functools.cached_property
     def lmin_um(self):
         """Shortest length that the run-time model file's bins accept."""
@@ -96,7 +101,11 @@ def _models(path, section_name, flavour):
 
 
 def parse_geometry(text):
-    found = re.fullmatch(r"\s*([0-9.]+)\s*/\s*([0-9.]+)\s*", text or "")
+    size = r"([+-]?(?:\d+(?:\.\d*)?|\.\d+))"
+    found = re.fullmatch(rf"\s*{size}\s*/\s*{size}\s*", text or "")
     if not found:
         raise DeviceError(f"a geometry is W/L in um, such as 1/0.15, not {text!r}")
-    return float(found[1]), float(found[2])
+    w, l = float(found[1]), float(found[2])
+    if not (w > 0 and l > 0):
+        raise DeviceError(f"W and L must be positive, not {text!r}")
+    return w, l

@@ -44,6 +44,12 @@ def length_bound_nm(margin_um=LMIN_MARGIN_UM):
     return margin_um * 1e3 / BOUND_SIGMAS
 
 
+def gate_draws(delvto, nominal, sigma_vth):
+    """Gate source draws in units of sigma_vth, from the delvto of each sample, its nominal and sigma_vth in volts."""
+    # delvto carries the kit's nominal offset as well as the draw, so the offset comes off before the sign flips
+    return -(np.asarray(delvto, dtype=float) - nominal) / sigma_vth
+
+
 def reference_spreads(frame, loads):
     found = {}
     for load in loads:
@@ -91,11 +97,16 @@ class Result:
     drain_reason: str = ""
     reference_seed: int = None
     ngspice: str = ""
+    nominal_delvto_mv: float = None
 
 
 class Fitter:
-    def __init__(self, runner, device, vgs, reference, fit_loads=FIT_LOADS, draw_seed=DRAW_SEED, paired=True, cap=CAP):
+    def __init__(self, runner, device, vgs, reference, fit_loads=FIT_LOADS, draw_seed=DRAW_SEED, paired=True, cap=CAP,
+                 nominal_delvto=None):
         self.runner, self.device, self.vgs, self.cap = runner, device, vgs, cap
+        if paired and (nominal_delvto is None or not np.isfinite(nominal_delvto)):
+            raise FitError(f"paired draws need the nominal delvto of {device.label}, not {nominal_delvto}")
+        self.nominal_delvto = None if nominal_delvto is None else float(nominal_delvto)
         self.reference = reference
         self.fit_loads = tuple(fit_loads)
         self.loads = tuple(dict.fromkeys(reference["load"]))
@@ -116,8 +127,8 @@ class Fitter:
         if self.paired:
             if "delvto" not in part or not np.all(np.isfinite(part["delvto"])):
                 raise FitError("paired draws need the reference's delvto of every sample")
-            # gate source is minus delvto for either polarity
-            drawn["sigma_vgs"] = -part["delvto"].to_numpy(dtype=float) / self.device.sigma_vth
+            delvto = part["delvto"].to_numpy(dtype=float)
+            drawn["sigma_vgs"] = gate_draws(delvto, self.nominal_delvto, self.device.sigma_vth)
         return drawn
 
     def spreads(self, sources, loads, label):
@@ -223,4 +234,5 @@ class Fitter:
                    if key[0] not in self.fit_loads]
         return Result(self.device, self.vgs, len(self.draws[self.fit_loads[0]]["sigma_l"]), self.paired, self.draw_seed,
                       one, two, checked, means, self.evaluations, bool(drain_reason), time.time() - started, misses,
-                      drain_reason=drain_reason)
+                      drain_reason=drain_reason,
+                      nominal_delvto_mv=None if self.nominal_delvto is None else self.nominal_delvto * 1e3)

@@ -1,5 +1,8 @@
 """The kit's own mismatch Monte Carlo of a bench, in chunks of independent copies."""
 
+import hashlib
+import io
+import json
 import math
 import time
 from pathlib import Path
@@ -7,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from swems import SwemsError, benches
+from swems import SwemsError, benches, files
 from swems.benches import FIGURES, Copy
 from swems.mismatch.seeds import chunk_seed
 
@@ -87,19 +90,93 @@ def check(frame):
                 raise ReferenceError(f"{figure} at R_D {load} has no spread over {len(values)} samples")
 
 
-def save(frame, path):
+def file_name(flavour, key, seed, samples):
+    """Sample file of one reference, keyed by its base seed and sample count."""
+    return f"{flavour}_{key}_seed{seed}_n{samples}.csv"
+
+
+def record_path(path):
+    return Path(path).with_suffix(".json")
+
+
+def save(frame, path, record):
+    """Writes the sample file and then its run record, each by a rename, so a reader never sees half of either.
+
+    The record holds the samples at each load and the SHA-256 of the sample text; load refuses a file that
+    differs from it.
+    """
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    frame.to_csv(path, index=False, float_format="%.10g")
+    missing = [name for name in ("samples", "loads", "seed") if name not in record]
+    if missing:
+        raise ReferenceError(f"the run record of {path} lacks {', '.join(missing)}")
+    text = frame.to_csv(index=False, float_format="%.10g")
+    record = {**record, "file": path.name, "rows": len(frame), "sha256": hashlib.sha256(text.encode()).hexdigest()}
+    files.write_atomic(path, text)
+    files.write_atomic(record_path(path), json.dumps(record, indent=1, sort_keys=True) + "\n")
+
+
+def read_record(path):
+    path = record_path(path)
+    if not path.is_file():
+        raise ReferenceError(f"{path} is missing, so the samples beside it can't be checked; run swems reference again")
+    try:
+        record = json.loads(path.read_text())
+        samples, loads = int(record["samples"]), [str(load) for load in record["loads"]]
+        digest = str(record["sha256"])
+    except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ReferenceError(f"{path} is not a readable run record: {error!r}") from None
+    return {**record, "samples": samples, "loads": loads, "sha256": digest}
 
 
 def load(path):
+    """Samples of one reference, refused unless they are exactly those that its run record names."""
     path = Path(path)
     if not path.is_file():
         raise ReferenceError(f"no reference samples at {path}; run swems reference first")
+    record = read_record(path)
+    raw = path.read_bytes()
     try:
-        frame = pd.read_csv(path)
-    except (pd.errors.EmptyDataError, pd.errors.ParserError) as error:
+        frame = pd.read_csv(io.BytesIO(raw), dtype={"load": str})
+    except (pd.errors.EmptyDataError, pd.errors.ParserError, UnicodeDecodeError) as error:
         raise ReferenceError(f"{path} is not a sample file: {error}") from None
-    check(frame)
+    try:
+        _check_counts(frame, record)
+        if hashlib.sha256(raw).hexdigest() != record["sha256"]:
+            raise ReferenceError("its text differs from the file that its run record names (SHA-256), so it was changed "
+                                 "or cut after it was written")
+        check(frame)
+    except ReferenceError as error:
+        raise ReferenceError(f"{path}: {error}") from None
     return frame
+
+
+def seed_of(frame, record, path, device, vgs):
+    """Base seed of a loaded reference, refused where the file was run for another device or bias."""
+    wanted = {"flavour": device.flavour, "w": device.w, "l": device.l, "vgs": vgs}
+    for name, value in wanted.items():
+        found = record.get(name)
+        same = found == value if isinstance(value, str) else isinstance(found, (int, float)) and math.isclose(found, value)
+        if not same:
+            raise ReferenceError(f"{path} was run with {name} {found}, and this fit needs {value}")
+    if "seed" not in frame.columns:
+        raise ReferenceError(f"{path} has no seed column, so the card could not name the reference's seeds")
+    seeds = set((frame["seed"] - frame["chunk"]).astype(int))
+    if seeds != {int(record["seed"])}:
+        raise ReferenceError(f"{path} holds chunk seeds of the base seeds {sorted(seeds)}, and its run record says "
+                             f"{record['seed']}")
+    return int(record["seed"])
+
+
+def _check_counts(frame, record):
+    if "load" not in frame.columns or "sample" not in frame.columns:
+        raise ReferenceError("the file lacks its load or sample column")
+    found = sorted(set(frame["load"]))
+    if found != sorted(record["loads"]):
+        raise ReferenceError(f"it holds the loads {', '.join(found) or 'none'}, and its run record names "
+                             f"{', '.join(record['loads'])}")
+    wanted = set(range(record["samples"]))
+    for load, part in frame.groupby("load"):
+        numbers = pd.to_numeric(part["sample"], errors="coerce")
+        if len(part) != record["samples"] or set(numbers) != wanted:
+            raise ReferenceError(f"R_D {load} holds {len(part)} samples, and its run record says {record['samples']} "
+                                 f"numbered 0 to {record['samples'] - 1}")

@@ -14,7 +14,7 @@ import tempfile
 import threading
 from pathlib import Path
 
-from swems import SwemsError
+from swems import SwemsError, files
 
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
 
@@ -28,6 +28,33 @@ VALUE = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?
 
 class RunError(SwemsError):
     pass
+
+
+class Progress:
+    """A bar redrawn in place on a terminal; in a log, one line at every tenth of the decks."""
+
+    def __init__(self, label, total, stream=None):
+        self.label, self.total = label, total
+        self.stream = stream or sys.stderr
+        self.terminal = self.stream.isatty()
+        self.shown = -1
+
+    def show(self, done):
+        if self.terminal:
+            step = done * 20 // self.total
+            if step != self.shown:
+                self.shown = step
+                bar = "#" * step + "." * (20 - step)
+                print(f"\r{self.label} [{bar}] {done}/{self.total} decks", end="", file=self.stream, flush=True)
+            return
+        tenth = done * 10 // self.total
+        if tenth != self.shown:
+            self.shown = tenth
+            print(f"{self.label}: {done}/{self.total} decks", file=self.stream, flush=True)
+
+    def close(self):
+        if self.terminal:
+            print(file=self.stream, flush=True)
 
 
 @functools.cache
@@ -65,6 +92,26 @@ def parse(text, wanted):
     return {name: values[name.lower()] for name in wanted}
 
 
+def remove_stale_folders(parent):
+    """Removes worker folders whose process has ended, as after a kill that gave no time to clean up."""
+    if not parent.is_dir():
+        return
+    for folder in parent.iterdir():
+        found = re.fullmatch(r"worker\d+-pid(\d+)-\w+", folder.name)
+        if found and folder.is_dir() and not _alive(int(found[1])):
+            shutil.rmtree(folder, ignore_errors=True)
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
 class Runner:
     """Runs decks, each with its own model file, through a pool of workers."""
 
@@ -90,8 +137,10 @@ class Runner:
                 return self.free.pop()
             self.counter += 1
             number = self.counter
+        if number == 1:
+            remove_stale_folders(self.build / "run")
         (self.build / "run").mkdir(parents=True, exist_ok=True)
-        folder = Path(tempfile.mkdtemp(prefix=f"worker{number}-", dir=self.build / "run"))
+        folder = Path(tempfile.mkdtemp(prefix=f"worker{number}-pid{os.getpid()}-", dir=self.build / "run"))
         (folder / ".spiceinit").write_text(SPICEINIT)
         with self.lock:
             self.folders.append(folder)
@@ -156,10 +205,7 @@ class Runner:
                 shutil.copy(folder / name, kept / name)
             shutil.copy(folder / "ngspice.log", kept / "ngspice.log")
             raise RunError(f"{error}; deck kept in {kept}") from None
-        path.parent.mkdir(parents=True, exist_ok=True)
-        spare = path.with_suffix(f".{threading.get_ident()}.tmp")
-        spare.write_text(json.dumps(values))
-        os.replace(spare, path)
+        files.write_atomic(path, json.dumps(values))
         return values
 
     def map(self, jobs, label=""):
@@ -170,17 +216,13 @@ class Runner:
         pool = self.executor or concurrent.futures.ThreadPoolExecutor(self.workers)
         try:
             futures = {pool.submit(self.run, *job): index for index, job in enumerate(jobs)}
-            done_count, shown = 0, -1
-            for future in concurrent.futures.as_completed(futures):
+            progress = Progress(label, len(jobs)) if self.progress and len(jobs) > 4 else None
+            for done_count, future in enumerate(concurrent.futures.as_completed(futures), 1):
                 results[futures[future]] = future.result()
-                done_count += 1
-                step = done_count * 20 // max(1, len(jobs))
-                if self.progress and len(jobs) > 4 and step != shown:
-                    shown = step
-                    bar = "#" * step + "." * (20 - step)
-                    print(f"\r{label} [{bar}] {done_count}/{len(jobs)} decks", end="", file=sys.stderr, flush=True)
-            if self.progress and len(jobs) > 4:
-                print(file=sys.stderr)
+                if progress:
+                    progress.show(done_count)
+            if progress:
+                progress.close()
         except BaseException:
             for future in futures:
                 future.cancel()
