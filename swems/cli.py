@@ -47,7 +47,9 @@ def _jobs_of_environment():
 
 def _reference_path(args, device, seed=None, samples=None):
     if getattr(args, "reference", None):
-        return Path(args.reference)
+        path = Path(args.reference)
+        reference.record_path(path)
+        return path
     seed = args.seed if seed is None else seed
     samples = args.samples if samples is None else samples
     return Path(args.build, "reference", reference.file_name(device.flavour, device.key, seed, samples))

@@ -33,3 +33,9 @@ def test_fit_refuses_a_binary_card_before_any_run(tmp_path, capsys, no_runs):
     path.write_bytes(bytes(range(256)))
     assert cli.main(["--build", str(tmp_path / "build"), "fit", "nfet_01v8", "1/0.15", "--card", str(path)]) == 2
     assert "not a readable card" in capsys.readouterr().err
+
+
+def test_reference_refuses_a_sample_file_name_before_any_run(tmp_path, capsys, no_runs):
+    assert cli.main(["--build", str(tmp_path / "build"), "reference", "nfet_01v8", "1/0.15", "--reference",
+                     str(tmp_path / "samples.json")]) == 2
+    assert "a reference sample file ends in .csv, not 'samples.json'" in capsys.readouterr().err

@@ -198,8 +198,8 @@ def test_file_name_holds_seed_and_samples():
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"vgs": 0.835}, "vgs 0.835, and this fit needs 0.834"), ({"w": 0.42}, "w 0.42, and this fit needs 1"),
-    ({"flavour": "nokit"}, "flavour nokit, and this fit needs nfet_01v8"), ({"seed": 1001}, r"base seeds \[1000\]"),
+    ({"vgs": 0.835}, "vgs 0.835, and this run needs 0.834"), ({"w": 0.42}, "w 0.42, and this run needs 1"),
+    ({"flavour": "nokit"}, "flavour nokit, and this run needs nfet_01v8"), ({"seed": 1001}, r"base seeds \[1000\]"),
 ])
 def test_seed_of_refuses_another_run(tmp_path, change, message):
     path = saved(tmp_path)
@@ -228,3 +228,12 @@ def test_small_reference_run(runner, device, vgs, monkeypatch):
     for figure in (*FIGURES, "delvto"):
         assert samples[figure].std() > 0
     assert samples["delvto"].std() / device.sigma_vth == pytest.approx(1, abs=0.5)
+
+
+@pytest.mark.parametrize("name", ["samples.json", "samples"])
+def test_sample_file_must_end_in_csv(tmp_path, name):
+    with pytest.raises(ReferenceError, match=f"a reference sample file ends in .csv, not '{name}'"):
+        reference.save(numbered(), tmp_path / name, RECORD)
+    with pytest.raises(ReferenceError, match="ends in .csv"):
+        reference.load(tmp_path / name)
+    assert not list(tmp_path.iterdir())

@@ -96,23 +96,24 @@ def file_name(flavour, key, seed, samples):
 
 
 def record_path(path):
-    return Path(path).with_suffix(".json")
+    """Run record beside a sample file, which must end in .csv so the two never share a name."""
+    path = Path(path)
+    if path.suffix != ".csv":
+        raise ReferenceError(f"a reference sample file ends in .csv, not {path.name!r}")
+    return path.with_suffix(".json")
 
 
 def save(frame, path, record):
-    """Writes the sample file and then its run record, each by a rename, so a reader never sees half of either.
-
-    The record holds the samples at each load and the SHA-256 of the sample text; load refuses a file that
-    differs from it.
-    """
+    """Writes the sample file and then its run record, which holds the sample count and the file's SHA-256."""
     path = Path(path)
+    record_file = record_path(path)
     missing = [name for name in ("samples", "loads", "seed") if name not in record]
     if missing:
         raise ReferenceError(f"the run record of {path} lacks {', '.join(missing)}")
     text = frame.to_csv(index=False, float_format="%.10g")
     record = {**record, "file": path.name, "rows": len(frame), "sha256": hashlib.sha256(text.encode()).hexdigest()}
     files.write_atomic(path, text)
-    files.write_atomic(record_path(path), json.dumps(record, indent=1, sort_keys=True) + "\n")
+    files.write_atomic(record_file, json.dumps(record, indent=1, sort_keys=True) + "\n")
 
 
 def read_record(path):
@@ -131,6 +132,7 @@ def read_record(path):
 def load(path):
     """Samples of one reference, refused unless they are exactly those that its run record names."""
     path = Path(path)
+    record_path(path)
     if not path.is_file():
         raise ReferenceError(f"no reference samples at {path}; run swems reference first")
     record = read_record(path)
@@ -157,7 +159,7 @@ def seed_of(frame, record, path, device, vgs):
         found = record.get(name)
         same = found == value if isinstance(value, str) else isinstance(found, (int, float)) and math.isclose(found, value)
         if not same:
-            raise ReferenceError(f"{path} was run with {name} {found}, and this fit needs {value}")
+            raise ReferenceError(f"{path} was run with {name} {found}, and this run needs {value}")
     if "seed" not in frame.columns:
         raise ReferenceError(f"{path} has no seed column, so the card could not name the reference's seeds")
     seeds = set((frame["seed"] - frame["chunk"]).astype(int))
