@@ -97,10 +97,7 @@ def _card_to_write(args, device):
     """Path of the card that fit will write, refused before any run when it holds another flavour or kit."""
     path = Path(args.card or Path("cards", f"{device.flavour}.toml"))
     if path.exists():
-        found = card.read(path)
-        if found["flavour"] != device.flavour or found["kit"] != device.kit:
-            raise card.CardError(f"{path} is the card of {found['flavour']} on {found['kit']}, not {device.flavour} "
-                                 f"on {device.kit}")
+        card.read_own(path, device.flavour, device.kit)
     return path
 
 
@@ -111,8 +108,7 @@ def command_fit(args):
     path = _reference_path(args, device)
     if not path.is_file():
         command_reference(args)
-    frame = reference.load(path)
-    seed = reference.seed_of(frame, reference.read_record(path), path, device, vgs)
+    frame, seed = reference.load_for(path, device, vgs)
     chunks = frame["chunk"].nunique()
     cpu_before = runner.cpu_seconds
     fitter = fit.Fitter(runner, device, vgs, frame, nominal_delvto=device.nominal_delvto(runner))
@@ -185,8 +181,7 @@ def command_check(args):
     device, runner = _device(args), _runner(args)
     entry = _card_entry(args, device)
     path = _reference_path(args, device, seed=entry["reference_seed"], samples=entry["samples"])
-    frame = reference.load(path)
-    reference.seed_of(frame, reference.read_record(path), path, device, entry["vgs"])
+    frame, _ = reference.load_for(path, device, entry["vgs"])
     target = fit.reference_spreads(frame, list(CS_LOADS))
     found = _predicted(args, device, runner, entry, args.samples, args.seed, list(CS_LOADS))
     errors = {f"cs_{load}_{figure}": error for (load, figure), error in fit.errors_of(found, target).items()}

@@ -210,6 +210,15 @@ def test_seed_of_refuses_another_run(tmp_path, change, message):
         reference.seed_of(loaded, reference.read_record(path) | change, path, device, 0.834)
 
 
+def test_load_for_gives_the_seed_and_refuses_another_bias(tmp_path):
+    path = saved(tmp_path)
+    device = types.SimpleNamespace(flavour="nfet_01v8", w=1, l=0.15)
+    samples, seed = reference.load_for(path, device, 0.834)
+    assert seed == 1000 and len(samples) == 10
+    with pytest.raises(ReferenceError, match="vgs 0.834, and this run needs 0.9"):
+        reference.load_for(path, device, 0.9)
+
+
 def test_load_refuses_a_missing_file(tmp_path):
     with pytest.raises(ReferenceError, match="no reference samples at .*none.csv; run swems reference first"):
         reference.load(tmp_path / "none.csv")

@@ -85,10 +85,7 @@ def write(path, flavour, kit, key, entry):
     with files.locked(path):
         entries = {}
         if path.is_file():
-            old = read(path)
-            if old["flavour"] != flavour or old["kit"] != kit:
-                raise CardError(f"{path} is the card of {old['flavour']} on {old['kit']}, not {flavour} on {kit}")
-            entries = old["geometry"]
+            entries = read_own(path, flavour, kit)["geometry"]
         entries[key] = entry
         files.write_atomic(path, render(flavour, kit, entries))
 
@@ -110,6 +107,14 @@ def read(path):
         missing = [name for name in REQUIRED if name not in entry]
         if missing:
             raise CardError(f"{path}: geometry {key} lacks {', '.join(missing)}")
+    return card
+
+
+def read_own(path, flavour, kit):
+    """The card at path, refused when it belongs to another flavour or kit."""
+    card = read(path)
+    if card["flavour"] != flavour or card["kit"] != kit:
+        raise CardError(f"{path} is the card of {card['flavour']} on {card['kit']}, not {flavour} on {kit}")
     return card
 
 

@@ -131,6 +131,16 @@ def read_record(path):
 
 def load(path):
     """Samples of one reference, refused unless they are exactly those that its run record names."""
+    return _read(path)[0]
+
+
+def load_for(path, device, vgs):
+    """(samples, base seed) of the reference of one device and bias, with its run record read once."""
+    frame, record = _read(path)
+    return frame, seed_of(frame, record, path, device, vgs)
+
+
+def _read(path):
     path = Path(path)
     record_path(path)
     if not path.is_file():
@@ -149,7 +159,7 @@ def load(path):
         check(frame)
     except ReferenceError as error:
         raise ReferenceError(f"{path}: {error}") from None
-    return frame
+    return frame, record
 
 
 def seed_of(frame, record, path, device, vgs):
