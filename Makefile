@@ -10,7 +10,7 @@ JOBS ?=
 export SWEMS_JOBS := $(JOBS)
 CARD := cards/nfet_01v8.toml
 
-.PHONY: install run test ci-fit signoff clean
+.PHONY: install run test ci-fit signoff release clean
 
 install: $(VENV)/installed
 
@@ -33,6 +33,10 @@ ci-fit: install
 
 signoff: install
 	signoff run signoff/swems.toml
+
+# every flavour, geometry and bench of the committed cards, before a release; about 40 minutes on 8 cores
+release: install
+	signoff run signoff/release.toml
 
 test: install
 	$(PYTHON) -m pytest -q

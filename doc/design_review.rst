@@ -26,25 +26,27 @@ covers it now. Findings whose part is not built yet name the step that will cove
      - A plain Pelgrom law misses nfet_01v8 at W = 0.65 by 21%, because the kit scales its threshold term with
        W and L.
      - high
-     - The law takes its shape from the kit's own ``delvto`` expression. The reader of that expression is built
-       (55.4, 32.8, 32.2 and 20.4 mV at L = 0.15), the law is not.
-     - ``tests/test_kit.py`` for the reader. The law comes with the cell geometries (pending
-       ``review:O2``).
+     - The law takes its shape from the kit's own ``delvto`` expression and fits one factor, and every geometry that
+       the cells use is fitted directly.
+     - ``tests/test_law.py``: with a factor of 1 the law gives 55.4, 32.8, 32.2 and 20.4 mV at L = 0.15, where a
+       plain law fitted at 0.42 and 1 misses 0.65 by +20.8%. The held-out width's goals in
+       ``signoff/release.toml`` measure the law against signoff's Monte Carlo.
    * - O3
      - Dropping the pair factor of root two changed no prediction, so the planted fault was not caught.
      - high
-     - Single sigmas are fitted without the conversion, and the OTA offset goes through it one way. The
-       conversion exists in the card code, and the own check holds the card's pair sigma against pairs of the
-       own reference. The OTA does not exist yet.
-     - ``tests/test_card.py`` checks the factor, and the fault ``pair_difference_sigma`` must fail the pair
-       row. The OTA offset goal comes with the ota5 bench (pending ``review:O3``).
+     - Single sigmas are fitted without the conversion. The OTA's stand-in draws each matched pair's difference at
+       the pair sigma through the conversion, so the offset goes through it one way, and the OTA offset of signoff's
+       DC Monte Carlo judges it with a 10% goal.
+     - ``tests/test_card.py`` checks the factor. The faults ``pair_difference_sigma`` and
+       ``pair_difference_sigma_ota`` must fail the own pair row and the own ota5 offset row, and
+       ``tests/test_faults.py`` shows the patch moving the predicted offset sigma by 1/sqrt(2).
    * - O4
      - CI was costed at 6.8 s a signoff sample.
      - high
-     - Measured instead. A signoff sample of the nfet_01v8 deck (six transistors, three AC runs) is one
-       ngspice run with the full kit section, and takes 0.37 s of CPU.
-     - ``signoff sim`` of 100 samples and the CI run, both in ``reports/nfet_01v8.md``. The budget of the full
-       device set stays pending (``review:O4``).
+     - Measured instead. A signoff sample of the first six-transistor cs deck took 0.37 s of CPU. The deck of
+       every bench (27 transistors, three AC runs and the OTA's operating point) takes 0.63 s, so 1000 samples are
+       about 10 minutes of CPU. CI runs one such deck, and ``signoff/release.toml`` holds the others.
+     - ``signoff sim`` of 1000 samples of the nfet_01v8 1/0.15 deck, and the CI run, in ``reports/devices.md``.
    * - O5
      - At 55 mV of threshold sigma and gm/Id of 10 to 15, gm and Rout are far from Gaussian, and a perfect
        stand-in fails 10% on 15 to 50% of figures.
@@ -68,7 +70,8 @@ covers it now. Findings whose part is not built yet name the step that will cove
      - With two widths in a bin, holding one out leaves one, and the held-out goal has no figure.
      - medium
      - A flavour needs three fitted widths in a bin for a law, or it refuses new geometries.
-     - Comes with the scaling law (pending ``review:L3``).
+     - ``tests/test_law.py``: a bin with two law widths and a length with one entry are refused, and so is a width
+       just outside the fitted range.
    * - B1
      - 273 signoff rows of 1000 samples were 26 h of CPU.
      - high
@@ -84,7 +87,8 @@ covers it now. Findings whose part is not built yet name the step that will cove
      - The 200-sample SD's own 9.8% band left about 5% of the 15% cell gate for the device fit.
      - high
      - Stage two reaches 3% at the cell geometries.
-     - Comes with the cell geometries (pending ``review:B3``).
+     - ``tests/test_fit_rules.py`` (3% just past the limit for a cell geometry), and the fits of both flavours in
+       ``reports/devices.md``.
    * - B4
      - The evaluation count left out the first guess and the bisection, and lmfit's default step was lost in
        the printed digits.
@@ -263,3 +267,116 @@ its cell-level part. Findings whose part is not built yet stand on ``signoff/pen
        unchanged. Playback takes the same rule when it is built.
      - ``tests/test_nominal_delvto.py`` (the pfet_01v8_hvt draws' mean within three standard errors of zero).
        Playback is pending ``review:L1``.
+
+Review of the bench changes
+---------------------------
+
+Building every bench for nfet_01v8 and pfet_01v8_hvt changed the plan in thirteen places: the OTA's mirror and
+current, a gm/Id cap on the bench bias, the sf and cg bias, tight solver tolerances, a stage two in variances from a
+linear start, benches that leave the fit and the card when they miss, sigma_id entering above 5%, 4000 prediction
+samples, the OTA outside the fit, the pair draw of the OTA, a split own check, the law's held-out width and the CI
+sample. One fresh reviewer, who had only the requirements, the plan and a list of these changes, worked cases through
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - D-R1
+     - A pfet_01v8_hvt OTA mirrored by nfet_01v8 at 1/0.15 runs the mirror at 0.86 uA, 31 times under its bench
+       current and close to weak inversion. The mirror's mismatch then sets the branch split with an SD of 0.6 to
+       0.7 in the exponent, Rout gets a heavy tail, and a perfect stand-in fails the 10% gate in 8 to 20% of seeds.
+     - high
+     - The mirror depends on the flavour: pfet_01v8_hvt is mirrored by the long nfet_01v8 at 1/0.5, whose
+       (gm/Id) sigma stays under 0.2 at the OTA's current. nfet_01v8 keeps pfet_01v8_hvt at 1/0.15, which runs at its
+       own bench current.
+     - ``tests/test_bench.py`` (every OTA device in saturation for both flavours), and the release run.
+   * - D-R2
+     - sf and cg run at a fixed current, so the kit's ``delvto`` moves their figures only through second-order
+       terms (0.07% of the value). The paired stand-in misses them by +45% to +215% on nfet_01v8 at 1/0.15, and
+       sigma_id makes it worse.
+     - high
+     - None in this step. The requirements name the source follower with an ideal current-source load and the
+       common gate on an ideal current source, so the benches stay. They leave the fit and the card, and each
+       geometry's sf and cg stand in ``signoff/pending`` by name with their SD error. A resistor-fed variant, whose
+       current moves at first order, is the proposed addition.
+     - ``tests/test_fit_rules.py`` (a bench that misses leaves the card), and the pending rows.
+   * - D-R3
+     - A figure between the acceptance (3% or 3.5%) and the 5% at which sigma_id may enter is neither helped nor
+       accepted, so its bench leaves the card.
+     - medium
+     - None. The 5% entry is the requirement of this step, because a sigma_id fitted at the bench bias can be a large
+       share of a cell transistor's spread at the on-state bias (finding C-R1). Such benches are listed by name with
+       their errors.
+     - ``tests/test_fit_rules.py`` (entry at 5.01%, none at 4.99%).
+   * - D-R4
+     - The held-out width 0.64 of nfet_01v8 lies next to the fitted 0.65, where the kit's sigma differs by 1.9%, so
+       a law of the wrong shape (plain 1/sqrt(W)) would pass there while it misses 0.42 by 26% and 1 by 31%.
+     - medium
+     - nfet_01v8 holds out a fitted 0.84/0.15, in the middle of its widest gap, and keeps 0.42, 0.64, 0.65 and 1
+       in its law. pfet_01v8_hvt keeps 0.64, between 0.42 and 0.75. The report gives the law's residual at every
+       fitted width.
+     - ``tests/test_law.py``, and the law goals of ``signoff/release.toml``.
+
+The first review led to a further change, a drain share of the stand-in device that follows its gate source (card
+field ``id_per_vgs``), because on nfet_01v8 at 0.42/0.15 a gate source at the kit's own sigma gave only 65% of the
+kit's gm SD. With it the fit starts from a first guess of that coupling, stops at the first point within 1%, and the
+cs fit benches never leave a fit. A second fresh reviewer, with the requirements, the plan and the list of changes,
+worked cases through these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - E-R1
+     - The coupling is fitted at one bias a geometry. Its two first values, 0.199 /V at 1/0.15 (VGS 0.834 V) and
+       0.397 /V at 0.42/0.15 (1.092 V), differ enough that a coupling which grows with VGS would need about 0.9 /V at
+       the cells' on-state bias, where the cs figures of 0.42/0.15 allow only 0.33 to 0.46 /V.
+     - medium
+     - None in this step, because the cells come later. The on-state check of finding C-R1 must show that one
+       coupling serves both biases, and the entry is refitted with the on-state point where it does not.
+     - Pending ``review:C-R1``.
+   * - E-R2
+     - The plan places a cell transistor's drain source only where the card has sigma_id, which is zero in these
+       entries, so a one-sigma gate step would move no drain share and the on-current sigma would fall to 72 to 88% of
+       the card's.
+     - medium
+     - The cell netlist places a drain source wherever sigma_id or ``id_per_vgs`` is nonzero, and the gate step moves
+       its coupled share. Comes with nor3_2.
+     - Pending ``review:E-R2``.
+   * - E-R3
+     - The scaling law had no rule for the coupling, which differs by a factor of two across the law's widths.
+     - medium
+     - The law table keeps each law width's coupling, and a law geometry takes it interpolated in W. The held-out
+       geometry is judged with it in ``signoff/release.toml``.
+     - ``tests/test_law.py``, the release run.
+   * - E-R4
+     - pfet_01v8_hvt's law has exactly three widths (0.42, 0.75 and 1), so losing one entry loses the law and its
+       held-out goal.
+     - low
+     - None. The requirements name the geometries; a lost entry stands in ``signoff/pending`` by name, and so would
+       the law.
+     - The release run.
+   * - E-R5
+     - sigma_id entering for a predicted figure only adds spread, so it cannot help that figure without pulling a
+       fitted one off.
+     - low
+     - sigma_id now enters only for a kept fit figure over 5%. A predicted figure that misses leaves the entry with
+       its error.
+     - ``tests/test_fit_rules.py``.
+   * - E-R6
+     - With sigma_l at zero, the cell propagation's plus and minus one-sigma decks are equal and the sensitivity is
+       0/0.
+     - low
+     - Cell propagation must skip a source of zero sigma. Comes with nor3_2.
+     - Pending ``review:E-R6``.

@@ -12,9 +12,9 @@ from pathlib import Path
 import numpy as np
 
 from swems import SwemsError, benches, files
-from swems.benches import CS_LOADS, FIGURES
+from swems.benches import BENCHES
 from swems.kit import library
-from swems.mismatch import card, fit, reference, standin, stats
+from swems.mismatch import card, fit, law, reference, standin, stats
 from swems.mismatch.device import Device, parse_geometry
 from swems.spice.runner import Runner, ngspice_version
 
@@ -66,16 +66,19 @@ def command_reference(args):
     # a second command of the same seed waits here and then takes every run from the cache
     with files.locked(path):
         vgs = device.bias(runner)
+        bias = device.bench_bias(runner, vgs)
         started = time.time()
-        loads = list(CS_LOADS)
-        frame = reference.run(runner, device, vgs, loads, samples=args.samples, base_seed=args.seed)
+        names = list(BENCHES)
+        frame = reference.run(runner, device, bias, names, samples=args.samples, base_seed=args.seed)
         reference.save(frame, path, {"flavour": device.flavour, "kit": device.kit, "w": device.w, "l": device.l,
-                                     "vgs": vgs, "seed": args.seed, "samples": args.samples, "loads": loads})
+                                     "vgs": vgs, "current": bias.current, "ota_current": bias.ota_current,
+                                     "mirror": f"{device.mirror.flavour} {device.mirror.w:g}/{device.mirror.l:g}",
+                                     "seed": args.seed, "samples": args.samples, "benches": names})
     _record(args, device, "reference", args.seed,
             {"wall_seconds": time.time() - started, "cpu_seconds": runner.cpu_seconds, "decks": runner.runs,
              "cache_hits": runner.hits, "samples": args.samples, "seed": args.seed, "vgs": vgs, "workers": runner.workers,
              "file": str(path)})
-    print(f"{args.samples} samples at each of {len(loads)} loads of {device.label} at VGS = {vgs:.3f} V "
+    print(f"{args.samples} samples of each of {len(names)} benches of {device.label} at |VGS| = {vgs:.3f} V "
           f"written to {path}")
 
 
@@ -111,7 +114,9 @@ def command_fit(args):
     frame, seed = reference.load_for(path, device, vgs)
     chunks = frame["chunk"].nunique()
     cpu_before = runner.cpu_seconds
-    fitter = fit.Fitter(runner, device, vgs, frame, nominal_delvto=device.nominal_delvto(runner))
+    accept = fit.ACCEPT_CELL if device.in_cells else fit.ACCEPT
+    fitter = fit.Fitter(runner, device, device.bench_bias(runner, vgs), frame, nominal_delvto=device.nominal_delvto(runner),
+                        accept=accept)
     result = fitter.run()
     result.reference_seed, result.ngspice = seed, ngspice_version()
     details = {
@@ -119,20 +124,30 @@ def command_fit(args):
         "workers": runner.workers,
         "stage_one": {"sources": vars(result.stage_one.sources), "note": result.stage_one.note},
         "stage_two": {"sources": vars(result.stage_two.sources), "note": result.stage_two.note},
-        "checked": {stage: {f"cs_{load}_{figure}": error for (load, figure), error in errors.items()}
+        "checked": {stage: {fit.name_of(key): error for key, error in errors.items()}
                     for stage, errors in result.checked.items()},
-        "means": {f"cs_{load}_{figure}": error for (load, figure), error in result.means.items()},
-        "bands": _bands(frame), "misses": [[f"cs_{load}_{figure}", error, kind] for (load, figure), error, kind in result.misses],
-        "history": [[*dataclasses.astuple(sources), size] for sources, size in fitter.history],
+        "means": {fit.name_of(key): error for key, error in result.means.items()},
+        "bands": _bands(frame), "misses": [[fit.name_of(key), error, kind] for key, error, kind in result.misses],
+        "fit_benches": list(fitter.fit_benches), "fitted_benches": list(result.fitted),
+        "left_out": {name: [figure, error] for name, (figure, error) in result.left_out.items()},
+        "predicted_benches": fitter.predicted_names(), "accept": accept,
+        "history": [[*dataclasses.astuple(sources), size, ",".join(names)] for sources, size, names in fitter.history],
+        "scales": fitter.scales(),
+        "variance_shares": {(source if not coupling else f"{source} coupled {coupling:.6g}"):
+                            {fit.name_of(key): value for key, value in shares.items()}
+                            for (source, coupling, _), shares in fitter.shares.items()},
         "chunks": int(chunks), "vgs": vgs, "sigma_vth_kit_mv": device.sigma_vth * 1e3, "reference_seed": seed,
         "nominal_delvto_mv": result.nominal_delvto_mv,
         "reference": str(path),
     }
     _record(args, device, "fit", seed, details)
-    if result.misses:
-        lines = [f"  cs_{load}_{figure}: SD error {error:+.2%} ({kind})" for (load, figure), error, kind in result.misses]
-        raise fit.FitError(f"{device.label} misses the acceptance of {fit.ACCEPT:.1%}, so no card entry is written:\n"
-                           + "\n".join(lines))
+    lines = [f"  {fit.name_of(key)}: SD error {error:+.2%} ({kind})" for key, error, kind in result.misses]
+    if result.failed:
+        raise fit.FitError(f"{device.label} misses the acceptance ({accept:.1%} fitted, {fit.ACCEPT:.1%} predicted), so "
+                           f"no card entry is written:\n" + "\n".join(lines))
+    if lines:
+        print(f"{device.label}: benches left out of the card entry, with their figures over the acceptance:\n"
+              + "\n".join(lines), file=sys.stderr)
     run = f"swems fit {device.flavour} {device.w:g}/{device.l:g}"
     entry = card.entry_of(result, run)
     card.write(card_path, device.flavour, device.kit, device.key, entry)
@@ -142,18 +157,50 @@ def command_fit(args):
 
 def _bands(frame):
     found = {}
-    for load, part in frame.groupby("load"):
-        for figure in FIGURES:
+    for name, part in frame.groupby("bench"):
+        for figure in benches.bench(name).figures:
             low, high = stats.bootstrap_band(part[figure].to_numpy(dtype=float))
-            found[f"cs_{load}_{figure}"] = {"low": low, "high": high, "sd": stats.sd(part[figure]),
-                                            "mean": float(part[figure].mean())}
+            found[f"{name}_{figure}"] = {"low": low, "high": high, "sd": stats.sd(part[figure]),
+                                         "mean": float(part[figure].mean())}
     return found
 
 
-def _predicted(args, device, runner, entry, samples, seed, loads):
-    draws = {load: standin.fresh_draws(seed + index, samples) for index, load in enumerate(loads)}
-    frame = standin.run(runner, device, entry["vgs"], loads, card.sources_of(entry), draws, label=f"predict {device.label}")
+def _mirror_sources(args, device, names):
+    """Stand-in sources of the OTA's mirror, from the complement's card, when an OTA is among the benches."""
+    if not any(benches.bench(name).mirror for name in names):
+        return None
+    mirror = device.mirror
+    path = Path(args.mirror_card or Path("cards", f"{mirror.flavour}.toml"))
+    try:
+        chosen = card.read_own(path, mirror.flavour, device.kit)
+        return card.sources_of(card.geometry(chosen, mirror.w, mirror.l)[1])
+    except card.CardError as error:
+        raise card.CardError(f"ota5 needs the card entry of its mirror, {mirror.label}: {error}") from None
+
+
+def _predicted(args, device, runner, entry, samples, seed, names):
+    mirror_sources = _mirror_sources(args, device, names)
+    draws = {name: standin.bench_draws(name, seed + 100 * index, samples) for index, name in enumerate(names)}
+    bias = device.bench_bias(runner, entry["vgs"])
+    frame = standin.run(runner, device, bias, names, card.sources_of(entry), draws, label=f"predict {device.label}",
+                        mirror_sources=mirror_sources)
     return standin.spreads(frame)
+
+
+def _names(args, entry=None):
+    """Benches asked for, by default those that the card entry holds."""
+    if getattr(args, "benches", None):
+        names = args.benches.split(",")
+    elif entry is not None and entry.get("benches"):
+        names = entry["benches"].split(",")
+    else:
+        names = list(BENCHES)
+    for name in names:
+        try:
+            benches.bench(name)
+        except benches.BenchError as error:
+            raise SwemsError(str(error)) from None
+    return names
 
 
 def _card_entry(args, device):
@@ -169,23 +216,33 @@ def _card_entry(args, device):
 
 def command_predict(args):
     device, runner = _device(args), _runner(args)
-    entry = _card_entry(args, device)
-    found = _predicted(args, device, runner, entry, args.samples, args.seed, list(CS_LOADS))
-    for (load, figure), (sd, mean) in found.items():
-        print(f"cs_{load}_{figure}_sd = {sd:.8g}")
-        print(f"cs_{load}_{figure}_mean = {mean:.8g}")
+    if args.law:
+        entry = law.predict(card.read_own(args.card, device.flavour, device.kit), device.w, device.l)
+    else:
+        entry = _card_entry(args, device)
+    names = _names(args, entry)
+    _mirror_sources(args, device, names)
+    if args.law:
+        # the law's geometry is biased by the same rule as a fit
+        entry["vgs"] = device.bias(runner)
+    found = _predicted(args, device, runner, entry, args.samples, args.seed, names)
+    for key, (sd, mean) in found.items():
+        print(f"{fit.name_of(key)}_sd = {sd:.8g}")
+        print(f"{fit.name_of(key)}_mean = {mean:.8g}")
 
 
 def command_check(args):
     """Own check: the card's predictions against the project's own reference."""
     device, runner = _device(args), _runner(args)
     entry = _card_entry(args, device)
+    names = _names(args, entry)
     path = _reference_path(args, device, seed=entry["reference_seed"], samples=entry["samples"])
     frame, _ = reference.load_for(path, device, entry["vgs"])
-    target = fit.reference_spreads(frame, list(CS_LOADS))
-    found = _predicted(args, device, runner, entry, args.samples, args.seed, list(CS_LOADS))
-    errors = {f"cs_{load}_{figure}": error for (load, figure), error in fit.errors_of(found, target).items()}
-    errors["pair"] = pair_error(entry, frame)
+    target = fit.reference_spreads(frame, names)
+    found = _predicted(args, device, runner, entry, args.samples, args.seed, names)
+    errors = {fit.name_of(key): error for key, error in fit.errors_of(found, target).items()}
+    if args.pair:
+        errors["pair"] = pair_error(entry, frame)
     for name, error in errors.items():
         print(f"{name}_own_error_pct = {100 * error:.4f}")
     misses = fit.accepted(errors, CHECK_LIMIT)
@@ -199,11 +256,13 @@ def command_check(args):
 
 def pair_error(entry, frame):
     """The card's pair sigma, through the pair conversion, against the kit's own delvto differences of sample pairs."""
-    if "delvto" not in frame.columns:
+    if "delvto0" not in frame.columns:
         raise reference.ReferenceError("the reference has no delvto column, so the pair sigma can't be checked")
     differences = []
-    for _, part in frame.groupby("load"):
-        draws = part.sort_values("sample")["delvto"].to_numpy(dtype=float)
+    for name, part in frame.groupby("bench"):
+        if benches.bench(name).transistors != 1:
+            continue
+        draws = part.sort_values("sample")["delvto0"].to_numpy(dtype=float)
         count = len(draws) // 2 * 2
         differences.append(draws[0:count:2] - draws[1:count:2])
     measured = stats.sd(np.concatenate(differences)) * 1e3
@@ -211,20 +270,42 @@ def pair_error(entry, frame):
     return stats.sd_error(predicted, measured)
 
 
+def command_law(args):
+    path = Path(args.card or Path("cards", f"{args.flavour}.toml"))
+    laws = card.write_laws(path, args.flavour, args.kit, law.fit)
+    if laws:
+        print("\n".join(card.render_laws(laws)))
+    for (lmin, lmax), widths in law.short_bins(card.read(path)).items():
+        named = ",".join(f"{w:g}" for w in widths) or "none"
+        print(f"no law for L {lmin:g} to {lmax:g} um: fitted widths besides the held-out one {named}, "
+              f"and a law needs {law.MIN_WIDTHS}", file=sys.stderr)
+    if args.flavour in law.HELD_OUT:
+        w, l = law.HELD_OUT[args.flavour]
+        key = law.length_key(law.length_bin(args.flavour, l, args.kit)[0])
+        if key in laws and "held_out_w" not in laws[key]:
+            print(f"law {key} has no held-out entry: fit {args.flavour} {w:g}/{l:g} to measure its error",
+                  file=sys.stderr)
+    print(f"law tables written to {path}: {', '.join(laws) or 'none'}", file=sys.stderr)
+
+
 def command_deck(args):
     device = _device(args)
     runner = _runner(args)
-    text = signoff_deck(device, device.bias(runner))
+    text = signoff_deck(device, device.bench_bias(runner, device.bias(runner)))
     files.write_atomic(args.out, text)
     print(f"deck written to {args.out}", file=sys.stderr)
 
 
-def signoff_deck(device, vgs):
-    copies = [benches.Copy(f"cs_{load}", load, device.l) for load in CS_LOADS]
-    return benches.render_cs(
-        title=f"swems signoff bench {device.label}, every cs load; generated by swems deck",
-        models_line='.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt_mm',
-        flavour=device.flavour, w=device.w, vgs=vgs, copies=copies, temp=None)
+def signoff_deck(device, bias):
+    copies = []
+    for name in BENCHES:
+        copy = reference.kit_copies(device, name, 1)[0]
+        copy.tag = name
+        copies.append(copy)
+    return benches.render(
+        title=f"swems signoff bench {device.label}, every bench; generated by swems deck",
+        models_line='.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt_mm', copies=copies, bias=bias,
+        temp=None)
 
 
 def _count(text):
@@ -275,9 +356,9 @@ def build_parser():
 
     step("bias", command_bias, "gate bias of the benches for one flavour and geometry")
 
-    sub = step("reference", command_reference, "the kit's mismatch Monte Carlo of the cs bench")
+    sub = step("reference", command_reference, "the kit's mismatch Monte Carlo of every bench")
     sub.add_argument("--samples", type=_count, default=reference.SAMPLES,
-                     help=f"samples at each load (default {reference.SAMPLES})")
+                     help=f"samples of each bench (default {reference.SAMPLES})")
     sub.add_argument("--seed", type=int, default=reference.BASE_SEED,
                      help=f"base seed; chunk k takes base plus k (default {reference.BASE_SEED})")
     sub.add_argument("--reference", metavar="PATH",
@@ -285,7 +366,7 @@ def build_parser():
 
     sub = step("fit", command_fit, "two-stage fit of the stand-in sources and the card entry")
     sub.add_argument("--samples", type=_count, default=reference.SAMPLES,
-                     help=f"reference samples at each load (default {reference.SAMPLES})")
+                     help=f"reference samples of each bench (default {reference.SAMPLES})")
     sub.add_argument("--seed", type=int, default=reference.BASE_SEED,
                      help=f"base seed of the reference (default {reference.BASE_SEED})")
     sub.add_argument("--reference", metavar="PATH",
@@ -298,15 +379,30 @@ def build_parser():
              CHECK_SAMPLES)):
         sub = step(name, function, text)
         sub.add_argument("--card", metavar="PATH", required=True, help="parameter card to read (required)")
+        sub.add_argument("--mirror-card", metavar="PATH",
+                         help="card of the OTA mirror's flavour (default cards/COMPLEMENT.toml)")
+        sub.add_argument("--benches", metavar="NAMES",
+                         help="comma-separated benches (default those that the card entry holds)")
         sub.add_argument("--samples", type=_count, default=samples,
-                         help=f"stand-in samples at each load (default {samples})")
+                         help=f"stand-in samples of each bench (default {samples})")
         sub.add_argument("--seed", type=int, default=PREDICT_SEED,
                          help=f"seed of the stand-in draws (default {PREDICT_SEED})")
+        if name == "predict":
+            sub.add_argument("--law", action="store_true",
+                             help="sources from the card's scaling law, not its entry of this geometry (default: entry)")
         if name == "check":
             sub.add_argument("--reference", metavar="PATH",
                              help="own reference's sample file (default the card's one under BUILD/reference)")
+            sub.add_argument("--no-pair", dest="pair", action="store_false",
+                             help="leave out the pair sigma against the reference's delvto pairs (default: printed)")
             sub.add_argument("--figures", action="store_true",
                              help="exit 0 after a miss, for signoff, whose rows judge the figures (default: exit 1)")
+
+    sub = steps.add_parser("law", help="the scaling law of a flavour's card, written into the card",
+                           description="the scaling law of a flavour's card, written into the card", parents=[common])
+    sub.add_argument("flavour", help="device flavour, such as nfet_01v8")
+    sub.add_argument("--card", metavar="PATH", help="card to read and write (default cards/FLAVOUR.toml)")
+    sub.set_defaults(function=command_law)
 
     sub = step("deck", command_deck, "the committed signoff deck of one flavour and geometry")
     sub.add_argument("--out", metavar="PATH", required=True, help="deck file to write (required)")

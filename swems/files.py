@@ -15,6 +15,10 @@ def write_atomic(path, text):
     try:
         with os.fdopen(handle, "w") as file:
             file.write(text)
+        # mkstemp makes the file private; a result file takes the usual mode
+        umask = os.umask(0)
+        os.umask(umask)
+        os.chmod(spare, 0o666 & ~umask)
         os.replace(spare, path)
     except BaseException:
         with contextlib.suppress(FileNotFoundError):

@@ -1,135 +1,262 @@
-"""Writes reports/FLAVOUR.md from the records of the reference, the fit and signoff's run."""
+"""Writes reports/devices.md from the cards, the run records of their fits, signoff's report and the perf records."""
 
+import argparse
+import datetime
 import json
-import platform
-import os
+import math
+import re
+import sys
 from pathlib import Path
 
-from swems import SwemsError
-from swems.benches import CS_LOADS, FIGURES
+from swems import SwemsError, benches
+from swems.mismatch import card as cards
+from swems.mismatch import reference as reference_module
+from swems.perf import BRUTE_SEED
+
+SOURCES = ("sigma_l", "sigma_vgs", "sigma_id")
+CARD_SIGMAS = {"sigma_l": "sigma_l_nm", "sigma_vgs": "sigma_vgs_mv", "sigma_id": "sigma_id"}
+GATE_PCT = 10.0
+PAPER_STAGE_TWO_PCT = 5.0
+PAPER_MEAN_PCT = 1.0
+PREDICTED_ACCEPT_PCT = 3.5
+MONTE_CARLO_SAMPLES = 1000
+# the plan's measured cost of one signoff Monte Carlo sample of the six-copy cs deck, and CI's CPU budget
+PLAN_DECK_SECONDS = 0.37
+CI_BUDGET_SECONDS = 80 * 60
+
+FIT_NEEDS = ("checked", "means", "bands", "misses", "accept", "scales", "variance_shares", "evaluations", "cpu_seconds",
+             "stage_two")
+REFERENCE_NEEDS = ("samples", "seed", "decks", "cpu_seconds")
+ENTRY_NEEDS = ("sigma_vth_kit_mv", "a_vt_mv_um", "fit_benches", "benches", "stage_two_note", "stage_two_pct")
+# the card keeps stage-two errors in percent to two decimals and then four significant digits
+CARD_DECIMALS_PCT = 0.006
+CARD_DIGITS = 6e-4
+PERF_NEEDS = ("flavour", "w", "l", "samples", "reference", "brute")
+RECORD_NAME = re.compile(r"^(?P<flavour>[a-z0-9_]+?)_(?P<key>w[0-9p]+_l[0-9p]+)\.json$")
 
 
 class ReportError(SwemsError):
     pass
 
 
-def _read(path, what):
+# inputs
+
+def read_json(path, what):
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"no {what} at {path}")
     try:
         return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise ReportError(f"{path} is not readable JSON: {error}") from None
 
 
-def _need(table, keys, what):
+def _need(table, keys, where):
+    if not isinstance(table, dict):
+        raise ReportError(f"{where} is not a table")
     missing = [key for key in keys if key not in table]
     if missing:
-        raise ReportError(f"the {what} lacks {', '.join(missing)}")
+        raise ReportError(f"{where} lacks {', '.join(missing)}")
 
 
-def signoff_figures(report, key):
-    """{figure: {mc_sd, mc_mean, sd, mean, sd_error_pct, mean_error_pct}} of one geometry from signoff's report.json."""
-    figures = report.get("figures", {})
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ReportError(f"{where} is {value!r}, not a finite number")
+    return float(value)
+
+
+def read_cards(folder):
+    """{flavour: card} of every card in the folder."""
+    paths = sorted(Path(folder).glob("*.toml"))
+    if not paths:
+        raise ReportError(f"no parameter card in {folder}")
     found = {}
-    for load in CS_LOADS:
-        for figure in FIGURES:
-            name = f"cs_{load}_{figure}"
-            wanted = {"mc_sd": f"spec.{key}.{name}.mc_sd", "mc_mean": f"spec.{key}.{name}.mc_mean",
-                      "sd": f"spec.{key}.{name}.sd", "mean": f"spec.{key}.{name}.mean",
-                      "sd_error_pct": f"{key}.{name}.sd_error_pct", "mean_error_pct": f"{key}.{name}.mean_error_pct"}
-            _need(figures, wanted.values(), "signoff report")
-            if not all(isinstance(figures[source], (int, float)) for source in wanted.values()):
-                raise ReportError(f"the signoff report gives {name} in a form that is not a number")
-            found[name] = {field: float(figures[source]) for field, source in wanted.items()}
+    for path in paths:
+        card = cards.read(path)
+        for key, entry in card["geometry"].items():
+            _need(entry, ENTRY_NEEDS, f"{path}: geometry {key}")
+        found[card["flavour"]] = card | {"path": str(path)}
     return found
 
 
-def render(flavour, key, runs, signoff=None, card_entry=None, signoff_seconds=None, cores=None, run="`make test`",
-           budget=()):
-    _need(runs, ("reference", "fit"), "run record")
-    reference, fitted = runs["reference"], runs["fit"]
-    _need(fitted, ("checked", "bands", "means", "stage_one", "stage_two", "evaluations", "cpu_seconds", "wall_seconds"),
-          "fit record")
-    _need(reference, ("cpu_seconds", "wall_seconds", "samples", "seed", "vgs", "decks"), "reference record")
-    checked = fitted["checked"]
-    _need(checked, ("one", "two"), "fit record's checks")
-    cores = cores or fitted.get("workers") or os.cpu_count()
-    two = fitted["stage_two"]["sources"]
-    lines = [f"# {flavour} at W/L = {key_geometry(key)}: stand-in fit and signoff", ""]
-    lines += [
-        "The cs bench of this geometry was fitted on R_D open and 10 kohm and predicted at the other four loads. "
-        "Our own reference is 1000 samples of the kit's tt_mm section, and signoff's own 1000-sample Monte Carlo of "
-        "the committed deck is the independent reference that the gate compares with. Stage-one and stage-two errors "
-        "below are against our own reference with paired gate draws, so they show the model's bias and little "
-        "sampling error. The signoff columns compare 20,000 fresh stand-in samples with signoff's Monte Carlo.", ""]
-    lines += ["## Fitted sources", "", "| source | value |", "|---|---|",
-              f"| sigma_l | {two['sigma_l']:.4g} nm |", f"| sigma_vgs | {two['sigma_vgs']:.4g} mV |",
-              f"| sigma_id | {two['sigma_id']:.4g} |", f"| kit's threshold sigma | {fitted['sigma_vth_kit_mv']:.4g} mV |"]
-    if card_entry:
-        lines.append(f"| A_vt (pair) | {card_entry['a_vt_mv_um']:.4g} mV um |")
-    lines += [f"| gate bias | {reference['vgs']:.3f} V |", f"| evaluations | {fitted['evaluations']} of 60 |", ""]
-    lines += [f"Stage one: {fitted['stage_one']['note'] or 'reached 10% on Av'}. "
-              f"Stage two: {fitted['stage_two']['note'] or 'converged'}."]
-    if card_entry:
-        lines += [f"sigma_id: {card_entry['sigma_id_reason']}. The predicted loads decided whether sigma_id entered, "
-                  "so they are not wholly unseen by the fit, although its value was fitted on the fit loads alone."]
-    lines += ["", "## SD errors", "",
-              "Errors are in percent, signed as prediction over reference less one. The band is the 95% bootstrap band "
-              "of our own reference SD. The last three columns are against signoff's Monte Carlo: the prediction's SD "
-              "error (the gated figure, whose magnitude the goal bounds at 10%), its mean error, and our own "
-              "reference's SD against signoff's, which shows how far two 1000-sample Monte Carlos of the same kit lie apart.", "",
-              "| figure | role | own SD | band | stage one | stage two | mean | signoff MC SD | predicted SD | SD error | mean error | own vs signoff |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for load in CS_LOADS:
-        for figure in FIGURES:
-            name = f"cs_{load}_{figure}"
-            band = fitted["bands"][name]
-            row = [name, "fitted" if load in ("open", "10k") else "predicted", f"{band['sd']:.4g}",
-                   f"{100 * band['low']:+.1f} / {100 * band['high']:+.1f}", f"{100 * checked['one'][name]:+.2f}",
-                   f"{100 * checked['two'][name]:+.2f}", f"{100 * fitted['means'][name]:+.3f}"]
-            if signoff:
-                item = signoff[name]
-                row += [f"{item['mc_sd']:.4g}", f"{item['sd']:.4g}", f"{100 * (item['sd'] / item['mc_sd'] - 1):+.2f}",
-                        f"{100 * (item['mean'] / item['mc_mean'] - 1):+.3f}", f"{100 * (band['sd'] / item['mc_sd'] - 1):+.2f}"]
-            else:
-                row += ["not run"] * 5
-            lines.append("| " + " | ".join(row) + " |")
-    if signoff:
-        worst = max(signoff.items(), key=lambda pair: pair[1]["sd_error_pct"])
-        means = max(item["mean_error_pct"] for item in signoff.values())
-        lines += ["", f"The largest SD error against signoff's Monte Carlo is {worst[1]['sd_error_pct']:.2f}% ({worst[0]}), "
-                  f"inside the 10% gate. Against the paper's 5% second stage, {sum(item['sd_error_pct'] <= 5 for item in signoff.values())} "
-                  f"of {len(signoff)} figures are within 5%. The largest mean error is {means:.3f}%, against the paper's claim of under 1%."]
-    else:
-        lines += ["", "signoff was not run for this record, so the independent comparison is missing."]
-    lines += ["", "## Run times", "", "| step | decks | wall | CPU |", "|---|---|---|---|",
-              f"| reference, 6 loads x {reference['samples']} samples | {reference['decks']} | {reference['wall_seconds']:.0f} s | {reference['cpu_seconds']:.0f} s |",
-              f"| fit, {fitted['evaluations']} evaluations and 2 checks | - | {fitted['wall_seconds']:.0f} s | {fitted['cpu_seconds']:.0f} s |"]
-    if signoff_seconds is not None:
-        lines.append(f"| signoff spec check (1000-sample Monte Carlo, 20,000-sample prediction, own check) | - | {signoff_seconds:.0f} s | - |")
-    lines += [f"| {step} | {decks} | {wall} | {cpu} |" for step, decks, wall, cpu in budget]
-    lines += ["", f"Wall times are with {cores} ngspice workers at once, one thread a run, on {platform.machine()}.", ""]
-    lines += ["## Runs", "",
-              f"Every figure above comes from {run}: `swems fit {flavour} {key_geometry(key)} --card "
-              f"build/cards/{flavour}.toml` (reference base seed {reference['seed']}, chunk k seeded base plus k, "
-              f"stand-in draw seed 2000) and then `signoff run signoff/swems.toml` (its own seeds, prediction seed 3000). "
-              "The report was written by `python -m swems.report` from their records."
-              + (" The run-time rows after the signoff spec check were measured apart, as each says." if budget else ""), ""]
-    return "\n".join(lines)
-
-
-def runs_of_seed(record, seed):
-    """The reference and fit records of one reference seed, from a run record keyed by step and seed."""
-    found = {}
-    for step in ("reference", "fit"):
-        table = record.get(step)
-        if not isinstance(table, dict) or str(seed) not in table:
-            seeds = ", ".join(sorted(table)) if isinstance(table, dict) else "none"
-            raise ReportError(f"the run record holds no {step} of seed {seed}; it has {seeds}")
+def run_of(folder, flavour, key, seed):
+    """The fit record of one card entry, by the entry's reference seed, and its reference record or None."""
+    path = Path(folder, f"{flavour}_{key}.json")
+    record = read_json(path, f"run record of {flavour} {key}")
+    found = {"path": str(path)}
+    for step, needs in (("reference", REFERENCE_NEEDS), ("fit", FIT_NEEDS)):
+        table = record.get(step, {})
+        if not isinstance(table, dict):
+            raise ReportError(f"{path}: {step} is not a table of seeds")
+        # a fit that finds the reference file already written records no reference step
+        if step == "reference" and not table:
+            found[step] = None
+            continue
+        if str(seed) not in table:
+            seeds = ", ".join(sorted(table)) or "none"
+            raise ReportError(f"{path} holds no {step} of reference seed {seed}; it has {seeds}")
+        _need(table[str(seed)], needs, f"{path}: {step} of seed {seed}")
         found[step] = table[str(seed)]
     return found
+
+
+def check_same_run(entry, fit, where):
+    """Refuses a card entry and a fit record of the same seed that come from different runs."""
+    checked = fit["checked"]["two"]
+    differ = [name for name, pct in entry["stage_two_pct"].items()
+              if name not in checked or abs(100 * checked[name] - pct) > max(CARD_DECIMALS_PCT, CARD_DIGITS * abs(pct))]
+    if differ or entry["evaluations"] != fit["evaluations"]:
+        shown = differ[0] if differ else "the evaluation count"
+        raise ReportError(f"{where}: the card entry and the fit record come from different runs ({shown} differs)")
+
+
+def records_without_entry(folder, entries):
+    """{(flavour, key): record} of the run records in the folder that no card entry names."""
+    found = {}
+    for path in sorted(Path(folder).glob("*.json")):
+        match = RECORD_NAME.match(path.name)
+        if not match or path.name.startswith("perf_"):
+            continue
+        name = (match["flavour"], match["key"])
+        if name not in entries:
+            found[name] = read_json(path, "run record") | {"path": str(path)}
+    return found
+
+
+def read_perf(folder):
+    """The perf records in the folder, by file name."""
+    found = []
+    for path in sorted(Path(folder).glob("perf_*.json")):
+        record = read_json(path, "perf record")
+        _need(record, PERF_NEEDS, str(path))
+        for step in ("reference", "brute"):
+            _need(record[step], ("cpu_seconds", "decks"), f"{path}: {step}")
+            _number(record[step]["cpu_seconds"], f"{path}: {step} cpu_seconds")
+        if record["reference"]["cpu_seconds"] <= 0:
+            raise ReportError(f"{path}: the reference took {record['reference']['cpu_seconds']} s of CPU, so no ratio")
+        found.append(record | {"path": str(path)})
+    return found
+
+
+def signoff_geometry(report, key, served, path):
+    """{BENCH_FIGURE: {field: value or None}} of one geometry in signoff's report.json.
+
+    Each group of rows (Monte Carlo, prediction, law) is there whole or not at all, and every row is a number."""
+    figures = report["figures"]
+    if not any(name.startswith((f"spec.{key}.", f"{key}.")) for name in figures):
+        raise ReportError(f"{path} has no rows of {key}")
+    groups = {"monte carlo": {"mc_sd": "spec.{row}.mc_sd", "mc_mean": "spec.{row}.mc_mean"},
+              "prediction": {"sd": "spec.{row}.sd", "mean": "spec.{row}.mean", "sd_error_pct": "{row}.sd_error_pct",
+                             "mean_error_pct": "{row}.mean_error_pct"},
+              "law": {"law_sd": "spec.{row}.law_sd", "law_sd_error_pct": "{row}.law_sd_error_pct"}}
+    found = {}
+    for name in served:
+        for figure in benches.bench(name).figures:
+            row, values = f"{key}.{name}_{figure}", {}
+            for group, fields in groups.items():
+                names = {field: pattern.format(row=row) for field, pattern in fields.items()}
+                present = [source for source in names.values() if source in figures]
+                if present and len(present) < len(names):
+                    missing = [source for source in names.values() if source not in figures]
+                    raise ReportError(f"{path} has the {group} rows of {row} without {', '.join(missing)}")
+                for field, source in names.items():
+                    values[field] = _number(figures[source], f"{path}: {source}") if present else None
+            found[f"{name}_{figure}"] = values
+    return found
+
+
+def read_signoff(path, entries):
+    """(report, {(flavour, key): rows}) of every card entry."""
+    report = read_json(path, "signoff report")
+    _need(report, ("name", "verdict", "figures", "checks"), str(path))
+    if not isinstance(report["figures"], dict):
+        raise ReportError(f"{path}: figures is not a table")
+    spec = report["checks"].get("spec") if isinstance(report["checks"], dict) else None
+    if not isinstance(spec, dict) or "seconds" not in spec:
+        raise ReportError(f"{path} has no spec check with its seconds")
+    seconds = _number(spec["seconds"], f"{path}: seconds of the spec check")
+    rows = {}
+    for (flavour, key), entry in entries.items():
+        served = {*entry["fit_benches"].split(","), *entry["benches"].split(",")}
+        ordered = [name for name in benches.BENCHES if name in served] + sorted(served - set(benches.BENCHES))
+        rows[(flavour, key)] = signoff_geometry(report, f"{flavour}_{key}", ordered, path)
+    return report | {"path": str(path), "spec_seconds": seconds}, rows
+
+
+# figures
+
+def worst(errors):
+    """(name, error) of the largest magnitude; the first of equal ones."""
+    if not errors:
+        raise ReportError("no error to pick the worst of")
+    best = None
+    for name, error in errors.items():
+        if best is None or abs(error) > abs(best[1]):
+            best = (name, error)
+    return best
+
+
+def within(errors, bound):
+    return sum(abs(error) <= bound for error in errors)
+
+
+def kit_a_vt(entry):
+    """A_vt in mV um that the kit's own threshold sigma would give: sigma_vth_kit times sqrt(2 W L)."""
+    return cards.pair_sigma(entry["sigma_vth_kit_mv"], entry["w"], entry["l"])
+
+
+def gate_run(variance_shares, coupling, where):
+    """(drain coupling, shares) of the gate source's one-source run whose coupling is nearest the card's."""
+    runs = {}
+    for key, shares in variance_shares.items():
+        words = key.split()
+        if words == ["sigma_vgs"]:
+            runs[0.0] = shares
+        elif words[:2] == ["sigma_vgs", "coupled"]:
+            try:
+                runs[float(words[2])] = shares
+            except (ValueError, IndexError):
+                raise ReportError(f"{where}: variance share {key!r} names no drain coupling") from None
+    if not runs:
+        raise ReportError(f"{where}: no variance share of sigma_vgs")
+    nearest = min(runs, key=lambda value: abs(value - coupling))
+    return nearest, runs[nearest]
+
+
+def source_shares(variance_shares, scales, sigmas, where, coupling=0.0):
+    """{figure: {source: share of the predicted variance}} of the figures that every used source's run covers.
+
+    variance_shares holds each figure's variance with one source at its scale, so a source at sigma adds that
+    variance times (sigma / scale) squared, and the variances of the sources add. The gate source's run is the one
+    at the drain coupling nearest the card's."""
+    used = {source: sigmas[source] for source in SOURCES if sigmas.get(source, 0) > 0}
+    if not used:
+        raise ReportError(f"{where}: every sigma is zero, so there is no variance to share")
+    runs = {source: variance_shares.get(source) for source in used}
+    if "sigma_vgs" in used:
+        runs["sigma_vgs"] = gate_run(variance_shares, coupling, where)[1]
+    missing = [source for source in used if runs[source] is None or source not in scales]
+    if missing:
+        raise ReportError(f"{where}: no variance share or scale of {', '.join(missing)}, which the card uses")
+    names = set.intersection(*(set(shares) for shares in runs.values()))
+    found = {}
+    for name in sorted(names):
+        parts = {}
+        for source, sigma in used.items():
+            scale = _number(scales[source], f"{where}: scale of {source}")
+            variance = _number(runs[source][name], f"{where}: share of {source} in {name}")
+            parts[source] = variance * (sigma / scale) ** 2
+        total = sum(parts.values())
+        if total <= 0:
+            raise ReportError(f"{where}: {name} has no predicted variance")
+        found[name] = {source: parts.get(source, 0.0) / total for source in SOURCES}
+    return found
+
+
+# text
+
+def geometry_text(w, l):
+    return f"{w:g}/{l:g}"
 
 
 def key_geometry(key):
@@ -137,35 +264,417 @@ def key_geometry(key):
     return f"{w.replace('p', '.')}/{l.replace('p', '.')}"
 
 
-def main(argv=None):
-    import argparse
-    import tomllib
+def _pct(value, digits=2):
+    return "-" if value is None else f"{100 * value:+.{digits}f}"
 
-    parser = argparse.ArgumentParser(prog="python -m swems.report")
-    parser.add_argument("flavour")
-    parser.add_argument("key", help="geometry key, such as w1_l0p15")
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--seed", type=int, default=1000, help="base seed of the reference that the fit used (default 1000)")
-    parser.add_argument("--out", default=None)
-    parser.add_argument("--run", default="`make test`", help="words naming the run, such as the commit it ran on")
-    parser.add_argument("--budget", action="append", default=[],
-                        help="an extra run-time row, 'step;decks;wall;CPU', for figures measured apart")
+
+def _table(head, rows):
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    return lines + ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+
+
+class Geometry:
+    """One card entry with its run record and signoff rows."""
+
+    def __init__(self, flavour, key, entry, runs, signoff=None):
+        self.flavour, self.key, self.entry, self.runs, self.signoff = flavour, key, entry, runs, signoff
+        self.fit, self.reference = runs["fit"], runs["reference"]
+        self.fitted = entry["fit_benches"].split(",")
+        self.served = list(dict.fromkeys([*self.fitted, *entry["benches"].split(",")]))
+        self.left_out = entry.get("left_out", {})
+        sigmas = {source: entry[field] for source, field in CARD_SIGMAS.items()}
+        self.coupling = entry.get("id_per_vgs", 0.0)
+        self.shares = source_shares(self.fit["variance_shares"], self.fit["scales"], sigmas, runs["path"],
+                                    self.coupling)
+        self.gate_coupling = (gate_run(self.fit["variance_shares"], self.coupling, runs["path"])[0]
+                              if sigmas["sigma_vgs"] > 0 else None)
+        bands = self.fit["bands"]
+        self.names = [f"{name}_{figure}" for name, spec in benches.BENCHES.items()
+                      if any(f"{name}_{figure}" in bands for figure in spec.figures) for figure in spec.figures]
+        for name in self.names:
+            if name not in self.fit["bands"]:
+                raise ReportError(f"{runs['path']}: no bootstrap band of {name}")
+
+    @property
+    def label(self):
+        return f"{self.flavour} {geometry_text(self.entry['w'], self.entry['l'])}"
+
+    def role(self, bench):
+        if bench in self.fitted:
+            return "fit"
+        if bench in self.left_out:
+            return "left out"
+        return "predicted" if bench in self.served else "not served"
+
+    def served_names(self):
+        return [name for name in self.names if self.role(name.rsplit("_", 1)[0]) in ("fit", "predicted")]
+
+    def stage_two(self):
+        """{figure: own stage-two SD error} of the served figures that the fit checked."""
+        checked = self.fit["checked"]["two"]
+        return {name: checked[name] for name in self.served_names() if name in checked}
+
+    def own_means(self):
+        return {name: self.fit["means"][name] for name in self.served_names() if name in self.fit["means"]}
+
+    def predicted(self, field):
+        """{figure: signoff figure in %} of the figures that signoff's report predicts."""
+        if self.signoff is None:
+            return {}
+        return {name: rows[field] for name, rows in self.signoff.items() if rows[field] is not None}
+
+    def unpredicted(self):
+        if self.signoff is None:
+            return []
+        return [name for name in self.signoff if self.signoff[name]["sd"] is None]
+
+    def misses(self):
+        """(figure, error in %, where) of every figure over its bound, from the fit's record and from signoff."""
+        found = [(name, 100 * error, f"{kind}, own reference") for name, error, kind in self.fit["misses"]]
+        for field, what in (("sd_error_pct", "prediction against signoff"),
+                            ("law_sd_error_pct", "law against signoff")):
+            found += [(name, error, what) for name, error in self.predicted(field).items() if error > GATE_PCT]
+        return found
+
+
+def design_lines():
+    return [
+        "## Design", "",
+        "Each flavour and geometry sits in the paper's benches: a common-source stage with R_D of 100 ohm, 1k, 10k, "
+        "100k, 1 Mohm and open (cs_100 to cs_open), the same stage of 1, 2, 4 and 8 unit devices in parallel "
+        "(par1 to par8), a source follower (sf) and a common gate (cg), both fed by an ideal current source, and a "
+        "five-transistor OTA (ota5) whose mirror is the complement flavour at 1/0.15. Every bench gives gm, Rout and "
+        "Av at 1 kHz, and the OTA also its input offset. Each device is biased where gm/Id times the kit's threshold "
+        "sigma is 0.2, with gm/Id held to 15 /V at most. The reference is 1000 samples of the kit's own mismatch "
+        "Monte Carlo with fixed seeds, and its SDs carry a 95% bootstrap band.",
+        "",
+        "The stand-in puts three Gaussian sources on each device: sigma_l on the channel length, sigma_vgs in series "
+        "with the gate and sigma_id as a share of the drain current. A drain share of id_per_vgs per volt also follows "
+        "the gate source, because the kit's threshold shift moves mobility too, which a gate source alone misses in "
+        "strong inversion. Stage one raises sigma_l alone until the Av SD error of the fit benches (cs_open, cs_10k, "
+        "sf, cg) is under 10%, its bisection closes or sigma_l reaches its bound. Stage two fits the variances of "
+        "sigma_l and sigma_vgs and the drain coupling by least squares, and adds sigma_id only where a kept fit figure "
+        "stays above 5%. An sf or cg bench that the sources can't bring within the acceptance (3% at the cell "
+        "geometries, 3.5% elsewhere) leaves the fit and the card. The cs fit benches always stay, and a predicted "
+        "bench over 3.5% leaves the card as well. Both stages are checked against the own reference with the kit's "
+        "threshold draws paired into the gate source, so their errors show the model's bias with little sampling "
+        "error. The signoff run then compares fresh stand-in samples of each served bench with its own 1000-sample "
+        "Monte Carlo of the committed deck, and gates each SD at 10%.",
+        "",
+        "The share columns split each figure's predicted variance among the sources. Stage two's linear start runs "
+        "each source alone at a scale (sigma_l at its bound, sigma_vgs at the kit's threshold sigma, sigma_id at 1%), "
+        "and a source at sigma adds that variance times (sigma / scale) squared. The gate source's run is the one at "
+        "the drain coupling nearest the card's, which each geometry names. The linear start runs the fit benches, "
+        "some of its runs only those kept, so a figure that lacks the run of a source has no shares.",
+        "",
+    ]
+
+
+def flavour_lines(flavour, card, geometries):
+    lines = [f"## {flavour}", "",
+             f"Card `{card['path']}`. A_vt is the pair coefficient of the fitted sigma_vgs, and the kit's A_vt is "
+             "its threshold sigma times sqrt(2 W L).", ""]
+    rows = []
+    for geometry in geometries:
+        entry = geometry.entry
+        left = ", ".join(f"{name} ({text})" for name, text in geometry.left_out.items()) or "none"
+        rows.append([geometry_text(entry["w"], entry["l"]), f"{entry['vgs']:.3f}", f"{entry['sigma_l_nm']:.4g}",
+                     f"{entry['sigma_vgs_mv']:.4g}", f"{entry['sigma_id']:.4g}", f"{geometry.coupling:.4g}",
+                     f"{entry['sigma_vth_kit_mv']:.4g}",
+                     f"{entry['a_vt_mv_um']:.4g}", f"{kit_a_vt(entry):.4g}", entry["evaluations"],
+                     entry["fit_benches"].replace(",", ", "), left])
+    lines += _table(["W/L (um)", "abs VGS (V)", "sigma_l (nm)", "sigma_vgs (mV)", "sigma_id", "id_per_vgs (/V)",
+                     "kit sigma_vth (mV)",
+                     "A_vt (mV um)", "kit A_vt (mV um)", "evaluations", "fit benches", "left out"], rows)
+    laws = card.get("law", {})
+    if laws:
+        lines += ["", f"Scaling law of the card, from `swems law {flavour}`: sigma_vgs = k_vgs times the kit's sigma, "
+                      "sigma_l = A_l / sqrt(W).", ""]
+        rows = []
+        for key, table in sorted(laws.items(), key=lambda pair: pair[1]["lmin_um"]):
+            held = (f"{table['held_out_w']:g}", f"{table['held_out_sigma_vgs_mv']:.4g}",
+                    f"{table['held_out_fit_sigma_vgs_mv']:.4g}") if "held_out_w" in table else ("none", "-", "-")
+            rows.append([f"{table['lmin_um']:g} to {table['lmax_um']:g}", f"{table['k_vgs']:.4g}",
+                         f"{table['a_l_nm_um']:.4g}", f"{table['sigma_id']:.4g}", table["widths"].replace(",", ", "),
+                         *held])
+        lines += _table(["L bin (um)", "k_vgs", "A_l (nm um^0.5)", "sigma_id", "widths (um)", "held-out W (um)",
+                         "its sigma_vgs by the law (mV)", "its fitted sigma_vgs (mV)"], rows)
+    return lines + [""]
+
+
+def geometry_lines(geometry, signoff_name):
+    entry, fit = geometry.entry, geometry.fit
+    drain = "entered" if entry.get("sigma_id_used") else "stayed out"
+    lines = [f"### {geometry.label}", "",
+             f"From `{entry['run']}` on reference seed {entry['reference_seed']} ({entry['samples']} samples a "
+             f"bench, chunk k seeded {entry['reference_seed']} + k) with stand-in draw seed {entry['draw_seed']}, at "
+             f"abs VGS {entry['vgs']:.3f} V. Stage one: {entry['stage_one_note']}. Stage two: "
+             f"{entry['stage_two_note']} "
+             f"({entry['evaluations']} evaluations in all). sigma_id {drain}, because {entry['sigma_id_reason']}."]
+    if geometry.gate_coupling is not None:
+        lines[-1] += (f" The gate shares come from its run at a drain coupling of {geometry.gate_coupling:.4g} /V, "
+                      f"and the card's is {geometry.coupling:.4g} /V.")
+    if geometry.signoff is not None:
+        lines[-1] += f" The signoff columns are from `signoff run signoff/{signoff_name}.toml`."
+    lines.append("")
+    head = ["figure", "role", "reference SD", "band (%)", "stage one (%)", "stage two (%)", "mean (%)",
+            "shares l / vgs / id (%)"]
+    with_law = any(rows["law_sd"] is not None for rows in (geometry.signoff or {}).values())
+    if geometry.signoff is not None:
+        head += ["signoff SD error (%)", "signoff mean error (%)"] + (["law SD error (%)"] if with_law else [])
+    rows = []
+    for name in geometry.names:
+        band = fit["bands"][name]
+        shares = geometry.shares.get(name)
+        row = [name, geometry.role(name.rsplit("_", 1)[0]), f"{band['sd']:.4g}",
+               f"{100 * band['low']:+.1f} / {100 * band['high']:+.1f}", _pct(fit["checked"]["one"].get(name)),
+               _pct(fit["checked"]["two"].get(name)), _pct(fit["means"].get(name), 3),
+               " / ".join(f"{100 * shares[source]:.1f}" for source in SOURCES) if shares else "-"]
+        if geometry.signoff is not None:
+            found = geometry.signoff.get(name)
+            fields = ("sd_error_pct", "mean_error_pct") + (("law_sd_error_pct",) if with_law else ())
+            row += ["-" if found is None or found[field] is None else f"{found[field]:.2f}" for field in fields]
+        rows.append(row)
+    lines += _table(head, rows)
+    lines += [""]
+    if any(name.startswith("ota5_") for name in geometry.names):
+        lines += ["The fit runs no OTA, because its stand-in needs the mirror's card entry, so the OTA rows have no "
+                  "stage errors of their own.", ""]
+    missing = geometry.unpredicted()
+    if missing:
+        lines += [f"The signoff report holds no prediction of {', '.join(missing)}.", ""]
+    misses = geometry.misses()
+    if misses:
+        lines += [f"Figures over their bound ({PREDICTED_ACCEPT_PCT:g}% on the own reference, {GATE_PCT:g}% against "
+                  "signoff):", ""]
+        rows = [[name, f"{error:+.2f}", where] for name, error, where in misses]
+        lines += _table(["figure", "SD error (%)", "where"], rows)
+    else:
+        lines += ["No figure is over its bound."]
+    return lines + [""]
+
+
+def paper_lines(geometries, signoff):
+    lines = ["## Against the paper", "",
+             f"The paper's second stage reaches {PAPER_STAGE_TWO_PCT:g}% on SDs and claims means within "
+             f"{PAPER_MEAN_PCT:g}%. The counts are of the served figures (fit and predicted benches). The own columns "
+             "are the fit's stage-two check against the own reference."]
+    if signoff is not None:
+        lines[-1] += " The signoff columns are the prediction against signoff's Monte Carlo."
+        if any(geometry.predicted("mean_error_pct").keys() & {"ota5_offset"} for geometry in geometries):
+            lines[-1] += " The OTA offset sits near zero, so its relative mean error is left out of the mean count."
+    lines.append("")
+    head = ["flavour", "W/L (um)", "own SD within 5%", "worst own SD (%)", "own means within 1%", "worst own mean (%)"]
+    if signoff is not None:
+        head += ["signoff SD within 5%", "worst signoff SD (%)", "signoff means within 1%", "worst signoff mean (%)",
+                 "worst law SD (%)"]
+    rows = []
+    for geometry in geometries:
+        two, means = geometry.stage_two(), geometry.own_means()
+        row = [geometry.flavour, geometry_text(geometry.entry["w"], geometry.entry["l"])]
+        for values, bound in ((two, PAPER_STAGE_TWO_PCT), (means, PAPER_MEAN_PCT)):
+            if values:
+                name, error = worst(values)
+                count = within([100 * value for value in values.values()], bound)
+                digits = 2 if bound == PAPER_STAGE_TWO_PCT else 3
+                row += [f"{count} of {len(values)}", f"{100 * error:+.{digits}f} ({name})"]
+            else:
+                row += ["none", "-"]
+        if signoff is not None:
+            sds = geometry.predicted("sd_error_pct")
+            means = {name: value for name, value in geometry.predicted("mean_error_pct").items()
+                     if not name.endswith("_offset")}
+            laws = geometry.predicted("law_sd_error_pct")
+            for values, bound in ((sds, PAPER_STAGE_TWO_PCT), (means, PAPER_MEAN_PCT)):
+                if values:
+                    name, error = worst(values)
+                    row += [f"{within(values.values(), bound)} of {len(values)}", f"{error:.2f} ({name})"]
+                else:
+                    row += ["none", "-"]
+            if laws:
+                name, error = worst(laws)
+                row.append(f"{error:.2f} ({name})")
+            else:
+                row.append("-")
+        rows.append(row)
+    return lines + _table(head, rows) + [""]
+
+
+def unfitted_lines(records):
+    """Run records that no card entry names: fits that missed, or references without a fit."""
+    if not records:
+        return []
+    rows = []
+    for (flavour, key), record in sorted(records.items()):
+        fits = record.get("fit") if isinstance(record.get("fit"), dict) else {}
+        if not fits:
+            rows.append([flavour, key_geometry(key), ", ".join(sorted(record.get("reference", {}))) or "none",
+                         "no fit record"])
+        for seed, fit in sorted(fits.items()):
+            misses = fit.get("misses") if isinstance(fit, dict) else None
+            if not isinstance(misses, list):
+                raise ReportError(f"{record['path']}: fit of seed {seed} lacks misses")
+            text = ", ".join(f"{name} {100 * error:+.2f}% ({kind})" for name, error, kind in misses) or "none recorded"
+            rows.append([flavour, key_geometry(key), seed, text])
+    return (["## Run records without a card entry", "",
+             "These records name no card entry: a fit that missed on a bench that it kept writes no entry, and a "
+             "reference alone has no fit yet.", ""]
+            + _table(["flavour", "W/L (um)", "reference seed", "figures over the acceptance"], rows) + [""])
+
+
+def performance_lines(geometries, perf, deck_cpu, report, signoff_name):
+    lines = ["## Performance", ""]
+    if perf:
+        lines += ["`python -m swems.perf FLAVOUR W/L` runs every bench of the reference on an empty cache, then the "
+                  "same number of samples as brute force, one deck a sample on the kit's full library with ngspice's "
+                  f"own mismatch (reference chunk k seeded {reference_module.BASE_SEED} + k, brute-force sample k "
+                  f"seeded {BRUTE_SEED} + k).", ""]
+        rows = []
+        for record in perf:
+            ratio = record["brute"]["cpu_seconds"] / record["reference"]["cpu_seconds"]
+            rows.append([record["flavour"], geometry_text(record["w"], record["l"]), record["samples"],
+                         record["reference"]["decks"], f"{record['reference']['cpu_seconds']:.0f}",
+                         record["brute"]["decks"], f"{record['brute']['cpu_seconds']:.0f}", f"{ratio:.1f}"])
+        lines += _table(["flavour", "W/L (um)", "samples", "reference decks", "reference CPU (s)", "brute-force decks",
+                         "brute-force CPU (s)", "brute force over reference"], rows)
+    else:
+        lines += ["The reference against the brute force is not measured yet (no perf record in the runs folder)."]
+    lines.append("")
+    if deck_cpu:
+        rows = [[key, f"{seconds:.0f}", f"{seconds / MONTE_CARLO_SAMPLES:.2f}",
+                 f"{100 * seconds / CI_BUDGET_SECONDS:.0f}"] for key, seconds in deck_cpu.items()]
+        lines += [f"CPU of one signoff deck at {MONTE_CARLO_SAMPLES} samples, as given to the writer, against the "
+                  f"plan's {PLAN_DECK_SECONDS} s a sample for the six-copy cs deck and CI's "
+                  f"{CI_BUDGET_SECONDS // 60} minutes of CPU:", ""]
+        lines += _table(["deck", "CPU (s)", "CPU a sample (s)", "share of CI's CPU (%)"], rows)
+    else:
+        lines += [f"One signoff deck at {MONTE_CARLO_SAMPLES} samples: not measured yet."]
+    if report is not None:
+        lines += ["", f"The whole spec check of `signoff run signoff/{signoff_name}.toml`, every deck's Monte Carlo "
+                      f"and every command bench, took {report['spec_seconds']:.0f} s of wall time."]
+    lines += ["", "CPU of the fits, from their run records. A run served from the deck cache adds no CPU. A fit that "
+                  "read a reference file already written records no reference step, so its reference has no figures "
+                  "here.", ""]
+    rows = []
+    for geometry in geometries:
+        reference = geometry.reference
+        decks, cpu = ((reference["decks"], f"{reference['cpu_seconds']:.0f}") if reference
+                      else ("not in the run record", "not in the run record"))
+        rows.append([geometry.flavour, geometry_text(geometry.entry["w"], geometry.entry["l"]), decks, cpu,
+                     geometry.fit["evaluations"], f"{geometry.fit['cpu_seconds']:.0f}"])
+    lines += _table(["flavour", "W/L (um)", "reference decks", "reference CPU (s)", "fit evaluations", "fit CPU (s)"],
+                    rows)
+    return lines + [""]
+
+
+def runs_lines(card_table, geometries, perf, report, signoff_name, commit, date, command):
+    lines = ["## Runs", "",
+             f"Commit {commit or 'not given to the writer'}, date {date or 'not given to the writer'}. The report was "
+             f"written by `{command}` from the records of these runs.", ""]
+    rows = [[f"fit of {geometry.label}", f"`{geometry.entry['run']}`",
+             f"reference {geometry.entry['reference_seed']} (chunk k at {geometry.entry['reference_seed']} + k), draws "
+             f"{geometry.entry['draw_seed']}", geometry.runs["path"]] for geometry in geometries]
+    rows += [[f"scaling law of {flavour}", f"`swems law {flavour}`", "none, it fits the card's entries", card["path"]]
+             for flavour, card in sorted(card_table.items()) if card.get("law")]
+    rows += [[f"perf of {record['flavour']} {geometry_text(record['w'], record['l'])}",
+              f"`python -m swems.perf {record['flavour']} {geometry_text(record['w'], record['l'])}`",
+              f"reference {reference_module.BASE_SEED} (chunk k at {reference_module.BASE_SEED} + k), brute force "
+              f"{BRUTE_SEED} + k", record["path"]] for record in perf]
+    if report is not None:
+        rows.append(["signoff", f"`signoff run signoff/{signoff_name}.toml`, verdict {report['verdict']}",
+                     "signoff's own Monte Carlo seeds; the prediction's as `swems predict` sets them", report["path"]])
+    return lines + _table(["run", "command", "seeds", "record"], rows) + [""]
+
+
+def render(card_table, geometries, records=None, report=None, perf=(), deck_cpu=None, commit=None, date=None,
+           command="python -m swems.report"):
+    signoff_name = report["name"] if report is not None else None
+    known = {f"{geometry.flavour}_{geometry.key}" for geometry in geometries}
+    unknown = [key for key in (deck_cpu or {}) if key not in known]
+    if unknown:
+        raise ReportError(f"deck CPU given for {', '.join(unknown)}, which no card entry names")
+    lines = ["# Stand-in mismatch fits of the sky130 device flavours", ""] + design_lines()
+    if report is None:
+        lines += ["No signoff report was given to the writer, so the tables have no signoff columns.", ""]
+    for flavour in sorted(card_table):
+        chosen = [geometry for geometry in geometries if geometry.flavour == flavour]
+        lines += flavour_lines(flavour, card_table[flavour], chosen)
+        for geometry in chosen:
+            lines += geometry_lines(geometry, signoff_name)
+    lines += paper_lines(geometries, report)
+    lines += unfitted_lines(records or {})
+    lines += performance_lines(geometries, perf, deck_cpu or {}, report, signoff_name)
+    lines += runs_lines(card_table, geometries, perf, report, signoff_name, commit, date, command)
+    return "\n".join(lines).rstrip() + "\n"
+
+
+# command
+
+def collect(cards_folder, runs_folder, signoff_path=None):
+    """(cards, geometries, records without an entry, signoff report) read from the files."""
+    card_table = read_cards(cards_folder)
+    entries = {(flavour, key): entry for flavour, card in card_table.items()
+               for key, entry in sorted(card["geometry"].items())}
+    runs = {name: run_of(runs_folder, *name, entry["reference_seed"]) for name, entry in entries.items()}
+    for name, entry in entries.items():
+        check_same_run(entry, runs[name]["fit"], f"{card_table[name[0]]['path']} and {runs[name]['path']}")
+    report, rows = None, {}
+    if signoff_path is not None:
+        report, rows = read_signoff(signoff_path, entries)
+    order = sorted(entries, key=lambda name: (name[0], entries[name]["l"], entries[name]["w"]))
+    geometries = [Geometry(*name, entries[name], runs[name], rows.get(name)) for name in order]
+    return card_table, geometries, records_without_entry(runs_folder, entries), report
+
+
+def _deck_cpu(text):
+    key, _, seconds = text.partition("=")
+    try:
+        value = float(seconds)
+    except ValueError:
+        value = math.nan
+    if not key or not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"want KEY=SECONDS such as nfet_01v8_w1_l0p15=420, not {text!r}")
+    return key, value
+
+
+def _date(text):
+    try:
+        datetime.date.fromisoformat(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"want a date as YYYY-MM-DD, not {text!r}") from None
+    if not re.fullmatch(r"\d{4}-\d{2}-\d{2}", text):
+        raise argparse.ArgumentTypeError(f"want a date as YYYY-MM-DD, not {text!r}")
+    return text
+
+
+def _commit(text):
+    if not re.fullmatch(r"[0-9a-f]{7,40}", text):
+        raise argparse.ArgumentTypeError(f"want a commit hash of 7 to 40 hex digits, not {text!r}")
+    return text
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(prog="python -m swems.report", description=__doc__)
+    parser.add_argument("--cards", default="cards", help="folder of the parameter cards (default cards)")
+    parser.add_argument("--runs", default="build/runs", help="folder of the run and perf records (default build/runs)")
+    parser.add_argument("--signoff", default=None,
+                        help="signoff's report.json, such as build/signoff/release/report.json")
+    parser.add_argument("--commit", type=_commit, default=None, help="commit that the runs were made on")
+    parser.add_argument("--date", type=_date, default=None, help="date of the runs, YYYY-MM-DD")
+    parser.add_argument("--deck-cpu", type=_deck_cpu, action="append", default=[],
+                        help=f"CPU seconds of one signoff deck's {MONTE_CARLO_SAMPLES}-sample Monte Carlo, KEY=SECONDS")
+    parser.add_argument("--out", default="reports/devices.md")
     args = parser.parse_args(argv)
     try:
-        runs = runs_of_seed(_read(Path(args.build, "runs", f"{args.flavour}_{args.key}.json"), "run record"), args.seed)
-        report = _read(Path(args.build, "signoff", "swems", "report.json"), "signoff report")
-        figures = signoff_figures(report, f"{args.flavour}_{args.key}")
-        seconds = report.get("checks", {}).get("spec", {}).get("seconds")
-        card_path = Path(args.build, "cards", f"{args.flavour}.toml")
-        entry = tomllib.loads(card_path.read_text())["geometry"][args.key] if card_path.is_file() else None
-        budget = [tuple(part.strip() for part in row.split(";")) for row in args.budget]
-        if any(len(row) != 4 for row in budget):
-            raise ReportError("a --budget row is 'step;decks;wall;CPU'")
-        text = render(args.flavour, args.key, runs, figures, entry, seconds, run=args.run, budget=budget)
+        card_table, geometries, records, report = collect(args.cards, args.runs, args.signoff)
+        text = render(card_table, geometries, records, report, read_perf(args.runs), dict(args.deck_cpu), args.commit,
+                      args.date, command=" ".join(["python -m swems.report", *argv]))
     except SwemsError as error:
-        print(f"swems report: error: {error}")
+        print(f"swems report: error: {error}", file=sys.stderr)
         return 2
-    out = Path(args.out or Path("reports", f"{args.flavour}.md"))
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(f"wrote {out}")
     return 0

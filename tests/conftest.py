@@ -22,6 +22,13 @@ def render_case(name, **values):
     return _cases.get_template(name).render(**values)
 
 
+def after_control(deck, text):
+    """The deck with text run first inside its .control block."""
+    head, control, tail = deck.partition(".control\n")
+    assert control and ".control" not in tail
+    return head + control + text + tail
+
+
 @pytest.fixture(scope="session")
 def runner(tmp_path_factory):
     return Runner(tmp_path_factory.mktemp("build"), workers=2, progress=False)
@@ -40,6 +47,11 @@ def device():
 @pytest.fixture(scope="session")
 def vgs(device, runner):
     return device.bias(runner)
+
+
+@pytest.fixture(scope="session")
+def bias(device, runner, vgs):
+    return device.bench_bias(runner, vgs)
 
 
 @pytest.fixture(scope="session")

@@ -8,13 +8,15 @@ import pytest
 
 from conftest import ROOT
 from swems import files
+from swems.benches import BENCHES
 from swems.mismatch import card, reference
 from swems.spice import runner as spice
 from test_card import ENTRY
 
 
 def _swems(build, *words):
-    return subprocess.Popen([sys.executable, "-m", "swems", "--build", str(build), "--quiet", "-j", "2", *words], cwd=ROOT,
+    # one worker each, because two run at once
+    return subprocess.Popen([sys.executable, "-m", "swems", "--build", str(build), "--quiet", "-j", "1", *words], cwd=ROOT,
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, stdin=subprocess.DEVNULL)
 
 
@@ -26,12 +28,13 @@ def test_two_references_at_once_stay_whole(tmp_path, seeds):
     for process in processes:
         said, error = process.communicate(timeout=600)
         assert process.returncode == 0, error
-        assert said.startswith("20 samples at each of 6 loads of nfet_01v8 W/L = 1/0.15")
+        assert said.startswith(f"20 samples of each of {len(BENCHES)} benches of nfet_01v8 W/L = 1/0.15")
 
     for seed in set(seeds):
         path = build / "reference" / reference.file_name("nfet_01v8", "w1_l0p15", seed, 20)
         samples = reference.load(path)
-        assert len(samples) == 6 * 20
+        assert len(samples) == len(BENCHES) * 20
+        assert sorted(set(samples["bench"])) == sorted(BENCHES)
         assert set(samples["seed"] - samples["chunk"]) == {seed}
     record = json.loads((build / "runs" / "nfet_01v8_w1_l0p15.json").read_text())
     assert sorted(record["reference"]) == sorted({str(seed) for seed in seeds})

@@ -67,9 +67,11 @@ def test_unwidened_file_has_no_model_below_minimum(fresh_runner, kit_path, secti
     with pytest.raises(RunError):
         fresh_runner.run(deck(".include models.spice", [0.14], None),
                          library.model_file(kit_path, sections[1], ["nfet_01v8"], widen=False), ["id0"])
-    logs = list((fresh_runner.build / "failed").glob("*/ngspice.log"))
-    assert len(logs) == 1
-    assert "could not find a valid modelname" in logs[0].read_text()
+    kept = list((fresh_runner.build / "failed").iterdir())
+    assert len(kept) == 1
+    # ngspice writes its model errors to stderr, which the runner keeps apart from the printed values
+    assert "could not find a valid modelname" in (kept[0] / "ngspice.err").read_text()
+    assert "could not find a valid modelname" not in (kept[0] / "ngspice.log").read_text()
 
 
 @pytest.mark.spice

@@ -1,18 +1,25 @@
 import functools
 import math
+import types
 
 import numpy as np
+import pandas as pd
 import pytest
 
 from conftest import render_case
+from swems.benches import FIGURES, FIT_BENCHES
 from swems.kit import library, threshold
 from swems.kit.library import KitError
 from swems.mismatch import fit
-from test_fit import DEVICE, Stub, reference_for
+from swems.mismatch.reference import ReferenceError
+from swems.mismatch.standin import Sources
 
 W, L = 1, 0.15
 DRAWS = 100
 SEED = 5000
+DEVICE = types.SimpleNamespace(sigma_vth=0.0204, label="stub device")
+# SD weights of (sigma_l, sigma_vgs) per figure
+WEIGHTS = {"gm": (2.0, 1.0), "rout": (5.0, 0.2), "av": (5.0, 0.5)}
 
 
 @functools.cache
@@ -32,6 +39,33 @@ def kit_draws(runner, flavour):
     return np.array([values[name] for name in names])
 
 
+def made_up(sources, figure):
+    length, gate = WEIGHTS[figure]
+    return math.hypot(length * sources.sigma_l, gate * sources.sigma_vgs)
+
+
+def reference_for(spread_of, size=40):
+    """Samples of the fit benches whose figures have the SDs spread_of(figure), with a delvto that alternates."""
+    unit = np.random.default_rng(5).standard_normal(size)
+    unit = (unit - unit.mean()) / unit.std(ddof=1)
+    rows = [{"bench": name, "sample": index, "chunk": chunk, "delvto0": 0.010 if index % 2 else -0.030,
+             **{figure: 1 + spread_of(figure) * unit[index] for figure in FIGURES}}
+            for chunk, name in enumerate(FIT_BENCHES) for index in range(size)]
+    return pd.DataFrame(rows)
+
+
+class Stub(fit.Fitter):
+    """Fitter whose stand-in SDs come from a formula, so a whole fit runs without ngspice."""
+
+    def __init__(self, **options):
+        truth = Sources(sigma_l=2.5, sigma_vgs=24.48)
+        bias = types.SimpleNamespace(vgs=0.8)
+        super().__init__(None, DEVICE, bias, reference_for(lambda figure: made_up(truth, figure)), **options)
+
+    def spreads(self, sources, names, label):
+        return {(name, figure): (float(f"{made_up(sources, figure):.5g}"), 1.0) for name in names for figure in FIGURES}
+
+
 # conversion by hand
 
 def test_gate_draws_by_hand():
@@ -42,21 +76,28 @@ def test_gate_draws_by_hand():
 @pytest.mark.parametrize("nominal", [None, math.nan])
 def test_paired_fit_refuses_a_missing_nominal(nominal):
     with pytest.raises(fit.FitError, match="need the nominal delvto of stub device"):
-        fit.Fitter(None, DEVICE, 0.8, reference_for(lambda figure: 1.0), paired=True, nominal_delvto=nominal)
+        fit.Fitter(None, DEVICE, None, reference_for(lambda figure: 1.0), paired=True, nominal_delvto=nominal)
 
 
 def test_paired_fit_takes_the_nominal_off():
     samples = reference_for(lambda figure: 1.0)
-    samples["delvto"] = np.where(samples["sample"] % 2, 0.010, -0.030)
-    fitter = fit.Fitter(None, DEVICE, 0.8, samples, paired=True, nominal_delvto=-0.010)
-    for load in ("open", "10k"):
-        part = samples[samples["load"] == load].sort_values("sample")
-        assert fitter.draws[load]["sigma_vgs"] == pytest.approx(-(part["delvto"] + 0.010) / DEVICE.sigma_vth)
+    fitter = fit.Fitter(None, DEVICE, None, samples, paired=True, nominal_delvto=-0.010)
+    for name in FIT_BENCHES:
+        part = samples[samples["bench"] == name].sort_values("sample")
+        expected = -(part[["delvto0"]].to_numpy() + 0.010) / DEVICE.sigma_vth
+        assert fitter.draws[name]["sigma_vgs"].shape == (40, 1)
+        assert fitter.draws[name]["sigma_vgs"] == pytest.approx(expected)
+
+
+def test_paired_fit_refuses_a_reference_without_delvto():
+    with pytest.raises(ReferenceError, match="lacks delvto of cs_open in delvto0"):
+        fit.Fitter(None, DEVICE, None, reference_for(lambda figure: 1.0).drop(columns="delvto0"), paired=True,
+                   nominal_delvto=-0.010)
 
 
 def test_result_keeps_the_nominal_in_mv():
-    assert Stub(nominal_delvto=-0.014).run().nominal_delvto_mv == pytest.approx(-14.0)
-    assert Stub().run().nominal_delvto_mv is None
+    assert Stub(paired=True, nominal_delvto=-0.014).run().nominal_delvto_mv == pytest.approx(-14.0)
+    assert Stub(paired=False).run().nominal_delvto_mv is None
 
 
 # kit reading without ngspice

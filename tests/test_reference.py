@@ -1,3 +1,4 @@
+import json
 import types
 
 import numpy as np
@@ -26,9 +27,9 @@ def test_chunk_plan_refuses_one_sample():
         chunk_plan(1)
 
 
-def frame(chunks=(0, 1), size=5, seed=3):
+def frame(chunks=(0, 1), size=5, seed=3, bench="cs_open"):
     generator = np.random.default_rng(seed)
-    rows = [{"load": "open", "sample": index, "chunk": chunk, **dict(zip(FIGURES, generator.normal(1, 0.1, 3)))}
+    rows = [{"bench": bench, "sample": index, "chunk": chunk, **dict(zip(FIGURES, generator.normal(1, 0.1, 3)))}
             for chunk in chunks for index in range(size)]
     return pd.DataFrame(rows)
 
@@ -47,17 +48,17 @@ def test_check_refuses_repeated_chunks():
 
 def test_check_refuses_a_short_chunk_that_repeats_a_start():
     samples = frame(chunks=(0,), size=5)
-    samples["delvto"] = np.linspace(-0.02, 0.02, 5)
+    samples["delvto0"] = np.linspace(-0.02, 0.02, 5)
     last = samples.iloc[:1].assign(chunk=1, sample=5, gm=0.5)
     with pytest.raises(ReferenceError, match="chunks 0 and 1 repeat each other"):
         check(pd.concat([samples, last], ignore_index=True))
 
 
-def test_check_refuses_one_seed_at_two_loads():
-    # the loads change av and rout but not the draw itself
+def test_check_refuses_one_seed_at_two_benches():
+    # the benches change the figures but not the draw itself
     samples = frame(chunks=(0, 1))
-    samples["delvto"] = np.tile(np.linspace(-0.02, 0.02, 5), 2)
-    samples.loc[samples["chunk"] == 1, "load"] = "10k"
+    samples["delvto0"] = np.tile(np.linspace(-0.02, 0.02, 5), 2)
+    samples.loc[samples["chunk"] == 1, "bench"] = "par4"
     with pytest.raises(ReferenceError, match="chunks 0 and 1 repeat each other"):
         check(samples)
 
@@ -65,20 +66,20 @@ def test_check_refuses_one_seed_at_two_loads():
 def test_check_refuses_a_figure_without_spread():
     flat = frame()
     flat["rout"] = 1234.5
-    with pytest.raises(ReferenceError, match="rout at R_D open has no spread"):
+    with pytest.raises(ReferenceError, match="rout of cs_open has no spread over 10 samples"):
         check(flat)
 
 
 def test_check_refuses_a_value_that_is_not_finite():
     broken = frame()
     broken.loc[3, "av"] = np.nan
-    with pytest.raises(ReferenceError, match="av at R_D open has a value that is not finite"):
+    with pytest.raises(ReferenceError, match="av of cs_open has a value that is not finite"):
         check(broken)
 
 
 def test_check_refuses_an_empty_frame():
     with pytest.raises(ReferenceError, match="holds no sample"):
-        check(pd.DataFrame(columns=["load", "chunk", *FIGURES]))
+        check(pd.DataFrame(columns=["bench", "chunk", *FIGURES]))
 
 
 def test_check_refuses_a_missing_column():
@@ -86,11 +87,86 @@ def test_check_refuses_a_missing_column():
         check(frame().drop(columns="gm"))
 
 
-RECORD = {"flavour": "nfet_01v8", "w": 1.0, "l": 0.15, "vgs": 0.834, "seed": 1000, "samples": 10, "loads": ["open"]}
+def test_check_refuses_an_unknown_bench():
+    samples = frame()
+    samples.loc[samples["chunk"] == 1, "bench"] = "nope"
+    with pytest.raises(ReferenceError, match="holds unknown benches nope"):
+        check(samples)
+
+
+def with_ota(samples):
+    ota = frame(chunks=(2, 3), seed=4, bench="ota5").assign(offset=np.linspace(-0.01, 0.01, 10))
+    return pd.concat([samples, ota], ignore_index=True)
+
+
+def test_check_passes_an_ota_beside_a_bench_without_offset():
+    check(with_ota(frame()))
+
+
+def test_check_refuses_an_ota_without_offset():
+    with pytest.raises(ReferenceError, match="lacks the columns offset"):
+        check(with_ota(frame()).drop(columns="offset"))
+
+
+def test_check_refuses_an_offset_without_spread():
+    samples = with_ota(frame())
+    samples.loc[samples["bench"] == "ota5", "offset"] = -0.006
+    with pytest.raises(ReferenceError, match="offset of ota5 has no spread"):
+        check(samples)
+
+
+def test_check_refuses_a_non_finite_offset():
+    samples = with_ota(frame())
+    samples.loc[samples.index[-1], "offset"] = np.inf
+    with pytest.raises(ReferenceError, match="offset of ota5 has a value that is not finite"):
+        check(samples)
+
+
+# delvto columns
+
+def ota_rows(devices=4):
+    samples = with_ota(frame())
+    samples["delvto0"] = np.linspace(-0.03, 0.03, len(samples))
+    ota = samples["bench"] == "ota5"
+    for index in range(1, devices):
+        samples.loc[ota, f"delvto{index}"] = np.linspace(-0.02, 0.02, int(ota.sum())) * index
+    return samples
+
+
+def test_delvto_columns_in_device_order():
+    samples = ota_rows()
+    assert reference.delvto_columns(samples, "ota5") == ["delvto0", "delvto1", "delvto2", "delvto3"]
+    assert reference.delvto_columns(samples, "cs_open") == ["delvto0"]
+
+
+def test_delvto_columns_refuse_a_missing_column():
+    with pytest.raises(ReferenceError, match="the reference lacks delvto of ota5 in delvto3"):
+        reference.delvto_columns(ota_rows(devices=3), "ota5")
+    with pytest.raises(ReferenceError, match="lacks delvto of cs_open in delvto0"):
+        reference.delvto_columns(frame(), "cs_open")
+
+
+def test_delvto_columns_refuse_a_gap():
+    samples = ota_rows()
+    samples.loc[samples.index[-1], "delvto2"] = np.nan
+    with pytest.raises(ReferenceError, match="lacks delvto of ota5 in delvto2$"):
+        reference.delvto_columns(samples, "ota5")
+
+
+def test_kit_copies_carry_the_mirror():
+    device = types.SimpleNamespace(flavour="nfet_01v8", w=1, l=0.15,
+                                   mirror=types.SimpleNamespace(flavour="pfet_01v8_hvt", w=1, l=0.15))
+    ota, par = reference.kit_copies(device, "ota5", 1)[0], reference.kit_copies(device, "par8", 3)[2]
+    assert [part.flavour for part in ota.parts + ota.mirror] == ["nfet_01v8"] * 2 + ["pfet_01v8_hvt"] * 2
+    assert all(part.dvgs is None and part.did is None for part in ota.parts + ota.mirror)
+    assert (par.tag, len(par.parts), par.mirror) == ("c2", 8, [])
+
+
+RECORD = {"flavour": "nfet_01v8", "w": 1.0, "l": 0.15, "vgs": 0.834, "seed": 1000, "samples": 10, "benches": ["cs_open"]}
 
 
 def numbered():
-    """Two chunks of five at one load, numbered on through the chunks as a run numbers them."""
+    """Two chunks of five of one bench, numbered on through the chunks as a run numbers them."""
     samples = frame()
     samples["sample"] = range(len(samples))
     return samples
@@ -104,10 +180,13 @@ def saved(tmp_path, samples=None, record=RECORD):
     return path
 
 
-def two_loads():
+def two_benches():
     samples = frame(chunks=(0, 1), size=5)
-    samples.loc[samples["chunk"] == 1, "load"] = "10k"
+    samples.loc[samples["chunk"] == 1, "bench"] = "cs_10k"
     return samples
+
+
+TWO_BENCHES = RECORD | {"benches": ["cs_open", "cs_10k"], "samples": 5}
 
 
 def test_save_load_round_trip(tmp_path):
@@ -117,19 +196,47 @@ def test_save_load_round_trip(tmp_path):
     assert reference.read_record(tmp_path / "samples.csv")["rows"] == 10
 
 
-def test_load_refuses_a_file_one_sample_short_at_one_load(tmp_path):
-    path = saved(tmp_path, two_loads(), RECORD | {"loads": ["open", "10k"], "samples": 5})
+def test_save_load_round_trip_of_two_benches(tmp_path):
+    samples = ota_rows()
+    samples["sample"] = np.tile(range(10), 2)
+    path = saved(tmp_path, samples, RECORD | {"benches": ["cs_open", "ota5"]})
+    loaded = reference.load(path)
+    columns = [*FIGURES, "offset", "delvto0", "delvto3"]
+    assert np.allclose(loaded[columns], samples[columns], rtol=1e-9, equal_nan=True)
+    assert list(loaded["bench"]) == list(samples["bench"])
+    record = reference.read_record(path)
+    assert (record["benches"], record["samples"], record["rows"]) == (["cs_open", "ota5"], 10, 20)
+
+
+def test_load_refuses_a_record_of_loads(tmp_path):
+    path = saved(tmp_path)
+    record = json.loads(path.with_suffix(".json").read_text())
+    record["loads"] = record.pop("benches")
+    path.with_suffix(".json").write_text(json.dumps(record))
+    with pytest.raises(ReferenceError, match="samples.json is not a readable run record: KeyError\\('benches'\\)"):
+        reference.load(path)
+
+
+def test_save_refuses_a_record_without_benches(tmp_path):
+    with pytest.raises(ReferenceError, match="lacks benches"):
+        reference.save(numbered(), tmp_path / "samples.csv", {"samples": 10, "seed": 1000})
+    assert not list(tmp_path.iterdir())
+
+
+def test_load_refuses_a_file_one_sample_short_in_one_bench(tmp_path):
+    path = saved(tmp_path, two_benches(), TWO_BENCHES)
     lines = path.read_text().splitlines(keepends=True)
     path.write_text("".join(lines[:-1]))
-    with pytest.raises(ReferenceError, match=r"samples.csv: R_D 10k holds 4 samples, and its run record says 5"):
+    with pytest.raises(ReferenceError, match=r"samples.csv: cs_10k holds 4 samples, and its run record says 5 "
+                                             r"numbered 0 to 4"):
         reference.load(path)
 
 
 def test_load_refuses_a_file_cut_mid_line(tmp_path):
-    path = saved(tmp_path, two_loads(), RECORD | {"loads": ["open", "10k"], "samples": 5})
+    path = saved(tmp_path, two_benches(), TWO_BENCHES)
     text = path.read_text()
     path.write_text(text[:text.index("\n", 3 * len(text) // 4) - 4])
-    with pytest.raises(ReferenceError, match=r"samples.csv: R_D 10k holds [0-4] samples, and its run record says 5"):
+    with pytest.raises(ReferenceError, match=r"samples.csv: cs_10k holds [0-4] samples, and its run record says 5"):
         reference.load(path)
 
 
@@ -140,11 +247,11 @@ def test_load_refuses_a_file_cut_in_its_last_value(tmp_path):
         reference.load(path)
 
 
-def test_load_refuses_a_file_cut_before_a_load(tmp_path):
-    path = saved(tmp_path, two_loads(), RECORD | {"loads": ["open", "10k"], "samples": 5})
+def test_load_refuses_a_file_cut_before_a_bench(tmp_path):
+    path = saved(tmp_path, two_benches(), TWO_BENCHES)
     lines = path.read_text().splitlines(keepends=True)
     path.write_text("".join(lines[:6]))
-    with pytest.raises(ReferenceError, match="holds the loads open, and its run record names open, 10k"):
+    with pytest.raises(ReferenceError, match="holds the benches cs_open, and its run record names cs_open, cs_10k"):
         reference.load(path)
 
 
@@ -162,7 +269,7 @@ def test_load_refuses_a_changed_value(tmp_path):
 def test_load_names_the_file_of_a_bad_value(tmp_path):
     samples = numbered()
     samples.loc[3, "av"] = np.nan
-    with pytest.raises(ReferenceError, match="samples.csv: av at R_D open has a value that is not finite"):
+    with pytest.raises(ReferenceError, match="samples.csv: av of cs_open has a value that is not finite"):
         reference.load(saved(tmp_path, samples))
 
 
@@ -175,14 +282,14 @@ def test_load_refuses_a_missing_record(tmp_path):
 
 def test_load_refuses_a_garbled_record(tmp_path):
     path = saved(tmp_path)
-    path.with_suffix(".json").write_text('{"samples": 5, "loads": ["open"]')
+    path.with_suffix(".json").write_text('{"samples": 5, "benches": ["cs_open"]')
     with pytest.raises(ReferenceError, match="samples.json is not a readable run record"):
         reference.load(path)
 
 
 def test_save_refuses_a_record_without_counts(tmp_path):
     with pytest.raises(ReferenceError, match="lacks samples"):
-        reference.save(frame(), tmp_path / "samples.csv", {"loads": ["open"], "seed": 1})
+        reference.save(frame(), tmp_path / "samples.csv", {"benches": ["cs_open"], "seed": 1})
 
 
 def test_load_refuses_an_empty_file(tmp_path):
@@ -225,18 +332,28 @@ def test_load_refuses_a_missing_file(tmp_path):
 
 
 @pytest.mark.spice
-def test_small_reference_run(runner, device, vgs, monkeypatch):
-    # two chunks of ten copies, so the chunk seeds are exercised without a 101-copy run
+def test_small_reference_run(runner, device, bias, monkeypatch):
+    # two chunks of ten copies a bench, so the chunk seeds are exercised without a 101-copy run
     plain = reference.chunk_plan
-    monkeypatch.setattr(reference, "chunk_plan", lambda samples: plain(samples, limit=10))
-    samples = reference.run(runner, device, vgs, ["10k"], samples=20)
-    assert len(samples) == 20 and sorted(set(samples["chunk"])) == [0, 1]
+    monkeypatch.setattr(reference, "chunk_plan", lambda samples, per_copy: plain(samples, per_copy, limit=10 * per_copy))
+    samples = reference.run(runner, device, bias, ["cs_10k", "ota5"], samples=20)
+    assert len(samples) == 40 and sorted(set(samples["chunk"])) == [0, 1, 2, 3]
+    assert list(samples["seed"]) == list(reference.BASE_SEED + samples["chunk"])
 
-    first, second = (samples[samples["chunk"] == chunk].reset_index(drop=True) for chunk in (0, 1))
-    assert not np.any(np.isclose(first["delvto"], second["delvto"], rtol=1e-9))
-    for figure in (*FIGURES, "delvto"):
-        assert samples[figure].std() > 0
-    assert samples["delvto"].std() / device.sigma_vth == pytest.approx(1, abs=0.5)
+    cs = samples[samples["bench"] == "cs_10k"]
+    first, second = (cs[cs["chunk"] == chunk].reset_index(drop=True) for chunk in (0, 1))
+    assert not np.any(np.isclose(first["delvto0"], second["delvto0"], rtol=1e-9))
+    for figure in (*FIGURES, "delvto0"):
+        assert cs[figure].std() > 0
+    assert cs["delvto0"].std() / device.sigma_vth == pytest.approx(1, abs=0.5)
+    assert cs["delvto3"].isna().all()
+
+    # the pair carries the flavour under test, the mirror its complement
+    ota = samples[samples["bench"] == "ota5"]
+    columns = reference.delvto_columns(samples, "ota5")
+    assert ota["offset"].std() > 0
+    for column, sigma in zip(columns, [device.sigma_vth] * 2 + [device.mirror.sigma_vth] * 2):
+        assert ota[column].std() / sigma == pytest.approx(1, abs=0.5)
 
 
 @pytest.mark.parametrize("name", ["samples.json", "samples"])

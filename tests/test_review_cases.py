@@ -42,9 +42,10 @@ def gm_figures(runner, kit_path, nominal):
 
 @pytest.mark.spice
 def test_cs_copy_matches_cs_bench(runner, kit_path, nominal, gm_figures):
-    copy = benches.Copy("cs", "open", 0.15)
-    deck = benches.render_cs(title="cs bench gm", models_line=".include models.spice", flavour="nfet_01v8", w=1,
-                             vgs=VGS, copies=[copy])
+    copy = benches.Copy("cs", "cs_open", [benches.Part("nfet_01v8", 1, 0.15)])
+    current = gm_figures["id_cs"]
+    deck = benches.render(title="cs bench gm", models_line=".include models.spice", copies=[copy],
+                          bias=benches.Bias("n", 1.8, VGS, current, current))
     bench = runner.run(deck, library.model_file(kit_path, nominal, ["nfet_01v8"]), ["cs_gm"])
     assert gm_figures["gm_cs"] == pytest.approx(bench["cs_gm"], rel=1e-6)
 

@@ -30,6 +30,17 @@ def test_parse_refuses_error_lines(line):
         parse(f"vb = 0.75\n{line}\n", ["vb"])
 
 
+def test_parse_refuses_an_error_said_apart():
+    with pytest.raises(RunError, match="ngspice: Error: no such vector vx"):
+        parse("vb = 0.75\n", ["vb"], "Note: a note\nError: no such vector vx\n")
+    assert parse("vb = 0.75\n", ["vb"], "Note: a note\n") == {"vb": 0.75}
+
+
+def test_parse_takes_values_only_from_the_printed_text():
+    with pytest.raises(RunError, match="1 measures missing, first vb"):
+        parse("note = text\n", ["vb"], "vb = 0.75\n")
+
+
 def test_parse_refuses_missing_measure():
     with pytest.raises(RunError, match="1 measures missing, first c0_rout"):
         parse("c0_gm = 1e-4\n", ["c0_gm", "c0_rout"])
@@ -57,6 +68,7 @@ def test_failed_measure_keeps_deck(fresh_runner, tail):
     assert (kept[0] / "deck.sp").read_text() == deck
     assert (kept[0] / "models.spice").read_text() == "* no models\n"
     assert (kept[0] / "ngspice.log").read_text()
+    assert (kept[0] / "ngspice.err").is_file()
     assert not (fresh_runner.build / "cache").exists()
 
 

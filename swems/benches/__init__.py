@@ -1,49 +1,154 @@
 """SPICE deck templates of the benches and the figures they print."""
 
 import dataclasses
+import math
 from pathlib import Path
 
 import jinja2
 
 FIGURES = ("gm", "rout", "av")
+OFFSET = "offset"
 # R_D of the cs bench; None is open
 CS_LOADS = {"100": 100.0, "1k": 1e3, "10k": 1e4, "100k": 1e5, "1meg": 1e6, "open": None}
-FIT_LOADS = ("open", "10k")
+PARALLEL = (1, 2, 4, 8)
+FIT_BENCHES = ("cs_open", "cs_10k", "sf", "cg")
 MAX_TRANSISTORS = 100
+
+# gate of sf and cg, and the OTA's input common mode, sit this far past the bench bias, which leaves the
+# source (or the tail) about this far from its rail
+SOURCE_LIFT = 0.3
+TAIL_LIFT = 0.2
 
 _environment = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent), undefined=jinja2.StrictUndefined,
                                   keep_trailing_newline=True, trim_blocks=False)
 
 
+class BenchError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Bench:
+    """One bench variant: its circuit, its devices of the flavour under test, and whether it has a mirror."""
+
+    name: str
+    kind: str
+    units: int = 1
+    rd: float = None
+    mirror: bool = False
+
+    @property
+    def figures(self):
+        return FIGURES + ((OFFSET,) if self.kind == "ota5" else ())
+
+    @property
+    def transistors(self):
+        return self.units + 2 * self.mirror
+
+    @property
+    def text(self):
+        if self.kind == "cs":
+            return "common source, R_D " + ("open" if self.rd is None else f"{self.rd:g} ohm")
+        if self.kind == "par":
+            return f"common source of {self.units} unit devices in parallel"
+        return {"sf": "source follower, ideal current-source load", "cg": "common gate, source on an ideal current source",
+                "ota5": "five-transistor OTA, DC unity-gain follower, open loop at AC"}[self.kind]
+
+
+BENCHES = {
+    **{f"cs_{load}": Bench(f"cs_{load}", "cs", rd=rd) for load, rd in CS_LOADS.items()},
+    "sf": Bench("sf", "sf"),
+    "cg": Bench("cg", "cg"),
+    "ota5": Bench("ota5", "ota5", units=2, mirror=True),
+    **{f"par{count}": Bench(f"par{count}", "par", units=count) for count in PARALLEL},
+}
+
+
+def bench(name):
+    if name not in BENCHES:
+        raise BenchError(f"no bench {name!r}; the benches are {', '.join(BENCHES)}")
+    return BENCHES[name]
+
+
+def figure_names(names=None):
+    """BENCH_FIGURE of every figure of the named benches, in bench order."""
+    return [f"{name}_{figure}" for name in (names or BENCHES) for figure in bench(name).figures]
+
+
 @dataclasses.dataclass
-class Copy:
-    tag: str
-    load: str
+class Part:
+    """One transistor of a copy, with its drawn length and its stand-in gate and drain sources."""
+
+    flavour: str
+    w: float
     l: float
     dvgs: float = None
     did: float = None
 
-    @property
-    def rd(self):
-        return CS_LOADS[self.load]
+
+@dataclasses.dataclass
+class Copy:
+    tag: str
+    bench: str
+    parts: list
+    mirror: list = dataclasses.field(default_factory=list)
 
     @property
-    def rd_text(self):
-        return "open" if self.rd is None else f"{self.rd:g} ohm"
+    def spec(self):
+        return bench(self.bench)
 
 
-def variant(load):
-    if load not in CS_LOADS:
-        raise ValueError(f"the cs bench has no load {load!r}; it has {', '.join(CS_LOADS)}")
-    return f"cs_{load}"
+@dataclasses.dataclass(frozen=True)
+class Bias:
+    """DC bias of every bench of one device, and the polarity it is wired for."""
+
+    polarity: str
+    vdd: float
+    vgs: float
+    current: float
+    ota_current: float
+
+    def __post_init__(self):
+        if self.polarity not in ("n", "p"):
+            raise BenchError(f"polarity is n or p, not {self.polarity!r}")
+        values = (self.vdd, self.vgs, self.current, self.ota_current)
+        if not (all(math.isfinite(value) for value in values) and 0 < self.vgs < self.vdd and self.current > 0
+                and self.ota_current > 0):
+            raise BenchError(f"a bias needs 0 < VGS < VDD and positive currents, not {self.vgs} V, {self.current} A "
+                             f"and {self.ota_current} A")
+
+    def _from_rail(self, volts):
+        return volts if self.polarity == "n" else self.vdd - volts
+
+    @property
+    def values(self):
+        rail, far = ("0", "vdd") if self.polarity == "n" else ("vdd", "0")
+        return {
+            "rail": rail, "far": far, "vdd": f"{self.vdd:g}",
+            "gate": f"{self._from_rail(self.vgs):.6g}",
+            "lifted": f"{self._from_rail(self.vgs + SOURCE_LIFT):.6g}",
+            "vcm": f"{self._from_rail(self.vgs + TAIL_LIFT):.6g}",
+            "current": f"{self.current:.6g}", "tail": f"{2 * self.ota_current:.6g}",
+        }
 
 
-def render_cs(*, title, models_line, flavour, w, vgs, copies, vdd=1.8, temp=25, seed=None, read_delvto=False):
-    return _environment.get_template("cs.sp.j2").render(
-        title=title, models_line=models_line, flavour=flavour, w=f"{w:g}", vgs=f"{vgs:.6g}", copies=copies, vdd=f"{vdd:g}",
-        temp=temp, seed=seed, read_delvto=read_delvto)
+def render(*, title, models_line, copies, bias, temp=25, seed=None, read_delvto=False):
+    for copy in copies:
+        spec = copy.spec
+        if len(copy.parts) != spec.units or len(copy.mirror) != 2 * spec.mirror:
+            raise BenchError(f"copy {copy.tag} of {spec.name} has {len(copy.parts)} devices and {len(copy.mirror)} "
+                             f"mirror devices, and the bench takes {spec.units} and {2 * spec.mirror}")
+    return _environment.get_template("bench.sp.j2").render(
+        title=title, models_line=models_line, copies=copies, bias=bias.values, temp=temp, seed=seed,
+        read_delvto=read_delvto)
+
+
+def delvto_names(copy):
+    return [f"{copy.tag}_delvto{index}" for index in range(len(copy.parts) + len(copy.mirror))]
 
 
 def measures(copies, read_delvto=False):
-    names = [f"{copy.tag}_{figure}" for copy in copies for figure in FIGURES]
-    return names + [f"{copy.tag}_delvto" for copy in copies] * read_delvto
+    names = [f"{copy.tag}_{figure}" for copy in copies for figure in copy.spec.figures]
+    if read_delvto:
+        names += [name for copy in copies for name in delvto_names(copy)]
+    return names

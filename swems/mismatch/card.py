@@ -5,10 +5,12 @@ import tomllib
 from pathlib import Path
 
 from swems import SwemsError, files
-from swems.mismatch.standin import Sources
+from swems.mismatch import law
 
 REQUIRED = ("w", "l", "vgs", "sigma_l_nm", "sigma_vgs_mv", "sigma_id", "samples", "reference_seed", "draw_seed", "draws",
             "run", "ngspice")
+LAW_REQUIRED = ("k_vgs", "a_l_nm_um", "sigma_id", "widths", "lmin_um", "lmax_um")
+LAW_HELD_OUT = ("held_out_w", "held_out_sigma_vgs_mv", "held_out_fit_sigma_vgs_mv")
 
 
 class CardError(SwemsError):
@@ -40,9 +42,11 @@ def _value(value):
     raise CardError(f"can't write {value!r} into a card")
 
 
-def render(flavour, kit, entries):
-    """TOML text of a card; entries maps a geometry key to its flat values and error tables."""
-    lines = [f"# Parameter card of {flavour}, written by swems fit. Sigmas in nm, mV and a share of drain current.",
+def render(flavour, kit, entries, laws=None):
+    """TOML text of a card; entries maps a geometry key to its flat values and error tables, laws a length key to
+    its law table."""
+    writers = "swems fit and swems law" if laws else "swems fit"
+    lines = [f"# Parameter card of {flavour}, written by {writers}. Sigmas in nm, mV and a share of drain current.",
              f'flavour = "{flavour}"', f'kit = "{kit}"', ""]
     for key in sorted(entries):
         entry = entries[key]
@@ -52,42 +56,75 @@ def render(flavour, kit, entries):
             if isinstance(table, dict):
                 lines += ["", f"[geometry.{key}.{name}]"] + [f"{field} = {_value(value)}" for field, value in table.items()]
         lines.append("")
-    return "\n".join(lines)
+    return "\n".join(lines + render_laws(laws or {}))
+
+
+def render_laws(laws):
+    """TOML lines of the law tables, shortest length first."""
+    lines = []
+    for key in sorted(laws, key=lambda name: laws[name]["lmin_um"]):
+        lines.append(f"[law.{key}]")
+        lines += [f"{name} = {_value(value)}" for name, value in laws[key].items()]
+        lines.append("")
+    return lines
 
 
 def entry_of(result, run):
     """Flat card values of one accepted fit."""
     device, two = result.device, result.stage_two
-    if result.misses:
-        raise CardError(f"{device.label} missed, so it gets no card entry: {result.misses[0]}")
+    if not result.fitted:
+        raise CardError(f"{device.label} kept no fit bench, so it gets no card entry")
+    if result.failed:
+        raise CardError(f"{device.label} missed on a bench that it kept, so it gets no card entry: {result.misses[0]}")
     sources = two.sources
     entry = {
         "w": float(device.w), "l": float(device.l), "vdd": float(device.vdd), "temp": float(device.temp), "vgs": result.vgs,
         "sigma_l_nm": sources.sigma_l, "sigma_vgs_mv": sources.sigma_vgs, "sigma_id": sources.sigma_id,
+        "id_per_vgs": sources.coupling,
         "sigma_vth_kit_mv": device.sigma_vth * 1e3, "a_vt_mv_um": pair_sigma(sources.sigma_vgs, device.w, device.l),
         "samples": result.samples, "reference_seed": result.reference_seed, "draw_seed": result.draw_seed,
         "draws": "paired" if result.paired else "fresh", "evaluations": result.evaluations,
-        "sigma_id_used": result.used_sigma_id, "sigma_id_reason": result.drain_reason or "two sources held every bench",
+        "sigma_id_used": result.used_sigma_id, "sigma_id_reason": result.drain_reason or "two sources held every bench kept",
         "stage_one_note": result.stage_one.note or "reached 10% on Av", "stage_two_note": result.stage_two.note or "converged",
         "run": run, "ngspice": result.ngspice,
     }
     if result.paired:
         # the paired gate draw is minus (delvto less this), read in the nominal section
         entry["nominal_delvto_mv"] = result.nominal_delvto_mv
-    entry["stage_one_pct"] = {f"cs_{load}_{figure}": round(100 * error, 2) for (load, figure), error in result.checked["one"].items()}
-    entry["stage_two_pct"] = {f"cs_{load}_{figure}": round(100 * error, 2) for (load, figure), error in result.checked["two"].items()}
+    entry["accept_pct"] = round(100 * result.accept, 2)
+    left_out = result.left_out
+    entry["fit_benches"] = ",".join(result.fitted)
+    # the OTA needs its mirror's entry, so the own check and signoff judge it, not the fit
+    names = [*dict.fromkeys(key[0] for key in result.checked["two"]), "ota5"]
+    entry["benches"] = ",".join(name for name in names if name not in left_out)
+    entry["left_out"] = {name: f"{name}_{figure} {100 * error:+.2f}%" for name, (figure, error) in left_out.items()}
+    entry["stage_one_pct"] = {f"{name}_{figure}": round(100 * error, 2) for (name, figure), error in result.checked["one"].items()}
+    entry["stage_two_pct"] = {f"{name}_{figure}": round(100 * error, 2) for (name, figure), error in result.checked["two"].items()}
     return entry
 
 
 def write(path, flavour, kit, key, entry):
-    """Adds or replaces one geometry and keeps the others."""
+    """Adds or replaces one geometry and keeps the others and the law tables."""
     path = Path(path)
     with files.locked(path):
-        entries = {}
+        entries, laws = {}, {}
         if path.is_file():
-            entries = read_own(path, flavour, kit)["geometry"]
+            known = read_own(path, flavour, kit)
+            entries, laws = known["geometry"], known.get("law", {})
         entries[key] = entry
-        files.write_atomic(path, render(flavour, kit, entries))
+        files.write_atomic(path, render(flavour, kit, entries, laws))
+
+
+def write_laws(path, flavour, kit, fit):
+    """Replaces the law tables by fit(card) of the card's entries as they are under the lock, and returns them."""
+    path = Path(path)
+    if not path.is_file():
+        raise CardError(f"no parameter card at {path}")
+    with files.locked(path):
+        known = read_own(path, flavour, kit)
+        laws = fit(known)
+        files.write_atomic(path, render(flavour, kit, known["geometry"], laws))
+    return laws
 
 
 def read(path):
@@ -107,7 +144,63 @@ def read(path):
         missing = [name for name in REQUIRED if name not in entry]
         if missing:
             raise CardError(f"{path}: geometry {key} lacks {', '.join(missing)}")
+        if "id_per_vgs" in entry and not _is_number(entry["id_per_vgs"]):
+            raise CardError(f"{path}: geometry {key} has id_per_vgs {entry['id_per_vgs']!r}, not a finite number")
+    laws = card.get("law", {})
+    if not isinstance(laws, dict) or not all(isinstance(table, dict) for table in laws.values()):
+        raise CardError(f"{path}: law is not a table of law tables")
+    for key, table in laws.items():
+        problem = _law_problem(key, table)
+        if problem:
+            raise CardError(f"{path}: law table {key} {problem}")
     return card
+
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _law_problem(key, table):
+    """What is wrong with one law table, or None."""
+    missing = [name for name in LAW_REQUIRED if name not in table]
+    if missing:
+        return f"lacks {', '.join(missing)}"
+    unknown = [name for name in table if name not in (*LAW_REQUIRED, *LAW_HELD_OUT, "sigma_id_note", "id_per_vgs")]
+    if unknown:
+        return f"has {', '.join(unknown)} that is not a field of a law table"
+    if not isinstance(table.get("sigma_id_note", ""), str):
+        return "has a sigma_id_note that is not text"
+    held = [name for name in LAW_HELD_OUT if name in table]
+    if held and len(held) < len(LAW_HELD_OUT):
+        return f"has {', '.join(held)} but not every one of {', '.join(LAW_HELD_OUT)}"
+    numbers = [name for name in LAW_REQUIRED if name != "widths"] + held
+    garbled = [name for name in numbers if not _is_number(table[name])]
+    if garbled:
+        return f"has {', '.join(garbled)} that is not a finite number"
+    if table["k_vgs"] <= 0 or table["a_l_nm_um"] < 0 or table["sigma_id"] < 0:
+        return (f"has a factor out of range: k_vgs {table['k_vgs']} must be above zero, a_l_nm_um "
+                f"{table['a_l_nm_um']} and sigma_id {table['sigma_id']} not below it")
+    if not 0 < table["lmin_um"] < table["lmax_um"]:
+        return f"has an empty length bin {table['lmin_um']} to {table['lmax_um']} um"
+    if key != law.length_key(table["lmin_um"]):
+        return f"holds the length bin from {table['lmin_um']:g} um, whose key is {law.length_key(table['lmin_um'])}"
+    words = table["widths"].split(",") if isinstance(table["widths"], str) else []
+    widths = [_number(word) for word in words]
+    if len(widths) < law.MIN_WIDTHS or any(width is None or width <= 0 for width in widths):
+        return f"has widths {table['widths']!r}, not {law.MIN_WIDTHS} or more positive widths such as \"0.42,0.65,1\""
+    if "id_per_vgs" in table:
+        words = table["id_per_vgs"].split(",") if isinstance(table["id_per_vgs"], str) else []
+        if len(words) != len(widths) or any(_number(word) is None for word in words):
+            return f"has id_per_vgs {table['id_per_vgs']!r}, not one finite number for each of its {len(widths)} widths"
+    return None
+
+
+def _number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
 
 
 def read_own(path, flavour, kit):
@@ -119,7 +212,10 @@ def read_own(path, flavour, kit):
 
 
 def sources_of(entry):
-    return Sources(sigma_l=entry["sigma_l_nm"], sigma_vgs=entry["sigma_vgs_mv"], sigma_id=entry["sigma_id"])
+    from swems.mismatch.standin import Sources
+
+    return Sources(sigma_l=entry["sigma_l_nm"], sigma_vgs=entry["sigma_vgs_mv"], sigma_id=entry["sigma_id"],
+                   coupling=entry.get("id_per_vgs", 0.0))
 
 
 def geometry(card, w, l):

@@ -9,9 +9,18 @@ import numpy as np
 from swems import SwemsError, benches
 from swems.kit import library, threshold
 
-# flavours with benches so far: polarity and supply
-FLAVOURS = {"nfet_01v8": ("n", 1.8)}
+# flavours with benches so far: polarity, supply, and the complement that mirrors it in the OTA
+FLAVOURS = {"nfet_01v8": ("n", 1.8, "pfet_01v8_hvt"), "pfet_01v8_hvt": ("p", 1.8, "nfet_01v8")}
+# geometries that the first cells use, whose fits must reach the tighter acceptance
+CELL_GEOMETRIES = {"nfet_01v8": ((0.42, 0.15), (0.64, 0.15), (0.65, 0.15), (1.0, 0.15)),
+                   "pfet_01v8_hvt": ((0.42, 0.15), (0.64, 0.15), (0.75, 0.15), (1.0, 0.15))}
+# W/L of the complement that mirrors each flavour in the OTA. pfet_01v8_hvt runs the OTA at about a thirtieth of
+# nfet_01v8's bench current, so its mirror is the long nfet_01v8, whose (gm/Id) sigma stays under 0.2 that far down.
+MIRROR_GEOMETRY = {"nfet_01v8": (1.0, 0.15), "pfet_01v8_hvt": (1.0, 0.5)}
 TARGET_SPREAD = 0.2
+# A device of small threshold sigma would reach TARGET_SPREAD only in weak inversion, or never, so gm/Id stops
+# here and the spread stays under a fifth.
+GM_ID_CAP = 15.0
 GATE_STEP = 0.005
 
 
@@ -47,6 +56,23 @@ class Device:
         return FLAVOURS[self.flavour][1]
 
     @property
+    def polarity(self):
+        return FLAVOURS[self.flavour][0]
+
+    @property
+    def complement(self):
+        return FLAVOURS[self.flavour][2]
+
+    @property
+    def in_cells(self):
+        return any(abs(w - self.w) < 1e-9 and abs(l - self.l) < 1e-9 for w, l in CELL_GEOMETRIES.get(self.flavour, ()))
+
+    @functools.cached_property
+    def mirror(self):
+        """The complement device that mirrors this one in the OTA."""
+        return Device(self.complement, *MIRROR_GEOMETRY[self.flavour], kit=self.kit, corner=self.corner, temp=self.temp)
+
+    @property
     def label(self):
         return f"{self.flavour} W/L = {self.w:g}/{self.l:g}"
 
@@ -59,7 +85,8 @@ class Device:
         return library.mismatch_pair(self.path, self.corner)
 
     def models(self, mismatch):
-        return _models(self.path, self.sections[0 if mismatch else 1].name, self.flavour)
+        """Run-time model file of this flavour and its complement, with mismatch on or off."""
+        return _models(self.path, self.sections[0 if mismatch else 1].name, (self.flavour, self.complement))
 
     @functools.cached_property
     def sigma_vth(self):
@@ -77,27 +104,44 @@ class Device:
         return library.shortest_lmin(self.models(False)) * 1e6
 
     def bias(self, runner):
-        """Gate voltage at which gm/Id times the kit's threshold sigma is TARGET_SPREAD, on the nominal device."""
+        """Gate voltage at which gm/Id times the kit's threshold sigma is TARGET_SPREAD, or gm/Id is GM_ID_CAP where
+        that comes first, on the nominal device."""
         gates = np.round(np.arange(0.2, self.vdd + 1e-9, GATE_STEP), 4)
         deck = benches._environment.get_template("bias.sp.j2").render(
-            title=f"bias sweep {self.label}", temp=self.temp, vdd=f"{self.vdd:g}", gates=gates, flavour=self.flavour,
-            w=f"{self.w:g}", l=f"{self.l:g}")
+            title=f"bias sweep {self.label}", temp=self.temp, vdd=f"{self.vdd:g}", vdd_value=self.vdd, gates=gates,
+            flavour=self.flavour, polarity=self.polarity, w=f"{self.w:g}", l=f"{self.l:g}")
         values = runner.run(deck, self.models(False), [f"id{index}" for index in range(len(gates))])
         current = np.abs([values[f"id{index}"] for index in range(len(gates))])
         ratio = np.gradient(np.log(current), gates) * self.sigma_vth
+        target = min(TARGET_SPREAD, GM_ID_CAP * self.sigma_vth)
         peak = int(np.argmax(ratio))
-        above = np.nonzero(ratio[peak:] < TARGET_SPREAD)[0]
-        if ratio[peak] < TARGET_SPREAD or not above.size:
-            raise DeviceError(f"{self.label}: (gm/Id) sigma_vth never crosses {TARGET_SPREAD} in strong inversion")
+        above = np.nonzero(ratio[peak:] < target)[0]
+        if ratio[peak] < target or not above.size:
+            raise DeviceError(f"{self.label}: (gm/Id) sigma_vth never crosses {target:.3g} in strong inversion")
         index = peak + int(above[0])
-        share = (ratio[index - 1] - TARGET_SPREAD) / (ratio[index - 1] - ratio[index])
+        share = (ratio[index - 1] - target) / (ratio[index - 1] - ratio[index])
         return round(float(gates[index - 1] + share * (gates[index] - gates[index - 1])), 3)
 
 
+    def current(self, runner, vgs):
+        """Nominal drain current in A at |VGS| = vgs and |VDS| = VDD, which feeds sf, cg and the OTA's tail."""
+        deck = benches._environment.get_template("bias.sp.j2").render(
+            title=f"bias current {self.label}", temp=self.temp, vdd=f"{self.vdd:g}", vdd_value=self.vdd, gates=[vgs],
+            flavour=self.flavour, polarity=self.polarity, w=f"{self.w:g}", l=f"{self.l:g}")
+        return abs(runner.run(deck, self.models(False), ["id0"])["id0"])
+
+    def bench_bias(self, runner, vgs):
+        """Bias of every bench. The OTA runs at the smaller of this device's bench current and its mirror's, because
+        pfet_01v8_hvt carries about a thirtieth of the current of nfet_01v8 at the same spread."""
+        current = self.current(runner, vgs)
+        mirror = self.mirror.current(runner, self.mirror.bias(runner))
+        return benches.Bias(self.polarity, self.vdd, vgs, current, min(current, mirror))
+
+
 @functools.cache
-def _models(path, section_name, flavour):
+def _models(path, section_name, flavours):
     sections = library.read_sections(path)
-    return library.model_file(path, sections[section_name], [flavour])
+    return library.model_file(path, sections[section_name], list(flavours))
 
 
 def parse_geometry(text):

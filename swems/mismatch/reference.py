@@ -11,7 +11,7 @@ import numpy as np
 import pandas as pd
 
 from swems import SwemsError, benches, files
-from swems.benches import FIGURES, Copy
+from swems.benches import FIGURES, Copy, Part
 from swems.mismatch.seeds import chunk_seed
 
 SAMPLES = 1000
@@ -23,7 +23,7 @@ class ReferenceError(SwemsError):
 
 
 def chunk_plan(samples, transistors_per_copy=1, limit=benches.MAX_TRANSISTORS):
-    """Copy counts of the chunks of one bench variant, each at most the transistor limit."""
+    """Copy counts of the chunks of one bench, each at most the transistor limit."""
     if samples < 2:
         raise ReferenceError(f"a reference needs 2 or more samples, not {samples}")
     per_chunk = limit // transistors_per_copy
@@ -33,46 +33,69 @@ def chunk_plan(samples, transistors_per_copy=1, limit=benches.MAX_TRANSISTORS):
     return [min(per_chunk, samples - index * per_chunk) for index in range(count)]
 
 
-def run(runner, device, vgs, loads, samples=SAMPLES, base_seed=BASE_SEED):
-    """DataFrame with a row per sample: load, sample, chunk, gm, rout, av, delvto."""
+def kit_copies(device, name, count):
+    """Copies of one bench with every device at its drawn size and no stand-in source."""
+    spec = benches.bench(name)
+    mirror = device.mirror
+    return [Copy(f"c{index}", name, [Part(device.flavour, device.w, device.l) for _ in range(spec.units)],
+                 [Part(mirror.flavour, mirror.w, mirror.l) for _ in range(2 * spec.mirror)]) for index in range(count)]
+
+
+def run(runner, device, bias, names=tuple(benches.BENCHES), samples=SAMPLES, base_seed=BASE_SEED):
+    """DataFrame with a row per sample of each bench: bench, sample, chunk, seed, its figures and its devices' delvto."""
     jobs, owners, chunk = [], [], 0
     models = device.models(True)
-    for load in loads:
-        benches.variant(load)
+    for name in names:
+        spec = benches.bench(name)
         first = 0
-        for size in chunk_plan(samples):
-            copies = [Copy(f"c{index}", load, device.l) for index in range(size)]
-            deck = benches.render_cs(
-                title=f"swems reference {device.label} cs R_D {load} chunk {chunk}",
-                models_line=".include models.spice", flavour=device.flavour, w=device.w, vgs=vgs, copies=copies,
-                vdd=device.vdd, temp=device.temp, seed=chunk_seed(base_seed, chunk), read_delvto=True)
+        for size in chunk_plan(samples, spec.transistors):
+            copies = kit_copies(device, name, size)
+            deck = benches.render(
+                title=f"swems reference {device.label} {name} chunk {chunk}", models_line=".include models.spice",
+                copies=copies, bias=bias, temp=device.temp, seed=chunk_seed(base_seed, chunk), read_delvto=True)
             jobs.append((deck, models, benches.measures(copies, read_delvto=True)))
-            owners.append((load, chunk, first, copies))
+            owners.append((name, chunk, first, copies))
             first += size
             chunk += 1
     started = time.time()
     results = runner.map(jobs, f"reference {device.label}")
     rows = []
-    for (load, number, first, copies), values in zip(owners, results):
+    for (name, number, first, copies), values in zip(owners, results):
         for offset, copy in enumerate(copies):
-            rows.append({"load": load, "sample": first + offset, "chunk": number, "seed": chunk_seed(base_seed, number),
-                         **{figure: values[f"{copy.tag}_{figure}"] for figure in (*FIGURES, "delvto")}})
+            row = {"bench": name, "sample": first + offset, "chunk": number, "seed": chunk_seed(base_seed, number)}
+            row |= {figure: values[f"{copy.tag}_{figure}"] for figure in copy.spec.figures}
+            row |= {f"delvto{index}": values[measure] for index, measure in enumerate(benches.delvto_names(copy))}
+            rows.append(row)
     frame = pd.DataFrame(rows)
     check(frame)
     frame.attrs["wall_seconds"] = time.time() - started
     return frame
 
 
+def delvto_columns(frame, name):
+    """delvto columns of one bench's devices, in device order, those of the flavour under test first."""
+    part = frame[frame["bench"] == name]
+    count = benches.bench(name).transistors
+    columns = [f"delvto{index}" for index in range(count)]
+    missing = [column for column in columns if column not in part or not np.all(np.isfinite(part[column]))]
+    if missing:
+        raise ReferenceError(f"the reference lacks delvto of {name} in {', '.join(missing)}")
+    return columns
+
+
 def check(frame):
     """Refuses repeated chunks and figures without spread."""
     if frame.empty:
         raise ReferenceError("the reference holds no sample")
-    missing = [name for name in ("load", "chunk", *FIGURES) if name not in frame.columns]
+    wanted = ("bench", "chunk", *FIGURES) + ((benches.OFFSET,) if "bench" in frame and "ota5" in set(frame["bench"]) else ())
+    missing = [name for name in wanted if name not in frame.columns]
     if missing:
         raise ReferenceError(f"the reference lacks the columns {', '.join(missing)}")
-    # chunks of one seed draw the same sequence, so compare the draws (or gm, which no load changes) over the
-    # length of the shortest chunk
-    column = "delvto" if "delvto" in frame.columns else "gm"
+    unknown = sorted(set(frame["bench"]) - set(benches.BENCHES))
+    if unknown:
+        raise ReferenceError(f"the reference holds unknown benches {', '.join(map(str, unknown))}")
+    # chunks of one seed draw the same sequence, so compare the draws (or gm) over the length of the shortest chunk
+    column = "delvto0" if "delvto0" in frame.columns else "gm"
     chunks = {number: part.sort_values("sample")[column].to_numpy(dtype=float) for number, part in frame.groupby("chunk")}
     shortest = min(len(values) for values in chunks.values())
     seen = {}
@@ -81,13 +104,13 @@ def check(frame):
         if signature in seen:
             raise ReferenceError(f"chunks {seen[signature]} and {number} repeat each other, so a seed was reused")
         seen[signature] = number
-    for load, part in frame.groupby("load"):
-        for figure in FIGURES:
-            values = part[figure].to_numpy(dtype=float)
+    for name, part in frame.groupby("bench"):
+        for figure in benches.bench(name).figures:
+            values = part[figure].to_numpy(dtype=float) if figure in part else np.array([])
             if not np.all(np.isfinite(values)):
-                raise ReferenceError(f"{figure} at R_D {load} has a value that is not finite")
+                raise ReferenceError(f"{figure} of {name} has a value that is not finite")
             if len(values) < 2 or np.ptp(values) == 0:
-                raise ReferenceError(f"{figure} at R_D {load} has no spread over {len(values)} samples")
+                raise ReferenceError(f"{figure} of {name} has no spread over {len(values)} samples")
 
 
 def file_name(flavour, key, seed, samples):
@@ -107,7 +130,7 @@ def save(frame, path, record):
     """Writes the sample file and then its run record, which holds the sample count and the file's SHA-256."""
     path = Path(path)
     record_file = record_path(path)
-    missing = [name for name in ("samples", "loads", "seed") if name not in record]
+    missing = [name for name in ("samples", "benches", "seed") if name not in record]
     if missing:
         raise ReferenceError(f"the run record of {path} lacks {', '.join(missing)}")
     text = frame.to_csv(index=False, float_format="%.10g")
@@ -122,11 +145,11 @@ def read_record(path):
         raise ReferenceError(f"{path} is missing, so the samples beside it can't be checked; run swems reference again")
     try:
         record = json.loads(path.read_text())
-        samples, loads = int(record["samples"]), [str(load) for load in record["loads"]]
+        samples, names = int(record["samples"]), [str(name) for name in record["benches"]]
         digest = str(record["sha256"])
     except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError, ValueError) as error:
         raise ReferenceError(f"{path} is not a readable run record: {error!r}") from None
-    return {**record, "samples": samples, "loads": loads, "sha256": digest}
+    return {**record, "samples": samples, "benches": names, "sha256": digest}
 
 
 def load(path):
@@ -148,7 +171,7 @@ def _read(path):
     record = read_record(path)
     raw = path.read_bytes()
     try:
-        frame = pd.read_csv(io.BytesIO(raw), dtype={"load": str})
+        frame = pd.read_csv(io.BytesIO(raw), dtype={"bench": str})
     except (pd.errors.EmptyDataError, pd.errors.ParserError, UnicodeDecodeError) as error:
         raise ReferenceError(f"{path} is not a sample file: {error}") from None
     try:
@@ -180,15 +203,15 @@ def seed_of(frame, record, path, device, vgs):
 
 
 def _check_counts(frame, record):
-    if "load" not in frame.columns or "sample" not in frame.columns:
-        raise ReferenceError("the file lacks its load or sample column")
-    found = sorted(set(frame["load"]))
-    if found != sorted(record["loads"]):
-        raise ReferenceError(f"it holds the loads {', '.join(found) or 'none'}, and its run record names "
-                             f"{', '.join(record['loads'])}")
+    if "bench" not in frame.columns or "sample" not in frame.columns:
+        raise ReferenceError("the file lacks its bench or sample column")
+    found = sorted(set(frame["bench"]))
+    if found != sorted(record["benches"]):
+        raise ReferenceError(f"it holds the benches {', '.join(found) or 'none'}, and its run record names "
+                             f"{', '.join(record['benches'])}")
     wanted = set(range(record["samples"]))
-    for load, part in frame.groupby("load"):
+    for name, part in frame.groupby("bench"):
         numbers = pd.to_numeric(part["sample"], errors="coerce")
         if len(part) != record["samples"] or set(numbers) != wanted:
-            raise ReferenceError(f"R_D {load} holds {len(part)} samples, and its run record says {record['samples']} "
+            raise ReferenceError(f"{name} holds {len(part)} samples, and its run record says {record['samples']} "
                                  f"numbered 0 to {record['samples'] - 1}")

@@ -77,9 +77,9 @@ def cache_key(deck, models):
     return digest.hexdigest()
 
 
-def parse(text, wanted):
-    """{name: value} of the wanted measures; an ngspice error or a missing measure raises."""
-    errors = [line.strip() for line in text.splitlines() if ERRORS.search(line)]
+def parse(text, wanted, said=None):
+    """{name: value} of the wanted measures in text; an ngspice error in text or said, or a missing measure, raises."""
+    errors = [line.strip() for line in (text if said is None else said).splitlines() if ERRORS.search(line)]
     if errors:
         raise RunError("ngspice: " + "; ".join(errors[:3]))
     values = {}
@@ -183,8 +183,9 @@ class Runner:
             self.written[folder] = digest
         (folder / "deck.sp").write_text(deck)
         environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder.resolve()), "OMP_NUM_THREADS": "1"}
-        with open(folder / "ngspice.log", "w") as log:
-            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+        # stderr apart, because ngspice's notes on it can land inside a printed line of stdout
+        with open(folder / "ngspice.log", "w") as log, open(folder / "ngspice.err", "w") as err:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=err,
                                        env=environment, stdin=subprocess.DEVNULL)
             # wait4 gives this child's own CPU time, where os.times would mix in the other workers' runs
             _, status, usage = os.wait4(process.pid, 0)
@@ -193,17 +194,19 @@ class Runner:
             self.runs += 1
             self.cpu_seconds += usage.ru_utime + usage.ru_stime
         text = (folder / "ngspice.log").read_text(errors="replace")
+        said_text = (folder / "ngspice.err").read_text(errors="replace") + text
         try:
             if process.returncode:
-                said = [line.strip() for line in text.splitlines() if ERRORS.search(line)] or text.strip().splitlines()[-2:]
+                said = [line.strip() for line in said_text.splitlines() if ERRORS.search(line)] or said_text.strip().splitlines()[-2:]
                 raise RunError(f"ngspice exited with {process.returncode}: " + "; ".join(said[:3]))
-            values = parse(text, wanted)
+            values = parse(text, wanted, said_text)
         except RunError as error:
             kept = self.build / "failed" / key[:16]
             kept.mkdir(parents=True, exist_ok=True)
             for name in ("deck.sp", "models.spice"):
                 shutil.copy(folder / name, kept / name)
-            shutil.copy(folder / "ngspice.log", kept / "ngspice.log")
+            for name in ("ngspice.log", "ngspice.err"):
+                shutil.copy(folder / name, kept / name)
             raise RunError(f"{error}; deck kept in {kept}") from None
         files.write_atomic(path, json.dumps(values))
         return values

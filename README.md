@@ -3,9 +3,10 @@
 SWEMS (Sigma With Equivalent Mismatch Sources) fits a few Gaussian stand-in sources to a sky130 device flavour
 against the kit's own mismatch Monte Carlo, keeps them in a parameter card, and predicts the spread of a circuit
 from a few ngspice runs of the nominal device instead of a full Monte Carlo. The method is the two-stage fit of "A
-novel algorithm to study the impact of the mismatch on analog building blocks" (Section 3). This first slice
-covers nfet_01v8 at W/L = 1/0.15 on the common-source bench. Cells, their arcs and the Liberty come later, and
-`signoff/pending` lists every part of the requirements that is not built yet.
+novel algorithm to study the impact of the mismatch on analog building blocks" (Sections 3 to 5). The two flavours
+of the first cells, nfet_01v8 and pfet_01v8_hvt, are fitted at every geometry that the cells use, on every bench of
+that paper. Cells, their arcs and the Liberty come later. `signoff/pending` lists every part of the requirements
+that is not built yet, and every bench that a card entry leaves out, with its error.
 
 ## Two commands
 
@@ -18,15 +19,10 @@ command:
 Both install the Debian packages they use (`.ci/install-packages`) and a virtual environment in `.venv` with
 numpy, scipy, lmfit, pandas, jinja2 and pytest. `.ci/run` prints `signoff/pending`, refuses an accuracy gate on
 it, and calls `make test`. Both take a count of ngspice runs at once, such as `make run JOBS=2`, and use every core
-without it. Make exports the count as `SWEMS_JOBS`, which swems takes as the default of its `-j`.
+without it. Make exports the count as `SWEMS_JOBS`, which swems takes as the default of its `-j`. `make release`
+runs `signoff/release.toml`, which holds every fitted flavour, geometry and bench.
 
-Each time below includes the install of the virtual environment, and the CPU is user time of the whole job.
-
-| job | cores | wall time, CPU | run |
-|---|---|---|---|
-| `make run`, empty cache | 8 | 3 min 33 s, 882 s of CPU | clean clone of 4b27f6e |
-| `make run JOBS=2`, empty cache | 2 | 10 min 6 s, 907 s of CPU | clean clone of 8cfaeef, held to 2 cores with taskset |
-| `make test` (`.ci/run`) | 8 | 9 min 3 s, 2493 s of CPU | `.ci/run` with an empty HOME on a clean clone of ce90f1c |
+RUN_TIMES
 
 `make run` rewrites the committed card, so `git diff cards/` after it shows what the refit changed (nothing,
 when the kit and ngspice are the ones that the card names).
@@ -34,97 +30,139 @@ when the kit and ngspice are the ones that the card names).
 `signoff` is the project's sign-off tool and is needed to pass the tests. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`.
 
-## How the fit works
+## Benches
 
-The kit's reference is 1000 samples of the `tt_mm` section, run in chunks of at most 100 transistors. Chunk k is
-seeded with the base seed plus k, and the reference is refused when two chunks repeat each other or a figure
-has no spread. The stand-in runs use the nominal `tt` section with up to three sources a transistor.
+Every bench is one copy in a SPICE deck template (`swems/benches/bench.sp.j2`), and a deck holds any mix of copies.
+Each copy prints its own figures, named BENCH_FIGURE (`cs_open_gm`, `ota5_offset`). gm, Rout and Av each have their
+own AC run at 1 kHz on the same sample, and the decks run with `reltol = 1e-6`, because the sf and cg figures move by
+under 0.1%.
 
-| source | where it sits | card unit |
+| bench | circuit | figures |
 |---|---|---|
-| sigma_l | added to the instance length | nm |
-| sigma_vgs | voltage source in series with the gate | mV |
-| sigma_id | current-controlled source across drain and source, a share of the device's own current | 1 |
-
-Stage one raises sigma_l alone, by doubling and then bisection, until the SD error of Av is under 10%. Where it
-reaches the length bound first, it stops there and stage two takes over. The bound keeps 5.6 sigma inside the
-widened shortest bin, which leaves under 1% chance that any of 540,000 draws falls out of it, and a draw that
-would is refused before any run. Stage two adds
-sigma_vgs and refines with lmfit least squares (finite difference step of 1%) over gm, Rout and Av of the fit
-benches, aiming at 5%. sigma_id enters when a fitted or a predicted figure is still over the 3.5% acceptance
-with two sources, and the card records which figure it was. Both stages share one cap of 60 evaluations. A card entry
-is written only when every figure, fitted or predicted, is within 3.5% of its own reference.
-
-The gate source of the fit reuses the reference's own threshold draws, so both sides share their sampling
-error. The draw is minus (`delvto` less its nominal value), divided by the kit's sigma. The nominal value is read
-by an `op` of the same instance on the nominal section, because the kit need not set it to zero: nfet_01v8 reads
-0 at 1/0.15 and pfet_01v8_hvt reads -14.0 mV, one mismatch sigma (`tests/test_nominal_delvto.py`). The card
-records it as `nominal_delvto_mv`. Predictions use fresh draws.
-
-## Benches and figures
-
-The cs bench is a SPICE deck template (`swems/benches/cs.sp.j2`). The drain sits on an ideal inductor to the
-supply, with R_D in parallel, so the bias current is the same for every R_D. Each figure has its own AC run at
-1 kHz on the same sample.
+| `cs_100` to `cs_1meg`, `cs_open` | common source, drain on an ideal inductor to the supply with R_D of 100, 1k, 10k, 100k, 1M ohm or open beside it | gm, Rout, Av |
+| `sf` | source follower, gate at the bench VGS plus 0.3 V, source on an ideal current source | gm, Rout, Av |
+| `cg` | common gate, gate at the bench VGS plus 0.3 V, source on an ideal current source, signal through 1 F into the source | gm, Rout, Av |
+| `ota5` | five-transistor OTA, the flavour as the input pair, its complement as the mirror, ideal tail | gm, Rout, Av, offset |
+| `par1` to `par8` | common source of N = 1, 2, 4 or 8 unit devices in parallel, R_D open | gm, Rout, Av |
 
 | figure | AC run |
 |---|---|
-| Av | signal at the gate, real load |
-| Rout | gate grounded for AC, 1 A AC into the drain |
-| gm | signal at the gate, drain shorted for AC by a 1 F capacitor switched in with `alter`, current through a 0 V source |
+| Av | signal at the input, the bench's real load |
+| Rout | inputs at AC ground, 1 A AC into the output |
+| gm | signal at the gate, output shorted for AC by a 1 F capacitor switched in with `alter`, current through a 0 V source |
 
-| R_D | role |
-|---|---|
-| open, 10 kohm | fitted |
-| 100 ohm, 1 kohm, 100 kohm, 1 Mohm | predicted, checked against the own reference before the card is written |
+The gate bias puts (gm/Id) times the kit's threshold sigma at 0.2 on the nominal device, or gm/Id at 15 per volt
+where that comes first, so no bench sits in weak inversion (nfet_01v8 at 1/0.5 never reaches 0.2). sf, cg and the OTA
+run at the cs bench's drain current. The OTA's mirror is pfet_01v8_hvt at 1/0.15 for nfet_01v8, and nfet_01v8 at 1/0.5
+for pfet_01v8_hvt, because pfet_01v8_hvt carries about a thirtieth of nfet_01v8's current at the same spread. The OTA's
+tail takes twice the smaller of the two devices' bench currents. Its output goes back to the inverting input through
+1e9 H, and the inverting input sits at AC ground through 1 F, so the operating point is a unity-gain follower, whose
+output less its input is the offset, while the AC runs see the open loop.
 
-The gate bias puts (gm/Id) times the kit's threshold sigma at 0.2 on the nominal device (0.834 V for nfet_01v8
-at 1/0.15, where the kit's sigma is 20.4 mV).
+## How the fit works
+
+The kit's reference is 1000 samples of every bench on the `tt_mm` section, run in chunks of at most 100
+transistors. Chunk k is seeded with the base seed plus k, and the reference is refused when two chunks repeat each
+other or a figure has no spread. The stand-in runs use the nominal `tt` section with these sources on each
+transistor.
+
+| source | where it sits | card field |
+|---|---|---|
+| sigma_l | added to the instance length | `sigma_l_nm` |
+| sigma_vgs | voltage source in series with the gate | `sigma_vgs_mv` |
+| drain coupling | a share of the device's own current across drain and source, per volt of its gate source | `id_per_vgs` (1/V) |
+| sigma_id | a share of the device's own current across drain and source, drawn on its own | `sigma_id` |
+
+The drain coupling is there because the kit's `delvto` also moves mobility, which a gate source alone misses in
+strong inversion. On nfet_01v8 at 0.42/0.15, a gate source at the kit's own sigma gave 65% of the kit's gm SD.
+
+The fit runs on cs (R_D open and 10 kohm), sf and cg. Stage one raises sigma_l alone, by doubling and then bisection,
+until the SD error of Av is under 10%, or stops at the length bound. The bound keeps 5.6 sigma inside the widened
+shortest bin, and a draw that would fall out of it is refused before any run. Stage two fits the variances of
+sigma_l, sigma_vgs (and sigma_id) and the drain coupling with lmfit least squares on the SD errors of gm, Rout and
+Av, from a start where the variances add up to the reference. It stops at the first point within 1%, or where least
+squares ends. sigma_id enters only where two sources leave a fitted figure over 5%. Both stages share one cap of 60
+evaluations.
+
+A card entry needs every figure of its cs fit benches within 3% of its own reference at the cells' geometries, 3.5%
+elsewhere, and it serves only the benches that also meet 3.5% on the same samples. sf and cg leave the fit when even
+three independent sources can't bring them within the acceptance: at a fixed current the kit's `delvto` moves them
+only through second-order terms. Predicted benches that miss, and sf and cg, are left out of the entry, and the entry
+names the benches that it serves (`benches`) and those it leaves out with their worst error (`left_out`). The OTA is
+outside the fit, because its prediction needs the mirror's card entry; the own check and signoff judge it.
+
+The gate source of the fit reuses the reference's own threshold draws, so both sides share their sampling error.
+The draw is minus (`delvto` less its nominal value), divided by the kit's sigma. The nominal value is read by an `op`
+of the same instance on the nominal section (0 for nfet_01v8 at 1/0.15, -14.0 mV for pfet_01v8_hvt). Predictions use
+fresh draws, and the OTA draws each matched pair's difference at the pair sigma through the card's pair conversion.
+
+## Parameter card
+
+`cards/FLAVOUR.toml` has one table a geometry and one law table a length bin. Besides the sources it holds the bias,
+the kit's threshold sigma, the pair coefficient `a_vt_mv_um` (the sigma of the difference of two matched devices is
+A_vt / sqrt(W L)), the SD errors of both stages, the seeds and the run that made it.
+
+`swems law FLAVOUR` writes the scaling law of a length bin: sigma_vgs is k times the kit's own threshold sigma at
+W/L, read from its `delvto` expression, and sigma_l is A_l / sqrt(W). The drain coupling is interpolated in W. One
+width a flavour is held out of the law's fit and predicted, 0.84 um for nfet_01v8 and 0.64 um for pfet_01v8_hvt, and
+signoff judges the prediction. `swems predict --law` refuses a width outside the law's fitted widths, a length
+without fitted entries, and a bin with fewer than three widths.
 
 ## Commands
 
 | command | does |
 |---|---|
 | `swems bias FLAVOUR W/L` | gate bias of the benches |
-| `swems reference FLAVOUR W/L` | kit Monte Carlo, 1000 samples at each of the 6 loads, into `build/reference/` |
+| `swems reference FLAVOUR W/L` | kit Monte Carlo, 1000 samples of every bench, into `build/reference/` |
 | `swems fit FLAVOUR W/L [--card PATH]` | reference if missing, the two stages, the card entry |
-| `swems predict FLAVOUR W/L --card PATH` | SD and mean of every figure from 20,000 stand-in samples |
+| `swems law FLAVOUR [--card PATH]` | the scaling law tables of the card |
+| `swems predict FLAVOUR W/L --card PATH [--law]` | SD and mean of every figure of the entry's benches from fresh stand-in samples |
 | `swems check FLAVOUR W/L --card PATH` | the card's predictions and pair sigma against the own reference, 10% |
 | `swems deck FLAVOUR W/L --out PATH` | the committed signoff deck |
-| `python -m swems.signoff_config` | writes `signoff/swems.toml` |
-| `python -m swems.report FLAVOUR GEOMETRY` | writes `reports/FLAVOUR.md` from the records of a `make test` run |
+| `python -m swems.signoff_config` | writes `signoff/swems.toml`, `signoff/release.toml` and the card rows of `signoff/pending` |
+| `python -m swems.report` | writes `reports/devices.md` from the cards, the run records and a signoff report |
+| `python -m swems.perf FLAVOUR W/L` | CPU of the reference against the same samples run one deck a sample on the full library |
 
 `swems --help` and `swems STEP --help` list every option with its default. The options `--build`, `-j`, `--kit`
-and `--quiet` go before or after the step. A geometry is refused before any run when no bin of the flavour in
-the kit holds it, and the message gives the kit's range (for nfet_01v8, L from 0.15 to under 20.2 um and W from
-0.42 to under 1010 um). Sizes must be positive, so `-1/0.15` is refused by name. A bad input is one line on
-stderr and exit status 2.
+and `--quiet` go before or after the step. predict and check read the OTA mirror's entry from
+`cards/COMPLEMENT.toml` (`--mirror-card`) and refuse a missing one before any run. A geometry is refused before any
+run when no bin of the flavour in the kit holds it. A bad input is one line on stderr and exit status 2.
 
 Every ngspice run works in a folder of its own worker with one thread, and its measured figures are cached in
 `build/cache/` by the SHA-256 of the deck, the run-time model file and the ngspice version. A run that prints an
 ngspice error, fails to converge or misses a measure is an error, and its deck is kept in `build/failed/`. An
-interrupted command loses no finished run: the same command again takes them from the cache and goes on. A
-worker folder left by a killed command is removed by the next command on the same build folder. On a terminal
-each step draws a progress bar; in a log it prints one line at every tenth of its decks.
+interrupted command loses no finished run. On a terminal each step draws a progress bar; in a log it prints one
+line at every tenth of its decks.
 
 ### Result files
 
-Two commands may share a build folder, as signoff's benches do. Every result file is written to a temporary file
-in its own folder and renamed into place, so a reader sees the old file or the new one, never a mix. Files that a
-command reads, changes and writes back (a card, the run record) are held under a lock file beside them for that
-time.
+Every result file is written to a temporary file in its own folder and renamed into place, and files that a command
+reads, changes and writes back are held under a lock file beside them.
 
 | file | holds |
 |---|---|
-| `build/reference/FLAVOUR_GEOMETRY_seedSEED_nSAMPLES.csv` | one reference: a row a sample and load |
-| the same name with `.json` | its run record: device, bias, seed, samples at each load, rows and the SHA-256 of the CSV |
+| `build/reference/FLAVOUR_GEOMETRY_seedSEED_nSAMPLES.csv` | one reference: a row a sample and bench, with every device's `delvto` |
+| the same name with `.json` | its run record: device, bias, seed, samples of each bench, rows and the SHA-256 of the CSV |
 | `build/runs/FLAVOUR_GEOMETRY.json` | run times and fit details, a table a step and reference seed |
-| `cards/FLAVOUR.toml` | the fitted card, a table a geometry |
+| `cards/FLAVOUR.toml` | the fitted card |
 
-A reference is keyed by its base seed and sample count, so runs of two seeds never share a file, and a second
-command of the same seed waits for the first and takes its runs from the cache. A reference file is refused, with
-its path, unless it holds exactly the samples that its run record names at every load and matches its SHA-256.
-`swems check` reads the reference whose seed and sample count the card names.
+A reference file is refused, with its path, unless it holds exactly the samples that its run record names for every
+bench and matches its SHA-256.
+
+## Sign-off
+
+`signoff/swems.toml` (CI) holds the committed deck of nfet_01v8 at 1/0.15, in which every bench is one copy, so one
+signoff sample is one ngspice run. signoff's own 1000-sample mismatch Monte Carlo of it is the independent reference:
+a command bench prints the card's predictions from 4000 fresh samples, and a goal bounds each figure's SD error at
+10%, the OTA offset among them. signoff's faults can't be caught by goals, so two more command benches run the own
+check: binding rows hold every figure of 2000 stand-in samples, and the card's pair sigma, within 10% of the own
+reference. The small one (cs_open, the OTA and the pair row) is what the planted faults rerun
+(`tests/faults/`). `signoff/release.toml` holds every geometry of both cards and the law's held-out geometries.
+`signoff/swems.limits.toml` is the locked specification and is kept equal to its lock.
+
+`make test` refits its sample into a copy of the committed card (`make ci-fit` copies `cards/nfet_01v8.toml` to
+`build/cards/` first), so only the refitted geometry is written again, and signoff's `[[rebuilt]]` check holds the
+committed card equal to the built one. The results of the fits and of the release run are in `reports/devices.md`.
 
 ## Kit reading
 
@@ -133,20 +171,6 @@ section has every switch off, and its twin turns `MC_MM_SWITCH` on over the same
 holds the section's switches, its parameter files and only the subcircuits a deck uses. It lowers `lmin` of the
 shortest length bin by 30 nm, so a stand-in draw below the kit's minimum length still finds a model.
 
-## Sign-off
-
-`signoff/swems.toml` is generated by `python -m swems.signoff_config`. It holds one committed deck for nfet_01v8
-at 1/0.15 with every cs load, and signoff's own 1000-sample mismatch Monte Carlo of it is the independent
-reference. A command bench prints the card's predictions, and a goal bounds each figure's SD error at 10%.
-signoff's faults can't be caught by goals, so a second command bench runs the own check: binding rows hold
-every figure of 2000 stand-in samples, and the card's pair sigma, within 10% of the fresh own reference. The
-planted faults (`tests/faults/`) must turn these rows from pass to fail, and a reused seed must also make the
-reference refuse its chunks. `signoff/swems.limits.toml` is the locked specification and is kept equal to its lock.
-
-`make test` refits its sample into a copy of the committed card (`make ci-fit` copies `cards/nfet_01v8.toml` to
-`build/cards/` first), so only the refitted geometry is written again and every other entry stays as committed.
-signoff's `[[rebuilt]]` check then holds the committed card equal to the built one.
-
 ## Layout
 
 | path | contents |
@@ -154,9 +178,9 @@ signoff's `[[rebuilt]]` check then holds the committed card equal to the built o
 | `swems/kit/` | section reading, run-time model file, the kit's threshold sigma |
 | `swems/spice/` | ngspice runner, cache and worker pool |
 | `swems/benches/` | SPICE deck templates |
-| `swems/mismatch/` | reference, stand-in sources, fit, card |
+| `swems/mismatch/` | reference, stand-in sources, fit, card, scaling law |
 | `cards/` | fitted cards |
-| `signoff/` | configuration, committed decks and the pending list |
+| `signoff/` | configurations, committed decks and the pending list |
 | `tests/cases/`, `tests/fixtures/`, `tests/faults/` | own inputs, outside files, planted bugs |
 | `reports/` | short reports, each naming the run that made it |
 | `doc/` | the design review |
