@@ -51,10 +51,11 @@ covers it now. Findings whose part is not built yet name the step that will cove
      - At 55 mV of threshold sigma and gm/Id of 10 to 15, gm and Rout are far from Gaussian, and a perfect
        stand-in fails 10% on 15 to 50% of figures.
      - high
-     - Each bench is biased so that (gm/Id) times the kit's sigma is 0.2, predictions use 20,000 samples, and
-       the report gives a bootstrap band for every reference SD.
-     - ``tests/test_bench.py`` checks the bias at 0.2 within 0.01. The bands are in
-       ``reports/nfet_01v8.md``.
+     - Each bench is biased so that (gm/Id) times the kit's sigma is 0.2 (or gm/Id is 15 per volt where that comes
+       first), and the report gives a bootstrap band for every reference SD. Predictions use 4000 samples since the
+       decks of every bench (finding C1).
+     - ``tests/test_bench.py`` checks the bias at 0.2 within 0.01, and the gm/Id cap. The bands are in
+       ``reports/devices.md``.
    * - L1
      - Playback read ``delvto`` with the polarity's sign, so the slope fell below 0.8 on nor3_2.
      - high
@@ -65,7 +66,7 @@ covers it now. Findings whose part is not built yet name the step that will cove
      - A fit accepted at 8% fails an independent 10% gate with probability 0.26.
      - medium
      - A card entry needs every fitted and predicted figure within 3.5% of the own reference.
-     - ``tests/test_fit.py`` at 3.49% and 3.51%. The nfet_01v8 fit in ``reports/nfet_01v8.md``.
+     - ``tests/test_fit_rules.py`` just past 3% and 3.5%. The fits of both flavours in ``reports/devices.md``.
    * - L3
      - With two widths in a bin, holding one out leaves one, and the held-out goal has no figure.
      - medium
@@ -155,9 +156,9 @@ requirements, the plan and a list of these changes, worked cases through them.
      - The CI sample's CPU grows with every bench and geometry. At 20,000 prediction samples, a full deck of
        about 27 transistors would need over an hour of CPU for its predictions alone.
      - high
-     - None in this slice, whose CI run is measured in ``reports/nfet_01v8.md``. The next step sizes its CI
-       sample on measured costs, and may lower the prediction count with the sampling error that follows.
-     - CI run time. Pending ``review:O4``.
+     - The predictions for signoff take 4000 samples (1.1% sampling error of an SD, beside the 2.2% of signoff's
+       1000-sample Monte Carlo), and CI runs one deck of every bench, nfet_01v8 at 1/0.15.
+     - The CI run time in ``README.md`` and ``reports/devices.md``.
    * - C2
      - ``[[rebuilt]]`` can't hold a card that names its run by a hash or a time.
      - medium

@@ -82,8 +82,8 @@ def command_reference(args):
           f"written to {path}")
 
 
-def _record(args, device, step, seed, values):
-    """Run record of one device, a table a step and a reference seed."""
+def _record(args, device, step, seed, values, keep=False):
+    """Run record of one device, a table a step and a reference seed; keep leaves a table that is there alone."""
     path = Path(args.build, "runs", f"{device.flavour}_{device.key}.json")
     with files.locked(path):
         known = {}
@@ -92,7 +92,8 @@ def _record(args, device, step, seed, values):
                 known = json.loads(path.read_text())
             except json.JSONDecodeError as error:
                 raise SwemsError(f"{path} is not readable JSON: {error}") from None
-        known.setdefault(step, {})[str(seed)] = values
+        if not (keep and str(seed) in known.get(step, {})):
+            known.setdefault(step, {})[str(seed)] = values
         files.write_atomic(path, json.dumps(known, indent=1, sort_keys=True) + "\n")
 
 
@@ -109,9 +110,13 @@ def command_fit(args):
     card_path = _card_to_write(args, device)
     vgs = device.bias(runner)
     path = _reference_path(args, device)
-    if not path.is_file():
+    reused = path.is_file()
+    if not reused:
         command_reference(args)
     frame, seed = reference.load_for(path, device, vgs)
+    if reused:
+        _record(args, device, "reference", seed, {"reused": True, "samples": args.samples, "seed": seed, "vgs": vgs,
+                                                  "file": str(path)}, keep=True)
     chunks = frame["chunk"].nunique()
     cpu_before = runner.cpu_seconds
     accept = fit.ACCEPT_CELL if device.in_cells else fit.ACCEPT
@@ -133,9 +138,7 @@ def command_fit(args):
         "predicted_benches": fitter.predicted_names(), "accept": accept,
         "history": [[*dataclasses.astuple(sources), size, ",".join(names)] for sources, size, names in fitter.history],
         "scales": fitter.scales(),
-        "variance_shares": {(source if not coupling else f"{source} coupled {coupling:.6g}"):
-                            {fit.name_of(key): value for key, value in shares.items()}
-                            for (source, coupling, _), shares in fitter.shares.items()},
+        "variance_shares": _shares_record(fitter.shares),
         "chunks": int(chunks), "vgs": vgs, "sigma_vth_kit_mv": device.sigma_vth * 1e3, "reference_seed": seed,
         "nominal_delvto_mv": result.nominal_delvto_mv,
         "reference": str(path),
@@ -153,6 +156,16 @@ def command_fit(args):
     card.write(card_path, device.flavour, device.kit, device.key, entry)
     print(card.render(device.flavour, device.kit, {device.key: entry}))
     print(f"card written to {card_path}", file=sys.stderr)
+
+
+def _shares_record(shares):
+    """{source: {figure: variance}} of the fit's one-source runs; runs of one source on two bench sets share draws,
+    so they merge."""
+    found = {}
+    for (source, coupling, _), values in shares.items():
+        name = source if not coupling else f"{source} coupled {coupling:.6g}"
+        found.setdefault(name, {}).update({fit.name_of(key): value for key, value in values.items()})
+    return found
 
 
 def _bands(frame):

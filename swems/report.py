@@ -596,6 +596,10 @@ def render(card_table, geometries, records=None, report=None, perf=(), deck_cpu=
     lines = ["# Stand-in mismatch fits of the sky130 device flavours", ""] + design_lines()
     if report is None:
         lines += ["No signoff report was given to the writer, so the tables have no signoff columns.", ""]
+    elif report["verdict"] != "PASS":
+        lines += [f"The verdict of `signoff run signoff/{signoff_name}.toml` was {report['verdict']}. Its failing rows "
+                  "are listed under their geometry. Each part that failed is left out of the signoff configurations "
+                  "since that run and stands in `signoff/pending` with its measured error.", ""]
     for flavour in sorted(card_table):
         chosen = [geometry for geometry in geometries if geometry.flavour == flavour]
         lines += flavour_lines(flavour, card_table[flavour], chosen)

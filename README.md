@@ -22,7 +22,14 @@ it, and calls `make test`. Both take a count of ngspice runs at once, such as `m
 without it. Make exports the count as `SWEMS_JOBS`, which swems takes as the default of its `-j`. `make release`
 runs `signoff/release.toml`, which holds every fitted flavour, geometry and bench.
 
-RUN_TIMES
+Each time below is of one run named in its row. CPU is user plus system time of the whole job.
+
+| job | cores | wall time | CPU | run |
+|---|---|---|---|---|
+| `.ci/run` (`make test`) | 8, three of them also running the brute-force measure | 13 min 11 s | 3566 s | empty HOME, clean clone of c2f2759 |
+| its refit of nfet_01v8 at 1/0.15 (the same fit as `make run`) | 8 | 3 min (reference 32 s, fit 147 s) | 1076 s | the same run |
+| `make release` | 8, three of them also running the brute-force measure | 44 min | 18,354 s | the committed cards of c2f2759, before the commit |
+| `signoff sim` of the nfet_01v8 1/0.15 deck, 1000 samples | 8 | 2 min 4 s | 561 s | the deck of c2f2759 |
 
 `make run` rewrites the committed card, so `git diff cards/` after it shows what the refit changed (nothing,
 when the kit and ngspice are the ones that the card names).
