@@ -18,11 +18,7 @@ BRUTE_SEED = 5000
 def brute_deck(device, bias, seed):
     """(deck, measures) of every bench once, as signoff runs a sample, with the whole mismatch section parsed by
     ngspice itself."""
-    copies = []
-    for name in benches.BENCHES:
-        copy = reference.kit_copies(device, name, 1)[0]
-        copy.tag = name
-        copies.append(copy)
+    copies = reference.every_bench(device)
     deck = benches.render(title=f"swems brute force {device.label} sample seed {seed}",
                           models_line=f'.lib "{device.path}" {device.sections[0].name}', copies=copies, bias=bias,
                           temp=device.temp, seed=seed)

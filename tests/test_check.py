@@ -90,7 +90,7 @@ def test_check_refuses_a_reference_without_delvto_for_its_pair_row(monkeypatch, 
     frame = _frame(1.0).drop(columns="delvto0").assign(gm=spread, rout=spread, av=spread)
     # the predictions are the reference's own spreads, so only the pair row is at stake
     monkeypatch.setattr(cli.reference, "load_for", lambda path, device, vgs: (frame, 1000))
-    monkeypatch.setattr(cli, "_predicted", lambda args, device, runner, entry, samples, seed, names:
+    monkeypatch.setattr(cli, "_predicted", lambda device, runner, entry, samples, seed, names, mirror_sources:
                         cli.fit.reference_spreads(frame, names))
     path = tmp_path / "card.toml"
     path.write_text(CARD)

@@ -282,7 +282,7 @@ def predicted(monkeypatch):
     """Benches that predict and check asked for; the predictions are the reference's own spreads."""
     asked = []
 
-    def fake(args, device, runner, entry, samples, seed, names):
+    def fake(device, runner, entry, samples, seed, names, mirror_sources):
         asked.append(list(names))
         return fit.reference_spreads(reference_frame(), names)
 

@@ -299,7 +299,7 @@ def test_predict_with_law_refuses_before_any_run(tmp_path, path, capsys):
 def test_predict_with_law_takes_the_law_and_the_fit_bias(tmp_path, path, monkeypatch, capsys):
     taken = {}
 
-    def predicted(args, device, runner, entry, samples, seed, names):
+    def predicted(device, runner, entry, samples, seed, names, mirror_sources):
         taken.update(entry=entry, names=names)
         return {}
 

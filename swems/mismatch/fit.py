@@ -246,11 +246,16 @@ class Fitter:
             parameters.add(source, value=1.0, min=0, max=1 if source == "sigma_l" else np.inf)
 
         def residual(values):
-            return np.array([np.sqrt(max(sum(shares[source][key] * values[source].value for source in sources), 1e-300))
-                             / self.target[key][0] - 1 for key in keys])
+            return np.array([self.linear_error(shares, {source: values[source].value for source in sources}, key)
+                             for key in keys])
 
         found = lmfit.minimize(residual, parameters, method="least_squares")
         return {source: float(found.params[source].value) for source in sources}
+
+    def linear_error(self, shares, variances, key):
+        """SD error of one figure where the sources' variance shares add, each scaled by its variance."""
+        total = sum(shares[source][key] * variance for source, variance in variances.items())
+        return np.sqrt(max(total, 1e-300)) / self.target[key][0] - 1
 
     def optional(self, names):
         """Fit benches that may leave the fit; the cs benches carry the card and never do."""
@@ -263,8 +268,8 @@ class Fitter:
         while self.optional(fitting):
             start = self.linear_start(fitting, sources)
             shares = {source: self.variance_shares(source) for source in sources}
-            errors = {(name, figure): np.sqrt(sum(shares[source][(name, figure)] * start[source] for source in sources))
-                      / self.target[(name, figure)][0] - 1 for name in self.optional(fitting) for figure in FIGURES}
+            errors = {(name, figure): self.linear_error(shares, start, (name, figure))
+                      for name in self.optional(fitting) for figure in FIGURES}
             over = accepted(errors, self.accept)
             if not over:
                 break

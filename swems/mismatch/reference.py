@@ -41,6 +41,16 @@ def kit_copies(device, name, count):
                  [Part(mirror.flavour, mirror.w, mirror.l) for _ in range(2 * spec.mirror)]) for index in range(count)]
 
 
+def every_bench(device):
+    """One kit copy of every bench, each tagged by its bench's name, as a signoff sample holds them."""
+    copies = []
+    for name in benches.BENCHES:
+        copy = kit_copies(device, name, 1)[0]
+        copy.tag = name
+        copies.append(copy)
+    return copies
+
+
 def run(runner, device, bias, names=tuple(benches.BENCHES), samples=SAMPLES, base_seed=BASE_SEED):
     """DataFrame with a row per sample of each bench: bench, sample, chunk, seed, its figures and its devices' delvto."""
     jobs, owners, chunk = [], [], 0
