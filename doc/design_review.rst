@@ -44,8 +44,9 @@ covers it now. Findings whose part is not built yet name the step that will cove
      - CI was costed at 6.8 s a signoff sample.
      - high
      - Measured instead. A signoff sample of the first six-transistor cs deck took 0.37 s of CPU. The deck of
-       every bench (27 transistors, three AC runs and the OTA's operating point) takes 0.63 s, so 1000 samples are
-       about 10 minutes of CPU. CI runs one such deck, and ``signoff/release.toml`` holds the others.
+       every bench (27 transistors, three AC runs and the OTA's operating point) took 0.56 s (561 s of CPU for 1000
+       samples of the nfet_01v8 1/0.15 deck of commit c2f2759), so 1000 samples are about 10 minutes of CPU. CI runs
+       one such deck, and ``signoff/release.toml`` holds the others.
      - ``signoff sim`` of 1000 samples of the nfet_01v8 1/0.15 deck, and the CI run, in ``reports/devices.md``.
    * - O5
      - At 55 mV of threshold sigma and gm/Id of 10 to 15, gm and Rout are far from Gaussian, and a perfect
@@ -340,8 +341,8 @@ worked cases through these.
      - Fix, or reason for none
      - Covering test or run
    * - E-R1
-     - The coupling is fitted at one bias a geometry. Its two first values, 0.199 /V at 1/0.15 (VGS 0.834 V) and
-       0.397 /V at 0.42/0.15 (1.092 V), differ enough that a coupling which grows with VGS would need about 0.9 /V at
+     - The coupling is fitted at one bias a geometry. Its values in the 300-sample probe fits that the review was
+       given, 0.199 /V at 1/0.15 (VGS 0.834 V) and 0.397 /V at 0.42/0.15 (1.092 V), differ enough that a coupling which grows with VGS would need about 0.9 /V at
        the cells' on-state bias, where the cs figures of 0.42/0.15 allow only 0.33 to 0.46 /V.
      - medium
      - None in this step, because the cells come later. The on-state check of finding C-R1 must show that one
