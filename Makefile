@@ -25,17 +25,20 @@ run: install
 	$(PYTHON) -m swems fit nfet_01v8 1/0.15 --card $(CARD)
 
 # CI refits its sample into a copy of the committed card, so the other geometries stay as committed and signoff
-# judges what was just built
+# judges what was just built; the second CI geometry is judged on its committed card against a fresh own reference
 ci-fit: install
 	mkdir -p build/cards
 	cp $(CARD) build/$(CARD)
 	$(PYTHON) -m swems fit nfet_01v8 1/0.15 --card build/$(CARD)
+	$(PYTHON) -m swems reference nfet_g5v0d10v5 0.42/0.5
 
 signoff: install
 	signoff run signoff/swems.toml
 
-# every flavour, geometry and bench of the committed cards, before a release; about 40 minutes on 8 cores
+# every flavour, geometry and bench of the committed cards, before a release, after the own references that its own
+# checks read
 release: install
+	$(PYTHON) -m swems.signoff_config --references
 	signoff run signoff/release.toml
 
 test: install

@@ -382,3 +382,68 @@ worked cases through these.
      - low
      - Cell propagation must skip a source of zero sigma. Comes with nor3_2.
      - Pending ``review:E-R6``.
+
+Review of the four further flavours
+-----------------------------------
+
+Fitting nfet_01v8_lvt, pfet_01v8, nfet_g5v0d10v5 and special_nfet_01v8 changed the plan in six places: the kit
+parameters that the mismatch draws are read from each subcircuit, special_nfet_01v8 pairs its fit through the
+operating-point threshold shift normalised by its measured SD, nfet_g5v0d10v5 runs at 5 V with an ideal OTA mirror,
+the new flavours take the mirrors of nfet_01v8 and pfet_01v8_hvt, they get no scaling law, and CI judges one more
+geometry on a few benches. One fresh reviewer, who had only the requirements, the plan and a list of these changes,
+worked cases through them with small ngspice runs of the kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - N1
+     - The ideal mirror and the ideal tail hold each input device of the nfet_g5v0d10v5 OTA at half the tail
+       current, so its gm, Rout and Av barely move (gm SD 0.04% of its mean at a fixed current in 200 kit
+       instances, against 14.8% at a fixed VGS). No stand-in could be judged on them.
+     - high
+     - The OTA of a flavour with an ideal mirror is judged on its offset alone. Its gm, Rout and Av keep their
+       Monte Carlo rows, have no goal, and stand in ``signoff/pending`` per geometry.
+     - ``tests/test_config.py``, the pending rows ``fit:nfet_g5v0d10v5:*:ota5_gain``.
+   * - N2
+     - special_nfet_01v8 varies vth0 (14.4 mV), voff (30.1 mV) and toxe (1.48%) at 0.36/0.15. The op vth moves
+       with vth0 and toxe and not at all with voff, which carries about two fifths of the drain current's variance
+       at the bench bias, so paired op-vth draws leave much of the kit's spread uncorrelated.
+     - high
+     - None in this step. The fit missed its cs fit bench after 60 evaluations, so special_nfet_01v8 has no card
+       entry and stands in ``signoff/pending`` with its errors. A 300-sample probe biased at the measured op-vth SD
+       (20.3 mV) missed alike, so the bias alone is not the cause. The proposed fix reads each instance's three
+       draws and pairs an equivalent gate shift at the bench's bias.
+     - The fit of 0.36/0.15 (run record), pending ``fit:special_nfet_01v8:w0p36_l0p15``.
+   * - N3
+     - At 1/0.5 and 2/1 the 5 V device never reaches (gm/Id) times sigma of 0.2 (its gm/Id peaks at 16.2 and
+       18.0 /V), so an uncapped target would pin no bias.
+     - high
+     - The bias already stops at gm/Id of 15 /V, which both geometries reach at about 1 uA (0.733 V at 1/0.5,
+       0.870 V at 2/1, from their fits). A second simulation checks the bias of 0.42/0.5 at 5 V.
+     - ``tests/test_flavours.py`` (5 V bias).
+   * - N4
+     - A follower's body effect shrinks the op-vth shift by about a tenth, so one SD pooled over every bench
+       normalises the cs and the follower draws differently.
+     - medium
+     - The SD that normalises op-vth draws comes from the common-source benches alone, where the fit benches sit.
+     - ``tests/test_flavours.py`` (draw SD by hand, the follower left out).
+   * - N5
+     - The OTA runs at the smaller of the pair's and the mirror's bench currents, which can put the mirror near
+       weak inversion (nfet_01v8_lvt at 1/0.5).
+     - medium
+     - None in this step: the rule is that of the released decks of nfet_01v8 and pfet_01v8_hvt. An OTA that
+       misses is left out and listed with its error.
+     - The release run, pending ``review:N5``.
+   * - N6
+     - The CI sample of a new flavour is judged on its committed card, so the new fit path is not refitted in CI,
+       and par1 is the same circuit as cs_open.
+     - medium
+     - par1 gave way to par4. A refit in CI would cost about a third of the CI CPU budget again, so the reader of
+       op-vth draws and the nominal draws are covered by a small ngspice test instead.
+     - ``tests/test_flavours.py`` (special reference), ``signoff/swems.toml``.

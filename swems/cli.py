@@ -72,7 +72,7 @@ def command_reference(args):
         frame = reference.run(runner, device, bias, names, samples=args.samples, base_seed=args.seed)
         reference.save(frame, path, {"flavour": device.flavour, "kit": device.kit, "w": device.w, "l": device.l,
                                      "vgs": vgs, "current": bias.current, "ota_current": bias.ota_current,
-                                     "mirror": f"{device.mirror.flavour} {device.mirror.w:g}/{device.mirror.l:g}",
+                                     "mirror": device.mirror_label, "draw": device.draw,
                                      "seed": args.seed, "samples": args.samples, "benches": names})
     _record(args, device, "reference", args.seed,
             {"wall_seconds": time.time() - started, "cpu_seconds": runner.cpu_seconds, "decks": runner.runs,
@@ -120,10 +120,17 @@ def command_fit(args):
     chunks = frame["chunk"].nunique()
     cpu_before = runner.cpu_seconds
     accept = fit.ACCEPT_CELL if device.in_cells else fit.ACCEPT
-    fitter = fit.Fitter(runner, device, device.bench_bias(runner, vgs), frame, nominal_delvto=device.nominal_delvto(runner),
-                        accept=accept)
+    bias = device.bench_bias(runner, vgs)
+    if device.draw == "delvto":
+        fitter = fit.Fitter(runner, device, bias, frame, nominal_delvto=device.nominal_delvto(runner), accept=accept)
+    else:
+        # the kit draws inside the model card, so each reference device's draw is its op vth less the nominal one
+        names = [name for name in dict.fromkeys(frame["bench"]) if not benches.bench(name).mirror]
+        nominal = reference.nominal_draws(runner, device, bias, names)
+        fitter = fit.Fitter(runner, device, bias, frame, accept=accept, nominal_draws=nominal,
+                            draw_sigma=reference.draw_sigma(frame, nominal))
     result = fitter.run()
-    result.reference_seed, result.ngspice = seed, ngspice_version()
+    result.reference_seed, result.ngspice, result.kit_varies = seed, ngspice_version(), tuple(device.varied)
     details = {
         "cpu_seconds": runner.cpu_seconds - cpu_before, "wall_seconds": result.seconds, "evaluations": result.evaluations,
         "workers": runner.workers,
@@ -140,7 +147,8 @@ def command_fit(args):
         "scales": fitter.scales(),
         "variance_shares": _shares_record(fitter.shares),
         "chunks": int(chunks), "vgs": vgs, "sigma_vth_kit_mv": device.sigma_vth * 1e3, "reference_seed": seed,
-        "nominal_delvto_mv": result.nominal_delvto_mv,
+        "nominal_delvto_mv": result.nominal_delvto_mv, "draw": device.draw, "draw_sigma_mv": result.draw_sigma_mv,
+        "kit_varies": device.varied,
         "reference": str(path),
     }
     _record(args, device, "fit", seed, details)
@@ -180,7 +188,7 @@ def _bands(frame):
 
 def _mirror_sources(args, device, names):
     """Stand-in sources of the OTA's mirror, from the complement's card, when an OTA is among the benches."""
-    if not any(benches.bench(name).mirror for name in names):
+    if not any(benches.bench(name).mirror for name in names) or device.mirror is None:
         return None
     mirror = device.mirror
     path = Path(args.mirror_card or Path("cards", f"{mirror.flavour}.toml"))
@@ -267,14 +275,14 @@ def command_check(args):
 
 
 def pair_error(entry, frame):
-    """The card's pair sigma, through the pair conversion, against the kit's own delvto differences of sample pairs."""
-    if "delvto0" not in frame.columns:
-        raise reference.ReferenceError("the reference has no delvto column, so the pair sigma can't be checked")
+    """The card's pair sigma, through the pair conversion, against the kit's own threshold draw differences of sample
+    pairs (delvto, or the op vth where the kit draws inside the model card)."""
+    column = f"{reference.draw_of(frame)}0"
     differences = []
     for name, part in frame.groupby("bench"):
         if benches.bench(name).transistors != 1:
             continue
-        draws = part.sort_values("sample")["delvto0"].to_numpy(dtype=float)
+        draws = part.sort_values("sample")[column].to_numpy(dtype=float)
         count = len(draws) // 2 * 2
         differences.append(draws[0:count:2] - draws[1:count:2])
     measured = stats.sd(np.concatenate(differences)) * 1e3
@@ -284,13 +292,11 @@ def pair_error(entry, frame):
 
 def command_law(args):
     path = Path(args.card or Path("cards", f"{args.flavour}.toml"))
-    laws = card.write_laws(path, args.flavour, args.kit, law.fit)
+    laws = card.write_laws(path, args.flavour, args.kit, law.fit, law.reasons)
     if laws:
         print("\n".join(card.render_laws(laws)))
-    for (lmin, lmax), widths in law.short_bins(card.read(path)).items():
-        named = ",".join(f"{w:g}" for w in widths) or "none"
-        print(f"no law for L {lmin:g} to {lmax:g} um: fitted widths besides the held-out one {named}, "
-              f"and a law needs {law.MIN_WIDTHS}", file=sys.stderr)
+    for key, reason in law.reasons(card.read(path)).items():
+        print(f"no law {key}: {reason}", file=sys.stderr)
     if args.flavour in law.HELD_OUT:
         w, l = law.HELD_OUT[args.flavour]
         key = law.length_key(law.length_bin(args.flavour, l, args.kit)[0])
@@ -303,15 +309,16 @@ def command_law(args):
 def command_deck(args):
     device = _device(args)
     runner = _runner(args)
-    text = signoff_deck(device, device.bench_bias(runner, device.bias(runner)))
+    text = signoff_deck(device, device.bench_bias(runner, device.bias(runner)), _names(args))
     files.write_atomic(args.out, text)
     print(f"deck written to {args.out}", file=sys.stderr)
 
 
-def signoff_deck(device, bias):
-    copies = reference.every_bench(device)
+def signoff_deck(device, bias, names=tuple(BENCHES)):
+    copies = reference.every_bench(device, names)
+    which = "every bench" if list(names) == list(BENCHES) else ", ".join(names)
     return benches.render(
-        title=f"swems signoff bench {device.label}, every bench; generated by swems deck",
+        title=f"swems signoff bench {device.label}, {which}; generated by swems deck",
         models_line='.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt_mm', copies=copies, bias=bias,
         temp=None)
 
@@ -412,12 +419,22 @@ def build_parser():
     sub.add_argument("--card", metavar="PATH", help="card to read and write (default cards/FLAVOUR.toml)")
     sub.set_defaults(function=command_law)
 
+    steps.add_parser("report", help="reports/devices.md and the error histograms, from the cards and run records "
+                                    "(swems report --help)", add_help=False)
+
     sub = step("deck", command_deck, "the committed signoff deck of one flavour and geometry")
     sub.add_argument("--out", metavar="PATH", required=True, help="deck file to write (required)")
+    sub.add_argument("--benches", metavar="NAMES", help="comma-separated benches (default every bench)")
     return parser
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    # the report has its own options and reads only files, so it keeps its own parser
+    if argv[:1] == ["report"]:
+        from swems import report
+
+        return report.main(argv[1:])
     args = build_parser().parse_args(argv)
     try:
         return args.function(args) or 0

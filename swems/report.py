@@ -5,12 +5,14 @@ import datetime
 import json
 import math
 import re
+import statistics
 import sys
 from pathlib import Path
 
 from swems import SwemsError, benches
 from swems.mismatch import card as cards
 from swems.mismatch import reference as reference_module
+from swems.mismatch.device import CELL_GEOMETRIES, FLAVOURS, MIRROR_GEOMETRY, geometry_key
 from swems.perf import BRUTE_SEED
 
 SOURCES = ("sigma_l", "sigma_vgs", "sigma_id")
@@ -33,6 +35,13 @@ CARD_DECIMALS_PCT = 0.006
 CARD_DIGITS = 6e-4
 PERF_NEEDS = ("flavour", "w", "l", "samples", "reference", "brute")
 RECORD_NAME = re.compile(r"^(?P<flavour>[a-z0-9_]+?)_(?P<key>w[0-9p]+_l[0-9p]+)\.json$")
+DRAWS = ("delvto", "vth")
+KIT_PARAMETER = re.compile(r"^[a-z_][a-z0-9_]*$")
+LEFT_OUT_TEXT = re.compile(r"^(?P<figure>[a-z0-9_]+) (?P<error>[+-]?[0-9]+(?:\.[0-9]+)?)%$")
+# two-sided 95% point of the normal, for the sampling band of a mean
+NORMAL_95 = 1.96
+FIGURES_FOLDER = "build/report"
+MISS_HEAD = ["W/L (um)", "miss", "figure", "SD error (%)"]
 
 
 class ReportError(SwemsError):
@@ -65,6 +74,57 @@ def _number(value, where):
     return float(value)
 
 
+def kit_varies(value, where):
+    """Kit parameters that a flavour's mismatch draws, from a comma list or a list of names."""
+    names = value.split(",") if isinstance(value, str) else value
+    if not isinstance(names, list) or not names or not all(isinstance(name, str) and KIT_PARAMETER.match(name)
+                                                           for name in names):
+        raise ReportError(f"{where}: kit_varies is {value!r}, not a list of kit parameters such as \"toxe,vth0,voff\"")
+    return names
+
+
+def check_draw(entry, where):
+    """Refuses an entry whose kit_varies, draw, draw_sigma_mv or nominal_delvto_mv is garbled or out of place.
+
+    Entries written before the vth draw lack kit_varies and draw, which is no error."""
+    if "kit_varies" in entry:
+        kit_varies(entry["kit_varies"], where)
+    if "nominal_delvto_mv" in entry:
+        _number(entry["nominal_delvto_mv"], f"{where}: nominal_delvto_mv")
+    draw = entry.get("draw")
+    if draw is None:
+        if "draw_sigma_mv" in entry:
+            raise ReportError(f"{where} has draw_sigma_mv but no draw")
+        return
+    if draw not in DRAWS:
+        raise ReportError(f"{where}: draw is {draw!r}, not one of {', '.join(DRAWS)}")
+    if draw == "delvto":
+        if "draw_sigma_mv" in entry:
+            raise ReportError(f"{where} draws delvto and has a draw_sigma_mv, which only a vth draw has")
+        return
+    if "draw_sigma_mv" not in entry:
+        raise ReportError(f"{where} draws vth and lacks draw_sigma_mv")
+    if _number(entry["draw_sigma_mv"], f"{where}: draw_sigma_mv") <= 0:
+        raise ReportError(f"{where}: draw_sigma_mv is {entry['draw_sigma_mv']}, not above zero")
+    if "nominal_delvto_mv" in entry:
+        raise ReportError(f"{where} draws vth and has a nominal_delvto_mv, which only a delvto draw has")
+
+
+def left_out_of(entry, where):
+    """{bench: (figure, SD error in %)} of the benches left out of a card entry."""
+    table = entry.get("left_out", {})
+    if not isinstance(table, dict):
+        raise ReportError(f"{where}: left_out is not a table")
+    found = {}
+    for bench, text in table.items():
+        match = LEFT_OUT_TEXT.match(text) if isinstance(text, str) else None
+        if not match:
+            raise ReportError(f"{where}: left_out {bench} is {text!r}, not a figure and its SD error such as "
+                              "\"sf_rout +40.00%\"")
+        found[bench] = (match["figure"], float(match["error"]))
+    return found
+
+
 def read_cards(folder):
     """{flavour: card} of every card in the folder."""
     paths = sorted(Path(folder).glob("*.toml"))
@@ -73,9 +133,18 @@ def read_cards(folder):
     found = {}
     for path in paths:
         card = cards.read(path)
+        flavour = card["flavour"]
+        if flavour not in FLAVOURS:
+            raise ReportError(f"{path} is the card of {flavour!r}, which has no benches; the flavours are "
+                              f"{', '.join(FLAVOURS)}")
+        if flavour in found:
+            raise ReportError(f"{found[flavour]['path']} and {path} are both cards of {flavour}")
         for key, entry in card["geometry"].items():
-            _need(entry, ENTRY_NEEDS, f"{path}: geometry {key}")
-        found[card["flavour"]] = card | {"path": str(path)}
+            where = f"{path}: geometry {key}"
+            _need(entry, ENTRY_NEEDS, where)
+            check_draw(entry, where)
+            left_out_of(entry, where)
+        found[flavour] = card | {"path": str(path)}
     return found
 
 
@@ -97,7 +166,30 @@ def run_of(folder, flavour, key, seed):
             raise ReportError(f"{path} holds no {step} of reference seed {seed}; it has {seeds}")
         _need(table[str(seed)], needs, f"{path}: {step} of seed {seed}")
         found[step] = table[str(seed)]
+    check_fit_numbers(found["fit"], f"{path}: fit of seed {seed}")
     return found
+
+
+def check_fit_numbers(fit, where):
+    """Refuses a fit record whose errors, means or bands are not tables of finite numbers."""
+    checked = fit["checked"]
+    if not isinstance(checked, dict) or not isinstance(checked.get("two"), dict):
+        raise ReportError(f"{where}: checked has no table of stage-two errors")
+    for stage, errors in checked.items():
+        if not isinstance(errors, dict):
+            raise ReportError(f"{where}: checked {stage} is not a table")
+        for name, error in errors.items():
+            _number(error, f"{where}: stage {stage} error of {name}")
+    if not isinstance(fit["means"], dict):
+        raise ReportError(f"{where}: means is not a table")
+    for name, error in fit["means"].items():
+        _number(error, f"{where}: mean error of {name}")
+    if not isinstance(fit["bands"], dict):
+        raise ReportError(f"{where}: bands is not a table")
+    for name, band in fit["bands"].items():
+        _need(band, ("sd", "mean", "low", "high"), f"{where}: band of {name}")
+        for field in ("sd", "mean", "low", "high"):
+            _number(band[field], f"{where}: band {field} of {name}")
 
 
 def check_same_run(entry, fit, where):
@@ -108,6 +200,32 @@ def check_same_run(entry, fit, where):
     if differ or entry["evaluations"] != fit["evaluations"]:
         shown = differ[0] if differ else "the evaluation count"
         raise ReportError(f"{where}: the card entry and the fit record come from different runs ({shown} differs)")
+    check_same_draw(entry, fit, where)
+
+
+def check_same_draw(entry, fit, where):
+    """Refuses a fit record whose draw, draw_sigma_mv or kit_varies is garbled or differs from the card entry's.
+
+    Either side may be older and lack a field; only fields on both sides are compared."""
+    draw = fit.get("draw")
+    if draw is not None and draw not in DRAWS:
+        raise ReportError(f"{where}: the fit record's draw is {draw!r}, not one of {', '.join(DRAWS)}")
+    differ = None
+    if draw is not None and "draw" in entry and draw != entry["draw"]:
+        differ = "draw"
+    sigma = fit.get("draw_sigma_mv")
+    if sigma is not None:
+        sigma = _number(sigma, f"{where}: the fit record's draw_sigma_mv")
+    if "draw_sigma_mv" in entry and "draw_sigma_mv" in fit:
+        card_sigma = entry["draw_sigma_mv"]
+        if sigma is None or abs(sigma - card_sigma) > CARD_DIGITS * abs(card_sigma):
+            differ = differ or "draw_sigma_mv"
+    if "kit_varies" in fit:
+        recorded = kit_varies(fit["kit_varies"], f"{where}: the fit record")
+        if "kit_varies" in entry and recorded != kit_varies(entry["kit_varies"], where):
+            differ = differ or "kit_varies"
+    if differ:
+        raise ReportError(f"{where}: the card entry and the fit record come from different runs ({differ} differs)")
 
 
 def records_without_entry(folder, entries):
@@ -120,6 +238,24 @@ def records_without_entry(folder, entries):
         name = (match["flavour"], match["key"])
         if name not in entries:
             found[name] = read_json(path, "run record") | {"path": str(path)}
+    return found
+
+
+def record_misses(record):
+    """[(seed, [(figure, SD error share, kind)])] of every fit in a run record without a card entry."""
+    fits = record.get("fit") if isinstance(record.get("fit"), dict) else {}
+    found = []
+    for seed, fit in sorted(fits.items()):
+        misses = fit.get("misses") if isinstance(fit, dict) else None
+        if not isinstance(misses, list):
+            raise ReportError(f"{record['path']}: fit of seed {seed} lacks misses")
+        rows = []
+        for miss in misses:
+            if not (isinstance(miss, list) and len(miss) == 3 and isinstance(miss[0], str) and isinstance(miss[2], str)):
+                raise ReportError(f"{record['path']}: fit of seed {seed} has the miss {miss!r}, not [figure, error, "
+                                  "kind]")
+            rows.append((miss[0], _number(miss[1], f"{record['path']}: miss {miss[0]} of seed {seed}"), miss[2]))
+        found.append((seed, rows))
     return found
 
 
@@ -198,6 +334,77 @@ def worst(errors):
 
 def within(errors, bound):
     return sum(abs(error) <= bound for error in errors)
+
+
+def mean_band(sd, mean, samples):
+    """Half-width in % of the 95% band of a sample mean, as a share of the mean."""
+    return 100 * NORMAL_95 * sd / abs(mean) / math.sqrt(samples)
+
+
+def sd_summary(errors, bands):
+    """Counts, median size and worst of SD errors in %, with the median 95% band (low, high) in % of those figures
+    that have one, or None without errors."""
+    if not errors:
+        return None
+    lows = [bands[name][0] for name in errors if name in bands]
+    highs = [bands[name][1] for name in errors if name in bands]
+    return {"figures": len(errors), "paper": within(errors.values(), PAPER_STAGE_TWO_PCT),
+            "gate": within(errors.values(), GATE_PCT),
+            "median": statistics.median(abs(error) for error in errors.values()), "worst": worst(errors),
+            "band": (statistics.median(lows), statistics.median(highs)) if lows else None}
+
+
+def mean_summary(errors, bands):
+    """Count within the paper's mean claim and worst of mean errors in %, with the median 95% band in % of those
+    figures that have one, or None without errors."""
+    if not errors:
+        return None
+    found = [bands[name] for name in errors if name in bands]
+    return {"figures": len(errors), "paper": within(errors.values(), PAPER_MEAN_PCT), "worst": worst(errors),
+            "band": statistics.median(found) if found else None}
+
+
+class FlavourErrors:
+    """SD and mean errors in % of one flavour's served figures over all its geometries, each named by geometry and
+    figure, with their sampling bands."""
+
+    def __init__(self, geometries):
+        self.signoff = any(geometry.signoff is not None for geometry in geometries)
+        self.own_sd, self.sd_bands, self.own_means, self.mean_bands = {}, {}, {}, {}
+        self.signoff_sd, self.signoff_means, self.signoff_mean_bands = {}, {}, {}
+        for geometry in geometries:
+            place = geometry_text(geometry.entry["w"], geometry.entry["l"])
+            for name, band in geometry.fit["bands"].items():
+                self.sd_bands[f"{place} {name}"] = (100 * band["low"], 100 * band["high"])
+            own_bands = geometry.mean_bands()
+            for name, error in geometry.stage_two().items():
+                self.own_sd[f"{place} {name}"] = 100 * error
+            for name, error in geometry.own_means().items():
+                self.own_means[f"{place} {name}"] = 100 * error
+                if name in own_bands:
+                    self.mean_bands[f"{place} {name}"] = own_bands[name]
+            for name, error in geometry.signoff_sd().items():
+                self.signoff_sd[f"{place} {name}"] = error
+            signoff_bands = geometry.signoff_mean_bands()
+            # the OTA offset sits near zero, so its relative mean error says nothing
+            for name, error in geometry.predicted("mean_error_pct").items():
+                if not name.endswith("_offset"):
+                    self.signoff_means[f"{place} {name}"] = error
+                    if name in signoff_bands:
+                        self.signoff_mean_bands[f"{place} {name}"] = signoff_bands[name]
+
+    def sd_rows(self):
+        rows = [("stage two against the own reference", sd_summary(self.own_sd, self.sd_bands))]
+        if self.signoff:
+            rows.append(("prediction against signoff's Monte Carlo", sd_summary(self.signoff_sd, self.sd_bands)))
+        return rows
+
+    def mean_rows(self):
+        rows = [("stage two against the own reference", mean_summary(self.own_means, self.mean_bands))]
+        if self.signoff:
+            rows.append(("prediction against signoff's Monte Carlo",
+                         mean_summary(self.signoff_means, self.signoff_mean_bands)))
+        return rows
 
 
 def kit_a_vt(entry):
@@ -282,6 +489,7 @@ class Geometry:
         self.fitted = entry["fit_benches"].split(",")
         self.served = list(dict.fromkeys([*self.fitted, *entry["benches"].split(",")]))
         self.left_out = entry.get("left_out", {})
+        self.left_out_errors = left_out_of(entry, runs["path"])
         sigmas = {source: entry[field] for source, field in CARD_SIGMAS.items()}
         self.coupling = entry.get("id_per_vgs", 0.0)
         self.shares = source_shares(self.fit["variance_shares"], self.fit["scales"], sigmas, runs["path"],
@@ -328,12 +536,39 @@ class Geometry:
             return []
         return [name for name in self.signoff if self.signoff[name]["sd"] is None]
 
+    def signoff_sd(self, sd="sd", error="sd_error_pct"):
+        """{figure: SD error in % of the prediction (or with sd="law_sd", error="law_sd_error_pct", of the law)
+        against signoff's Monte Carlo}.
+
+        Signoff's rows give the size of the error, and the sign is taken from which SD is the larger."""
+        found = {}
+        for name, rows in (self.signoff or {}).items():
+            if rows[error] is None:
+                continue
+            if rows["mc_sd"] is None:
+                raise ReportError(f"{self.label}: signoff's report has {error} of {name} without its Monte Carlo rows")
+            found[name] = math.copysign(abs(rows[error]), rows[sd] - rows["mc_sd"])
+        return found
+
+    def mean_bands(self):
+        """{figure: 95% band of the own reference's mean in %} of the figures whose mean is not zero."""
+        samples = _number(self.entry["samples"], f"{self.label}: samples")
+        if samples < 2:
+            raise ReportError(f"{self.label}: the card entry has {samples:g} samples, too few for a band")
+        return {name: mean_band(band["sd"], band["mean"], samples) for name, band in self.fit["bands"].items()
+                if band["mean"] != 0}
+
+    def signoff_mean_bands(self):
+        """{figure: 95% band of signoff's Monte Carlo mean in %} of the figures with a nonzero Monte Carlo mean."""
+        return {name: mean_band(rows["mc_sd"], rows["mc_mean"], MONTE_CARLO_SAMPLES)
+                for name, rows in (self.signoff or {}).items() if rows["mc_mean"]}
+
     def misses(self):
         """(figure, error in %, where) of every figure over its bound, from the fit's record and from signoff."""
         found = [(name, 100 * error, f"{kind}, own reference") for name, error, kind in self.fit["misses"]]
-        for field, what in (("sd_error_pct", "prediction against signoff"),
-                            ("law_sd_error_pct", "law against signoff")):
-            found += [(name, error, what) for name, error in self.predicted(field).items() if error > GATE_PCT]
+        for fields, what in ((("sd", "sd_error_pct"), "prediction against signoff"),
+                             (("law_sd", "law_sd_error_pct"), "law against signoff")):
+            found += [(name, error, what) for name, error in self.signoff_sd(*fields).items() if abs(error) > GATE_PCT]
         return found
 
 
@@ -343,7 +578,7 @@ def design_lines():
         "Each flavour and geometry sits in the paper's benches: a common-source stage with R_D of 100 ohm, 1k, 10k, "
         "100k, 1 Mohm and open (cs_100 to cs_open), the same stage of 1, 2, 4 and 8 unit devices in parallel "
         "(par1 to par8), a source follower (sf) and a common gate (cg), both fed by an ideal current source, and a "
-        "five-transistor OTA (ota5) whose mirror is the complement flavour at 1/0.15. Every bench gives gm, Rout and "
+        "five-transistor OTA (ota5) whose mirror is set per flavour in the table below. Every bench gives gm, Rout and "
         "Av at 1 kHz, and the OTA also its input offset. Each device is biased where gm/Id times the kit's threshold "
         "sigma is 0.2, with gm/Id held to 15 /V at most. The reference is 1000 samples of the kit's own mismatch "
         "Monte Carlo with fixed seeds, and its SDs carry a 95% bootstrap band.",
@@ -358,8 +593,17 @@ def design_lines():
         "geometries, 3.5% elsewhere) leaves the fit and the card. The cs fit benches always stay, and a predicted "
         "bench over 3.5% leaves the card as well. Both stages are checked against the own reference with the kit's "
         "threshold draws paired into the gate source, so their errors show the model's bias with little sampling "
-        "error. The signoff run then compares fresh stand-in samples of each served bench with its own 1000-sample "
-        "Monte Carlo of the committed deck, and gates each SD at 10%.",
+        "error. Where the kit draws delvto, a device's paired draw is its delvto less the nominal device's. Where the "
+        "kit draws inside the model card instead (special_nfet_01v8 varies vth0, voff and toxe), the paired draw is "
+        "the shift of the device's operating-point vth from the nominal device, scaled by the SD of that shift. Each "
+        "card entry names the parameters that the kit varies and its draw. The signoff run then compares fresh "
+        "stand-in samples of each served bench with its own 1000-sample Monte Carlo of the committed deck, and gates "
+        "each SD at 10%.",
+        "",
+        "The OTA's mirror is the complement flavour at the geometry below, or an ideal current mirror where the "
+        "complement is not fitted. Its stand-in takes the sigmas of the mirror's card entry.",
+        "",
+        *mirror_lines(),
         "",
         "The share columns split each figure's predicted variance among the sources. Stage two's linear start runs "
         "each source alone at a scale (sigma_l at its bound, sigma_vgs at the kit's threshold sigma, sigma_id at 1%), "
@@ -368,6 +612,27 @@ def design_lines():
         "some of its runs only those kept, so a figure that lacks the run of a source has no shares.",
         "",
     ]
+
+
+def mirror_lines():
+    rows = []
+    for flavour, (polarity, vdd, complement) in FLAVOURS.items():
+        mirror = "ideal current mirror"
+        if complement is not None:
+            mirror = f"{complement} at {geometry_text(*MIRROR_GEOMETRY[flavour])}"
+        rows.append([flavour, f"{vdd:g}", mirror])
+    return _table(["flavour", "supply (V)", "OTA mirror (W/L in um)"], rows)
+
+
+def draw_text(entry):
+    """The paired draw of a card entry as a table cell."""
+    draw = entry.get("draw")
+    if draw == "vth":
+        return f"op vth, SD {entry['draw_sigma_mv']:.4g} mV"
+    if draw == "delvto":
+        nominal = entry.get("nominal_delvto_mv")
+        return "delvto" + ("" if nominal is None else f", nominal {nominal:.4g} mV")
+    return "not recorded"
 
 
 def flavour_lines(flavour, card, geometries):
@@ -382,10 +647,13 @@ def flavour_lines(flavour, card, geometries):
                      f"{entry['sigma_vgs_mv']:.4g}", f"{entry['sigma_id']:.4g}", f"{geometry.coupling:.4g}",
                      f"{entry['sigma_vth_kit_mv']:.4g}",
                      f"{entry['a_vt_mv_um']:.4g}", f"{kit_a_vt(entry):.4g}", entry["evaluations"],
-                     entry["fit_benches"].replace(",", ", "), left])
+                     entry["fit_benches"].replace(",", ", "), left,
+                     entry["kit_varies"].replace(",", ", ") if "kit_varies" in entry else "not recorded",
+                     draw_text(entry)])
     lines += _table(["W/L (um)", "abs VGS (V)", "sigma_l (nm)", "sigma_vgs (mV)", "sigma_id", "id_per_vgs (/V)",
                      "kit sigma_vth (mV)",
-                     "A_vt (mV um)", "kit A_vt (mV um)", "evaluations", "fit benches", "left out"], rows)
+                     "A_vt (mV um)", "kit A_vt (mV um)", "evaluations", "fit benches", "left out", "kit varies",
+                     "paired draw"], rows)
     laws = card.get("law", {})
     if laws:
         lines += ["", f"Scaling law of the card, from `swems law {flavour}`: sigma_vgs = k_vgs times the kit's sigma, "
@@ -402,6 +670,160 @@ def flavour_lines(flavour, card, geometries):
     return lines + [""]
 
 
+def figure_path(folder, flavour):
+    return Path(folder, f"{flavour}_sd_error.png")
+
+
+def _worst_text(found, digits):
+    name, error = found
+    return f"{error:+.{digits}f} ({name})"
+
+
+def errors_lines(with_signoff, figures):
+    lines = ["Each flavour's error tables count every served figure (fit and predicted benches) of all its "
+             f"geometries, against the paper's {PAPER_STAGE_TWO_PCT:g}% on SDs and {PAPER_MEAN_PCT:g}% on means and "
+             f"against the {GATE_PCT:g}% gate. The SD band is the median over those figures of the 95% bootstrap band "
+             "of the own reference's SD. The mean band is the median of 1.96 SD / mean / sqrt(N) over the figures, "
+             "from the own reference's N samples. The misses list every geometry of the flavour without a card entry "
+             "(from its run records, and the first cells' geometries without one) and every bench left out of an "
+             f"entry. A histogram of each flavour's SD errors is written to `{figures}`, and it is not committed."]
+    if with_signoff:
+        lines[-1] += (" Signoff's report holds no SD band, so its rows show the own reference's bands of the same "
+                      "figures. Both sides of that comparison are sampled, so its spread is about sqrt(2) wider. "
+                      "Signoff gives the size of each SD error, and the sign here is that of the prediction's SD "
+                      "against the Monte Carlo's. Its mean band is from signoff's own Monte Carlo at "
+                      f"{MONTE_CARLO_SAMPLES} samples, and the OTA offset, whose mean sits near zero, is left out of "
+                      f"its means. The misses also list every signoff SD error over {GATE_PCT:g}%.")
+    return lines + [""]
+
+
+def summary_lines(flavour, errors, histogram):
+    lines = [f"### Errors of {flavour}", ""]
+    rows = []
+    for against, found in errors.sd_rows():
+        if found is None:
+            rows.append([against, "none", "-", "-", "-", "-", "-"])
+            continue
+        band = "-" if found["band"] is None else f"{found['band'][0]:+.2f} / {found['band'][1]:+.2f}"
+        rows.append([against, found["figures"], found["paper"], found["gate"], f"{found['median']:.2f}",
+                     _worst_text(found["worst"], 2), band])
+    lines += _table(["SD error", "figures", f"within {PAPER_STAGE_TWO_PCT:g}%", f"within {GATE_PCT:g}%",
+                     "median abs error (%)", "worst (%)", "median 95% band of the SD (%)"], rows)
+    lines.append("")
+    rows = []
+    for against, found in errors.mean_rows():
+        if found is None:
+            rows.append([against, "none", "-", "-", "-"])
+            continue
+        band = "-" if found["band"] is None else f"+-{found['band']:.2f}"
+        rows.append([against, found["figures"], found["paper"], _worst_text(found["worst"], 3), band])
+    lines += _table(["mean error", "figures", f"within {PAPER_MEAN_PCT:g}%", "worst (%)",
+                     "median 95% band of the mean (%)"], rows)
+    lines += ["", f"Histogram of the SD errors: `{histogram}`.", ""]
+    return lines
+
+
+def miss_rows(flavour, geometries, records):
+    """Geometries of the flavour without a card entry, benches left out of an entry and signoff SD errors over the
+    gate, smallest geometry first."""
+    found = []
+    for (record_flavour, key), record in records.items():
+        if record_flavour != flavour:
+            continue
+        place = key_geometry(key)
+        fits = record_misses(record)
+        if not fits:
+            found.append((place, "no card entry, reference without a fit", "-", "-"))
+        for seed, misses in fits:
+            if not misses:
+                found.append((place, f"no card entry, fit of seed {seed} records no miss", "-", "-"))
+            for name, error, kind in misses:
+                found.append((place, f"no card entry, fit of seed {seed} ({kind})", name, f"{100 * error:+.2f}"))
+    for geometry in geometries:
+        place = geometry_text(geometry.entry["w"], geometry.entry["l"])
+        for bench, (name, error) in geometry.left_out_errors.items():
+            found.append((place, f"{bench} left out of the card entry", name, f"{error:+.2f}"))
+        for name, error in geometry.signoff_sd().items():
+            if abs(error) > GATE_PCT:
+                found.append((place, f"signoff SD error over {GATE_PCT:g}%", name, f"{error:+.2f}"))
+    known = {geometry.key for geometry in geometries} | {key for name, key in records if name == flavour}
+    for w, l in CELL_GEOMETRIES.get(flavour, ()):
+        if geometry_key(w, l) not in known:
+            found.append((geometry_text(w, l), "cell geometry without a run record", "-", "-"))
+
+    def size(row):
+        w, l = row[0].split("/")
+        return float(l), float(w)
+
+    return sorted(found, key=size)
+
+
+def misses_lines(flavour, geometries, records, with_signoff):
+    lines = [f"### Misses of {flavour}", ""]
+    rows = miss_rows(flavour, geometries, records)
+    if rows:
+        return lines + _table(MISS_HEAD, rows) + [""]
+    lines.append("Every geometry with a run record has a card entry and no bench is left out"
+                 + (f", and no signoff SD error is over {GATE_PCT:g}%." if with_signoff else
+                    ". No signoff report was given, so the signoff errors are not checked."))
+    return lines + [""]
+
+
+def missing_card_lines(flavour, records):
+    lines = [f"## {flavour}", "", f"No card of {flavour} was given to the writer, so this flavour is not fitted yet."]
+    rows = miss_rows(flavour, [], records)
+    if rows:
+        lines[-1] += " Its geometries with a run record or in the first cells:"
+        lines += [""] + _table(MISS_HEAD, rows)
+    return lines + [""]
+
+
+def write_histogram(path, flavour, own, signoff=None):
+    """PNG of the flavour's SD errors in % against the own reference, with signoff's overlaid when given."""
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+    from matplotlib.ticker import MaxNLocator
+
+    values = [*own, *(signoff or [])]
+    low, high = min([-GATE_PCT - 2, *values]), max([GATE_PCT + 2, *values])
+    width = max(1.0, (high - low) / 60)
+    start = math.floor(low / width) * width
+    edges = [start + width * step for step in range(int(math.ceil((high - start) / width)) + 2)]
+    figure = Figure(figsize=(7, 4), layout="tight")
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    axes.hist(own, bins=edges, color="tab:blue", alpha=0.6,
+              label=f"stage two against the own reference ({len(own)} figures)")
+    if signoff is not None:
+        axes.hist(signoff, bins=edges, histtype="step", color="tab:orange", linewidth=1.8,
+                  label=f"prediction against signoff's Monte Carlo ({len(signoff)} figures)")
+    for bound, style, color, label in ((PAPER_STAGE_TWO_PCT, "--", "grey", "paper's second stage"),
+                                       (GATE_PCT, "-", "tab:red", "signoff gate")):
+        axes.axvline(-bound, color=color, linestyle=style)
+        axes.axvline(bound, color=color, linestyle=style, label=f"{label}, +-{bound:g}%")
+    axes.set_xlabel("SD error (%)")
+    axes.set_ylabel("figures")
+    axes.yaxis.set_major_locator(MaxNLocator(integer=True))
+    axes.set_title(f"{flavour}: SD errors of the served figures")
+    axes.legend(fontsize="small")
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        figure.savefig(path, dpi=100)
+    except OSError as error:
+        raise ReportError(f"can't write the histogram {path}: {error}") from None
+    return path
+
+
+def write_histograms(card_table, geometries, folder):
+    """One histogram a flavour with a card; returns their paths."""
+    written = []
+    for flavour in card_table:
+        errors = FlavourErrors([geometry for geometry in geometries if geometry.flavour == flavour])
+        signoff = list(errors.signoff_sd.values()) if errors.signoff else None
+        written.append(write_histogram(figure_path(folder, flavour), flavour, list(errors.own_sd.values()), signoff))
+    return written
+
+
 def geometry_lines(geometry, signoff_name):
     entry, fit = geometry.entry, geometry.fit
     drain = "entered" if entry.get("sigma_id_used") else "stayed out"
@@ -411,6 +833,13 @@ def geometry_lines(geometry, signoff_name):
              f"abs VGS {entry['vgs']:.3f} V. Stage one: {entry['stage_one_note']}. Stage two: "
              f"{entry['stage_two_note']} "
              f"({entry['evaluations']} evaluations in all). sigma_id {drain}, because {entry['sigma_id_reason']}."]
+    varies = entry["kit_varies"].replace(",", ", ") if "kit_varies" in entry else None
+    if entry.get("draw") == "vth":
+        lines[-1] += (f" The kit draws {varies or 'its mismatch'} inside the model card, so the paired gate draws are "
+                      f"each device's shift of operating-point vth over its SD of {entry['draw_sigma_mv']:.4g} mV.")
+    elif entry.get("draw") == "delvto":
+        lines[-1] += (" The paired gate draws are each device's delvto less the nominal device's"
+                      + (f", and the kit varies {varies}." if varies else "."))
     if geometry.gate_coupling is not None:
         lines[-1] += (f" The gate shares come from its run at a drain coupling of {geometry.gate_coupling:.4g} /V, "
                       f"and the card's is {geometry.coupling:.4g} /V.")
@@ -438,8 +867,14 @@ def geometry_lines(geometry, signoff_name):
     lines += _table(head, rows)
     lines += [""]
     if any(name.startswith("ota5_") for name in geometry.names):
-        lines += ["The fit runs no OTA, because its stand-in needs the mirror's card entry, so the OTA rows have no "
-                  "stage errors of their own.", ""]
+        complement = FLAVOURS[geometry.flavour][2]
+        if complement is None:
+            lines += ["The fit runs no OTA for any flavour, so the OTA rows have no stage errors of their own. This "
+                      "flavour's OTA has an ideal current mirror, so its prediction needs no other card.", ""]
+        else:
+            mirror = geometry_text(*MIRROR_GEOMETRY[geometry.flavour])
+            lines += [f"The fit runs no OTA, because its stand-in needs the card entry of the mirror ({complement} at "
+                      f"{mirror}), so the OTA rows have no stage errors of their own.", ""]
     missing = geometry.unpredicted()
     if missing:
         lines += [f"The signoff report holds no prediction of {', '.join(missing)}.", ""]
@@ -506,14 +941,11 @@ def unfitted_lines(records):
         return []
     rows = []
     for (flavour, key), record in sorted(records.items()):
-        fits = record.get("fit") if isinstance(record.get("fit"), dict) else {}
+        fits = record_misses(record)
         if not fits:
             rows.append([flavour, key_geometry(key), ", ".join(sorted(record.get("reference", {}))) or "none",
                          "no fit record"])
-        for seed, fit in sorted(fits.items()):
-            misses = fit.get("misses") if isinstance(fit, dict) else None
-            if not isinstance(misses, list):
-                raise ReportError(f"{record['path']}: fit of seed {seed} lacks misses")
+        for seed, misses in fits:
             text = ", ".join(f"{name} {100 * error:+.2f}% ({kind})" for name, error, kind in misses) or "none recorded"
             rows.append([flavour, key_geometry(key), seed, text])
     return (["## Run records without a card entry", "",
@@ -538,7 +970,8 @@ def performance_lines(geometries, perf, deck_cpu, report, signoff_name):
         lines += _table(["flavour", "W/L (um)", "samples", "reference decks", "reference CPU (s)", "brute-force decks",
                          "brute-force CPU (s)", "brute force over reference"], rows)
     else:
-        lines += ["The reference against the brute force is not measured yet (no perf record in the runs folder)."]
+        lines += ["The reference against the brute force was not measured in this run (no perf record in the runs "
+                  "folder). The README names the last measure and its run."]
     lines.append("")
     if deck_cpu:
         rows = [[key, f"{seconds:.0f}", f"{seconds / MONTE_CARLO_SAMPLES:.2f}",
@@ -587,7 +1020,7 @@ def runs_lines(card_table, geometries, perf, report, signoff_name, commit, date,
 
 
 def render(card_table, geometries, records=None, report=None, perf=(), deck_cpu=None, commit=None, date=None,
-           command="python -m swems.report"):
+           command="python -m swems.report", figures=FIGURES_FOLDER):
     signoff_name = report["name"] if report is not None else None
     known = {f"{geometry.flavour}_{geometry.key}" for geometry in geometries}
     unknown = [key for key in (deck_cpu or {}) if key not in known]
@@ -600,9 +1033,18 @@ def render(card_table, geometries, records=None, report=None, perf=(), deck_cpu=
         lines += [f"The verdict of `signoff run signoff/{signoff_name}.toml` was {report['verdict']}. Its failing rows "
                   "are listed under their geometry. Each part that failed is left out of the signoff configurations "
                   "since that run and stands in `signoff/pending` with its measured error.", ""]
-    for flavour in sorted(card_table):
+    lines += errors_lines(report is not None, figures)
+    missing = [flavour for flavour in FLAVOURS if flavour not in card_table]
+    if missing:
+        lines += [f"Not fitted yet, because no card was given to the writer: {', '.join(missing)}.", ""]
+    for flavour in FLAVOURS:
+        if flavour not in card_table:
+            lines += missing_card_lines(flavour, records or {})
+            continue
         chosen = [geometry for geometry in geometries if geometry.flavour == flavour]
         lines += flavour_lines(flavour, card_table[flavour], chosen)
+        lines += summary_lines(flavour, FlavourErrors(chosen), figure_path(figures, flavour))
+        lines += misses_lines(flavour, chosen, records or {}, report is not None)
         for geometry in chosen:
             lines += geometry_lines(geometry, signoff_name)
     lines += paper_lines(geometries, report)
@@ -669,17 +1111,22 @@ def main(argv=None):
     parser.add_argument("--deck-cpu", type=_deck_cpu, action="append", default=[],
                         help=f"CPU seconds of one signoff deck's {MONTE_CARLO_SAMPLES}-sample Monte Carlo, KEY=SECONDS")
     parser.add_argument("--out", default="reports/devices.md")
+    parser.add_argument("--figures", default=FIGURES_FOLDER,
+                        help=f"folder of the SD error histograms, one PNG a flavour (default {FIGURES_FOLDER})")
     args = parser.parse_args(argv)
     try:
         card_table, geometries, records, report = collect(args.cards, args.runs, args.signoff)
         text = render(card_table, geometries, records, report, read_perf(args.runs), dict(args.deck_cpu), args.commit,
-                      args.date, command=" ".join(["python -m swems.report", *argv]))
+                      args.date, command=" ".join(["python -m swems.report", *argv]), figures=args.figures)
+        written = write_histograms(card_table, geometries, args.figures)
     except SwemsError as error:
         print(f"swems report: error: {error}", file=sys.stderr)
         return 2
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
+    for path in written:
+        print(f"wrote {path}")
     print(f"wrote {out}")
     return 0
 

@@ -1,6 +1,7 @@
 """Writes the signoff configurations and the card rows of signoff/pending from the committed cards."""
 
 import math
+import sys
 from pathlib import Path
 
 from swems import SwemsError, benches
@@ -8,6 +9,7 @@ from swems.mismatch import card, law
 from swems.mismatch.device import Device, geometry_key
 
 MONTE_CARLO_SAMPLES = 1000
+CORNER_VDD = 1.8
 # 1.1% sampling error of a predicted SD, beside the 2.2% of signoff's 1000-sample Monte Carlo
 PREDICT_SAMPLES = 4000
 CHECK_SAMPLES = 2000
@@ -16,15 +18,28 @@ OWN_PCT = 10
 
 # bench geometries of the cell flavours; the release adds the scaling law's held-out geometry where it is not one
 GEOMETRIES = {"nfet_01v8": ((0.42, 0.15), (0.64, 0.15), (0.65, 0.15), (1.0, 0.15), (1.0, 0.5)),
-              "pfet_01v8_hvt": ((0.42, 0.15), (0.64, 0.15), (0.75, 0.15), (1.0, 0.15), (1.0, 0.5))}
+              "pfet_01v8_hvt": ((0.42, 0.15), (0.64, 0.15), (0.75, 0.15), (1.0, 0.15), (1.0, 0.5)),
+              "nfet_01v8_lvt": ((0.42, 0.15), (0.7, 0.15), (1.0, 0.15), (1.0, 0.5)),
+              "pfet_01v8": ((0.42, 0.15), (0.7, 0.15), (1.0, 0.15), (1.0, 0.5)),
+              "nfet_g5v0d10v5": ((0.42, 0.5), (0.7, 0.5), (1.0, 0.5), (2.0, 1.0)),
+              "special_nfet_01v8": ((0.36, 0.15),)}
+# the geometry that CI refits, and the one of a later flavour that CI judges on its committed card
 CI_SAMPLE = ("nfet_01v8", 1.0, 0.15)
+CI_SECOND = ("nfet_g5v0d10v5", 0.42, 0.5)
+# benches of the second CI geometry, in a deck of their own, to keep CI inside its CPU budget; the release runs
+# every bench of the full deck
+CI_SECOND_BENCHES = ("cs_open", "cs_10k", "par4", "ota5")
 KIT = "sky130A"
 # benches of the cheap own check, which the planted faults rerun
 OWN_BENCHES = ("cs_open", "ota5")
 UNITS = {"gm": "S", "rout": "Ohm", "av": "", "offset": "V"}
 # fits that wrote no entry, with the worst miss that swems fit printed
 FIT_ERRORS = {("pfet_01v8_hvt", "1/0.5"): "fit missed the acceptance on its cs fit bench after 60 evaluations: cs_open_av SD "
-                                          "error +11.75% and cs_open_rout +5.23% against the own reference"}
+                                          "error +11.75% and cs_open_rout +5.23% against the own reference",
+              ("special_nfet_01v8", "0.36/0.15"): "fit missed the acceptance on its cs fit bench after 60 evaluations: "
+                                                  "cs_open_av SD error -21.86%, cs_open_rout +15.73% and cs_open_gm "
+                                                  "-5.60% against the own reference, because the paired op vth does "
+                                                  "not move with the kit's voff draw (review N2)"}
 
 # Parts that the run of signoff/release.toml on the cards of this commit (2026-12-20) found outside their bounds. They
 # are left out of both configurations and stand in signoff/pending with the measured error until a refit passes.
@@ -57,10 +72,11 @@ PENDING_PATH = Path("signoff", "pending")
 class Geometry:
     """One flavour and geometry of the configurations, with its committed card entry, if any."""
 
-    def __init__(self, flavour, w, l, cards):
+    def __init__(self, flavour, w, l, cards, only=None):
         self.flavour, self.w, self.l = flavour, w, l
         self.device = Device(flavour, w, l)
         self.key = f"{flavour}_{geometry_key(w, l)}"
+        self.deck = f"signoff/decks/{self.key}{'_ci' if only else ''}.sp"
         self.entry = cards[flavour].get(geometry_key(w, l)) if cards[flavour] else None
         self.left_out = dict(self.entry.get("left_out", {})) if self.entry else {}
         self.unmirrored = []
@@ -71,13 +87,19 @@ class Geometry:
             self.names = self.entry["benches"].split(",")
             mirror = self.device.mirror
             # predict and check stop at a bench whose mirror has no entry, and every other figure would go with it
-            if not (cards[mirror.flavour] and geometry_key(mirror.w, mirror.l) in cards[mirror.flavour]):
+            if mirror and not (cards[mirror.flavour] and geometry_key(mirror.w, mirror.l) in cards[mirror.flavour]):
                 self.unmirrored = [name for name in self.names if benches.bench(name).mirror]
                 self.names = [name for name in self.names if name not in self.unmirrored]
         self.missed = {item: text for (name, size, item), text in RELEASE_MISSES.items()
                        if name == flavour and size == self.geometry}
         if self.entry:
             self.names = [name for name in self.names if name not in self.missed]
+        if only:
+            self.names = [name for name in self.names if name in only]
+        # An ideal mirror holds each input device at half the tail current, so the OTA's gm, Rout and Av carry no
+        # first-order mismatch and only its offset is judged.
+        self.unjudged = ([f"ota5_{figure}" for figure in benches.FIGURES]
+                         if self.entry and self.device.mirror is None and "ota5" in self.names else [])
         self.pair = "pair" not in self.missed
         self.law = "law" not in self.missed
 
@@ -120,10 +142,13 @@ def geometries(cards):
 
 def _table(kind, **values):
     lines = [f"[[{kind}]]"]
+    values = {name: value for name, value in values.items() if name != "at"} | {"at": values.get("at")}
     for name, value in values.items():
         if value is None or value == "":
             continue
-        if isinstance(value, bool):
+        if isinstance(value, dict):
+            lines.append(f"{name} = {{{', '.join(f'{key} = {item:g}' for key, item in value.items())}}}")
+        elif isinstance(value, bool):
             lines.append(f"{name} = {'true' if value else 'false'}")
         elif isinstance(value, (int, float)):
             lines.append(f"{name} = {value:g}")
@@ -138,7 +163,7 @@ def _swems(step, geometry, card_path, *options):
 
 def _benches(geometry, card_path, with_law):
     key = geometry.key
-    lines = _table("bench", name=key, deck=f"signoff/decks/{key}.sp")
+    lines = _table("bench", name=key, deck=geometry.deck)
     if not geometry.entry:
         return lines
     every = ",".join(geometry.names)
@@ -166,27 +191,29 @@ def _benches(geometry, card_path, with_law):
 
 def _rows(geometry, with_law):
     key, lines = geometry.key, []
+    # a flavour of another supply runs its rows at that supply, which its card also names
+    at = {"vdd": geometry.device.vdd} if not math.isclose(geometry.device.vdd, CORNER_VDD) else None
     first, _ = geometry.own_split()
     for name in geometry.names:
         own = f"{key}_own" if name in first else f"{key}_own_rest"
         for figure in benches.bench(name).figures:
             row, unit = f"{key}.{name}_{figure}", UNITS[figure]
             for statistic, label in (("sigma", "mc_sd"), ("mean", "mc_mean")):
-                lines += _table("spec", name=f"{row}.{label}", figure=f"{key}.{name}_{figure}",
+                lines += _table("spec", at=at, name=f"{row}.{label}", figure=f"{key}.{name}_{figure}",
                                 samples=MONTE_CARLO_SAMPLES, statistic=statistic, stretch=True, unit=unit)
-            if not geometry.entry:
+            if not geometry.entry or f"{name}_{figure}" in geometry.unjudged:
                 continue
             for label in ("sd", "mean"):
-                lines += _table("spec", name=f"{row}.{label}", figure=f"{key}_predict.{name}_{figure}_{label}",
+                lines += _table("spec", at=at, name=f"{row}.{label}", figure=f"{key}_predict.{name}_{figure}_{label}",
                                 stretch=True, unit=unit)
             if with_law and geometry.held_out and geometry.law:
-                lines += _table("spec", name=f"{row}.law_sd", figure=f"{key}_law.{name}_{figure}_sd", stretch=True,
+                lines += _table("spec", at=at, name=f"{row}.law_sd", figure=f"{key}_law.{name}_{figure}_sd", stretch=True,
                                 unit=unit)
-            lines += _table("spec", name=f"{row}.own_error", figure=f"{own}.{name}_{figure}_own_error_pct",
+            lines += _table("spec", at=at, name=f"{row}.own_error", figure=f"{own}.{name}_{figure}_own_error_pct",
                             min=-OWN_PCT, max=OWN_PCT, unit="%",
                             about=f"SD error of {CHECK_SAMPLES} stand-in samples of the card against the fresh own reference")
     if geometry.entry and geometry.pair:
-        lines += _table("spec", name=f"{key}.pair.own_error", figure=f"{key}_own.pair_own_error_pct",
+        lines += _table("spec", at=at, name=f"{key}.pair.own_error", figure=f"{key}_own.pair_own_error_pct",
                         min=-OWN_PCT, max=OWN_PCT, unit="%",
                         about="pair sigma of the card, through the pair conversion, against the own reference's delvto pairs")
     return lines
@@ -202,6 +229,8 @@ def _goals(geometry, with_law):
     key, lines, means, worst = geometry.key, [], [], []
     for name in geometry.names:
         for figure in benches.bench(name).figures:
+            if f"{name}_{figure}" in geometry.unjudged:
+                continue
             row = f"{key}.{name}_{figure}"
             lines += _table("goal", figure=f"{row}.sd_error_pct", value=_error(row, "sd", "mc_sd"), max=GOAL_PCT)
             worst.append(f"{row}.sd_error_pct")
@@ -232,7 +261,8 @@ def _faults():
 
 
 def _head():
-    return ([HEADER, 'include = "signoff/swems.limits.toml"', ""] + _table("corner", name="tt", process="tt", vdd=1.8, temp=25)
+    return ([HEADER, 'include = "signoff/swems.limits.toml"', ""] + _table("corner", name="tt", process="tt", vdd=CORNER_VDD,
+                                                                            temp=25)
             + ["[models]", 'no_liberty = "device benches only so far: the cells, their arcs and the Liberty come in a later step"',
                ""])
 
@@ -245,10 +275,17 @@ def _configuration(chosen, card_path, with_law):
 
 
 def render(root=Path(".")):
-    """signoff/swems.toml: the CI sample, judged on the card that CI fits into build/cards."""
-    chosen = [geometry for geometry in geometries(read_cards(root))
-              if (geometry.flavour, geometry.w, geometry.l) == CI_SAMPLE]
-    lines = _configuration(chosen, lambda geometry: f"build/cards/{geometry.flavour}.toml", with_law=False)
+    """signoff/swems.toml: the CI sample, judged on the card that CI fits into build/cards, and a few benches of a later
+    flavour, judged on its committed card."""
+    cards = read_cards(root)
+    chosen = [Geometry(*CI_SAMPLE, cards), Geometry(*CI_SECOND, cards, only=CI_SECOND_BENCHES)]
+    if not chosen[1].entry:
+        raise SwemsError(f"the second CI geometry {chosen[1].device.label} has no committed card entry")
+
+    def card_path(geometry):
+        return f"build/cards/{geometry.flavour}.toml" if geometry is chosen[0] else f"cards/{geometry.flavour}.toml"
+
+    lines = _configuration(chosen, card_path, with_law=False)
     lines += _table("rebuilt", committed=f"cards/{CI_SAMPLE[0]}.toml", built=f"build/cards/{CI_SAMPLE[0]}.toml")
     return "\n".join(lines + _faults())
 
@@ -271,6 +308,10 @@ def pending_rows(root=Path(".")):
         rows += [(f"{where}:{name}", f"its mirror {geometry.device.mirror.label} has no card entry yet, so it is not predicted")
                  for name in geometry.unmirrored]
         rows += [(f"{where}:{item}", f"left out after the release run: {text}") for item, text in geometry.missed.items()]
+        if geometry.unjudged:
+            rows.append((f"{where}:ota5_gain", f"{', '.join(geometry.unjudged)} are not judged: the ideal mirror holds "
+                                               "each input device at half the tail current, so they carry no "
+                                               "first-order mismatch; only the offset is (review N1)"))
     return rows
 
 
@@ -289,12 +330,43 @@ def render_pending(text, rows):
     return "\n".join(lines) + "\n"
 
 
-def main():
+def reference_commands(root=Path("."), build="build"):
+    """swems reference command of each card entry whose own reference is not under build, for the release's own
+    checks."""
+    from swems.mismatch import reference
+
+    commands = []
+    for geometry in geometries(read_cards(root)):
+        if not geometry.entry:
+            continue
+        seed, samples = int(geometry.entry["reference_seed"]), int(geometry.entry["samples"])
+        path = Path(build, "reference", reference.file_name(geometry.flavour, geometry_key(geometry.w, geometry.l), seed,
+                                                             samples))
+        if not path.is_file():
+            commands.append(["reference", geometry.flavour, geometry.geometry, "--seed", str(seed), "--samples",
+                             str(samples)])
+    return commands
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv == ["--references"]:
+        from swems import cli
+
+        for command in reference_commands():
+            print(f"swems {' '.join(command)}", flush=True)
+            if cli.main(["--quiet", *command]):
+                return 1
+        return 0
+    if argv:
+        print("usage: python -m swems.signoff_config [--references]", file=sys.stderr)
+        return 2
     CI_PATH.write_text(render())
     RELEASE_PATH.write_text(render_release())
     PENDING_PATH.write_text(render_pending(PENDING_PATH.read_text(), pending_rows()))
     print(f"wrote {CI_PATH}, {RELEASE_PATH} and the card rows of {PENDING_PATH}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -112,10 +112,10 @@ def test_figure_names():
         benches.figure_names(["cs_2k"])
 
 
-def test_measures_and_delvto_names():
+def test_measures_and_draw_names():
     part, mirror = Part("nfet_01v8", 1, 0.15), Part("pfet_01v8_hvt", 1, 0.15)
     copies = [Copy("c0", "par2", [part, part]), Copy("c1", "ota5", [part, part], [mirror, mirror])]
-    assert benches.delvto_names(copies[1]) == ["c1_delvto0", "c1_delvto1", "c1_delvto2", "c1_delvto3"]
+    assert benches.draw_names(copies[1]) == ["c1_delvto0", "c1_delvto1", "c1_delvto2", "c1_delvto3"]
     assert benches.measures(copies) == ["c0_gm", "c0_rout", "c0_av", "c1_gm", "c1_rout", "c1_av", "c1_offset"]
     assert benches.measures(copies, read_delvto=True)[-6:] == ["c0_delvto0", "c0_delvto1", "c1_delvto0", "c1_delvto1",
                                                                "c1_delvto2", "c1_delvto3"]
@@ -341,7 +341,7 @@ def test_parallel_spread_falls_as_root_n_in_the_reference(runner, device, bias):
     assert ratio == pytest.approx(0.5, rel=RATIO_TOLERANCE)
 
     # every unit device of par4 is a draw of its own
-    delvto = frame.loc[frame["bench"] == "par4", reference.delvto_columns(frame, "par4")].to_numpy(dtype=float)
+    delvto = frame.loc[frame["bench"] == "par4", reference.draw_columns(frame, "par4")].to_numpy(dtype=float)
     assert delvto.shape == (REFERENCE_SAMPLES, 4)
     correlation = np.corrcoef(delvto, rowvar=False)
     assert np.all(np.abs(correlation[np.triu_indices(4, 1)]) < 0.25)

@@ -59,12 +59,18 @@ def test_pair_error_takes_the_samples_in_order():
 
 
 def test_pair_error_needs_delvto():
-    with pytest.raises(reference.ReferenceError, match="no delvto"):
+    with pytest.raises(reference.ReferenceError, match="holds threshold draws as neither of delvto, vth"):
         cli.pair_error(ENTRY, _frame(1.0).drop(columns="delvto0"))
 
 
+def test_pair_error_reads_op_vth_draws():
+    frame = _frame(20.0 * math.sqrt(2) / math.sqrt(50 / 49))
+    assert cli.pair_error(ENTRY, frame.rename(columns={"delvto0": "vth0"})) == pytest.approx(
+        cli.pair_error(ENTRY, frame), abs=1e-12)
+
+
 def test_pair_error_refuses_delvto_of_the_old_name():
-    with pytest.raises(reference.ReferenceError, match="no delvto"):
+    with pytest.raises(reference.ReferenceError, match="holds threshold draws as neither of delvto, vth"):
         cli.pair_error(ENTRY, _frame(1.0).rename(columns={"delvto0": "delvto"}))
 
 
@@ -98,6 +104,7 @@ def test_check_refuses_a_reference_without_delvto_for_its_pair_row(monkeypatch, 
                      *words]) == status
     captured = capsys.readouterr()
     if status:
-        assert captured.err == "swems: error: the reference has no delvto column, so the pair sigma can't be checked\n"
+        assert captured.err == ("swems: error: the reference holds threshold draws as neither of delvto, vth; it needs "
+                                "one\n")
     else:
         assert "pair" not in captured.out and "all 3 figures within 10%" in captured.out

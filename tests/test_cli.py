@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import pandas as pd
 import pytest
@@ -470,3 +471,22 @@ def test_small_fit_keeps_every_fit_bench(small_fit):
     assert done.returncode == 0, done.stderr
     entry = card.read_own(path, "nfet_01v8", "sky130A")["geometry"]["w1_l0p15"]
     assert entry["fit_benches"] == ",".join(benches.FIT_BENCHES)
+
+
+# the report step
+
+def test_report_step_writes_the_report_and_its_histograms(tmp_path, capsys):
+    case = Path(__file__).parent / "cases" / "report_flavours"
+    out = tmp_path / "devices.md"
+    assert cli.main(["report", "--cards", str(case / "cards"), "--runs", str(case / "runs"), "--out", str(out),
+                     "--figures", str(tmp_path / "report")]) == 0
+    assert out.read_text().startswith("# ")
+    assert sorted(path.name for path in (tmp_path / "report").glob("*.png")) == [
+        "nfet_g5v0d10v5_sd_error.png", "special_nfet_01v8_sd_error.png"]
+
+
+def test_report_step_refuses_a_missing_cards_folder(tmp_path, capsys):
+    assert cli.main(["report", "--cards", str(tmp_path / "none"), "--runs", str(tmp_path), "--out",
+                     str(tmp_path / "devices.md")]) == 2
+    assert capsys.readouterr().err.startswith("swems report: error: ")
+    assert not (tmp_path / "devices.md").exists()

@@ -11,15 +11,22 @@ from swems.mismatch import card, law
 from swems.mismatch.device import geometry_key
 
 ROOT = Path(__file__).parent.parent
-# the bench geometries of the two cell flavours
+# the bench geometries of the six flavours
 GEOMETRIES = {"nfet_01v8": ["w0p42_l0p15", "w0p64_l0p15", "w0p65_l0p15", "w1_l0p15", "w1_l0p5"],
-              "pfet_01v8_hvt": ["w0p42_l0p15", "w0p64_l0p15", "w0p75_l0p15", "w1_l0p15", "w1_l0p5"]}
+              "pfet_01v8_hvt": ["w0p42_l0p15", "w0p64_l0p15", "w0p75_l0p15", "w1_l0p15", "w1_l0p5"],
+              "nfet_01v8_lvt": ["w0p42_l0p15", "w0p7_l0p15", "w1_l0p15", "w1_l0p5"],
+              "pfet_01v8": ["w0p42_l0p15", "w0p7_l0p15", "w1_l0p15", "w1_l0p5"],
+              "nfet_g5v0d10v5": ["w0p42_l0p5", "w0p7_l0p5", "w1_l0p5", "w2_l1"],
+              "special_nfet_01v8": ["w0p36_l0p15"]}
 CI_KEY = "nfet_01v8_w1_l0p15"
+SECOND_KEY = "nfet_g5v0d10v5_w0p42_l0p5"
+SECOND_BENCHES = ["cs_open", "cs_10k", "par4", "ota5"]
 
 
 def _release_keys(flavour):
-    """The cells' geometries and the scaling law's held-out one."""
-    return list(dict.fromkeys([*GEOMETRIES[flavour], geometry_key(*law.HELD_OUT[flavour])]))
+    """The bench geometries and the scaling law's held-out one, where the flavour has one."""
+    held = [geometry_key(*law.HELD_OUT[flavour])] if flavour in law.HELD_OUT else []
+    return list(dict.fromkeys([*GEOMETRIES[flavour], *held]))
 
 
 def _configuration(name):
@@ -98,6 +105,10 @@ def test_every_figure_of_every_entry_has_its_goal(name):
                 continue
             for figure in benches.bench(bench).figures:
                 row = f"{key}.{bench}_{figure}"
+                if key.startswith("nfet_g5v0d10v5_") and bench == "ota5" and figure != "offset":
+                    # the ideal mirror's OTA is judged on its offset alone
+                    assert f"{row}.sd_error_pct" not in goals and f"{row}.own_error" not in specs
+                    continue
                 assert goals[f"{row}.sd_error_pct"]["value"] == _error(row, "sd", "mc_sd")
                 assert goals[f"{row}.sd_error_pct"]["max"] == 10
                 assert specs[f"{row}.mc_sd"]["samples"] == 1000 and specs[f"{row}.mc_sd"]["statistic"] == "sigma"
@@ -115,11 +126,31 @@ def test_ota_offset_goal_of_the_ci_sample():
 
 def test_ci_sample_reads_the_card_that_ci_fits():
     config = _configuration("swems.toml")
-    commands = [bench["command"] for bench in config["bench"] if "command" in bench]
-    assert {bench["name"] for bench in config["bench"]} == {CI_KEY, f"{CI_KEY}_predict", f"{CI_KEY}_own",
-                                                            f"{CI_KEY}_own_rest"}
+    commands = [bench["command"] for bench in config["bench"] if "command" in bench and CI_KEY in bench["name"]]
+    assert {bench["name"] for bench in config["bench"] if bench["name"].startswith(CI_KEY)} == {
+        CI_KEY, f"{CI_KEY}_predict", f"{CI_KEY}_own", f"{CI_KEY}_own_rest"}
     assert commands and all("--card build/cards/nfet_01v8.toml" in command for command in commands)
     assert config["rebuilt"] == [{"committed": "cards/nfet_01v8.toml", "built": "build/cards/nfet_01v8.toml"}]
+
+
+def test_second_ci_geometry_reads_its_committed_card_on_a_few_benches():
+    config = _configuration("swems.toml")
+    found = {name: bench for name, bench in _benches(config).items() if name.startswith(SECOND_KEY)}
+    assert found[SECOND_KEY]["deck"] == f"signoff/decks/{SECOND_KEY}_ci.sp"
+    commands = [bench["command"] for bench in found.values() if "command" in bench]
+    assert commands and all("--card cards/nfet_g5v0d10v5.toml" in command for command in commands)
+    rows = {name.split(".")[1].rsplit("_", 1)[0] for name in _specs(config) if name.startswith(SECOND_KEY + ".")}
+    assert rows - {"pair"} <= set(SECOND_BENCHES) and "cs_open" in rows
+    assert all(row["at"] == {"vdd": 5} for name, row in _specs(config).items() if name.startswith(SECOND_KEY + "."))
+    deck = (ROOT / found[SECOND_KEY]["deck"]).read_text()
+    assert "every bench" not in deck.splitlines()[0]
+    assert {line.split()[0] for line in deck.splitlines() if line.startswith("* ") and ":" in line} >= {"*"}
+
+
+def test_second_ci_geometry_needs_its_entry(tmp_path):
+    root = _root(tmp_path, {"nfet_01v8": {"w1_l0p15": _entry(1.0, 0.15, ["cs_open"])}}, second=False)
+    with pytest.raises(SwemsError, match="second CI geometry nfet_g5v0d10v5 W/L = 0.42/0.5 has no committed card"):
+        signoff_config.render(root)
 
 
 def test_own_check_is_split_for_cheap_fault_reruns():
@@ -142,6 +173,9 @@ def test_release_holds_every_geometry():
             assert deck.is_file()
             assert flavour in deck.read_text().splitlines()[0]
             held_out = f"{name}_law" in _benches(config)
+            if flavour not in law.HELD_OUT:
+                assert not held_out
+                continue
             size = "{:g}/{:g}".format(*law.HELD_OUT[flavour])
             assert held_out == (key == geometry_key(*law.HELD_OUT[flavour]) and key in cards[flavour]
                                 and (flavour, size, "law") not in signoff_config.RELEASE_MISSES)
@@ -156,7 +190,8 @@ def test_release_holds_every_geometry():
 @pytest.mark.parametrize("deck", sorted((ROOT / "signoff" / "decks").glob("*.sp")), ids=lambda path: path.stem)
 def test_deck_prints_every_figure(deck):
     printed = {word for line in deck.read_text().splitlines() if line.startswith("print ") for word in line.split()[1:]}
-    assert set(benches.figure_names()) <= printed
+    names = SECOND_BENCHES if deck.stem.endswith("_ci") else None
+    assert set(benches.figure_names(names)) <= printed
 
 
 @pytest.mark.spice
@@ -204,7 +239,10 @@ def _entry(w, l, names, left_out=None):
     return entry
 
 
-def _root(tmp_path, cards):
+def _root(tmp_path, cards, second=True):
+    """A project root with the given cards, and the entry of the second CI geometry unless second is false."""
+    if second:
+        cards = {"nfet_g5v0d10v5": {"w0p42_l0p5": _entry(0.42, 0.5, SECOND_BENCHES)}, **cards}
     (tmp_path / "cards").mkdir()
     for flavour, entries in cards.items():
         (tmp_path / "cards" / f"{flavour}.toml").write_text(card.render(flavour, "sky130A", entries))
@@ -253,7 +291,7 @@ def test_release_misses_leave_their_rows_and_stand_in_pending():
 def test_ota_waits_for_its_mirror(tmp_path):
     root = _root(tmp_path, {"nfet_01v8": {"w1_l0p15": _entry(1.0, 0.15, ["cs_open", "sf", "ota5"])}})
     config = tomllib.loads(signoff_config.render(root))
-    assert not [name for name in _specs(config) if ".ota5_" in name]
+    assert not [name for name in _specs(config) if name.startswith(CI_KEY) and ".ota5_" in name]
     assert "ota5" not in _benches(config)[f"{CI_KEY}_predict"]["command"]
     rows = dict(signoff_config.pending_rows(root))
     assert rows["fit:nfet_01v8:w1_l0p15:ota5"].startswith("its mirror pfet_01v8_hvt W/L = 1/0.15 has no card entry")

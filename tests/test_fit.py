@@ -284,7 +284,7 @@ def test_fitter_leaves_the_mirror_benches_to_the_check():
 
 
 def test_paired_draws_need_delvto():
-    with pytest.raises(SwemsError, match="the reference lacks delvto of cs_open in delvto0"):
+    with pytest.raises(SwemsError, match="holds threshold draws as neither of delvto, vth"):
         Fitter(None, DEVICE, BIAS, reference_for(lambda name, figure: 1.0), paired=True, nominal_delvto=0.0)
 
 

@@ -253,9 +253,24 @@ def test_law_step_writes_and_prints_the_tables(tmp_path, capsys):
     assert cli.main(["--build", str(tmp_path / "build"), "law", "nfet_01v8", "--card", str(path)]) == 0
     out, err = capsys.readouterr()
     assert out.startswith("[law.l0p15]\nk_vgs = 1.015\n")
-    assert "no law for L 0.5 to 1 um: fitted widths besides the held-out one 1, and a law needs 3" in err
+    assert "no law l0p5: L 0.5 to 1 um has 1 fitted width besides a held-out one (1), and a law needs 3" in err
     assert "has no held-out entry" not in err
-    assert card.read(path)["law"]["l0p15"]["widths"] == WIDTHS
+    written = card.read(path)
+    assert written["law"]["l0p15"]["widths"] == WIDTHS
+    assert written["no_law"] == {"l0p5": law.reasons(written)["l0p5"]}
+    assert "a geometry that is not fitted is refused" in written["no_law"]["l0p5"]
+
+
+def test_flavour_without_a_held_out_width_records_no_law(tmp_path, capsys):
+    path = tmp_path / "nfet_01v8_lvt.toml"
+    path.write_text(CARD.read_text().replace('flavour = "nfet_01v8"', 'flavour = "nfet_01v8_lvt"', 1))
+    assert cli.main(["--build", str(tmp_path / "build"), "law", "nfet_01v8_lvt", "--card", str(path)]) == 0
+    written = card.read(path)
+    assert "law" not in written
+    assert set(written["no_law"]) == {"l0p15", "l0p5"}
+    assert "no held-out width" in written["no_law"]["l0p15"]
+    with pytest.raises(law.LawError, match="nfet_01v8_lvt has no scaling law"):
+        law.predict(written, 0.5, 0.15)
 
 
 def test_law_step_asks_for_the_held_out_fit(tmp_path, capsys):

@@ -1,3 +1,4 @@
+import math
 import re
 
 import numpy as np
@@ -5,7 +6,9 @@ import pytest
 
 from conftest import render_case
 from swems.kit import library
+from swems.mismatch.device import FLAVOURS
 from swems.spice.runner import RunError
+from test_flavours import SHORTEST
 
 LENGTHS = (0.15, 0.16, 0.5, 0.15)
 WANTED = [f"{name}{index}" for index in range(len(LENGTHS)) for name in ("id", "dv")]
@@ -15,6 +18,13 @@ SEED = 7
 def deck(models_line, lengths=LENGTHS, seed=SEED):
     return render_case("op_currents.sp.j2", title="model file check", models_line=models_line, seed=seed,
                        lengths=lengths)
+
+
+def flavour_deck(flavour, w, l):
+    """Nominal op deck of one device of any flavour, on at |VGS| = |VDS| = VDD."""
+    polarity, vdd, _ = FLAVOURS[flavour]
+    return render_case("flavour_currents.sp.j2", title=f"model file check {flavour}", vdd=vdd, polarity=polarity,
+                       flavour=flavour, devices=[(vdd, w, l)])
 
 
 @pytest.fixture(scope="module")
@@ -37,14 +47,18 @@ def test_widening_keeps_lengths_from_the_minimum(runner, kit_path, sections, ful
     assert widened == full_section
 
 
-def test_widened_file_lowers_only_the_shortest_bin(kit_path, sections):
-    plain = library.model_file(kit_path, sections[1], ["nfet_01v8"], widen=False)
-    widened = library.model_file(kit_path, sections[1], ["nfet_01v8"])
-    assert library.shortest_lmin(plain) == pytest.approx(0.15e-6)
-    assert library.shortest_lmin(widened) == pytest.approx((0.15 - library.LMIN_MARGIN_UM) * 1e-6)
+@pytest.mark.parametrize("flavour", FLAVOURS)
+def test_widened_file_lowers_only_the_shortest_bin(kit_path, sections, flavour):
+    shortest = SHORTEST[flavour][1]
+    plain = library.model_file(kit_path, sections[1], [flavour], widen=False)
+    widened = library.model_file(kit_path, sections[1], [flavour])
+    assert library.shortest_lmin(plain) == pytest.approx(shortest * 1e-6)
+    assert library.shortest_lmin(widened) == pytest.approx((shortest - library.LMIN_MARGIN_UM) * 1e-6)
+    assert len(plain.splitlines()) == len(widened.splitlines())
     changed = [(old, new) for old, new in zip(plain.splitlines(), widened.splitlines()) if old != new]
     assert changed and all("lmin" in old and "lmin" in new for old, new in changed[1:])
-    assert len(re.findall(r"\blmin\s*=\s*1\.5e-0?7\b", plain, re.I)) == len(changed) - 1
+    limits = [float(value) for value in re.findall(r"\blmin\s*=\s*([0-9.eE+-]+)", plain, re.I)]
+    assert sum(math.isclose(value, shortest * 1e-6, rel_tol=1e-9) for value in limits) == len(changed) - 1
 
 
 @pytest.mark.spice
@@ -63,10 +77,12 @@ def test_current_smooth_through_old_edge(runner, kit_path, sections):
 
 
 @pytest.mark.spice
-def test_unwidened_file_has_no_model_below_minimum(fresh_runner, kit_path, sections):
+@pytest.mark.parametrize("flavour", FLAVOURS)
+def test_unwidened_file_has_no_model_below_minimum(fresh_runner, kit_path, sections, flavour):
+    w, l = SHORTEST[flavour]
     with pytest.raises(RunError):
-        fresh_runner.run(deck(".include models.spice", [0.14], None),
-                         library.model_file(kit_path, sections[1], ["nfet_01v8"], widen=False), ["id0"])
+        fresh_runner.run(flavour_deck(flavour, w, l - 0.01),
+                         library.model_file(kit_path, sections[1], [flavour], widen=False), ["id0"])
     kept = list((fresh_runner.build / "failed").iterdir())
     assert len(kept) == 1
     # ngspice writes its model errors to stderr, which the runner keeps apart from the printed values
@@ -79,3 +95,12 @@ def test_model_error_named_in_run_error(fresh_runner, kit_path, sections):
     with pytest.raises(RunError, match="could not find a valid modelname"):
         fresh_runner.run(deck(".include models.spice", [0.14], None),
                          library.model_file(kit_path, sections[1], ["nfet_01v8"], widen=False), ["id0"])
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("flavour", FLAVOURS)
+def test_widened_file_has_no_model_past_its_edge(fresh_runner, kit_path, sections, flavour):
+    w, l = SHORTEST[flavour]
+    models = library.model_file(kit_path, sections[1], [flavour])
+    with pytest.raises(RunError, match="could not find a valid modelname"):
+        fresh_runner.run(flavour_deck(flavour, w, l - library.LMIN_MARGIN_UM - 0.001), models, ["id0"])

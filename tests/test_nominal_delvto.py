@@ -90,7 +90,7 @@ def test_paired_fit_takes_the_nominal_off():
 
 
 def test_paired_fit_refuses_a_reference_without_delvto():
-    with pytest.raises(ReferenceError, match="lacks delvto of cs_open in delvto0"):
+    with pytest.raises(ReferenceError, match="holds threshold draws as neither of delvto, vth"):
         fit.Fitter(None, DEVICE, None, reference_for(lambda figure: 1.0).drop(columns="delvto0"), paired=True,
                    nominal_delvto=-0.010)
 

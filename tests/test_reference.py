@@ -133,24 +133,24 @@ def ota_rows(devices=4):
     return samples
 
 
-def test_delvto_columns_in_device_order():
+def test_draw_columns_in_device_order():
     samples = ota_rows()
-    assert reference.delvto_columns(samples, "ota5") == ["delvto0", "delvto1", "delvto2", "delvto3"]
-    assert reference.delvto_columns(samples, "cs_open") == ["delvto0"]
+    assert reference.draw_columns(samples, "ota5") == ["delvto0", "delvto1", "delvto2", "delvto3"]
+    assert reference.draw_columns(samples, "cs_open") == ["delvto0"]
 
 
-def test_delvto_columns_refuse_a_missing_column():
+def test_draw_columns_refuse_a_missing_column():
     with pytest.raises(ReferenceError, match="the reference lacks delvto of ota5 in delvto3"):
-        reference.delvto_columns(ota_rows(devices=3), "ota5")
-    with pytest.raises(ReferenceError, match="lacks delvto of cs_open in delvto0"):
-        reference.delvto_columns(frame(), "cs_open")
+        reference.draw_columns(ota_rows(devices=3), "ota5")
+    with pytest.raises(ReferenceError, match="holds threshold draws as neither of delvto, vth"):
+        reference.draw_columns(frame(), "cs_open")
 
 
-def test_delvto_columns_refuse_a_gap():
+def test_draw_columns_refuse_a_gap():
     samples = ota_rows()
     samples.loc[samples.index[-1], "delvto2"] = np.nan
     with pytest.raises(ReferenceError, match="lacks delvto of ota5 in delvto2$"):
-        reference.delvto_columns(samples, "ota5")
+        reference.draw_columns(samples, "ota5")
 
 
 def test_kit_copies_carry_the_mirror():
@@ -350,7 +350,7 @@ def test_small_reference_run(runner, device, bias, monkeypatch):
 
     # the pair carries the flavour under test, the mirror its complement
     ota = samples[samples["bench"] == "ota5"]
-    columns = reference.delvto_columns(samples, "ota5")
+    columns = reference.draw_columns(samples, "ota5")
     assert ota["offset"].std() > 0
     for column, sigma in zip(columns, [device.sigma_vth] * 2 + [device.mirror.sigma_vth] * 2):
         assert ota[column].std() / sigma == pytest.approx(1, abs=0.5)

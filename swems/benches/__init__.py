@@ -13,6 +13,8 @@ CS_LOADS = {"100": 100.0, "1k": 1e3, "10k": 1e4, "100k": 1e5, "1meg": 1e6, "open
 PARALLEL = (1, 2, 4, 8)
 FIT_BENCHES = ("cs_open", "cs_10k", "sf", "cg")
 MAX_TRANSISTORS = 100
+# instance parameters that read a reference device's threshold draw
+DRAWS = ("delvto", "vth")
 
 # gate of sf and cg, and the OTA's input common mode, sit this far past the bench bias, which leaves the
 # source (or the tail) about this far from its rail
@@ -92,6 +94,8 @@ class Copy:
     bench: str
     parts: list
     mirror: list = dataclasses.field(default_factory=list)
+    # the OTA's mirror is an ideal current mirror, with the diode side held at the input common mode
+    ideal: bool = False
 
     @property
     def spec(self):
@@ -132,23 +136,30 @@ class Bias:
         }
 
 
-def render(*, title, models_line, copies, bias, temp=25, seed=None, read_delvto=False):
+def render(*, title, models_line, copies, bias, temp=25, seed=None, read_delvto=False, draw="delvto"):
+    """Deck of the copies; read_delvto prints each device's threshold draw, the instance parameter draw (delvto, or
+    vth of the operating point)."""
+    if draw not in DRAWS:
+        raise BenchError(f"a threshold draw is read as one of {', '.join(DRAWS)}, not {draw!r}")
     for copy in copies:
         spec = copy.spec
-        if len(copy.parts) != spec.units or len(copy.mirror) != 2 * spec.mirror:
+        mirrors = 0 if copy.ideal else 2 * spec.mirror
+        if copy.ideal and not spec.mirror:
+            raise BenchError(f"copy {copy.tag} of {spec.name} asks for an ideal mirror, and the bench has no mirror")
+        if len(copy.parts) != spec.units or len(copy.mirror) != mirrors:
             raise BenchError(f"copy {copy.tag} of {spec.name} has {len(copy.parts)} devices and {len(copy.mirror)} "
-                             f"mirror devices, and the bench takes {spec.units} and {2 * spec.mirror}")
+                             f"mirror devices, and the bench takes {spec.units} and {mirrors}")
     return _environment.get_template("bench.sp.j2").render(
         title=title, models_line=models_line, copies=copies, bias=bias.values, temp=temp, seed=seed,
-        read_delvto=read_delvto)
+        read_delvto=read_delvto, draw=draw)
 
 
-def delvto_names(copy):
-    return [f"{copy.tag}_delvto{index}" for index in range(len(copy.parts) + len(copy.mirror))]
+def draw_names(copy, draw="delvto"):
+    return [f"{copy.tag}_{draw}{index}" for index in range(len(copy.parts) + len(copy.mirror))]
 
 
-def measures(copies, read_delvto=False):
+def measures(copies, read_delvto=False, draw="delvto"):
     names = [f"{copy.tag}_{figure}" for copy in copies for figure in copy.spec.figures]
     if read_delvto:
-        names += [name for copy in copies for name in delvto_names(copy)]
+        names += [name for copy in copies for name in draw_names(copy, draw)]
     return names

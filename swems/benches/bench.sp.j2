@@ -38,7 +38,11 @@ vm_{{ t }} d_{{ t }} dm_{{ t }} 0
 {{ load(t, "d_" ~ t) }}
 {%- elif c.spec.kind == "ota5" %}vin_{{ t }} p_{{ t }} 0 dc {{ bias.vcm }} ac 1
 {% if bias.rail == "0" %}itail_{{ t }} tail_{{ t }} 0 dc {{ bias.tail }}{% else %}itail_{{ t }} vdd tail_{{ t }} dc {{ bias.tail }}{% endif %}
-{{ mos(t ~ "_0", "a_" ~ t, "p_" ~ t, "tail_" ~ t, bias.rail, c.parts[0]) }}{{ mos(t ~ "_1", "o_" ~ t, "n_" ~ t, "tail_" ~ t, bias.rail, c.parts[1]) }}{{ mos(t ~ "_2", "a_" ~ t, "a_" ~ t, bias.far, bias.far, c.mirror[0]) }}{{ mos(t ~ "_3", "o_" ~ t, "a_" ~ t, bias.far, bias.far, c.mirror[1]) }}vm_{{ t }} o_{{ t }} out_{{ t }} 0
+{{ mos(t ~ "_0", "a_" ~ t, "p_" ~ t, "tail_" ~ t, bias.rail, c.parts[0]) }}{{ mos(t ~ "_1", "o_" ~ t, "n_" ~ t, "tail_" ~ t, bias.rail, c.parts[1]) }}{% if c.ideal %}* ideal mirror: diode side held at the input common mode, its current copied into the output
+va_{{ t }} ma_{{ t }} a_{{ t }} 0
+vma_{{ t }} ma_{{ t }} 0 dc {{ bias.vcm }}
+fm_{{ t }} {{ bias.far }} o_{{ t }} va_{{ t }} 1
+{% else %}{{ mos(t ~ "_2", "a_" ~ t, "a_" ~ t, bias.far, bias.far, c.mirror[0]) }}{{ mos(t ~ "_3", "o_" ~ t, "a_" ~ t, bias.far, bias.far, c.mirror[1]) }}{% endif %}vm_{{ t }} o_{{ t }} out_{{ t }} 0
 * unity-gain follower at DC, inverting input at AC ground
 lf_{{ t }} out_{{ t }} n_{{ t }} 1e9
 cn_{{ t }} n_{{ t }} 0 1
@@ -48,8 +52,8 @@ cn_{{ t }} n_{{ t }} 0 1
 op
 {% for c in copies if c.spec.kind == "ota5" %}let {{ c.tag }}_offset = v(out_{{ c.tag }}) - v(p_{{ c.tag }})
 {% endfor %}{% for c in copies if c.spec.kind == "ota5" %}{% if loop.first %}print{% endif %} {{ c.tag }}_offset{% if loop.last %}
-{% endif %}{% endfor %}{% if read_delvto %}{% for c in copies %}{% set t = c.tag %}{% for part in c.parts + c.mirror %}let {{ t }}_delvto{{ loop.index0 }} = @m.x_{{ t }}_{{ loop.index0 }}.msky130_fd_pr__{{ part.flavour }}[delvto]
-{% endfor %}{% endfor %}{% for c in copies %}print{% for part in c.parts + c.mirror %} {{ c.tag }}_delvto{{ loop.index0 }}{% endfor %}
+{% endif %}{% endfor %}{% if read_delvto %}{% for c in copies %}{% set t = c.tag %}{% for part in c.parts + c.mirror %}let {{ t }}_{{ draw }}{{ loop.index0 }} = @m.x_{{ t }}_{{ loop.index0 }}.msky130_fd_pr__{{ part.flavour }}[{{ draw }}]
+{% endfor %}{% endfor %}{% for c in copies %}print{% for part in c.parts + c.mirror %} {{ c.tag }}_{{ draw }}{{ loop.index0 }}{% endfor %}
 {% endfor %}{% endif %}
 * Av: signal at the input, real load
 ac lin 1 1k 1k

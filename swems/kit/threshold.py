@@ -4,7 +4,7 @@ import math
 import re
 
 from swems import benches
-from swems.kit.library import KitError, _expand, _is_parameter_file, _number, subcircuit_text
+from swems.kit.library import Bin, KitError, _expand, _is_parameter_file, _number, subcircuit_text
 
 DRAW = "__draw"
 NOMINAL_MEASURE = "nominal_delvto"
@@ -58,8 +58,46 @@ def evaluate(expression, scope, draw):
     return compute(expression, 0)
 
 
+# an expression of the kit's mismatch: a Gaussian draw that the mismatch switch turns on
+_DRAWN = re.compile(r"(?is)\b(\w+)\s*=\s*(\{[^}]*\}|'[^']*')")
+
+
+def _drawn(expression):
+    return bool(re.search(r"(?i)\bagauss\s*\(", expression) and re.search(r"(?i)\bmc_mm_switch\b", expression))
+
+
+def varied(path, section, flavour):
+    """Names of the parameters whose expressions in the flavour's subcircuit draw the kit's mismatch, in order."""
+    files = [file for include in section.includes for file in _expand(include)]
+    subcircuit = _joined(subcircuit_text(files, flavour))
+    assigned = [(name.lower(), expression) for name, expression in _DRAWN.findall(subcircuit)]
+    found = list(dict.fromkeys(name for name, expression in assigned if _drawn(expression)))
+    # a parameter whose expression names a drawn one is drawn too, such as delvto of swx_vth
+    while True:
+        more = [name for name, expression in assigned if name not in found
+                and any(re.search(rf"(?i)\b{re.escape(known)}\b", expression) for known in found)]
+        if not more:
+            break
+        found += list(dict.fromkeys(more))
+    if not found:
+        raise KitError(f"sky130_fd_pr__{flavour} has no expression that draws the kit's mismatch (AGAUSS times "
+                       f"MC_MM_SWITCH)")
+    return found
+
+
+def _bin_card(subcircuit, w, l):
+    """Text of the model card whose bin holds W/L in um."""
+    for card in re.split(r"(?im)^(?=\.model\s)", subcircuit)[1:]:
+        limits = dict((key.lower(), float(value)) for key, value in
+                      re.findall(r"(?i)\b(lmin|lmax|wmin|wmax)\s*=\s*([0-9.eE+-]+)", card))
+        if len(limits) == 4 and (Bin("", *(limits[key] * 1e6 for key in ("lmin", "lmax", "wmin", "wmax"))).holds(w, l)):
+            return card
+    raise KitError(f"no model card of the subcircuit holds W/L = {w:g}/{l:g}")
+
+
 def sigma_vth(path, section, flavour, w, l, mult=1):
-    """Sigma of delvto in volts: its change for a one-sigma draw, with mismatch on."""
+    """Threshold sigma in volts: the change of delvto for a one-sigma draw, with mismatch on, or of vth0 in the model
+    card of the bin that holds W/L where the kit draws the threshold there."""
     files = [file for include in section.includes for file in _expand(include)]
     scope = {}
     for file in files:
@@ -72,11 +110,13 @@ def sigma_vth(path, section, flavour, w, l, mult=1):
     scope |= {"l": repr(float(l)), "w": repr(float(w)), "mult": repr(float(mult)), "nf": "1.0"}
     found = re.search(r"(?i)\bdelvto\s*=\s*(\{[^}]*\}|'[^']*')", subcircuit)
     if not found:
-        raise KitError(f"sky130_fd_pr__{flavour} has no delvto expression, so its threshold draw is not in delvto")
+        found = re.search(r"(?i)\bvth0\s*=\s*(\{[^}]*\}|'[^']*')", _bin_card(subcircuit, w, l))
+        if not found or not _drawn(found[1]):
+            raise KitError(f"sky130_fd_pr__{flavour} draws its threshold neither in delvto nor in vth0 of its model card")
     expression = found[1].strip("{}'")
     if not re.search(r"(?i)agauss", expression) and not any(re.search(r"(?i)agauss", scope.get(name, ""))
                                                            for name in re.findall(r"\w+", expression.lower())):
-        raise KitError(f"the delvto expression of {flavour} draws nothing")
+        raise KitError(f"the threshold expression of {flavour} draws nothing: {expression}")
     return abs(evaluate(expression, scope, 1.0) - evaluate(expression, scope, 0.0))
 
 

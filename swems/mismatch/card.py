@@ -42,9 +42,9 @@ def _value(value):
     raise CardError(f"can't write {value!r} into a card")
 
 
-def render(flavour, kit, entries, laws=None):
+def render(flavour, kit, entries, laws=None, no_law=None):
     """TOML text of a card; entries maps a geometry key to its flat values and error tables, laws a length key to
-    its law table."""
+    its law table, and no_law a length key to the reason it has none."""
     writers = "swems fit and swems law" if laws else "swems fit"
     lines = [f"# Parameter card of {flavour}, written by {writers}. Sigmas in nm, mV and a share of drain current.",
              f'flavour = "{flavour}"', f'kit = "{kit}"', ""]
@@ -56,7 +56,10 @@ def render(flavour, kit, entries, laws=None):
             if isinstance(table, dict):
                 lines += ["", f"[geometry.{key}.{name}]"] + [f"{field} = {_value(value)}" for field, value in table.items()]
         lines.append("")
-    return "\n".join(lines + render_laws(laws or {}))
+    lines += render_laws(laws or {})
+    if no_law:
+        lines += ["[no_law]"] + [f"{key} = {_value(text)}" for key, text in sorted(no_law.items())] + [""]
+    return "\n".join(lines)
 
 
 def render_laws(laws):
@@ -88,8 +91,15 @@ def entry_of(result, run):
         "stage_one_note": result.stage_one.note or "reached 10% on Av", "stage_two_note": result.stage_two.note or "converged",
         "run": run, "ngspice": result.ngspice,
     }
-    if result.paired:
+    if result.kit_varies:
+        entry["kit_varies"] = ",".join(result.kit_varies)
+    if result.paired and result.draw_sigma_mv is not None:
+        # the paired gate draw is minus (op vth less the nominal device's), over this SD
+        entry["draw"] = "vth"
+        entry["draw_sigma_mv"] = result.draw_sigma_mv
+    elif result.paired:
         # the paired gate draw is minus (delvto less this), read in the nominal section
+        entry["draw"] = "delvto"
         entry["nominal_delvto_mv"] = result.nominal_delvto_mv
     entry["accept_pct"] = round(100 * result.accept, 2)
     left_out = result.left_out
@@ -107,23 +117,24 @@ def write(path, flavour, kit, key, entry):
     """Adds or replaces one geometry and keeps the others and the law tables."""
     path = Path(path)
     with files.locked(path):
-        entries, laws = {}, {}
+        entries, laws, no_law = {}, {}, {}
         if path.is_file():
             known = read_own(path, flavour, kit)
-            entries, laws = known["geometry"], known.get("law", {})
+            entries, laws, no_law = known["geometry"], known.get("law", {}), known.get("no_law", {})
         entries[key] = entry
-        files.write_atomic(path, render(flavour, kit, entries, laws))
+        files.write_atomic(path, render(flavour, kit, entries, laws, no_law))
 
 
-def write_laws(path, flavour, kit, fit):
-    """Replaces the law tables by fit(card) of the card's entries as they are under the lock, and returns them."""
+def write_laws(path, flavour, kit, fit, reasons=None):
+    """Replaces the law tables by fit(card) of the card's entries as they are under the lock, and the reasons of the
+    length bins without a law by reasons(card), and returns the laws."""
     path = Path(path)
     if not path.is_file():
         raise CardError(f"no parameter card at {path}")
     with files.locked(path):
         known = read_own(path, flavour, kit)
         laws = fit(known)
-        files.write_atomic(path, render(flavour, kit, known["geometry"], laws))
+        files.write_atomic(path, render(flavour, kit, known["geometry"], laws, reasons(known) if reasons else None))
     return laws
 
 
@@ -146,6 +157,9 @@ def read(path):
             raise CardError(f"{path}: geometry {key} lacks {', '.join(missing)}")
         if "id_per_vgs" in entry and not _is_number(entry["id_per_vgs"]):
             raise CardError(f"{path}: geometry {key} has id_per_vgs {entry['id_per_vgs']!r}, not a finite number")
+    no_law = card.get("no_law", {})
+    if not isinstance(no_law, dict) or not all(isinstance(text, str) and text for text in no_law.values()):
+        raise CardError(f"{path}: no_law is not a table of reasons")
     laws = card.get("law", {})
     if not isinstance(laws, dict) or not all(isinstance(table, dict) for table in laws.values()):
         raise CardError(f"{path}: law is not a table of law tables")

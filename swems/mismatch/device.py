@@ -9,14 +9,20 @@ import numpy as np
 from swems import SwemsError, benches
 from swems.kit import library, threshold
 
-# flavours with benches so far: polarity, supply, and the complement that mirrors it in the OTA
-FLAVOURS = {"nfet_01v8": ("n", 1.8, "pfet_01v8_hvt"), "pfet_01v8_hvt": ("p", 1.8, "nfet_01v8")}
+# flavours with benches: polarity, supply, and the complement that mirrors it in the OTA (None: an ideal mirror)
+FLAVOURS = {"nfet_01v8": ("n", 1.8, "pfet_01v8_hvt"), "pfet_01v8_hvt": ("p", 1.8, "nfet_01v8"),
+            "nfet_01v8_lvt": ("n", 1.8, "pfet_01v8_hvt"), "pfet_01v8": ("p", 1.8, "nfet_01v8"),
+            "nfet_g5v0d10v5": ("n", 5.0, None), "special_nfet_01v8": ("n", 1.8, "pfet_01v8_hvt")}
 # geometries that the first cells use, whose fits must reach the tighter acceptance
 CELL_GEOMETRIES = {"nfet_01v8": ((0.42, 0.15), (0.64, 0.15), (0.65, 0.15), (1.0, 0.15)),
-                   "pfet_01v8_hvt": ((0.42, 0.15), (0.64, 0.15), (0.75, 0.15), (1.0, 0.15))}
+                   "pfet_01v8_hvt": ((0.42, 0.15), (0.64, 0.15), (0.75, 0.15), (1.0, 0.15)),
+                   "special_nfet_01v8": ((0.36, 0.15),)}
 # W/L of the complement that mirrors each flavour in the OTA. pfet_01v8_hvt runs the OTA at about a thirtieth of
 # nfet_01v8's bench current, so its mirror is the long nfet_01v8, whose (gm/Id) sigma stays under 0.2 that far down.
-MIRROR_GEOMETRY = {"nfet_01v8": (1.0, 0.15), "pfet_01v8_hvt": (1.0, 0.5)}
+# pfet_01v8 takes the long nfet_01v8 for the same reason; nfet_01v8_lvt and special_nfet_01v8 take the mirror of
+# nfet_01v8.
+MIRROR_GEOMETRY = {"nfet_01v8": (1.0, 0.15), "pfet_01v8_hvt": (1.0, 0.5), "nfet_01v8_lvt": (1.0, 0.15),
+                   "pfet_01v8": (1.0, 0.5), "special_nfet_01v8": (1.0, 0.15)}
 TARGET_SPREAD = 0.2
 # A device of small threshold sigma would reach TARGET_SPREAD only in weak inversion, or never, so gm/Id stops
 # here and the spread stays under a fifth.
@@ -43,7 +49,7 @@ class Device:
 
     def __post_init__(self):
         if self.flavour not in FLAVOURS:
-            raise DeviceError(f"no benches for flavour {self.flavour!r} yet; built: {', '.join(FLAVOURS)}")
+            raise DeviceError(f"no benches for flavour {self.flavour!r}; the flavours are {', '.join(FLAVOURS)}")
         if not (self.w > 0 and self.l > 0):
             raise DeviceError(f"W and L must be positive, not {self.w}/{self.l}")
 
@@ -69,8 +75,14 @@ class Device:
 
     @functools.cached_property
     def mirror(self):
-        """The complement device that mirrors this one in the OTA."""
+        """The complement device that mirrors this one in the OTA, or None for an ideal mirror."""
+        if self.complement is None:
+            return None
         return Device(self.complement, *MIRROR_GEOMETRY[self.flavour], kit=self.kit, corner=self.corner, temp=self.temp)
+
+    @property
+    def mirror_label(self):
+        return self.mirror.label if self.mirror else "an ideal current mirror"
 
     @property
     def label(self):
@@ -86,11 +98,23 @@ class Device:
 
     def models(self, mismatch):
         """Run-time model file of this flavour and its complement, with mismatch on or off."""
-        return _models(self.path, self.sections[0 if mismatch else 1].name, (self.flavour, self.complement))
+        flavours = (self.flavour,) + ((self.complement,) if self.complement else ())
+        return _models(self.path, self.sections[0 if mismatch else 1].name, flavours)
+
+    @functools.cached_property
+    def varied(self):
+        """Parameters that the kit's mismatch draws for this flavour, such as delvto, or vth0, voff and toxe."""
+        return threshold.varied(self.path, self.sections[0], self.flavour)
+
+    @property
+    def draw(self):
+        """Instance parameter that reads a reference device's threshold draw: delvto where the kit draws it, else the
+        operating point's vth, whose shift from the nominal device is the draw."""
+        return "delvto" if "delvto" in self.varied else "vth"
 
     @functools.cached_property
     def sigma_vth(self):
-        """Kit's threshold sigma in volts, from its delvto expression."""
+        """Kit's threshold sigma in volts, from its delvto expression, or from the vth0 of its model card."""
         return threshold.sigma_vth(self.path, self.sections[0], self.flavour, self.w, self.l)
 
     def nominal_delvto(self, runner):
@@ -134,6 +158,8 @@ class Device:
         """Bias of every bench. The OTA runs at the smaller of this device's bench current and its mirror's, because
         pfet_01v8_hvt carries about a thirtieth of the current of nfet_01v8 at the same spread."""
         current = self.current(runner, vgs)
+        if self.mirror is None:
+            return benches.Bias(self.polarity, self.vdd, vgs, current, current)
         mirror = self.mirror.current(runner, self.mirror.bias(runner))
         return benches.Bias(self.polarity, self.vdd, vgs, current, min(current, mirror))
 

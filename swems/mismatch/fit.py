@@ -125,6 +125,10 @@ class Result:
     nominal_delvto_mv: float = None
     accept: float = ACCEPT
     fitted: tuple = ()
+    # where the kit draws inside the model card, the paired draws are op vth shifts of this SD
+    draw_sigma_mv: float = None
+    # parameters that the kit's mismatch draws, read from its subcircuit
+    kit_varies: tuple = ()
 
     @property
     def left_out(self):
@@ -143,11 +147,18 @@ class Result:
 
 class Fitter:
     def __init__(self, runner, device, bias, reference, fit_benches=FIT_BENCHES, draw_seed=DRAW_SEED, paired=True, cap=CAP,
-                 nominal_delvto=None, accept=ACCEPT):
+                 nominal_delvto=None, accept=ACCEPT, nominal_draws=None, draw_sigma=None):
+        """nominal_delvto is the nominal delvto in volts where the kit draws delvto; nominal_draws, where it draws
+        inside the model card, is {bench: the nominal op vth of each device}, and draw_sigma the SD of the op vth
+        shift that normalises its draws."""
         self.runner, self.device, self.bias, self.cap, self.accept = runner, device, bias, cap, accept
-        if paired and (nominal_delvto is None or not np.isfinite(nominal_delvto)):
+        if paired and nominal_draws is None and (nominal_delvto is None or not np.isfinite(nominal_delvto)):
             raise FitError(f"paired draws need the nominal delvto of {device.label}, not {nominal_delvto}")
+        if paired and nominal_draws is not None and not (draw_sigma and np.isfinite(draw_sigma) and draw_sigma > 0):
+            raise FitError(f"paired op vth draws need the SD of their shift, not {draw_sigma}")
         self.nominal_delvto = None if nominal_delvto is None else float(nominal_delvto)
+        self.nominal_draws = nominal_draws
+        self.draw_sigma = draw_sigma
         self.reference = reference
         self.fit_benches = tuple(fit_benches)
         # the OTA needs its mirror's card entry, so the fit leaves it to the own check and signoff
@@ -169,9 +180,14 @@ class Fitter:
         part = self.reference[self.reference["bench"] == name].sort_values("sample")
         drawn = standin.fresh_draws(self.draw_seed + index, len(part), benches.bench(name).units)
         if self.paired:
-            columns = reference_module.delvto_columns(self.reference, name)
-            delvto = part[columns].to_numpy(dtype=float)
-            drawn["sigma_vgs"] = gate_draws(delvto, self.nominal_delvto, self.device.sigma_vth)
+            columns = reference_module.draw_columns(self.reference, name)
+            readings = part[columns].to_numpy(dtype=float)
+            if self.nominal_draws is None:
+                drawn["sigma_vgs"] = gate_draws(readings, self.nominal_delvto, self.device.sigma_vth)
+            else:
+                if name not in self.nominal_draws or len(self.nominal_draws[name]) != len(columns):
+                    raise FitError(f"the nominal op vth of {name} is missing or has the wrong device count")
+                drawn["sigma_vgs"] = gate_draws(readings, self.nominal_draws[name], self.draw_sigma)
         return drawn
 
     def spreads(self, sources, names, label):
@@ -407,5 +423,6 @@ class Fitter:
                         self.draw_seed, one, two, checked, means, self.evaluations, bool(drain_reason),
                         time.time() - started, misses, drain_reason=drain_reason,
                         nominal_delvto_mv=None if self.nominal_delvto is None else self.nominal_delvto * 1e3,
-                        accept=self.accept, fitted=tuple(fitting))
+                        accept=self.accept, fitted=tuple(fitting),
+                        draw_sigma_mv=None if self.nominal_draws is None else self.draw_sigma * 1e3)
         return result

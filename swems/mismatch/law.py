@@ -135,6 +135,8 @@ def fit(card):
     """Law tables of the card's length bins that have MIN_WIDTHS fitted widths besides the held-out one."""
     flavour, kit = card["flavour"], card["kit"]
     laws = {}
+    if flavour not in HELD_OUT:
+        return laws
     for (lmin, lmax), entries in groups(card).items():
         if len(widths_of(split(flavour, entries)[1])) >= MIN_WIDTHS:
             laws[length_key(lmin)] = fit_bin(flavour, kit, lmin, lmax, entries)
@@ -148,6 +150,22 @@ def short_bins(card):
         widths = widths_of(split(card["flavour"], entries)[1])
         if len(widths) < MIN_WIDTHS:
             found[edges] = widths
+    return found
+
+
+def reasons(card):
+    """{length key: why the bin has no law}, so that the card says it and refuses new geometries there."""
+    found = {}
+    if card["flavour"] not in HELD_OUT:
+        for lmin, lmax in groups(card):
+            found[length_key(lmin)] = (f"L {lmin:g} to {lmax:g} um: the flavour has no held-out width, so a law's error "
+                                       "could not be measured, and a geometry that is not fitted is refused")
+        return found
+    for (lmin, lmax), widths in short_bins(card).items():
+        count = f"{len(widths)} fitted width" + "s" * (len(widths) != 1)
+        found[length_key(lmin)] = (f"L {lmin:g} to {lmax:g} um has {count} besides a held-out one "
+                                   f"({_widths_text(widths) or 'none'}), and a law needs {MIN_WIDTHS}, so a geometry "
+                                   "that is not fitted is refused")
     return found
 
 
@@ -176,6 +194,9 @@ def predict(card, w, l):
     """Entry-like sigmas of W/L from the card's law table, refused outside the law's fitted range."""
     flavour, kit = card["flavour"], card["kit"]
     label = f"{flavour} W/L = {w:g}/{l:g}"
+    if flavour not in HELD_OUT:
+        raise LawError(f"{label}: {flavour} has no scaling law, because no held-out width measures a law's error; "
+                       "only its fitted geometries are served")
     lengths = sorted({entry["l"] for entry in card["geometry"].values()})
     if not any(math.isclose(l, length) for length in lengths):
         fitted = ", ".join(f"{length:g}" for length in lengths) or "none"

@@ -37,14 +37,17 @@ def kit_copies(device, name, count):
     """Copies of one bench with every device at its drawn size and no stand-in source."""
     spec = benches.bench(name)
     mirror = device.mirror
+    ideal = spec.mirror and mirror is None
+    mirrors = [] if ideal else [Part(mirror.flavour, mirror.w, mirror.l) for _ in range(2 * spec.mirror)]
     return [Copy(f"c{index}", name, [Part(device.flavour, device.w, device.l) for _ in range(spec.units)],
-                 [Part(mirror.flavour, mirror.w, mirror.l) for _ in range(2 * spec.mirror)]) for index in range(count)]
+                 list(mirrors), ideal=ideal) for index in range(count)]
 
 
-def every_bench(device):
-    """One kit copy of every bench, each tagged by its bench's name, as a signoff sample holds them."""
+def every_bench(device, names=tuple(benches.BENCHES)):
+    """One kit copy of every bench, or of the named ones, each tagged by its bench's name, as a signoff sample holds
+    them."""
     copies = []
-    for name in benches.BENCHES:
+    for name in names:
         copy = kit_copies(device, name, 1)[0]
         copy.tag = name
         copies.append(copy)
@@ -62,8 +65,9 @@ def run(runner, device, bias, names=tuple(benches.BENCHES), samples=SAMPLES, bas
             copies = kit_copies(device, name, size)
             deck = benches.render(
                 title=f"swems reference {device.label} {name} chunk {chunk}", models_line=".include models.spice",
-                copies=copies, bias=bias, temp=device.temp, seed=chunk_seed(base_seed, chunk), read_delvto=True)
-            jobs.append((deck, models, benches.measures(copies, read_delvto=True)))
+                copies=copies, bias=bias, temp=device.temp, seed=chunk_seed(base_seed, chunk), read_delvto=True,
+                draw=device.draw)
+            jobs.append((deck, models, benches.measures(copies, read_delvto=True, draw=device.draw)))
             owners.append((name, chunk, first, copies))
             first += size
             chunk += 1
@@ -74,7 +78,8 @@ def run(runner, device, bias, names=tuple(benches.BENCHES), samples=SAMPLES, bas
         for offset, copy in enumerate(copies):
             row = {"bench": name, "sample": first + offset, "chunk": number, "seed": chunk_seed(base_seed, number)}
             row |= {figure: values[f"{copy.tag}_{figure}"] for figure in copy.spec.figures}
-            row |= {f"delvto{index}": values[measure] for index, measure in enumerate(benches.delvto_names(copy))}
+            row |= {f"{device.draw}{index}": values[measure]
+                    for index, measure in enumerate(benches.draw_names(copy, device.draw))}
             rows.append(row)
     frame = pd.DataFrame(rows)
     check(frame)
@@ -82,15 +87,42 @@ def run(runner, device, bias, names=tuple(benches.BENCHES), samples=SAMPLES, bas
     return frame
 
 
-def delvto_columns(frame, name):
-    """delvto columns of one bench's devices, in device order, those of the flavour under test first."""
+def draw_of(frame):
+    """The instance parameter whose columns hold the reference's threshold draws: delvto, or vth of the op."""
+    found = [draw for draw in benches.DRAWS if f"{draw}0" in frame.columns]
+    if len(found) != 1:
+        raise ReferenceError(f"the reference holds threshold draws as {' and '.join(found) or 'neither'} of "
+                             f"{', '.join(benches.DRAWS)}; it needs one")
+    return found[0]
+
+
+def draw_columns(frame, name, units=None):
+    """Threshold draw columns of one bench's devices, in device order, those of the flavour under test first; units
+    stops after the devices of the flavour under test."""
+    draw = draw_of(frame)
     part = frame[frame["bench"] == name]
-    count = benches.bench(name).transistors
-    columns = [f"delvto{index}" for index in range(count)]
+    count = units if units is not None else benches.bench(name).transistors
+    columns = [f"{draw}{index}" for index in range(count)]
     missing = [column for column in columns if column not in part or not np.all(np.isfinite(part[column]))]
     if missing:
-        raise ReferenceError(f"the reference lacks delvto of {name} in {', '.join(missing)}")
+        raise ReferenceError(f"the reference lacks {draw} of {name} in {', '.join(missing)}")
     return columns
+
+
+def nominal_draws(runner, device, bias, names):
+    """{bench: the threshold draw parameter of each device of the flavour under test with mismatch off}: one kit copy
+    of each bench on the nominal section, so that a draw is its reading less this."""
+    copies = every_bench(device, names)
+    deck = benches.render(title=f"swems nominal draws {device.label}", models_line=".include models.spice",
+                          copies=copies, bias=bias, temp=device.temp, read_delvto=True, draw=device.draw)
+    values = runner.run(deck, device.models(False), benches.measures(copies, read_delvto=True, draw=device.draw))
+    found = {}
+    for copy in copies:
+        readings = [values[measure] for measure in benches.draw_names(copy, device.draw)[:copy.spec.units]]
+        if not np.all(np.isfinite(readings)):
+            raise ReferenceError(f"the nominal {device.draw} of {copy.bench} is not finite: {readings}")
+        found[copy.bench] = np.array(readings, dtype=float)
+    return found
 
 
 def check(frame):
@@ -105,7 +137,7 @@ def check(frame):
     if unknown:
         raise ReferenceError(f"the reference holds unknown benches {', '.join(map(str, unknown))}")
     # chunks of one seed draw the same sequence, so compare the draws (or gm) over the length of the shortest chunk
-    column = "delvto0" if "delvto0" in frame.columns else "gm"
+    column = next((f"{draw}0" for draw in benches.DRAWS if f"{draw}0" in frame.columns), "gm")
     chunks = {number: part.sort_values("sample")[column].to_numpy(dtype=float) for number, part in frame.groupby("chunk")}
     shortest = min(len(values) for values in chunks.values())
     seen = {}
@@ -225,3 +257,22 @@ def _check_counts(frame, record):
         if len(part) != record["samples"] or set(numbers) != wanted:
             raise ReferenceError(f"{name} holds {len(part)} samples, and its run record says {record['samples']} "
                                  f"numbered 0 to {record['samples'] - 1}")
+
+
+def draw_sigma(frame, nominal):
+    """SD in volts of the op vth shift from the nominal device, the root mean square of the SDs of every device of the
+    flavour under test in the common-source benches of nominal, {bench: nominal op vth of each device}."""
+    # a follower's body effect shrinks the shift by about a tenth, so only the common-source benches, where the fit
+    # benches sit, set the scale
+    variances = []
+    for name, values in nominal.items():
+        if benches.bench(name).kind not in ("cs", "par"):
+            continue
+        part = frame[frame["bench"] == name]
+        if len(part) < 2:
+            raise ReferenceError(f"the reference has no samples of {name} for the SD of its op vth shift")
+        readings = part[draw_columns(frame, name, len(values))].to_numpy(dtype=float) - np.asarray(values)
+        variances += list(np.var(readings, axis=0, ddof=1))
+    if not variances:
+        raise ReferenceError("no bench to take the SD of the op vth shift from")
+    return float(np.sqrt(np.mean(variances)))

@@ -81,7 +81,10 @@ def copies_for(device, name, sources, draws, first, count, mirror_sources=None):
     for index in range(first, first + count):
         gates = mirror_gates = None
         mirror = []
-        if spec.mirror:
+        ideal = spec.mirror and device.mirror is None
+        if ideal:
+            gates = pair_gates(sources.sigma_vgs, device.w, device.l, *draws["sigma_vgs"][index])
+        elif spec.mirror:
             if mirror_sources is None:
                 raise SwemsError(f"{name} needs the card entry of its mirror, {device.mirror.label}")
             gates = pair_gates(sources.sigma_vgs, device.w, device.l, *draws["sigma_vgs"][index])
@@ -90,7 +93,7 @@ def copies_for(device, name, sources, draws, first, count, mirror_sources=None):
             mirror = _parts(device.mirror.flavour, device.mirror.w, device.mirror.l, mirror_sources, draws["mirror"],
                             index, device.mirror.lmin_um, mirror_gates)
         parts = _parts(device.flavour, device.w, device.l, sources, draws, index, device.lmin_um, gates)
-        copies.append(Copy(f"c{index - first}", name, parts, mirror))
+        copies.append(Copy(f"c{index - first}", name, parts, mirror, ideal=ideal))
     return copies
 
 

@@ -3,10 +3,11 @@
 SWEMS (Sigma With Equivalent Mismatch Sources) fits a few Gaussian stand-in sources to a sky130 device flavour
 against the kit's own mismatch Monte Carlo, keeps them in a parameter card, and predicts the spread of a circuit
 from a few ngspice runs of the nominal device instead of a full Monte Carlo. The method is the two-stage fit of "A
-novel algorithm to study the impact of the mismatch on analog building blocks" (Sections 3 to 5). The two flavours
-of the first cells, nfet_01v8 and pfet_01v8_hvt, are fitted at every geometry that the cells use, on every bench of
-that paper. Cells, their arcs and the Liberty come later. `signoff/pending` lists every part of the requirements
-that is not built yet, and every bench that a card entry leaves out, with its error.
+novel algorithm to study the impact of the mismatch on analog building blocks" (Sections 3 to 5). Six flavours sit
+on every bench of that paper: nfet_01v8 and pfet_01v8_hvt at every geometry that the first cells use,
+nfet_01v8_lvt, pfet_01v8 and nfet_g5v0d10v5 at four geometries each, and special_nfet_01v8, which dfxtp_1 uses, at
+0.36/0.15. Cells, their arcs and the Liberty come later. `signoff/pending` lists every part of the requirements that
+is not built yet, every geometry whose fit missed, and every bench that a card entry leaves out, with its error.
 
 ## Two commands
 
@@ -14,13 +15,14 @@ On a fresh machine with ngspice, the sky130A kit under `$PDK_ROOT`, Python 3.11 
 command:
 
     make run     # installs, fits nfet_01v8 at 1/0.15 and rewrites its entry in the committed cards/nfet_01v8.toml
-    make test    # installs, runs the tests, refits the CI sample into build/ and runs signoff on it
+    make test    # installs, runs the tests, refits the CI sample into build/, runs the own reference of the second CI geometry and runs signoff on both
 
 Both install the Debian packages they use (`.ci/install-packages`) and a virtual environment in `.venv` with
-numpy, scipy, lmfit, pandas, jinja2 and pytest. `.ci/run` prints `signoff/pending`, refuses an accuracy gate on
+numpy, scipy, lmfit, pandas, jinja2, matplotlib and pytest. `.ci/run` prints `signoff/pending`, refuses an accuracy gate on
 it, and calls `make test`. Both take a count of ngspice runs at once, such as `make run JOBS=2`, and use every core
 without it. Make exports the count as `SWEMS_JOBS`, which swems takes as the default of its `-j`. `make release`
-runs `signoff/release.toml`, which holds every fitted flavour, geometry and bench.
+runs the own references that are missing under `build/reference/` and then `signoff/release.toml`, which holds every
+flavour, geometry and bench.
 
 Each time below is of one run named in its row. CPU is user plus system time of the whole job.
 
@@ -60,11 +62,19 @@ under 0.1%.
 
 The gate bias puts (gm/Id) times the kit's threshold sigma at 0.2 on the nominal device, or gm/Id at 15 per volt
 where that comes first, so no bench sits in weak inversion (nfet_01v8 at 1/0.5 never reaches 0.2). sf, cg and the OTA
-run at the cs bench's drain current. The OTA's mirror is pfet_01v8_hvt at 1/0.15 for nfet_01v8, and nfet_01v8 at 1/0.5
-for pfet_01v8_hvt, because pfet_01v8_hvt carries about a thirtieth of nfet_01v8's current at the same spread. The OTA's
-tail takes twice the smaller of the two devices' bench currents. Its output goes back to the inverting input through
-1e9 H, and the inverting input sits at AC ground through 1 F, so the operating point is a unity-gain follower, whose
+run at the cs bench's drain current. nfet_g5v0d10v5 runs every bench at 5 V, the others at 1.8 V. The OTA's tail
+takes twice the smaller of the two devices' bench currents. Its output goes back to the inverting input through 1e9
+H, and the inverting input sits at AC ground through 1 F, so the operating point is a unity-gain follower, whose
 output less its input is the offset, while the AC runs see the open loop.
+
+| flavour under test | OTA mirror |
+|---|---|
+| nfet_01v8, nfet_01v8_lvt, special_nfet_01v8 | pfet_01v8_hvt at 1/0.15 |
+| pfet_01v8_hvt, pfet_01v8 | nfet_01v8 at 1/0.5, because the pfets carry a small part of nfet_01v8's current at the same spread |
+| nfet_g5v0d10v5 | ideal: the diode-side drain sits at the input common mode on a voltage source, whose current an F source copies into the output |
+
+The ideal mirror holds each input device at half the tail current, so that OTA's gm, Rout and Av barely move and
+only its offset is judged.
 
 ## How the fit works
 
@@ -103,6 +113,14 @@ The draw is minus (`delvto` less its nominal value), divided by the kit's sigma.
 of the same instance on the nominal section (0 for nfet_01v8 at 1/0.15, -14.0 mV for pfet_01v8_hvt). Predictions use
 fresh draws, and the OTA draws each matched pair's difference at the pair sigma through the card's pair conversion.
 
+Which parameters the kit's mismatch draws is read from each flavour's subcircuit: the expressions with both `AGAUSS`
+and `MC_MM_SWITCH`, and those that name them. The five continuous flavours draw `delvto`. special_nfet_01v8 draws
+vth0, voff and toxe inside its model cards and keeps `delvto` at zero, so its reference reads the operating point's
+`vth` of every device, and the paired draw is minus (`vth` less that of the same bench and device on the nominal
+section), divided by the SD of that shift in the common-source benches. Its bias takes the sigma of the vth0
+expression of the bin that holds W/L (14.4 mV at 0.36/0.15). Its fit misses, because the op vth does not move with
+the voff draw (design review N2).
+
 ## Parameter card
 
 `cards/FLAVOUR.toml` has one table a geometry and one law table a length bin. Besides the sources it holds the bias,
@@ -112,8 +130,12 @@ A_vt / sqrt(W L)), the SD errors of both stages, the seeds and the run that made
 `swems law FLAVOUR` writes the scaling law of a length bin: sigma_vgs is k times the kit's own threshold sigma at
 W/L, read from its `delvto` expression, and sigma_l is A_l / sqrt(W). The drain coupling is interpolated in W. One
 width a flavour is held out of the law's fit and predicted, 0.84 um for nfet_01v8 and 0.64 um for pfet_01v8_hvt, and
-signoff judges the prediction. `swems predict --law` refuses a width outside the law's fitted widths, a length
-without fitted entries, and a bin with fewer than three widths.
+signoff judges the prediction. The other four flavours have no held-out width, so they get no law, and the card's
+`[no_law]` table says why for each length bin. `swems predict --law` refuses a flavour without a law, a width outside
+the law's fitted widths, a length without fitted entries, and a bin with fewer than three widths.
+
+Each entry also names the parameters that the kit draws (`kit_varies`) and the draw that paired the fit (`draw`,
+`delvto` or `vth`).
 
 ## Commands
 
@@ -125,9 +147,10 @@ without fitted entries, and a bin with fewer than three widths.
 | `swems law FLAVOUR [--card PATH]` | the scaling law tables of the card |
 | `swems predict FLAVOUR W/L --card PATH [--law]` | SD and mean of every figure of the entry's benches from fresh stand-in samples |
 | `swems check FLAVOUR W/L --card PATH` | the card's predictions and pair sigma against the own reference, 10% |
-| `swems deck FLAVOUR W/L --out PATH` | the committed signoff deck |
+| `swems deck FLAVOUR W/L --out PATH [--benches NAMES]` | the committed signoff deck, of every bench or the named ones |
+| `swems report [--signoff PATH]` | `reports/devices.md` from the cards, the run records and a signoff report, and a histogram of SD error a flavour in `build/report/` |
 | `python -m swems.signoff_config` | writes `signoff/swems.toml`, `signoff/release.toml` and the card rows of `signoff/pending` |
-| `python -m swems.report` | writes `reports/devices.md` from the cards, the run records and a signoff report |
+| `python -m swems.signoff_config --references` | runs the own reference of every card entry that `build/reference/` lacks |
 | `python -m swems.perf FLAVOUR W/L` | CPU of the reference against the same samples run one deck a sample on the full library |
 
 `swems --help` and `swems STEP --help` list every option with its default. The options `--build`, `-j`, `--kit`
@@ -148,10 +171,11 @@ reads, changes and writes back are held under a lock file beside them.
 
 | file | holds |
 |---|---|
-| `build/reference/FLAVOUR_GEOMETRY_seedSEED_nSAMPLES.csv` | one reference: a row a sample and bench, with every device's `delvto` |
+| `build/reference/FLAVOUR_GEOMETRY_seedSEED_nSAMPLES.csv` | one reference: a row a sample and bench, with every device's `delvto` (or op `vth` for special_nfet_01v8) |
 | the same name with `.json` | its run record: device, bias, seed, samples of each bench, rows and the SHA-256 of the CSV |
 | `build/runs/FLAVOUR_GEOMETRY.json` | run times and fit details, a table a step and reference seed |
 | `cards/FLAVOUR.toml` | the fitted card |
+| `build/report/FLAVOUR_sd_error.png` | histogram of the SD errors of a flavour, not committed |
 
 A reference file is refused, with its path, unless it holds exactly the samples that its run record names for every
 bench and matches its SHA-256.
@@ -164,7 +188,10 @@ a command bench prints the card's predictions from 4000 fresh samples, and a goa
 10%, the OTA offset among them. signoff's faults can't be caught by goals, so two more command benches run the own
 check: binding rows hold every figure of 2000 stand-in samples, and the card's pair sigma, within 10% of the own
 reference. The small one (cs_open, the OTA and the pair row) is what the planted faults rerun
-(`tests/faults/`). `signoff/release.toml` holds every geometry of both cards and the law's held-out geometries.
+(`tests/faults/`). CI also judges nfet_g5v0d10v5 at 0.42/0.5 on its committed card, on cs_open, cs_10k, par4 and the
+OTA, in a deck of those benches alone (`signoff/decks/nfet_g5v0d10v5_w0p42_l0p5_ci.sp`), against a fresh own
+reference that `make ci-fit` runs. `signoff/release.toml` holds every geometry of the six flavours and the law's
+held-out geometries. The rows of nfet_g5v0d10v5 run at 5 V (`at = {vdd = 5}`), which its card also names.
 `signoff/swems.limits.toml` is the locked specification and is kept equal to its lock.
 
 `make test` refits its sample into a copy of the committed card (`make ci-fit` copies `cards/nfet_01v8.toml` to
@@ -176,7 +203,9 @@ committed card equal to the built one. The results of the fits and of the releas
 The mismatch section and its nominal twin are read from `libs.tech/combined/sky130.lib.spice`: the nominal
 section has every switch off, and its twin turns `MC_MM_SWITCH` on over the same files. The run-time model file
 holds the section's switches, its parameter files and only the subcircuits a deck uses. It lowers `lmin` of the
-shortest length bin by 30 nm, so a stand-in draw below the kit's minimum length still finds a model.
+shortest length bin by 30 nm, so a stand-in draw below the kit's minimum length still finds a model. Every flavour
+simulates 10 nm below its minimum length. The pfet cards stop converging before the lowered edge, below about
+0.128 um (pfet_01v8_hvt) and 0.124 um (pfet_01v8) at W = 1 um, which `signoff/pending` lists.
 
 ## Layout
 
