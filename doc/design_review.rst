@@ -437,8 +437,9 @@ worked cases through them with small ngspice runs of the kit.
      - The OTA runs at the smaller of the pair's and the mirror's bench currents, which can put the mirror near
        weak inversion (nfet_01v8_lvt at 1/0.5).
      - medium
-     - None in this step: the rule is that of the released decks of nfet_01v8 and pfet_01v8_hvt. An OTA that
-       misses is left out and listed with its error.
+     - None in this step: the rule is that of the released decks of nfet_01v8 and pfet_01v8_hvt. The release run
+       on the cards of 67d09d7 found the OTA of nfet_01v8_lvt 11% to 20% off at all four geometries and that of
+       pfet_01v8 18% to 42% off at three. Each is left out and listed with its error.
      - The release run, pending ``review:N5``.
    * - N6
      - The CI sample of a new flavour is judged on its committed card, so the new fit path is not refitted in CI,

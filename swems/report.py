@@ -770,7 +770,8 @@ def misses_lines(flavour, geometries, records, with_signoff):
 
 
 def missing_card_lines(flavour, records):
-    lines = [f"## {flavour}", "", f"No card of {flavour} was given to the writer, so this flavour is not fitted yet."]
+    lines = [f"## {flavour}", "", f"No card of {flavour} was given to the writer, so this flavour has no card entry: it "
+                                  "is not fitted yet, or each of its fits missed."]
     rows = miss_rows(flavour, [], records)
     if rows:
         lines[-1] += " Its geometries with a run record or in the first cells:"
@@ -1036,7 +1037,7 @@ def render(card_table, geometries, records=None, report=None, perf=(), deck_cpu=
     lines += errors_lines(report is not None, figures)
     missing = [flavour for flavour in FLAVOURS if flavour not in card_table]
     if missing:
-        lines += [f"Not fitted yet, because no card was given to the writer: {', '.join(missing)}.", ""]
+        lines += [f"No card entry, because no card was given to the writer: {', '.join(missing)}.", ""]
     for flavour in FLAVOURS:
         if flavour not in card_table:
             lines += missing_card_lines(flavour, records or {})

@@ -326,10 +326,10 @@ def test_the_ota_mirror_of_every_flavour(flavours):
 
 def test_flavours_without_a_card_are_named(tmp_path, flavours):
     text = _write(tmp_path)
-    assert ("Not fitted yet, because no card was given to the writer: pfet_01v8_hvt, nfet_01v8_lvt, pfet_01v8, "
+    assert ("No card entry, because no card was given to the writer: pfet_01v8_hvt, nfet_01v8_lvt, pfet_01v8, "
             "nfet_g5v0d10v5, special_nfet_01v8.") in text
-    assert "## nfet_01v8_lvt\n\nNo card of nfet_01v8_lvt was given to the writer, so this flavour is not fitted yet.\n" \
-        in text
+    assert ("## nfet_01v8_lvt\n\nNo card of nfet_01v8_lvt was given to the writer, so this flavour has no card entry: it "
+            "is not fitted yet, or each of its fits missed.\n") in text
     text = flavours[0]
     assert "no card was given to the writer: nfet_01v8, pfet_01v8_hvt, nfet_01v8_lvt, pfet_01v8." in text
     # a reference of pfet_01v8_hvt without a card, beside its cell geometries without a record
