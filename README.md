@@ -28,8 +28,8 @@ Each time below is of one run named in its row. CPU is user plus system time of 
 
 | job | cores | wall time | CPU | run |
 |---|---|---|---|---|
-| `.ci/run` (`make test`) | 8, three of them also running the brute-force measure | 13 min 11 s | 3566 s | empty HOME, clean clone of c2f2759 |
-| its refit of nfet_01v8 at 1/0.15 (the same fit as `make run`) | 8 | 3 min (reference 32 s, fit 147 s) | 1076 s | the same run |
+| `.ci/run` (`make test`) | 8 | 15 min 14 s | 4395 s | empty HOME, clean clone of 5cf4ef0 |
+| its refit of nfet_01v8 at 1/0.15 (the same fit as `make run`) | 8 | 2 min 26 s (reference 25 s, fit 120 s) | 949 s | the same run |
 | `make release` | 8, with the references already under `build/` | 1 h 22 min | 33,832 s | the committed cards of 67d09d7, six flavours |
 | `python -m swems.perf nfet_01v8 1/0.15` | 3, beside other jobs | not kept | 8983 s brute force against 191 s for the reference, a ratio of 47.1 | the bench and device code of c2f2759 |
 | `signoff sim` of the nfet_01v8 1/0.15 deck, 1000 samples | 8 | 2 min 4 s | 561 s | the deck of c2f2759 |
