@@ -168,7 +168,6 @@ def geometries(cards):
 
 def _table(kind, **values):
     lines = [f"[[{kind}]]"]
-    values = {name: value for name, value in values.items() if name != "at"} | {"at": values.get("at")}
     for name, value in values.items():
         if value is None or value == "":
             continue
@@ -225,23 +224,25 @@ def _rows(geometry, with_law):
         for figure in benches.bench(name).figures:
             row, unit = f"{key}.{name}_{figure}", UNITS[figure]
             for statistic, label in (("sigma", "mc_sd"), ("mean", "mc_mean")):
-                lines += _table("spec", at=at, name=f"{row}.{label}", figure=f"{key}.{name}_{figure}",
-                                samples=MONTE_CARLO_SAMPLES, statistic=statistic, stretch=True, unit=unit)
+                lines += _table("spec", name=f"{row}.{label}", figure=f"{key}.{name}_{figure}",
+                                samples=MONTE_CARLO_SAMPLES, statistic=statistic, stretch=True, unit=unit, at=at)
             if not geometry.entry or f"{name}_{figure}" in geometry.unjudged:
                 continue
             for label in ("sd", "mean"):
-                lines += _table("spec", at=at, name=f"{row}.{label}", figure=f"{key}_predict.{name}_{figure}_{label}",
-                                stretch=True, unit=unit)
+                lines += _table("spec", name=f"{row}.{label}", figure=f"{key}_predict.{name}_{figure}_{label}",
+                                stretch=True, unit=unit, at=at)
             if with_law and geometry.held_out and geometry.law:
-                lines += _table("spec", at=at, name=f"{row}.law_sd", figure=f"{key}_law.{name}_{figure}_sd", stretch=True,
-                                unit=unit)
-            lines += _table("spec", at=at, name=f"{row}.own_error", figure=f"{own}.{name}_{figure}_own_error_pct",
+                lines += _table("spec", name=f"{row}.law_sd", figure=f"{key}_law.{name}_{figure}_sd", stretch=True,
+                                unit=unit, at=at)
+            lines += _table("spec", name=f"{row}.own_error", figure=f"{own}.{name}_{figure}_own_error_pct",
                             min=-OWN_PCT, max=OWN_PCT, unit="%",
-                            about=f"SD error of {CHECK_SAMPLES} stand-in samples of the card against the fresh own reference")
+                            about=f"SD error of {CHECK_SAMPLES} stand-in samples of the card against the fresh own reference",
+                            at=at)
     if geometry.entry and geometry.pair:
-        lines += _table("spec", at=at, name=f"{key}.pair.own_error", figure=f"{key}_own.pair_own_error_pct",
+        lines += _table("spec", name=f"{key}.pair.own_error", figure=f"{key}_own.pair_own_error_pct",
                         min=-OWN_PCT, max=OWN_PCT, unit="%",
-                        about="pair sigma of the card, through the pair conversion, against the own reference's delvto pairs")
+                        about="pair sigma of the card, through the pair conversion, against the own reference's delvto pairs",
+                        at=at)
     return lines
 
 

@@ -345,3 +345,21 @@ def test_pending_block_is_replaced_and_other_rows_kept():
 def test_pending_block_without_its_end_is_refused():
     with pytest.raises(SwemsError, match="end of generated rows"):
         signoff_config.render_pending(signoff_config.PENDING_START + "\nfit:x   y\n", [])
+
+
+# the own references that the release reads
+
+def test_reference_commands_name_only_missing_references(tmp_path):
+    root = _root(tmp_path, {"nfet_01v8": {"w1_l0p15": _entry(1.0, 0.15, ["cs_open"])}})
+    build = tmp_path / "build"
+    wanted = [["reference", "nfet_01v8", "1/0.15", "--seed", "1000", "--samples", "1000"],
+              ["reference", "nfet_g5v0d10v5", "0.42/0.5", "--seed", "1000", "--samples", "1000"]]
+    assert sorted(signoff_config.reference_commands(root, build)) == wanted
+    (build / "reference").mkdir(parents=True)
+    (build / "reference" / "nfet_01v8_w1_l0p15_seed1000_n1000.csv").write_text("bench\n")
+    assert signoff_config.reference_commands(root, build) == [wanted[1]]
+
+
+def test_configuration_step_refuses_an_unknown_option(capsys):
+    assert signoff_config.main(["--nokit"]) == 2
+    assert "usage: python -m swems.signoff_config [--references]" in capsys.readouterr().err

@@ -4,7 +4,7 @@ import math
 import re
 
 from swems import benches
-from swems.kit.library import Bin, KitError, _expand, _is_parameter_file, _number, subcircuit_text
+from swems.kit.library import KitError, _cards, _expand, _is_parameter_file, _number, bins, subcircuit_text
 
 DRAW = "__draw"
 NOMINAL_MEASURE = "nominal_delvto"
@@ -87,10 +87,10 @@ def varied(path, section, flavour):
 
 def _bin_card(subcircuit, w, l):
     """Text of the model card whose bin holds W/L in um."""
-    for card in re.split(r"(?im)^(?=\.model\s)", subcircuit)[1:]:
-        limits = dict((key.lower(), float(value)) for key, value in
-                      re.findall(r"(?i)\b(lmin|lmax|wmin|wmax)\s*=\s*([0-9.eE+-]+)", card))
-        if len(limits) == 4 and (Bin("", *(limits[key] * 1e6 for key in ("lmin", "lmax", "wmin", "wmax"))).holds(w, l)):
+    held = [edges.model for edges in bins(subcircuit) if edges.holds(w, l)]
+    for card in _cards(subcircuit):
+        words = card.split()
+        if held and words[0].lower() == ".model" and len(words) > 1 and words[1] == held[0]:
             return card
     raise KitError(f"no model card of the subcircuit holds W/L = {w:g}/{l:g}")
 

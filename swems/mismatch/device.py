@@ -158,10 +158,8 @@ class Device:
         """Bias of every bench. The OTA runs at the smaller of this device's bench current and its mirror's, because
         pfet_01v8_hvt carries about a thirtieth of the current of nfet_01v8 at the same spread."""
         current = self.current(runner, vgs)
-        if self.mirror is None:
-            return benches.Bias(self.polarity, self.vdd, vgs, current, current)
-        mirror = self.mirror.current(runner, self.mirror.bias(runner))
-        return benches.Bias(self.polarity, self.vdd, vgs, current, min(current, mirror))
+        ota = current if self.mirror is None else min(current, self.mirror.current(runner, self.mirror.bias(runner)))
+        return benches.Bias(self.polarity, self.vdd, vgs, current, ota)
 
 
 @functools.cache
