@@ -206,7 +206,8 @@ section has every switch off, and its twin turns `MC_MM_SWITCH` on over the same
 holds the section's switches, its parameter files and only the subcircuits a deck uses. It lowers `lmin` of the
 shortest length bin by 30 nm, so a stand-in draw below the kit's minimum length still finds a model. Every flavour
 simulates 10 nm below its minimum length. The pfet cards stop converging before the lowered edge, below about
-0.128 um (pfet_01v8_hvt) and 0.124 um (pfet_01v8) at W = 1 um, which `signoff/pending` lists.
+0.128 um (pfet_01v8_hvt) and 0.124 um (pfet_01v8) at W = 1 um in a length sweep that is not committed.
+`tests/test_flavours.py` holds the case at 0.12 um as a listed miss, and `signoff/pending` names it.
 
 ## Layout
 
