@@ -9,6 +9,7 @@ export OPENBLAS_NUM_THREADS := 1
 JOBS ?=
 export SWEMS_JOBS := $(JOBS)
 CARD := cards/nfet_01v8.toml
+PFET_CARD := cards/pfet_01v8_hvt.toml
 
 .PHONY: install run test ci-fit signoff release clean
 
@@ -24,13 +25,16 @@ $(VENV)/installed: pyproject.toml
 run: install
 	$(PYTHON) -m swems fit nfet_01v8 1/0.15 --card $(CARD)
 
-# CI refits its sample into a copy of the committed card, so the other geometries stay as committed and signoff
+# CI refits its sample into copies of the committed cards, so the other geometries stay as committed and signoff
 # judges what was just built; the second CI geometry is judged on its committed card against a fresh own reference
 ci-fit: install
 	mkdir -p build/cards
 	cp $(CARD) build/$(CARD)
+	cp $(PFET_CARD) build/$(PFET_CARD)
 	$(PYTHON) -m swems fit nfet_01v8 1/0.15 --card build/$(CARD)
-	$(PYTHON) -m swems reference nfet_g5v0d10v5 0.42/0.5
+	$(PYTHON) -m swems switch-fit pfet_01v8_hvt 1/0.15 --card build/$(PFET_CARD)
+	$(PYTHON) -m swems reference nfet_g5v0d10v5 0.42/0.5 --benches cs_open,cs_10k,par4,ota5 \
+		--reference build/reference/nfet_g5v0d10v5_w0p42_l0p5_ci.csv
 
 signoff: install
 	signoff run signoff/swems.toml

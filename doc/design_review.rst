@@ -230,9 +230,11 @@ its cell-level part. Findings whose part is not built yet stand on ``signoff/pen
      - nor3_2 Y fall at 10 ps and 92.5 fF drives X7 and X8 at VGS = 1.8 V, where a sigma_id of 2.3% fitted at
        the bench bias (and invisible there) would put that share of the delay sigma 11% to 23% high.
      - high
-     - Every card entry that a cell uses is checked at VGS = VDS = 1.8 V against the kit's own reference and
-       refitted with that point where it misses. Comes with the nor3_2 step.
-     - Pending ``review:C-R1``.
+     - Every geometry that a cell uses has a switching set, fitted to the kit's drain-current SD at twenty biases,
+       VGS = VDS = 1.8 V among them (g12d12s0), and accepted only where each bias is within 3.5% of its own
+       1000-sample reference. It has no sigma_id. The cells read the switching set alone (findings F-R6 to F-R9).
+     - The ten switching fits in ``reports/devices.md``, ``tests/test_switching.py``, and the switching rows of
+       ``signoff/swems.toml`` and ``signoff/release.toml``.
    * - C-R2
      - With several geometries in ``cards/nfet_01v8.toml``, CI's refit of one geometry wrote a one-table file,
        so ``[[rebuilt]]`` failed on every landing and the cell rows found no entry for the other geometries.
@@ -345,9 +347,9 @@ worked cases through these.
        given, 0.199 /V at 1/0.15 (VGS 0.834 V) and 0.397 /V at 0.42/0.15 (1.092 V), differ enough that a coupling which grows with VGS would need about 0.9 /V at
        the cells' on-state bias, where the cs figures of 0.42/0.15 allow only 0.33 to 0.46 /V.
      - medium
-     - None in this step, because the cells come later. The on-state check of finding C-R1 must show that one
-       coupling serves both biases, and the entry is refitted with the on-state point where it does not.
-     - Pending ``review:C-R1``.
+     - One coupling does not serve both biases (finding F-R6), so the cells take a switching set whose share
+       follows the bias (finding F-R7), and the bench set keeps its own coupling for the benches.
+     - The bench set's column of each switching table in ``reports/devices.md``.
    * - E-R2
      - The plan places a cell transistor's drain source only where the card has sigma_id, which is zero in these
        entries, so a one-sigma gate step would move no drain share and the on-current sigma would fall to 72 to 88% of
@@ -448,3 +450,119 @@ worked cases through them with small ngspice runs of the kit.
      - par1 gave way to par4. A refit in CI would cost about a third of the CI CPU budget again, so the reader of
        op-vth draws and the nominal draws are covered by a small ngspice test instead.
      - ``tests/test_flavours.py`` (special reference), ``signoff/swems.toml``.
+
+Switching sources
+-----------------
+
+The fourth round of reviews found that the bench set cannot serve a cell transistor. The fix is a second source
+set a geometry, built here: a gate source at the kit's threshold sigma and a drain share that follows the physical
+VGS, VDS and VSB, fitted to the kit's drain-current SD at sixteen biases and judged at four more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - F-R6
+     - pfet_01v8_hvt 1/0.15 with its bench set (14.15 mV, +1.21 /V) gives an on-state current SD of 0.18% against
+       the kit's 2.23% at VGS = VDS = 1.8 V, and nor3_2 A to Y rise sigma about 55% low.
+     - high
+     - A switching set for every geometry that a cell uses, with the gate source at the kit's sigma. Cell
+       propagation and playback read the switching set, the device benches the bench set.
+     - ``swems switch-fit`` of the ten geometries: the bench set's column reads -91.5% at g12d12s0 for
+       pfet_01v8_hvt 1/0.15, the switching set's -0.22%.
+   * - F-R7
+     - No constant share holds pfet_01v8_hvt 1/0.15 at (1.8, 1.8), (0.9, 1.8) and a stacked bias within 3.5%,
+       because the share that a gate source does not carry changes sign between moderate and strong inversion.
+     - high
+     - The share is a quadratic in VGS, VDS and VSB over the supply with the terms 1, u, u^2, v, t, v^2, u v and
+       u t, fitted at sixteen biases (twice its eight coefficients) and judged at four. Its sign change shows in the
+       card (+1.16 /V at g6d2s0 and -0.30 /V at g12d12s0 for pfet_01v8_hvt 1/0.15).
+     - ``tests/test_switching.py``: the hand check against the kit's own vth0 switch stepped by plus and minus one
+       sigma at (1.8, 1.8) within 3%, with a share of the other sign or twice the size shown to miss, and the
+       predicted SD against the first order within 3%. Every bias of every set within 3.5% in the card.
+   * - F-R8
+     - The scaling law has no switching form, so a new cell with pfet_01v8_hvt at 0.94/0.15 would take a bench
+       coupling interpolated in width and be about 70% low at (1.8, 1.8).
+     - medium
+     - ``swems switch-predict --law`` takes the kit's sigma at the new width and interpolates each share
+       coefficient in width between the fitted sets of the length bin, and refuses a width outside them. The
+       held-out widths (nfet_01v8 0.84, pfet_01v8_hvt 0.64) are fitted, left out of the law and judged against
+       signoff's Monte Carlo in the release run.
+     - ``tests/test_switching.py`` (interpolation off the fitted widths and at the held-out one, widths just
+       outside the range, three widths needed), the law rows of ``signoff/release.toml``.
+   * - F-R9
+     - special_nfet_01v8 on fresh draws would pass all four biases within 3.5% in only 30% to 60% of runs.
+     - medium
+     - Its set is paired through each reference copy's operating-point vth shift at VSB = 0 (read at g12d12s0),
+       every bias on the same copies. Its gate sigma is the root-sum-square of that vth's steps under one sigma of
+       each kit draw (toxe 14.65, vth0 14.44, voff 0 mV, so 20.57 mV at 0.36/0.15), finding SW-R2. The worst bias is
+       g6d4s4 at -3.27%, where the kit's voff draw matters most.
+     - The switching fit of special_nfet_01v8 0.36/0.15 in ``reports/devices.md``, and
+       ``tests/test_switching.py`` (the vth0 step against the model card's vth0 sigma).
+
+Review of the switching sets as built
+-------------------------------------
+
+Building the switching sets changed the plan in eight places: one share form of eight coefficients for every flavour,
+smoothed physical terminals with the share held below u = 0.4, three helper B sources a device, a Gauss-Newton fit
+on the SD errors from one gate-only run, the ``[switching]`` and ``[switching_misses]`` tables of the card, the law's
+interpolation of coefficients, 2000-draw predictions and a combined CI deck. One fresh reviewer, who had only the
+requirements, the plan and a list of these changes, worked cases through them with kit operating points, cell
+transients of the kit's first order, and ``swems switch-predict`` against independent references.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - SW-R1
+     - With the drain element tapped on the device side of the sense source, device and element carry
+       I/(1 - draw share), and a one-sigma run locked a2bb2o_1's a_556_47# at 14 V, nor3_2's a_281_297# at -93 V
+       and dfxtp_1's a_634_159# at 16 V.
+     - high, not present
+     - None needed: the element taps the external drain node, so it carries the draw times the share times the
+       device's own current and no more. The reviewer found the three cases normal with that wiring, within 1.7% of
+       the kit's first order. A test of every arc's initial operating point at plus and minus one sigma comes with
+       the cells.
+     - ``tests/test_switching.py::test_swapped_terminals_give_the_same_share`` (the deck's share equals
+       total / device - 1 over the gate draw).
+   * - SW-R2
+     - special_nfet_01v8's gate sigma was the SD of one 1000-sample reference, 19.82 mV, where four references gave
+       19.82 to 20.69 mV and the kit's own steps 20.57 mV. The paired fit could not see it, and the release run found
+       the set -11.36% against signoff's Monte Carlo at g6d4s4.
+     - medium
+     - The sigma is the root-sum-square of the op vth's steps under one sigma of each kit draw, from nominal runs
+       with the draws fixed (``threshold.stepped``), and the card keeps the steps.
+     - ``tests/test_switching.py`` (steps and the vth0 step against the model card's sigma), the release run.
+   * - SW-R3
+     - 2000 fresh draws at a fixed seed put a fixed offset of up to 2.2% on every prediction, -1.8% at
+       special_nfet_01v8 g6d4s4.
+     - low
+     - The prediction is a Gauss-Hermite quadrature over the set's one draw (24 nodes), with no sampling error. 16
+       and 60 nodes agree within 2e-7, and 20,000 fresh draws within 0.16%.
+     - ``tests/test_switching.py`` (moments by hand, and the quadrature against a 2000-sample stand-in Monte Carlo).
+   * - SW-R4
+     - special_nfet_01v8's voff draw does not move the op vth, so the set cannot carry it, and below VGS = 0.8 V it is
+       much of the kit's spread (-18.5% at 0.72 V, -42.3% at 0.45 V, first order). dfxtp_1's pass gate X13 reads
+       -9.7% on CLK to Q rise, -2.07% on the whole arc.
+     - low
+     - None in this issue: no fit or judged bias lies below VGS = 0.9 V, and the plan's twenty biases stay. The
+       dfxtp_1 step must judge its arcs with this in view.
+     - Pending ``review:SW-R4``.
+   * - SW-R5
+     - The law interpolates coefficients across the kit's W bin edges (0.55 and 1.0 um at L = 0.15). At
+       pfet_01v8_hvt 0.55 um it is +3.48% at the twenty biases and +5.24% at VGS 1.5, VDS 0.45 V, three times the
+       held-out width's +1.11%.
+     - low
+     - None in this issue. A set at each bin start, interpolation inside one bin and a held-out width across a bin
+       edge would measure it.
+     - Pending ``review:SW-R5``.

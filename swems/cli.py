@@ -14,7 +14,7 @@ import numpy as np
 from swems import SwemsError, benches, files
 from swems.benches import BENCHES
 from swems.kit import library
-from swems.mismatch import card, fit, law, reference, standin, stats
+from swems.mismatch import card, fit, law, reference, standin, stats, switching
 from swems.mismatch.device import Device, parse_geometry
 from swems.spice.runner import Runner, ngspice_version
 
@@ -62,13 +62,13 @@ def command_bias(args):
 
 def command_reference(args):
     device, runner = _device(args), _runner(args)
+    names = _names(args)
     path = _reference_path(args, device)
     # a second command of the same seed waits here and then takes every run from the cache
     with files.locked(path):
         vgs = device.bias(runner)
         bias = device.bench_bias(runner, vgs)
         started = time.time()
-        names = list(BENCHES)
         frame = reference.run(runner, device, bias, names, samples=args.samples, base_seed=args.seed)
         reference.save(frame, path, {"flavour": device.flavour, "kit": device.kit, "w": device.w, "l": device.l,
                                      "vgs": vgs, "current": bias.current, "ota_current": bias.ota_current,
@@ -228,10 +228,15 @@ def _card_entry(args, device):
     if chosen["flavour"] != device.flavour:
         raise card.CardError(f"{args.card} is the card of {chosen['flavour']}, not {device.flavour}")
     key, entry = card.geometry(chosen, device.w, device.l)
+    _same_corner(entry)
+    return entry
+
+
+def _same_corner(entry):
+    """Refuses a signoff corner whose supply or temperature differs from the card's fit."""
     for name, value in (("SIGNOFF_VDD", entry.get("vdd")), ("SIGNOFF_TEMP", entry.get("temp"))):
         if os.environ.get(name) and value is not None and abs(float(os.environ[name]) - value) > 1e-9:
             raise card.CardError(f"the card was fitted at {name[8:].lower()} {value:g}, and this corner asks for {os.environ[name]}")
-    return entry
 
 
 def command_predict(args):
@@ -242,6 +247,8 @@ def command_predict(args):
         entry = _card_entry(args, device)
     names = _names(args, entry)
     mirror_sources = _mirror_sources(args, device, names)
+    source = "the scaling law of" if args.law else "its entry in"
+    print(f"bench set of {device.label} from {source} {args.card}", file=sys.stderr)
     if args.law:
         # the law's geometry is biased by the same rule as a fit
         entry["vgs"] = device.bias(runner)
@@ -259,10 +266,14 @@ def command_check(args):
     path = _reference_path(args, device, seed=entry["reference_seed"], samples=entry["samples"])
     frame, _ = reference.load_for(path, device, entry["vgs"])
     target = fit.reference_spreads(frame, names)
-    found = _predicted(device, runner, entry, args.samples, args.seed, names, _mirror_sources(args, device, names))
+    mirror_sources = _mirror_sources(args, device, names)
+    # the pair row reads only the reference, so a reference without draws is refused before any run
+    pair = pair_error(entry, frame) if args.pair else None
+    print(f"bench set of {device.label} from its entry in {args.card}", file=sys.stderr)
+    found = _predicted(device, runner, entry, args.samples, args.seed, names, mirror_sources)
     errors = {fit.name_of(key): error for key, error in fit.errors_of(found, target).items()}
     if args.pair:
-        errors["pair"] = pair_error(entry, frame)
+        errors["pair"] = pair
     for name, error in errors.items():
         print(f"{name}_own_error_pct = {100 * error:.4f}")
     misses = fit.accepted(errors, CHECK_LIMIT)
@@ -323,6 +334,90 @@ def signoff_deck(device, bias, names=tuple(BENCHES)):
         temp=None)
 
 
+# switching sets
+
+def _switching_reference_path(args, device, seed=None, samples=None):
+    if getattr(args, "reference", None):
+        return Path(args.reference)
+    seed = args.seed if seed is None else seed
+    samples = args.samples if samples is None else samples
+    return Path(args.build, "reference", switching.file_name(device.flavour, device.key, seed, samples))
+
+
+def command_switch_reference(args):
+    device, runner = _device(args), _runner(args)
+    path = _switching_reference_path(args, device)
+    if path.suffix != ".csv":
+        raise switching.SwitchingError(f"a switching reference file ends in .csv, not {path.name!r}")
+    with files.locked(path):
+        started = time.time()
+        frame = switching.reference(runner, device, args.samples, args.seed)
+        switching.save(frame, path, {"flavour": device.flavour, "kit": device.kit, "w": device.w, "l": device.l,
+                                     "draw": device.draw, "seed": args.seed, "samples": args.samples})
+    _record(args, device, "switching_reference", args.seed,
+            {"wall_seconds": time.time() - started, "cpu_seconds": runner.cpu_seconds, "decks": runner.runs,
+             "cache_hits": runner.hits, "samples": args.samples, "workers": runner.workers, "file": str(path)})
+    print(f"{args.samples} kit samples of {device.label} at {len(switching.BIASES)} biases written to {path}")
+
+
+def command_switch_fit(args):
+    device, runner = _device(args), _runner(args)
+    card_path = _card_to_write(args, device)
+    path = _switching_reference_path(args, device)
+    if not path.is_file():
+        command_switch_reference(args)
+    frame, seed = switching.load(path, device)
+    bench_entry = None
+    if card_path.is_file():
+        known = card.read_own(card_path, device.flavour, device.kit)
+        if device.key in known["geometry"]:
+            bench_entry = known["geometry"][device.key]
+    cpu_before = runner.cpu_seconds
+    result = switching.fit(runner, device, frame, seed, bench_entry)
+    _record(args, device, "switching_fit", seed,
+            {"cpu_seconds": runner.cpu_seconds - cpu_before, "wall_seconds": result.seconds, "workers": runner.workers,
+             "coefficients": result.coefficients, "errors": result.errors, "gate_only": result.gate_only,
+             "bench_set": result.bench_set, "sigma_mv": result.sigma_mv, "reference": str(path)})
+    if result.misses:
+        reason = switching.miss_text(result)
+        card.write_switching(card_path, device.flavour, device.kit, device.key, miss=reason)
+        raise switching.SwitchingError(f"{device.label}: {reason}; the miss is written to {card_path}, and cells that "
+                                       "use this geometry are refused")
+    entry = switching.entry_of(result, f"swems switch-fit {device.flavour} {device.w:g}/{device.l:g}", ngspice_version())
+    card.write_switching(card_path, device.flavour, device.kit, device.key, entry)
+    name, error = result.worst_fit
+    judged, judged_error = result.worst_judged
+    print(card.render(device.flavour, device.kit, {}, switching_tables={device.key: entry}))
+    print(f"switching set of {device.label} written to {card_path}: worst fit bias {name} {error:+.2%}, worst judged "
+          f"bias {judged} {judged_error:+.2%}", file=sys.stderr)
+
+
+def _switching_entry(args, device):
+    """The switching set that a command reads: the card's own at W/L, or its law's."""
+    chosen = card.read_own(args.card, device.flavour, device.kit)
+    if args.law:
+        entry = switching.law_entry(chosen, device.w, device.l, law.HELD_OUT.get(device.flavour), law.MIN_WIDTHS,
+                                    lambda l: law.length_bin(device.flavour, l, device.kit),
+                                    lambda w, l: law.sigma_kit(device.flavour, w, l, device.kit))
+        widths = ", ".join(f"{width:g}" for width in entry["widths"])
+        print(f"switching set of {device.label} from the switching law of {args.card}, widths {widths} um",
+              file=sys.stderr)
+        return entry
+    key, entry = card.switching_set(chosen, device.w, device.l)
+    _same_corner(entry)
+    print(f"switching set of {device.label} from its entry in {args.card}", file=sys.stderr)
+    return entry
+
+
+def command_switch_predict(args):
+    device, runner = _device(args), _runner(args)
+    entry = _switching_entry(args, device)
+    found = switching.predict(runner, device, entry["sigma_vgs_mv"], entry["share"], args.nodes)
+    for name, (sd, mean) in found.items():
+        print(f"id_{name}_sd = {sd:.8g}")
+        print(f"id_{name}_mean = {mean:.8g}")
+
+
 def _count(text):
     if not re.fullmatch(r"\s*\+?\d+\s*", text) or int(text) < 1:
         raise argparse.ArgumentTypeError(f"want a whole number above 0, not {text!r}")
@@ -356,6 +451,14 @@ def _global_options(step):
     return options
 
 
+def _reference_options(sub, module, samples, file):
+    """--samples, --seed and --reference of a step that runs or reads a reference of module."""
+    sub.add_argument("--samples", type=_count, default=module.SAMPLES, help=f"{samples} (default {module.SAMPLES})")
+    sub.add_argument("--seed", type=int, default=module.BASE_SEED,
+                     help=f"base seed; chunk k takes base plus k (default {module.BASE_SEED})")
+    sub.add_argument("--reference", metavar="PATH", help=file)
+
+
 def build_parser():
     parser = _Parser(prog="swems", description="Stand-in mismatch sources for sky130 devices.",
                      parents=[_global_options(step=False)])
@@ -371,21 +474,20 @@ def build_parser():
 
     step("bias", command_bias, "gate bias of the benches for one flavour and geometry")
 
-    sub = step("reference", command_reference, "the kit's mismatch Monte Carlo of every bench")
-    sub.add_argument("--samples", type=_count, default=reference.SAMPLES,
-                     help=f"samples of each bench (default {reference.SAMPLES})")
-    sub.add_argument("--seed", type=int, default=reference.BASE_SEED,
-                     help=f"base seed; chunk k takes base plus k (default {reference.BASE_SEED})")
-    sub.add_argument("--reference", metavar="PATH",
-                     help="sample file to write (default under BUILD/reference, named by geometry, seed and samples)")
-
+    for name, function, module, what, samples in (
+            ("reference", command_reference, reference, "every bench", "samples of each bench"),
+            ("switch-reference", command_switch_reference, switching,
+             f"one device's drain current at the {len(switching.BIASES)} switching biases", "kit samples, each at every bias")):
+        sub = step(name, function, f"the kit's mismatch Monte Carlo of {what}")
+        _reference_options(sub, module, samples,
+                           "sample file to write (default under BUILD/reference, named by geometry, seed and samples)")
+        if module is reference:
+            sub.add_argument("--benches", metavar="NAMES",
+                             help="comma-separated benches (default every bench); name the file with --reference "
+                                  "where it holds fewer, so a fit never takes it")
     sub = step("fit", command_fit, "two-stage fit of the stand-in sources and the card entry")
-    sub.add_argument("--samples", type=_count, default=reference.SAMPLES,
-                     help=f"reference samples of each bench (default {reference.SAMPLES})")
-    sub.add_argument("--seed", type=int, default=reference.BASE_SEED,
-                     help=f"base seed of the reference (default {reference.BASE_SEED})")
-    sub.add_argument("--reference", metavar="PATH",
-                     help="sample file, run when missing (default under BUILD/reference, as for reference)")
+    _reference_options(sub, reference, "reference samples",
+                       "sample file, run when missing (default under BUILD/reference, as for reference)")
     sub.add_argument("--card", metavar="PATH", help="card to write (default cards/FLAVOUR.toml)")
 
     for name, function, text, samples in (
@@ -418,6 +520,20 @@ def build_parser():
     sub.add_argument("flavour", help="device flavour, such as nfet_01v8")
     sub.add_argument("--card", metavar="PATH", help="card to read and write (default cards/FLAVOUR.toml)")
     sub.set_defaults(function=command_law)
+
+    sub = step("switch-fit", command_switch_fit, "the switching set of one geometry, written into the card")
+    _reference_options(sub, switching, "kit samples of the reference, each at every bias",
+                       "sample file, run when missing (default under BUILD/reference, as for switch-reference)")
+    sub.add_argument("--card", metavar="PATH", help="card to write (default cards/FLAVOUR.toml)")
+
+    sub = step("switch-predict", command_switch_predict,
+               "SD and mean of the drain current at every switching bias from the card's switching set, by "
+               "Gauss-Hermite quadrature over its one draw")
+    sub.add_argument("--card", metavar="PATH", required=True, help="parameter card to read (required)")
+    sub.add_argument("--nodes", type=_count, default=switching.NODES,
+                     help=f"quadrature nodes, one stand-in run each at every bias (default {switching.NODES})")
+    sub.add_argument("--law", action="store_true",
+                     help="the switching law of the card's sets, not its set of this geometry (default: the set)")
 
     steps.add_parser("report", help="reports/devices.md and the error histograms, from the cards and run records "
                                     "(swems report --help)", add_help=False)

@@ -9,7 +9,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from swems import SwemsError, benches
+from swems import SwemsError, benches, switching_report
 from swems.mismatch import card as cards
 from swems.mismatch import reference as reference_module
 from swems.mismatch.device import CELL_GEOMETRIES, FLAVOURS, MIRROR_GEOMETRY, geometry_key
@@ -1023,6 +1023,10 @@ def runs_lines(card_table, geometries, perf, report, signoff_name, commit, date,
 def render(card_table, geometries, records=None, report=None, perf=(), deck_cpu=None, commit=None, date=None,
            command="python -m swems.report", figures=FIGURES_FOLDER):
     signoff_name = report["name"] if report is not None else None
+    switched = {flavour: card for flavour, card in card_table.items()
+                if card.get("switching") or card.get("switching_misses")}
+    # a card of switching sets alone has no bench set to report here
+    card_table = {flavour: card for flavour, card in card_table.items() if card["geometry"]}
     known = {f"{geometry.flavour}_{geometry.key}" for geometry in geometries}
     unknown = [key for key in (deck_cpu or {}) if key not in known]
     if unknown:
@@ -1051,6 +1055,8 @@ def render(card_table, geometries, records=None, report=None, perf=(), deck_cpu=
     lines += paper_lines(geometries, report)
     lines += unfitted_lines(records or {})
     lines += performance_lines(geometries, perf, deck_cpu or {}, report, signoff_name)
+    if switched:
+        lines += switching_report.lines(switched, report["path"] if report is not None else None)
     lines += runs_lines(card_table, geometries, perf, report, signoff_name, commit, date, command)
     return "\n".join(lines).rstrip() + "\n"
 
@@ -1119,7 +1125,8 @@ def main(argv=None):
         card_table, geometries, records, report = collect(args.cards, args.runs, args.signoff)
         text = render(card_table, geometries, records, report, read_perf(args.runs), dict(args.deck_cpu), args.commit,
                       args.date, command=" ".join(["python -m swems.report", *argv]), figures=args.figures)
-        written = write_histograms(card_table, geometries, args.figures)
+        written = write_histograms({flavour: card for flavour, card in card_table.items() if card["geometry"]},
+                                   geometries, args.figures)
     except SwemsError as error:
         print(f"swems report: error: {error}", file=sys.stderr)
         return 2

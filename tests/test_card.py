@@ -79,7 +79,7 @@ def test_render_refuses_an_unknown_value():
 @pytest.mark.parametrize("w, l", [(1, 0.18), (0.15, 1), (0.42, 0.15)])
 def test_geometry_refuses_an_unfitted_size(tmp_path, w, l):
     read = card.read(write_card(tmp_path / "card.toml"))
-    with pytest.raises(CardError, match=r"no fit at W/L = .*; fitted: 1/0.15"):
+    with pytest.raises(CardError, match=r"no bench set at W/L = .*; fitted: 1/0.15"):
         card.geometry(read, w, l)
 
 

@@ -386,13 +386,13 @@ def test_mirror_card_without_the_mirror_geometry_is_refused(tmp_path, capsys, no
                         entries={"w0p42_l0p15": ENTRY | {"w": 0.42}})
     assert cli.main([*build(tmp_path), "predict", "nfet_01v8", "1/0.15", "--card", str(path), "--benches", "ota5",
                      "--mirror-card", str(mirror)]) == 2
-    assert capsys.readouterr().err == (f"swems: error: {MIRROR_OF_NFET}the card of pfet_01v8_hvt has no fit at "
+    assert capsys.readouterr().err == (f"swems: error: {MIRROR_OF_NFET}the card of pfet_01v8_hvt has no bench set at "
                                        f"W/L = 1/0.15; fitted: 0.42/0.15\n")
 
 
 @pytest.mark.parametrize("mirror_entries, problem", [
     (None, "no parameter card at MIRROR"),
-    ({"w1_l0p15": ENTRY}, "the card of nfet_01v8 has no fit at W/L = 1/0.5; fitted: 1/0.15"),
+    ({"w1_l0p15": ENTRY}, "the card of nfet_01v8 has no bench set at W/L = 1/0.5; fitted: 1/0.15"),
 ])
 def test_pfet_is_mirrored_by_the_long_nfet(tmp_path, capsys, no_runs, mirror_entries, problem):
     path = write_card(tmp_path / "card.toml", flavour="pfet_01v8_hvt")

@@ -54,7 +54,7 @@ def _committed_cards():
     found = {}
     for flavour in GEOMETRIES:
         path = ROOT / "cards" / f"{flavour}.toml"
-        found[flavour] = tomllib.loads(path.read_text())["geometry"] if path.is_file() else {}
+        found[flavour] = tomllib.loads(path.read_text()).get("geometry", {}) if path.is_file() else {}
     return found
 
 
@@ -130,7 +130,8 @@ def test_ci_sample_reads_the_card_that_ci_fits():
     assert {bench["name"] for bench in config["bench"] if bench["name"].startswith(CI_KEY)} == {
         CI_KEY, f"{CI_KEY}_predict", f"{CI_KEY}_own", f"{CI_KEY}_own_rest"}
     assert commands and all("--card build/cards/nfet_01v8.toml" in command for command in commands)
-    assert config["rebuilt"] == [{"committed": "cards/nfet_01v8.toml", "built": "build/cards/nfet_01v8.toml"}]
+    assert config["rebuilt"] == [{"committed": "cards/nfet_01v8.toml", "built": "build/cards/nfet_01v8.toml"},
+                                 {"committed": "cards/pfet_01v8_hvt.toml", "built": "build/cards/pfet_01v8_hvt.toml"}]
 
 
 def test_second_ci_geometry_reads_its_committed_card_on_a_few_benches():
@@ -145,6 +146,18 @@ def test_second_ci_geometry_reads_its_committed_card_on_a_few_benches():
     deck = (ROOT / found[SECOND_KEY]["deck"]).read_text()
     assert "every bench" not in deck.splitlines()[0]
     assert {line.split()[0] for line in deck.splitlines() if line.startswith("* ") and ":" in line} >= {"*"}
+
+
+def test_second_ci_geometry_reads_the_reference_that_ci_runs():
+    config = _benches(_configuration("swems.toml"))
+    own = [config[name]["command"] for name in (f"{SECOND_KEY}_own", f"{SECOND_KEY}_own_rest")]
+    assert all(command.endswith(f"--reference {signoff_config.CI_SECOND_REFERENCE}") for command in own)
+    makefile = (ROOT / "Makefile").read_text().replace("\\\n", " ")
+    wanted = (f"reference nfet_g5v0d10v5 0.42/0.5 --benches {','.join(SECOND_BENCHES)} "
+              f"--reference {signoff_config.CI_SECOND_REFERENCE}")
+    assert wanted in " ".join(makefile.split())
+    first = _benches(_configuration("swems.toml"))[f"{CI_KEY}_own"]["command"]
+    assert "--reference" not in first
 
 
 def test_second_ci_geometry_needs_its_entry(tmp_path):
@@ -187,7 +200,8 @@ def test_release_holds_every_geometry():
     assert not [name for name in _benches(_configuration("swems.toml")) if name.endswith("_law")]
 
 
-@pytest.mark.parametrize("deck", sorted((ROOT / "signoff" / "decks").glob("*.sp")), ids=lambda path: path.stem)
+@pytest.mark.parametrize("deck", sorted(path for path in (ROOT / "signoff" / "decks").glob("*.sp")
+                                         if not path.name.startswith("switching_")), ids=lambda path: path.stem)
 def test_deck_prints_every_figure(deck):
     printed = {word for line in deck.read_text().splitlines() if line.startswith("print ") for word in line.split()[1:]}
     names = SECOND_BENCHES if deck.stem.endswith("_ci") else None
@@ -239,13 +253,18 @@ def _entry(w, l, names, left_out=None):
     return entry
 
 
-def _root(tmp_path, cards, second=True):
-    """A project root with the given cards, and the entry of the second CI geometry unless second is false."""
+def _root(tmp_path, cards, second=True, switched=True):
+    """A project root with the given cards, the entry of the second CI geometry unless second is false, and the
+    committed switching sets of the CI sample unless switched is false."""
     if second:
         cards = {"nfet_g5v0d10v5": {"w0p42_l0p5": _entry(0.42, 0.5, SECOND_BENCHES)}, **cards}
     (tmp_path / "cards").mkdir()
     for flavour, entries in cards.items():
         (tmp_path / "cards" / f"{flavour}.toml").write_text(card.render(flavour, "sky130A", entries))
+    if switched:
+        for flavour, w, l in signoff_config.SWITCHING_CI:
+            key, entry = card.switching_set(card.read(ROOT / "cards" / f"{flavour}.toml"), w, l)
+            card.write_switching(tmp_path / "cards" / f"{flavour}.toml", flavour, "sky130A", key, entry)
     return tmp_path
 
 
@@ -302,6 +321,13 @@ def test_own_check_without_its_benches_keeps_one(tmp_path):
     config = _benches(tomllib.loads(signoff_config.render(root)))
     assert "--benches sf " in config[f"{CI_KEY}_own"]["command"]
     assert "--benches cg " in config[f"{CI_KEY}_own_rest"]["command"]
+
+
+def test_ci_switching_sets_are_needed(tmp_path):
+    root = _root(tmp_path, {"nfet_01v8": {"w1_l0p15": _entry(1.0, 0.15, ["cs_open"])}}, switched=False)
+    with pytest.raises(SwemsError, match="CI switching geometries nfet_01v8 W/L = 0.65/0.15, pfet_01v8_hvt W/L = "
+                                         "1/0.15 have no committed switching set"):
+        signoff_config.render(root)
 
 
 def test_entry_without_benches_is_refused(tmp_path):

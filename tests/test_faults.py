@@ -44,8 +44,9 @@ def test_patch_says_it_is_a_test_bug(patch):
 def test_fault_list_matches_patches(name):
     faults = tomllib.loads((ROOT / "signoff" / name).read_text())["fault"]
     assert {fault["patch"] for fault in faults} == {f"tests/faults/{patch.name}" for patch in PATCHES}
-    assert {fault["name"] for fault in faults} == {"seed_reused", "seed_reused_reference", "gate_source_dropped",
-                                                   "pair_difference_sigma", "pair_difference_sigma_ota"}
+    assert {fault["name"] for fault in faults} == {"seed_reused", "seed_reused_reference", "seed_reused_switching",
+                                                   "gate_source_dropped", "pair_difference_sigma",
+                                                   "pair_difference_sigma_ota"}
 
 
 @pytest.mark.parametrize("name", CONFIGURATIONS)
@@ -83,6 +84,18 @@ def test_reused_seed_is_refused_by_the_reference(tmp_path):
             f"runner = Runner({str(tmp_path / 'build')!r}, workers=2, progress=False); "
             "device = Device('nfet_01v8', 1, 0.15); "
             "reference.run(runner, device, device.bench_bias(runner, device.bias(runner)), ['cs_open'], samples=101)")
+    done = _python(copy, code)
+    assert done.returncode != 0
+    assert "repeat each other" in done.stderr
+
+
+@pytest.mark.spice
+def test_reused_seed_is_refused_by_the_switching_reference(tmp_path):
+    copy = _planted(tmp_path, "seed_reused.patch")
+    code = ("from swems.mismatch import switching; from swems.mismatch.device import Device; "
+            "from swems.spice.runner import Runner; "
+            f"runner = Runner({str(tmp_path / 'build')!r}, workers=2, progress=False); "
+            "switching.reference(runner, Device('pfet_01v8_hvt', 1, 0.15), samples=101)")
     done = _python(copy, code)
     assert done.returncode != 0
     assert "repeat each other" in done.stderr

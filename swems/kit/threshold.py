@@ -144,3 +144,36 @@ def nominal_delvto(runner, models, flavour, w, l, vdd=1.8, temp=25):
         title=f"nominal delvto {flavour} W/L = {w:g}/{l:g}", temp=temp, vdd=f"{vdd:g}", polarity=polarity(models, flavour),
         flavour=flavour, w=f"{w:g}", l=f"{l:g}", measure=NOMINAL_MEASURE)
     return runner.run(deck, models, [NOMINAL_MEASURE])[NOMINAL_MEASURE]
+
+
+_AGAUSS = re.compile(r"(?i)\bagauss\s*\(\s*0\s*,\s*1(\.0*)?\s*,\s*1\s*\)")
+
+
+def stepped(models, flavour, parameter, value):
+    """The run-time model text with every mismatch draw of the flavour's subcircuit fixed, those of parameter at value
+    (in its own sigmas) and the others at zero, so that a run takes one step of the kit's own draw."""
+    switches = re.findall(r"(?im)^\.param\s.*?\bmc_mm_switch\s*=\s*([^\s{}']+)", models)
+    if not switches or any(_number(value_) != 1 for value_ in switches):
+        raise KitError(f"a step of {parameter} needs a model file that sets MC_MM_SWITCH to 1, it sets "
+                       f"{', '.join(switches) or 'nothing'}")
+    name = f"sky130_fd_pr__{flavour}"
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\s+{re.escape(name)}\b", models)
+    if not found:
+        raise KitError(f"the model file holds no subcircuit {name}")
+    counts = {"stepped": 0}
+
+    def fix(match):
+        expression = match[3]
+        if not _drawn(expression):
+            return match[0]
+        chosen = match[1].lower() == parameter.lower()
+        counts["stepped"] += chosen
+        return match[1] + match[2] + _AGAUSS.sub(f"({value:g})" if chosen else "(0)", expression)
+
+    text = re.sub(r"(?is)\b(\w+)(\s*=\s*)(\{[^}]*\}|'[^']*')", fix, found[0])
+    if not counts["stepped"]:
+        raise KitError(f"{name} draws no mismatch on {parameter!r}")
+    left = _AGAUSS.search(_joined(text))
+    if left:
+        raise KitError(f"{name} draws in a form that a step can't fix: {left[0]}")
+    return models[:found.start()] + text + models[found.end():]

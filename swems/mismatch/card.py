@@ -5,12 +5,19 @@ import tomllib
 from pathlib import Path
 
 from swems import SwemsError, files
-from swems.mismatch import law
+from swems.mismatch import law, switching
+from swems.mismatch.device import geometry_key
 
 REQUIRED = ("w", "l", "vgs", "sigma_l_nm", "sigma_vgs_mv", "sigma_id", "samples", "reference_seed", "draw_seed", "draws",
             "run", "ngspice")
 LAW_REQUIRED = ("k_vgs", "a_l_nm_um", "sigma_id", "widths", "lmin_um", "lmax_um")
 LAW_HELD_OUT = ("held_out_w", "held_out_sigma_vgs_mv", "held_out_fit_sigma_vgs_mv")
+SWITCHING_REQUIRED = ("w", "l", "vdd", "temp", "sigma_vgs_mv", "sigma_from", "draw", "nominal_draw_mv", "form",
+                      "fit_biases", "judged_biases", "accept_pct", "samples", "reference_seed", "run", "ngspice")
+SWITCHING_TABLES = ("share", "errors_pct", "gate_only_pct", "kit_sd_pct")
+# the bench set's errors at the switching biases, where the geometry has a bench entry, and the op vth shift of one
+# sigma of each kit draw, where the draw is that vth
+SWITCHING_OPTIONAL = ("bench_set_pct", "draw_steps_mv")
 
 
 class CardError(SwemsError):
@@ -27,7 +34,7 @@ def single_sigma(a_vt, w, l):
     return a_vt / math.sqrt(2.0) / math.sqrt(w * l)
 
 
-def _value(value):
+def _value(value, digits=4):
     if isinstance(value, bool):
         return "true" if value else "false"
     if isinstance(value, int):
@@ -35,31 +42,45 @@ def _value(value):
     if isinstance(value, float):
         if not math.isfinite(value):
             raise CardError(f"can't write {value!r} into a card")
-        text = f"{value:.4g}"
+        text = f"{value:.{digits}g}"
         return text if any(mark in text for mark in ".e") else text + ".0"
     if isinstance(value, str):
         return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
     raise CardError(f"can't write {value!r} into a card")
 
 
-def render(flavour, kit, entries, laws=None, no_law=None):
-    """TOML text of a card; entries maps a geometry key to its flat values and error tables, laws a length key to
-    its law table, and no_law a length key to the reason it has none."""
-    writers = "swems fit and swems law" if laws else "swems fit"
-    lines = [f"# Parameter card of {flavour}, written by {writers}. Sigmas in nm, mV and a share of drain current.",
-             f'flavour = "{flavour}"', f'kit = "{kit}"', ""]
+def render(flavour, kit, entries, laws=None, no_law=None, switching_tables=None, switching_misses=None):
+    """TOML text of a card; entries maps a geometry key to the bench set's flat values and error tables, laws a
+    length key to its law table, no_law a length key to the reason it has none, switching_tables a geometry key to
+    its switching set and switching_misses a geometry key to the reason it has none."""
+    writers = ["swems fit"] * bool(entries) + ["swems law"] * bool(laws) + ["swems switch-fit"] * bool(
+        switching_tables or switching_misses)
+    lines = [f"# Parameter card of {flavour}, written by {' and '.join(writers)}. Sigmas in nm, mV and a share of drain "
+             "current."]
+    if switching_tables or switching_misses:
+        lines.append("# [geometry] tables hold the bench sets, [switching] tables the switching sets.")
+    lines += [f'flavour = "{flavour}"', f'kit = "{kit}"', ""]
     for key in sorted(entries):
-        entry = entries[key]
-        lines.append(f"[geometry.{key}]")
-        lines += [f"{name} = {_value(value)}" for name, value in entry.items() if not isinstance(value, dict)]
-        for name, table in entry.items():
-            if isinstance(table, dict):
-                lines += ["", f"[geometry.{key}.{name}]"] + [f"{field} = {_value(value)}" for field, value in table.items()]
-        lines.append("")
+        lines += _entry_lines(f"geometry.{key}", entries[key])
     lines += render_laws(laws or {})
     if no_law:
         lines += ["[no_law]"] + [f"{key} = {_value(text)}" for key, text in sorted(no_law.items())] + [""]
+    for key in sorted(switching_tables or {}):
+        lines += _entry_lines(f"switching.{key}", switching_tables[key], {"share": switching.DIGITS})
+    if switching_misses:
+        lines += (["[switching_misses]"] + [f"{key} = {_value(text)}" for key, text in sorted(switching_misses.items())]
+                  + [""])
     return "\n".join(lines)
+
+
+def _entry_lines(head, entry, digits=None):
+    lines = [f"[{head}]"]
+    lines += [f"{name} = {_value(value)}" for name, value in entry.items() if not isinstance(value, dict)]
+    for name, table in entry.items():
+        if isinstance(table, dict):
+            places = (digits or {}).get(name, 4)
+            lines += ["", f"[{head}.{name}]"] + [f"{field} = {_value(value, places)}" for field, value in table.items()]
+    return lines + [""]
 
 
 def render_laws(laws):
@@ -113,16 +134,42 @@ def entry_of(result, run):
     return entry
 
 
-def write(path, flavour, kit, key, entry):
-    """Adds or replaces one geometry and keeps the others and the law tables."""
+def _parts(known):
+    return {"entries": known.get("geometry", {}), "laws": known.get("law", {}), "no_law": known.get("no_law", {}),
+            "switching_tables": known.get("switching", {}), "switching_misses": known.get("switching_misses", {})}
+
+
+def _rewrite(path, flavour, kit, change):
+    """Reads the card under its lock, lets change(parts) alter its tables and writes it back."""
     path = Path(path)
     with files.locked(path):
-        entries, laws, no_law = {}, {}, {}
-        if path.is_file():
-            known = read_own(path, flavour, kit)
-            entries, laws, no_law = known["geometry"], known.get("law", {}), known.get("no_law", {})
-        entries[key] = entry
-        files.write_atomic(path, render(flavour, kit, entries, laws, no_law))
+        parts = _parts(read_own(path, flavour, kit)) if path.is_file() else _parts({})
+        change(parts)
+        files.write_atomic(path, render(flavour, kit, **parts))
+
+
+def write(path, flavour, kit, key, entry):
+    """Adds or replaces one geometry's bench set and keeps every other table."""
+    _rewrite(path, flavour, kit, lambda parts: parts["entries"].__setitem__(key, entry))
+
+
+def write_switching(path, flavour, kit, key, entry=None, miss=None):
+    """Adds or replaces one geometry's switching set, or records why it has none, and keeps every other table."""
+    if (entry is None) == (miss is None):
+        raise CardError("a switching table is written with either its entry or the reason it has none")
+
+    def change(parts):
+        parts["switching_tables"].pop(key, None)
+        parts["switching_misses"].pop(key, None)
+        if entry is not None:
+            problem = _switching_problem(entry)
+            if problem:
+                raise CardError(f"switching set {key} {problem}")
+            parts["switching_tables"][key] = entry
+        else:
+            parts["switching_misses"][key] = miss
+
+    _rewrite(path, flavour, kit, change)
 
 
 def write_laws(path, flavour, kit, fit, reasons=None):
@@ -134,7 +181,8 @@ def write_laws(path, flavour, kit, fit, reasons=None):
     with files.locked(path):
         known = read_own(path, flavour, kit)
         laws = fit(known)
-        files.write_atomic(path, render(flavour, kit, known["geometry"], laws, reasons(known) if reasons else None))
+        parts = _parts(known) | {"laws": laws, "no_law": reasons(known) if reasons else None}
+        files.write_atomic(path, render(flavour, kit, **parts))
     return laws
 
 
@@ -146,11 +194,24 @@ def read(path):
         card = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise CardError(f"{path} is not a readable card: {error}") from None
-    for name in ("flavour", "kit", "geometry"):
+    for name in ("flavour", "kit"):
         if name not in card:
             raise CardError(f"{path} lacks the key {name}")
+    if not any(name in card for name in ("geometry", "switching", "switching_misses")):
+        raise CardError(f"{path} has no geometry, switching or switching_misses tables")
+    card.setdefault("geometry", {})
     if not isinstance(card["geometry"], dict) or not all(isinstance(entry, dict) for entry in card["geometry"].values()):
         raise CardError(f"{path}: geometry is not a table of geometry tables")
+    sets = card.get("switching", {})
+    if not isinstance(sets, dict) or not all(isinstance(entry, dict) for entry in sets.values()):
+        raise CardError(f"{path}: switching is not a table of switching sets")
+    for key, entry in sets.items():
+        problem = _switching_problem(entry)
+        if problem:
+            raise CardError(f"{path}: switching set {key} {problem}")
+    misses = card.get("switching_misses", {})
+    if not isinstance(misses, dict) or not all(isinstance(text, str) and text for text in misses.values()):
+        raise CardError(f"{path}: switching_misses is not a table of reasons")
     for key, entry in card["geometry"].items():
         missing = [name for name in REQUIRED if name not in entry]
         if missing:
@@ -168,6 +229,44 @@ def read(path):
         if problem:
             raise CardError(f"{path}: law table {key} {problem}")
     return card
+
+
+def _switching_problem(entry):
+    """What is wrong with one switching set, or None."""
+    missing = [name for name in SWITCHING_REQUIRED + SWITCHING_TABLES if name not in entry]
+    if missing:
+        return f"lacks {', '.join(missing)}"
+    known = set(SWITCHING_REQUIRED + SWITCHING_TABLES + SWITCHING_OPTIONAL + ("draw_bias",))
+    unknown = [name for name in entry if name not in known]
+    if unknown:
+        return f"has {', '.join(unknown)} that is not a field of a switching set"
+    numbers = ("w", "l", "vdd", "temp", "sigma_vgs_mv", "nominal_draw_mv", "accept_pct")
+    garbled = [name for name in numbers if not _is_number(entry[name])]
+    if garbled:
+        return f"has {', '.join(garbled)} that is not a finite number"
+    if entry["w"] <= 0 or entry["l"] <= 0 or entry["vdd"] <= 0 or entry["sigma_vgs_mv"] <= 0:
+        return f"has W {entry['w']}, L {entry['l']}, VDD {entry['vdd']} or sigma_vgs_mv {entry['sigma_vgs_mv']} not above zero"
+    if entry["form"] != switching.FORM:
+        return f"has the share form {entry['form']!r}, and this version knows {switching.FORM!r}"
+    if entry["draw"] not in ("delvto", "vth"):
+        return f"has the draw {entry['draw']!r}, not delvto or vth"
+    share = entry["share"]
+    if not isinstance(share, dict) or sorted(share) != sorted(switching.TERMS) or not all(
+            _is_number(value) for value in share.values()):
+        return f"has a share table that is not one finite number for each of {', '.join(switching.TERMS)}"
+    names = [bias.name for bias in switching.BIASES]
+    for field, chosen in (("fit_biases", switching.FIT), ("judged_biases", switching.JUDGED)):
+        if entry[field] != ",".join(bias.name for bias in chosen):
+            return f"has {field} {entry[field]!r}, and this version uses {','.join(bias.name for bias in chosen)}"
+    steps = entry.get("draw_steps_mv", {})
+    if not isinstance(steps, dict) or not all(_is_number(value) for value in steps.values()):
+        return "has a draw_steps_mv table that is not a finite number for each parameter"
+    for name in SWITCHING_TABLES[1:] + tuple(table for table in SWITCHING_OPTIONAL[:1] if table in entry):
+        table = entry[name]
+        if not isinstance(table, dict) or sorted(table) != sorted(names) or not all(
+                _is_number(value) for value in table.values()):
+            return f"has a {name} table that is not one finite number for each bias"
+    return None
 
 
 def _is_number(value):
@@ -232,11 +331,24 @@ def sources_of(entry):
                    coupling=entry.get("id_per_vgs", 0.0))
 
 
+def switching_set(card, w, l):
+    """(key, entry) of the switching set of W/L, refused with the reason where the geometry has none."""
+    for key, entry in card.get("switching", {}).items():
+        if math.isclose(entry["w"], w) and math.isclose(entry["l"], l):
+            return key, entry
+    label = f"{card['flavour']} W/L = {w:g}/{l:g}"
+    for key, reason in card.get("switching_misses", {}).items():
+        if key == geometry_key(w, l):
+            raise CardError(f"{label} has no switching set: {reason}")
+    fitted = ", ".join(f"{entry['w']:g}/{entry['l']:g}" for entry in card.get("switching", {}).values()) or "none"
+    raise CardError(f"the card of {card['flavour']} has no switching set at W/L = {w:g}/{l:g}; fitted: {fitted}")
+
+
 def geometry(card, w, l):
     for key, entry in card["geometry"].items():
         if math.isclose(entry["w"], w) and math.isclose(entry["l"], l):
             return key, entry
     fitted = ", ".join(f"{entry['w']:g}/{entry['l']:g}" for entry in card["geometry"].values()) or "none"
-    raise CardError(f"the card of {card['flavour']} has no fit at W/L = {w:g}/{l:g}; fitted: {fitted}")
+    raise CardError(f"the card of {card['flavour']} has no bench set at W/L = {w:g}/{l:g}; fitted: {fitted}")
 
 

@@ -12,7 +12,7 @@ import pandas as pd
 
 from swems import SwemsError, benches, files
 from swems.benches import FIGURES, Copy, Part
-from swems.mismatch.seeds import chunk_seed
+from swems.mismatch.seeds import chunk_seed, repeated_chunks
 
 SAMPLES = 1000
 BASE_SEED = 1000
@@ -136,16 +136,11 @@ def check(frame):
     unknown = sorted(set(frame["bench"]) - set(benches.BENCHES))
     if unknown:
         raise ReferenceError(f"the reference holds unknown benches {', '.join(map(str, unknown))}")
-    # chunks of one seed draw the same sequence, so compare the draws (or gm) over the length of the shortest chunk
+    # compare the draws, or gm where the reference holds none
     column = next((f"{draw}0" for draw in benches.DRAWS if f"{draw}0" in frame.columns), "gm")
-    chunks = {number: part.sort_values("sample")[column].to_numpy(dtype=float) for number, part in frame.groupby("chunk")}
-    shortest = min(len(values) for values in chunks.values())
-    seen = {}
-    for number, values in sorted(chunks.items()):
-        signature = tuple(np.round(values[:shortest], 12))
-        if signature in seen:
-            raise ReferenceError(f"chunks {seen[signature]} and {number} repeat each other, so a seed was reused")
-        seen[signature] = number
+    repeated = repeated_chunks(frame, column)
+    if repeated:
+        raise ReferenceError(f"chunks {repeated[0]} and {repeated[1]} repeat each other, so a seed was reused")
     for name, part in frame.groupby("bench"):
         for figure in benches.bench(name).figures:
             values = part[figure].to_numpy(dtype=float) if figure in part else np.array([])

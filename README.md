@@ -6,8 +6,11 @@ from a few ngspice runs of the nominal device instead of a full Monte Carlo. The
 novel algorithm to study the impact of the mismatch on analog building blocks" (Sections 3 to 5). Six flavours sit
 on every bench of that paper: nfet_01v8 and pfet_01v8_hvt at every geometry that the first cells use,
 nfet_01v8_lvt, pfet_01v8 and nfet_g5v0d10v5 at four geometries each, and special_nfet_01v8, which dfxtp_1 uses, at
-0.36/0.15. Cells, their arcs and the Liberty come later. `signoff/pending` lists every part of the requirements that
-is not built yet, every geometry whose fit missed, and every bench that a card entry leaves out, with its error.
+0.36/0.15. Every geometry that a cell uses also has a switching set, the sources that the cells will read: a gate
+source at the kit's own threshold sigma and a drain share that follows the device's bias, fitted to the kit's
+drain-current spread where a cell transistor switches. Cells, their arcs and the Liberty come later.
+`signoff/pending` lists every part of the requirements that is not built yet, every geometry whose fit missed, and
+every bench that a card entry leaves out, with its error.
 
 ## Two commands
 
@@ -15,7 +18,7 @@ On a fresh machine with ngspice, the sky130A kit under `$PDK_ROOT`, Python 3.11 
 command:
 
     make run     # installs, fits nfet_01v8 at 1/0.15 and rewrites its entry in the committed cards/nfet_01v8.toml
-    make test    # installs, runs the tests, refits the CI sample into build/, runs the own reference of the second CI geometry and runs signoff on both
+    make test    # installs, runs the tests, refits the CI sample into build/, runs the own reference of the second CI geometry and runs signoff on all of it
 
 Both install the Debian packages they use (`.ci/install-packages`) and a virtual environment in `.venv` with
 numpy, scipy, lmfit, pandas, jinja2, matplotlib and pytest. `.ci/run` prints `signoff/pending`, refuses an accuracy gate on
@@ -122,6 +125,67 @@ section), divided by the SD of that shift in the common-source benches. Its bias
 expression of the bin that holds W/L (14.4 mV at 0.36/0.15). Its fit misses, because the op vth does not move with
 the voff draw (design review N2).
 
+## Switching sets
+
+The bench set of a card entry is fitted where the benches sit, at (gm/Id) times the threshold sigma near 0.2. A cell
+transistor switches far from there, with VGS near the supply, VDS between the supply and half of it, and in a stack
+with its source above the rail. The kit draws one threshold shift per device, and that shift also moves mobility
+through BSIM4's vertical field, by a share that changes sign with the bias. A gate source alone is therefore 18% to
+31% low on pfet_01v8_hvt 1/0.15 at VGS = 1.8 V and 9% to 17% high at 0.9 to 1.2 V, and the bench set's constant
+coupling is 92% low at VGS = VDS = 1.8 V (`swems switch-fit pfet_01v8_hvt 1/0.15`, whose table is in
+`reports/devices.md`).
+
+The switching set has one draw per device, as the kit has, and it drives two elements:
+
+| element | where it sits | card field |
+|---|---|---|
+| gate source | voltage source in series with the gate, at the kit's threshold sigma | `sigma_vgs_mv` |
+| drain share | B source across drain and source carrying the gate draw times the share times the current of a 0 V sense source in the drain | `[switching.KEY.share]` |
+
+The share is a quadratic in u, v and t, the physical VGS, VDS and VSB over the supply:
+
+    share = c0 + c_u u + c_uu u^2 + c_v v + c_t t + c_vv v^2 + c_uv u v + c_ut u t    (per volt of the gate draw)
+
+The source is the lower terminal of an nfet and the higher of a pfet, whatever the netlist calls it, because kit
+netlists often name the rail terminal the drain (nor3_2's X2). The choice of the lower or higher terminal and |VDS| are
+smoothed over 10 mV, and u is held at 0.4 from below, so the share is smooth for the transient solver and does not run
+away in an off device. Three more B sources hold u, v and t on nodes of their own beside each device. The share's B
+source taps the external drain node, so the sense source sees the device's current alone and the element adds exactly
+the draw times the share times that current. Tapped on the device side, the element would feed on its own current,
+and a one-sigma run can then lock a cell node far outside the rails (finding SW-R1). With the gate draw at zero every
+element carries no current, so the nominal run is the kit's own.
+
+The kit's reference is 1000 single-device copies on the mismatch section, in chunks of 100, each chunk stepped by
+`alter` through twenty biases in DC operating points, so every bias sees the same copies. Chunk k is seeded with
+5000 plus k, and the same refusals as the bench reference apply. Each bias is named by VGS, VDS and VSB in twelfths
+of the supply (g9d8s3 is VGS 1.35 V, VDS 1.2 V and VSB 0.45 V at 1.8 V):
+
+| use | biases |
+|---|---|
+| fit | g6d2s0, g6d6s0, g6d12s0, g8d2s0, g8d6s0, g8d12s0, g10d2s0, g10d6s0, g10d12s0, g12d2s0, g12d6s0, g12d12s0, g8d6s2, g10d4s2, g6d4s4, g8d6s4 |
+| judged only | g9d9s0, g11d3s0, g7d3s3, g9d8s3 |
+
+The fit pairs its gate draws with the reference's own. For the continuous flavours the gate draw is minus the
+shift of `delvto` from the nominal device, and its sigma is the kit's from the `delvto` expression. special_nfet_01v8
+varies vth0, voff and toxe inside its model card, so its gate draw is minus the shift of the operating-point vth at
+g12d12s0. Its sigma comes from nominal runs in which the kit's own draw of one parameter is fixed at plus and minus
+one and the others at zero: the op vth moves 14.65, 14.44 and 0 mV for toxe, vth0 and voff at 0.36/0.15, so the
+sigma is their root-sum-square, 20.57 mV, and the card keeps the three steps (`draw_steps_mv`). The SD of one
+1000-sample reference would carry its own 2.2% of sampling error into every prediction.
+
+One stand-in run of the gate sources alone gives the current of every copy at every bias, and the SD at a bias is
+exact in its share, so Gauss-Newton least squares on the SD errors of the sixteen fit biases needs no further run. A second stand-in run with the share's B sources checks all
+twenty biases. A set is written only when every bias is within 3.5% of its own reference. A geometry that misses is
+recorded in the card's `[switching_misses]` table with its worst biases, its cells are refused by name, and
+`signoff/pending` lists it (`switch:FLAVOUR:KEY`). The card also keeps the SD errors of the gate source alone and of
+the bench set on the same paired draws, for the report.
+
+The switching sets cover every geometry that the cells use and the scaling law's held-out width of each flavour:
+nfet_01v8 at 0.42, 0.64, 0.65, 0.84 and 1 um, pfet_01v8_hvt at 0.42, 0.64, 0.75 and 1 um, and special_nfet_01v8 at
+0.36 um, all at L = 0.15 um. `swems switch-predict --law` gives a new width the kit's sigma there and each share
+coefficient interpolated in width between the fitted sets of its length bin, with the held-out width left out. It
+refuses a width outside the fitted ones, a flavour without a held-out width and a bin with fewer than three widths.
+
 ## Parameter card
 
 `cards/FLAVOUR.toml` has one table a geometry and one law table a length bin. Besides the sources it holds the bias,
@@ -138,19 +202,29 @@ the law's fitted widths, a length without fitted entries, and a bin with fewer t
 Each entry also names the parameters that the kit draws (`kit_varies`) and the draw that paired the fit (`draw`,
 `delvto` or `vth`).
 
+The switching sets sit in `[switching.KEY]` tables beside the `[geometry.KEY]` tables of the bench sets, with their
+share in `[switching.KEY.share]` and their biases in `fit_biases` and `judged_biases`. A geometry can have either set
+alone: special_nfet_01v8 0.36/0.15 has a switching set and no bench set. Every command that reads a card names the set
+that it reads on stderr. Cell propagation and playback will read the switching set only, and the device benches read
+the bench set only.
+
 ## Commands
 
 | command | does |
 |---|---|
 | `swems bias FLAVOUR W/L` | gate bias of the benches |
-| `swems reference FLAVOUR W/L` | kit Monte Carlo, 1000 samples of every bench, into `build/reference/` |
+| `swems reference FLAVOUR W/L [--benches NAMES]` | kit Monte Carlo, 1000 samples of every bench or the named ones, into `build/reference/` |
 | `swems fit FLAVOUR W/L [--card PATH]` | reference if missing, the two stages, the card entry |
 | `swems law FLAVOUR [--card PATH]` | the scaling law tables of the card |
 | `swems predict FLAVOUR W/L --card PATH [--law]` | SD and mean of every figure of the entry's benches from fresh stand-in samples |
 | `swems check FLAVOUR W/L --card PATH` | the card's predictions and pair sigma against the own reference, 10% |
 | `swems deck FLAVOUR W/L --out PATH [--benches NAMES]` | the committed signoff deck, of every bench or the named ones |
+| `swems switch-reference FLAVOUR W/L` | kit Monte Carlo of the drain current, 1000 copies at the twenty switching biases, into `build/reference/` |
+| `swems switch-fit FLAVOUR W/L [--card PATH]` | switching reference if missing, the share's fit and check, the switching set or its miss in the card |
+| `swems switch-predict FLAVOUR W/L --card PATH [--law]` | SD and mean of the drain current at every switching bias under the switching set, by Gauss-Hermite quadrature over its draw |
 | `swems report [--signoff PATH]` | `reports/devices.md` from the cards, the run records and a signoff report, and a histogram of SD error a flavour in `build/report/` |
-| `python -m swems.signoff_config` | writes `signoff/swems.toml`, `signoff/release.toml` and the card rows of `signoff/pending` |
+| `python -m swems.switching_report [--signoff PATH]` | the switching sets' section of `reports/devices.md`, from the cards and a signoff report |
+| `python -m swems.signoff_config` | writes the switching decks, `signoff/swems.toml`, `signoff/release.toml` and the card rows of `signoff/pending` |
 | `python -m swems.signoff_config --references` | runs the own reference of every card entry that `build/reference/` lacks |
 | `python -m swems.perf FLAVOUR W/L` | CPU of the reference against the same samples run one deck a sample on the full library |
 
@@ -173,6 +247,7 @@ reads, changes and writes back are held under a lock file beside them.
 | file | holds |
 |---|---|
 | `build/reference/FLAVOUR_GEOMETRY_seedSEED_nSAMPLES.csv` | one reference: a row a sample and bench, with every device's `delvto` (or op `vth` for special_nfet_01v8) |
+| `build/reference/switching_FLAVOUR_GEOMETRY_seedSEED_nSAMPLES.csv` | one switching reference: a row a copy, with its draw and its current at every bias |
 | the same name with `.json` | its run record: device, bias, seed, samples of each bench, rows and the SHA-256 of the CSV |
 | `build/runs/FLAVOUR_GEOMETRY.json` | run times and fit details, a table a step and reference seed |
 | `cards/FLAVOUR.toml` | the fitted card |
@@ -191,13 +266,27 @@ check: binding rows hold every figure of 2000 stand-in samples, and the card's p
 reference. The small one (cs_open, the OTA and the pair row) is what the planted faults rerun
 (`tests/faults/`). CI also judges nfet_g5v0d10v5 at 0.42/0.5 on its committed card, on cs_open, cs_10k, par4 and the
 OTA, in a deck of those benches alone (`signoff/decks/nfet_g5v0d10v5_w0p42_l0p5_ci.sp`), against a fresh own
-reference that `make ci-fit` runs. `signoff/release.toml` holds every geometry of the six flavours and the law's
+reference of the same four benches that `make ci-fit` runs into `build/reference/nfet_g5v0d10v5_w0p42_l0p5_ci.csv`. `signoff/release.toml` holds every geometry of the six flavours and the law's
 held-out geometries. The rows of nfet_g5v0d10v5 run at 5 V (`at = {vdd = 5}`), which its card also names.
 `signoff/swems.limits.toml` is the locked specification and is kept equal to its lock.
 
-`make test` refits its sample into a copy of the committed card (`make ci-fit` copies `cards/nfet_01v8.toml` to
-`build/cards/` first), so only the refitted geometry is written again, and signoff's `[[rebuilt]]` check holds the
-committed card equal to the built one. The results of the fits and of the release run are in `reports/devices.md`.
+The switching sets are judged the same way. Each geometry has a committed deck of its twenty biases, one kit device a
+bias in a DC operating point (`signoff/decks/switching_FLAVOUR_GEOMETRY.sp`), and signoff's 1000-sample Monte Carlo of
+it gives the sigma of each bias's drain current. A command bench prints `swems switch-predict` of the same figures,
+and a goal bounds each SD error at 10%. The switching set has one Gaussian draw per device, so the prediction is a
+Gauss-Hermite quadrature over that draw: 24 stand-in runs a bias give the SD and mean with no sampling error (16 and 60
+nodes agree within 2e-7 on the widest spread, and 20,000 fresh draws within 0.16%). CI refits the switching set of pfet_01v8_hvt 1/0.15 and
+judges it together with the committed set of nfet_01v8 0.65/0.15 in one deck (`signoff/decks/switching_ci.sp`), in
+which one kit device a geometry is stepped through the twenty biases by `alter`, as the own reference does. A signoff
+sample costs about 0.25 s of CPU before its first device and 0.01 s a device, so this deck takes 0.51 s a sample
+where two decks of one device a bias would take 0.9 s. The release configuration holds every switching set in decks
+of one device a bias, and judges the switching law at the held-out widths against the same Monte Carlo. The fault `seed_reused_switching`
+plants the reused seed in the switching reference, which must refuse it.
+
+`make test` refits its sample into copies of the committed cards (`make ci-fit` copies `cards/nfet_01v8.toml` and
+`cards/pfet_01v8_hvt.toml` to `build/cards/` first), so only the refitted entries are written again, and signoff's
+`[[rebuilt]]` check holds each committed card equal to the built one. The results of the fits and of the release run
+are in `reports/devices.md`.
 
 ## Kit reading
 
@@ -216,7 +305,7 @@ simulates 10 nm below its minimum length. The pfet cards stop converging before 
 | `swems/kit/` | section reading, run-time model file, the kit's threshold sigma |
 | `swems/spice/` | ngspice runner, cache and worker pool |
 | `swems/benches/` | SPICE deck templates |
-| `swems/mismatch/` | reference, stand-in sources, fit, card, scaling law |
+| `swems/mismatch/` | reference, stand-in sources, fit, card, scaling law, switching sets |
 | `cards/` | fitted cards |
 | `signoff/` | configurations, committed decks and the pending list |
 | `tests/cases/`, `tests/fixtures/`, `tests/faults/` | own inputs, outside files, planted bugs |

@@ -1717,6 +1717,301 @@ CPU of the fits, from their run records. A run served from the deck cache adds n
 | pfet_01v8_hvt | 0.75/0.15 | 0 | 0 | 27 | 919 |
 | pfet_01v8_hvt | 1/0.15 | 274 | 157 | 15 | 669 |
 
+## Switching sets
+
+A cell transistor switches with VGS near the supply, VDS between the supply and half of it, and in a stack with its source above the rail, far from where the benches sit. Every geometry that a cell uses therefore has a second source set, the switching set. Its gate source sits at the kit's own threshold sigma, and a drain element adds the gate draw times a share times the device's own current. The share is a quadratic in u, v and t, the physical VGS, VDS and VSB over the supply, with the terms 1, u, u^2, v, t, v^2, u v and u t, and it holds its value below u = 0.4. The source is the lower terminal of an nfet and the higher of a pfet, whatever the netlist calls it. One draw per device drives both sources, as the kit draws one number.
+
+The reference is 1000 single-device copies of the kit's mismatch section, every bias on the same copies, in DC operating points. The gate draws are paired with the reference's own: minus the shift of `delvto` from the nominal device, or for special_nfet_01v8 minus the shift of the operating-point vth at g12d12s0, whose sigma is the root-sum-square of that vth's steps under one sigma of each of the kit's draws. The share is fitted by least squares on the SD errors at the sixteen fit biases (g6d2s0, g6d6s0, g6d12s0, g8d2s0, g8d6s0, g8d12s0, g10d2s0, g10d6s0, g10d12s0, g12d2s0, g12d6s0, g12d12s0, g8d6s2, g10d4s2, g6d4s4, g8d6s4) and judged at four more (g9d9s0, g11d3s0, g7d3s3, g9d8s3). Each bias is named by VGS, VDS and VSB in twelfths of the supply, so g9d8s3 is VGS 1.35 V, VDS 1.2 V and VSB 0.45 V at 1.8 V. A set is accepted when every bias is within 3.5% of its own reference.
+
+Each geometry's table gives, at every bias, the kit's current SD as a share of its mean, the share that the set applies, and the SD errors against the own reference of the switching set, of the gate source alone at the kit's sigma, and of the bench set (its gate sigma, drain coupling, sigma_l and sigma_id) on the same paired draws. The last two columns show findings F-R6 and F-R7.
+
+The signoff columns are from `signoff run signoff/release.toml` (verdict PASS), whose 1000-sample Monte Carlo of the committed decks (one copy a bias) is compared with the switching set's prediction by Gauss-Hermite quadrature over its draw (24 nodes), and for the held-out width with the switching law's. The goals bound each SD error at 10%. Signoff's Monte Carlo is sampled, so these errors scatter by about 2.2% (one sigma) where the paired errors do not.
+
+At the on-state biases (VGS at the supply) the gate source alone is off by -49.0% at worst (special_nfet_01v8 0.36/0.15 at g12d2s0), and the bench set by +134.2% (pfet_01v8_hvt 0.64/0.15 at g12d2s0).
+
+| flavour | W/L (um) | gate sigma (mV) | worst fit bias (%) | worst judged bias (%) | worst against signoff's Monte Carlo (%) |
+|---|---|---|---|---|---|
+| nfet_01v8 | 0.42/0.15 | 55.45 | -1.08 (g8d6s0) | -1.73 (g9d8s3) | +3.62 (g7d3s3) |
+| nfet_01v8 | 0.64/0.15 | 32.77 | -1.04 (g8d6s0) | +1.87 (g11d3s0) | -3.13 (g8d12s0) |
+| nfet_01v8 | 0.65/0.15 | 32.19 | -1.04 (g8d6s0) | +1.91 (g11d3s0) | -3.13 (g8d12s0) |
+| nfet_01v8 | 0.84/0.15 | 24.33 | -1.05 (g8d6s0) | +2.29 (g11d3s0) | -3.12 (g8d12s0) |
+| nfet_01v8 | 1/0.15 | 20.41 | -1.04 (g8d6s0) | +2.41 (g11d3s0) | -3.14 (g8d12s0) |
+| pfet_01v8_hvt | 0.42/0.15 | 21.91 | +0.67 (g8d6s0) | -0.38 (g11d3s0) | -4.71 (g6d2s0) |
+| pfet_01v8_hvt | 0.64/0.15 | 17.75 | +0.63 (g8d6s0) | -0.30 (g11d3s0) | -4.53 (g6d4s4) |
+| pfet_01v8_hvt | 0.75/0.15 | 16.4 | -0.62 (g6d4s4) | -0.38 (g11d3s0) | -4.57 (g6d4s4) |
+| pfet_01v8_hvt | 1/0.15 | 14.2 | -0.72 (g6d4s4) | -0.27 (g11d3s0) | -4.69 (g6d4s4) |
+| special_nfet_01v8 | 0.36/0.15 | 20.57 | -3.27 (g6d4s4) | -0.64 (g9d9s0) | -6.27 (g6d4s4) |
+
+### nfet_01v8 W/L = 0.42/0.15
+
+Gate sigma 55.45 mV from the kit's delvto expression, paired draw `delvto`, nominal 0 mV, reference seed 5000 (chunk k at 5000 + k), run `swems switch-fit nfet_01v8 0.42/0.15`.
+
+| bias | use | VGS, VDS, VSB (V) | kit SD (%) | share (/V) | switching set (%) | gate source alone (%) | bench set (%) | against signoff's Monte Carlo (%) |
+|---|---|---|---|---|---|---|---|---|
+| g6d2s0 | fit | 0.9, 0.3, 0 | 50 | +0.428 | +0.38 | -5.57 | -3.20 | -0.68 |
+| g6d6s0 | fit | 0.9, 0.9, 0 | 44.8 | +0.326 | -0.82 | -5.65 | -2.90 | -1.34 |
+| g6d12s0 | fit | 0.9, 1.8, 0 | 40.1 | +0.390 | +0.34 | -5.79 | -2.60 | -2.45 |
+| g8d2s0 | fit | 1.2, 0.3, 0 | 18.1 | +0.474 | +0.84 | -13.54 | -4.35 | -0.62 |
+| g8d6s0 | fit | 1.2, 0.9, 0 | 18 | +0.348 | -1.08 | -11.78 | -2.52 | -2.91 |
+| g8d12s0 | fit | 1.2, 1.8, 0 | 16.4 | +0.376 | +0.39 | -12.24 | -1.84 | -3.09 |
+| g10d2s0 | fit | 1.5, 0.3, 0 | 9.57 | +0.515 | +0.02 | -28.94 | -9.14 | -0.79 |
+| g10d6s0 | fit | 1.5, 0.9, 0 | 10.8 | +0.365 | -0.29 | -18.65 | -1.50 | +1.04 |
+| g10d12s0 | fit | 1.5, 1.8, 0 | 10.1 | +0.356 | +0.34 | -18.85 | -0.29 | +1.70 |
+| g12d2s0 | fit | 1.8, 0.3, 0 | 6.57 | +0.550 | -0.52 | -45.55 | -15.19 | -0.13 |
+| g12d6s0 | fit | 1.8, 0.9, 0 | 7.8 | +0.376 | +1.01 | -25.14 | -0.25 | +1.73 |
+| g12d12s0 | fit | 1.8, 1.8, 0 | 7.41 | +0.331 | -0.48 | -24.70 | +1.60 | -0.31 |
+| g8d6s2 | fit | 1.2, 0.9, 0.3 | 20.6 | +0.383 | -0.75 | -11.12 | -3.32 | -2.40 |
+| g10d4s2 | fit | 1.5, 0.6, 0.3 | 11.9 | +0.417 | +0.40 | -18.64 | -3.31 | +0.15 |
+| g6d4s4 | fit | 0.9, 0.6, 0.6 | 71.7 | +0.518 | +0.74 | -5.71 | -4.43 | +1.25 |
+| g8d6s4 | fit | 1.2, 0.9, 0.6 | 23.1 | +0.418 | -0.34 | -10.54 | -3.79 | -0.46 |
+| g9d9s0 | judged | 1.35, 1.35, 0 | 13 | +0.329 | -1.52 | -15.41 | -1.55 | +0.62 |
+| g11d3s0 | judged | 1.65, 0.45, 0 | 8.72 | +0.482 | +1.72 | -28.10 | -6.10 | +1.50 |
+| g7d3s3 | judged | 1.05, 0.45, 0.45 | 37.6 | +0.497 | +0.77 | -7.37 | -3.88 | +3.62 |
+| g9d8s3 | judged | 1.35, 1.2, 0.45 | 15.1 | +0.351 | -1.73 | -14.50 | -2.95 | -1.78 |
+
+### nfet_01v8 W/L = 0.64/0.15
+
+Gate sigma 32.77 mV from the kit's delvto expression, paired draw `delvto`, nominal 0 mV, reference seed 5000 (chunk k at 5000 + k), run `swems switch-fit nfet_01v8 0.64/0.15`.
+
+| bias | use | VGS, VDS, VSB (V) | kit SD (%) | share (/V) | switching set (%) | gate source alone (%) | bench set (%) | against signoff's Monte Carlo (%) |
+|---|---|---|---|---|---|---|---|---|
+| g6d2s0 | fit | 0.9, 0.3, 0 | 29.3 | +0.258 | +0.21 | -2.93 | -1.26 | -1.43 |
+| g6d6s0 | fit | 0.9, 0.9, 0 | 26.1 | +0.184 | -0.62 | -3.08 | -1.05 | -1.18 |
+| g6d12s0 | fit | 0.9, 1.8, 0 | 23.3 | +0.247 | +0.37 | -3.25 | -0.82 | -2.60 |
+| g8d2s0 | fit | 1.2, 0.3, 0 | 10.3 | +0.326 | +0.75 | -9.44 | -1.97 | -0.64 |
+| g8d6s0 | fit | 1.2, 0.9, 0 | 10.3 | +0.229 | -1.04 | -8.22 | -0.76 | -3.01 |
+| g8d12s0 | fit | 1.2, 1.8, 0 | 9.37 | +0.259 | +0.36 | -8.56 | -0.16 | -3.13 |
+| g10d2s0 | fit | 1.5, 0.3, 0 | 5.42 | +0.384 | +0.20 | -22.41 | -6.54 | -0.65 |
+| g10d6s0 | fit | 1.5, 0.9, 0 | 6.15 | +0.265 | -0.39 | -14.22 | -0.51 | +0.88 |
+| g10d12s0 | fit | 1.5, 1.8, 0 | 5.74 | +0.262 | +0.25 | -14.36 | +0.49 | +1.73 |
+| g12d2s0 | fit | 1.8, 0.3, 0 | 3.7 | +0.433 | -0.53 | -37.84 | -13.61 | -0.20 |
+| g12d6s0 | fit | 1.8, 0.9, 0 | 4.4 | +0.292 | +0.96 | -20.23 | -0.35 | +1.75 |
+| g12d12s0 | fit | 1.8, 1.8, 0 | 4.18 | +0.255 | -0.40 | -19.86 | +1.17 | -0.22 |
+| g8d6s2 | fit | 1.2, 0.9, 0.3 | 11.6 | +0.260 | -0.62 | -7.88 | -1.42 | -2.14 |
+| g10d4s2 | fit | 1.5, 0.6, 0.3 | 6.73 | +0.307 | +0.26 | -14.36 | -1.95 | +0.07 |
+| g6d4s4 | fit | 0.9, 0.6, 0.6 | 39.9 | +0.344 | +0.63 | -2.80 | -1.91 | +1.10 |
+| g8d6s4 | fit | 1.2, 0.9, 0.6 | 12.8 | +0.290 | -0.16 | -7.54 | -1.83 | -0.09 |
+| g9d9s0 | judged | 1.35, 1.35, 0 | 7.39 | +0.229 | -1.37 | -11.31 | -0.20 | +0.91 |
+| g11d3s0 | judged | 1.65, 0.45, 0 | 4.95 | +0.369 | +1.87 | -21.91 | -4.39 | +1.57 |
+| g7d3s3 | judged | 1.05, 0.45, 0.45 | 21.1 | +0.336 | +0.67 | -4.71 | -1.86 | +3.10 |
+| g9d8s3 | judged | 1.35, 1.2, 0.45 | 8.45 | +0.247 | -1.42 | -10.84 | -1.32 | -1.44 |
+
+### nfet_01v8 W/L = 0.65/0.15
+
+Gate sigma 32.19 mV from the kit's delvto expression, paired draw `delvto`, nominal 0 mV, reference seed 5000 (chunk k at 5000 + k), run `swems switch-fit nfet_01v8 0.65/0.15`.
+
+| bias | use | VGS, VDS, VSB (V) | kit SD (%) | share (/V) | switching set (%) | gate source alone (%) | bench set (%) | against signoff's Monte Carlo (%) |
+|---|---|---|---|---|---|---|---|---|
+| g6d2s0 | fit | 0.9, 0.3, 0 | 28.7 | +0.253 | +0.21 | -2.88 | -1.24 | -1.46 |
+| g6d6s0 | fit | 0.9, 0.9, 0 | 25.7 | +0.180 | -0.62 | -3.02 | -1.03 | -1.18 |
+| g6d12s0 | fit | 0.9, 1.8, 0 | 22.9 | +0.244 | +0.37 | -3.19 | -0.80 | -2.61 |
+| g8d2s0 | fit | 1.2, 0.3, 0 | 10.1 | +0.321 | +0.75 | -9.31 | -1.95 | -0.64 |
+| g8d6s0 | fit | 1.2, 0.9, 0 | 10.1 | +0.226 | -1.04 | -8.12 | -0.75 | -3.01 |
+| g8d12s0 | fit | 1.2, 1.8, 0 | 9.19 | +0.256 | +0.36 | -8.45 | -0.16 | -3.13 |
+| g10d2s0 | fit | 1.5, 0.3, 0 | 5.32 | +0.380 | +0.21 | -22.20 | -6.52 | -0.65 |
+| g10d6s0 | fit | 1.5, 0.9, 0 | 6.03 | +0.262 | -0.40 | -14.08 | -0.52 | +0.87 |
+| g10d12s0 | fit | 1.5, 1.8, 0 | 5.62 | +0.259 | +0.25 | -14.21 | +0.46 | +1.73 |
+| g12d2s0 | fit | 1.8, 0.3, 0 | 3.63 | +0.430 | -0.53 | -37.60 | -13.64 | -0.20 |
+| g12d6s0 | fit | 1.8, 0.9, 0 | 4.32 | +0.289 | +0.97 | -20.05 | -0.40 | +1.76 |
+| g12d12s0 | fit | 1.8, 1.8, 0 | 4.1 | +0.252 | -0.39 | -19.68 | +1.11 | -0.21 |
+| g8d6s2 | fit | 1.2, 0.9, 0.3 | 11.4 | +0.256 | -0.61 | -7.78 | -1.40 | -2.13 |
+| g10d4s2 | fit | 1.5, 0.6, 0.3 | 6.59 | +0.303 | +0.26 | -14.21 | -1.95 | +0.07 |
+| g6d4s4 | fit | 0.9, 0.6, 0.6 | 39.1 | +0.340 | +0.63 | -2.74 | -1.87 | +1.09 |
+| g8d6s4 | fit | 1.2, 0.9, 0.6 | 12.5 | +0.287 | -0.15 | -7.45 | -1.81 | -0.09 |
+| g9d9s0 | judged | 1.35, 1.35, 0 | 7.25 | +0.226 | -1.37 | -11.18 | -0.21 | +0.91 |
+| g11d3s0 | judged | 1.65, 0.45, 0 | 4.86 | +0.365 | +1.91 | -21.67 | -4.36 | +1.60 |
+| g7d3s3 | judged | 1.05, 0.45, 0.45 | 20.6 | +0.332 | +0.67 | -4.64 | -1.83 | +3.08 |
+| g9d8s3 | judged | 1.35, 1.2, 0.45 | 8.29 | +0.244 | -1.41 | -10.73 | -1.32 | -1.44 |
+
+### nfet_01v8 W/L = 0.84/0.15
+
+Gate sigma 24.33 mV from the kit's delvto expression, paired draw `delvto`, nominal 0 mV, reference seed 5000 (chunk k at 5000 + k), run `swems switch-fit nfet_01v8 0.84/0.15`. It is held out of the switching law.
+
+| bias | use | VGS, VDS, VSB (V) | kit SD (%) | share (/V) | switching set (%) | gate source alone (%) | bench set (%) | against signoff's Monte Carlo (%) | law against signoff's Monte Carlo (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| g6d2s0 | fit | 0.9, 0.3, 0 | 21.9 | +0.190 | +0.15 | -2.06 | -0.66 | -1.75 | -1.64 |
+| g6d6s0 | fit | 0.9, 0.9, 0 | 19.5 | +0.126 | -0.56 | -2.18 | -0.48 | -1.13 | -1.01 |
+| g6d12s0 | fit | 0.9, 1.8, 0 | 17.4 | +0.192 | +0.41 | -2.32 | -0.28 | -2.63 | -2.51 |
+| g8d2s0 | fit | 1.2, 0.3, 0 | 7.6 | +0.261 | +0.70 | -7.48 | -1.39 | -0.66 | -0.36 |
+| g8d6s0 | fit | 1.2, 0.9, 0 | 7.55 | +0.175 | -1.05 | -6.59 | -0.44 | -3.06 | -2.78 |
+| g8d12s0 | fit | 1.2, 1.8, 0 | 6.84 | +0.208 | +0.37 | -6.87 | +0.06 | -3.12 | -2.84 |
+| g10d2s0 | fit | 1.5, 0.3, 0 | 3.97 | +0.323 | +0.33 | -18.90 | -6.06 | -0.52 | +0.02 |
+| g10d6s0 | fit | 1.5, 0.9, 0 | 4.46 | +0.215 | -0.48 | -11.93 | -0.66 | +0.79 | +1.24 |
+| g10d12s0 | fit | 1.5, 1.8, 0 | 4.15 | +0.215 | +0.21 | -12.06 | +0.15 | +1.74 | +2.19 |
+| g12d2s0 | fit | 1.8, 0.3, 0 | 2.68 | +0.376 | -0.57 | -33.76 | -13.99 | -0.25 | +0.49 |
+| g12d6s0 | fit | 1.8, 0.9, 0 | 3.17 | +0.246 | +0.99 | -17.38 | -1.04 | +1.80 | +2.37 |
+| g12d12s0 | fit | 1.8, 1.8, 0 | 3.01 | +0.212 | -0.38 | -17.11 | +0.20 | -0.18 | +0.38 |
+| g8d6s2 | fit | 1.2, 0.9, 0.3 | 8.47 | +0.205 | -0.58 | -6.36 | -0.99 | -2.05 | -1.80 |
+| g10d4s2 | fit | 1.5, 0.6, 0.3 | 4.88 | +0.252 | +0.22 | -12.05 | -1.84 | +0.07 | +0.50 |
+| g6d4s4 | fit | 0.9, 0.6, 0.6 | 29.6 | +0.277 | +0.59 | -1.97 | -1.17 | +1.05 | +1.14 |
+| g8d6s4 | fit | 1.2, 0.9, 0.6 | 9.34 | +0.234 | -0.10 | -6.11 | -1.34 | +0.03 | +0.26 |
+| g9d9s0 | judged | 1.35, 1.35, 0 | 5.37 | +0.180 | -1.36 | -9.32 | -0.18 | +0.98 | +1.35 |
+| g11d3s0 | judged | 1.65, 0.45, 0 | 3.62 | +0.313 | +2.29 | -18.18 | -3.98 | +1.98 | +2.54 |
+| g7d3s3 | judged | 1.05, 0.45, 0.45 | 15.5 | +0.271 | +0.63 | -3.64 | -1.22 | +2.93 | +3.09 |
+| g9d8s3 | judged | 1.35, 1.2, 0.45 | 6.13 | +0.198 | -1.32 | -8.99 | -1.11 | -1.33 | -1.00 |
+
+### nfet_01v8 W/L = 1/0.15
+
+Gate sigma 20.41 mV from the kit's delvto expression, paired draw `delvto`, nominal 0 mV, reference seed 5000 (chunk k at 5000 + k), run `swems switch-fit nfet_01v8 1/0.15`.
+
+| bias | use | VGS, VDS, VSB (V) | kit SD (%) | share (/V) | switching set (%) | gate source alone (%) | bench set (%) | against signoff's Monte Carlo (%) |
+|---|---|---|---|---|---|---|---|---|
+| g6d2s0 | fit | 0.9, 0.3, 0 | 18.6 | +0.156 | +0.13 | -1.64 | -0.30 | -1.92 |
+| g6d6s0 | fit | 0.9, 0.9, 0 | 16.6 | +0.099 | -0.51 | -1.75 | -0.22 | -1.11 |
+| g6d12s0 | fit | 0.9, 1.8, 0 | 14.8 | +0.164 | +0.43 | -1.86 | -0.14 | -2.65 |
+| g8d2s0 | fit | 1.2, 0.3, 0 | 6.4 | +0.228 | +0.64 | -6.48 | -2.30 | -0.73 |
+| g8d6s0 | fit | 1.2, 0.9, 0 | 6.32 | +0.149 | -1.04 | -5.76 | -1.51 | -3.08 |
+| g8d12s0 | fit | 1.2, 1.8, 0 | 5.73 | +0.182 | +0.36 | -6.00 | -1.28 | -3.14 |
+| g10d2s0 | fit | 1.5, 0.3, 0 | 3.33 | +0.291 | +0.41 | -16.98 | -8.72 | -0.46 |
+| g10d6s0 | fit | 1.5, 0.9, 0 | 3.71 | +0.191 | -0.51 | -10.75 | -3.36 | +0.74 |
+| g10d12s0 | fit | 1.5, 1.8, 0 | 3.45 | +0.192 | +0.19 | -10.88 | -2.91 | +1.72 |
+| g12d2s0 | fit | 1.8, 0.3, 0 | 2.22 | +0.345 | -0.58 | -31.41 | -18.92 | -0.27 |
+| g12d6s0 | fit | 1.8, 0.9, 0 | 2.63 | +0.223 | +0.98 | -15.91 | -5.40 | +1.79 |
+| g12d12s0 | fit | 1.8, 1.8, 0 | 2.49 | +0.192 | -0.36 | -15.69 | -4.58 | -0.17 |
+| g8d6s2 | fit | 1.2, 0.9, 0.3 | 7.1 | +0.178 | -0.56 | -5.57 | -1.81 | -2.02 |
+| g10d4s2 | fit | 1.5, 0.6, 0.3 | 4.06 | +0.225 | +0.19 | -10.86 | -4.13 | +0.03 |
+| g6d4s4 | fit | 0.9, 0.6, 0.6 | 25.1 | +0.242 | +0.55 | -1.59 | -0.60 | +1.00 |
+| g8d6s4 | fit | 1.2, 0.9, 0.6 | 7.83 | +0.206 | -0.08 | -5.36 | -1.96 | +0.06 |
+| g9d9s0 | judged | 1.35, 1.35, 0 | 4.48 | +0.157 | -1.32 | -8.30 | -2.22 | +1.02 |
+| g11d3s0 | judged | 1.65, 0.45, 0 | 3.02 | +0.284 | +2.41 | -16.30 | -7.17 | +2.07 |
+| g7d3s3 | judged | 1.05, 0.45, 0.45 | 13.1 | +0.237 | +0.59 | -3.09 | -1.14 | +2.82 |
+| g9d8s3 | judged | 1.35, 1.2, 0.45 | 5.12 | +0.174 | -1.25 | -8.03 | -2.73 | -1.27 |
+
+### pfet_01v8_hvt W/L = 0.42/0.15
+
+Gate sigma 21.91 mV from the kit's delvto expression, paired draw `delvto`, nominal -10.32 mV, reference seed 5000 (chunk k at 5000 + k), run `swems switch-fit pfet_01v8_hvt 0.42/0.15`.
+
+| bias | use | VGS, VDS, VSB (V) | kit SD (%) | share (/V) | switching set (%) | gate source alone (%) | bench set (%) | against signoff's Monte Carlo (%) |
+|---|---|---|---|---|---|---|---|---|
+| g6d2s0 | fit | 0.9, 0.3, 0 | 24.7 | +1.182 | -0.50 | +10.67 | -11.94 | -4.71 |
+| g6d6s0 | fit | 0.9, 0.9, 0 | 23.6 | +1.210 | -0.26 | +11.62 | -11.03 | -1.19 |
+| g6d12s0 | fit | 0.9, 1.8, 0 | 22 | +1.233 | -0.35 | +12.52 | -9.96 | -3.79 |
+| g8d2s0 | fit | 1.2, 0.3, 0 | 7.65 | +0.636 | +0.19 | +18.21 | +1.77 | -2.68 |
+| g8d6s0 | fit | 1.2, 0.9, 0 | 8.52 | +0.666 | +0.67 | +17.70 | +0.27 | -0.59 |
+| g8d12s0 | fit | 1.2, 1.8, 0 | 8.19 | +0.690 | +0.43 | +18.78 | +1.50 | -1.48 |
+| g10d2s0 | fit | 1.5, 0.3, 0 | 3.47 | +0.134 | -0.03 | +8.36 | +7.41 | -2.38 |
+| g10d6s0 | fit | 1.5, 0.9, 0 | 4.81 | +0.165 | -0.25 | +7.23 | -0.17 | +2.99 |
+| g10d12s0 | fit | 1.5, 1.8, 0 | 4.78 | +0.192 | -0.49 | +8.25 | +0.72 | -1.36 |
+| g12d2s0 | fit | 1.8, 0.3, 0 | 2.51 | -0.323 | +0.10 | -27.92 | -11.01 | -1.19 |
+| g12d6s0 | fit | 1.8, 0.9, 0 | 3.55 | -0.290 | -0.09 | -17.86 | -13.21 | +1.39 |
+| g12d12s0 | fit | 1.8, 1.8, 0 | 3.66 | -0.261 | +0.25 | -15.29 | -11.90 | -1.14 |
+| g8d6s2 | fit | 1.2, 0.9, 0.3 | 10.3 | +0.585 | +0.36 | +12.70 | -5.29 | +0.42 |
+| g10d4s2 | fit | 1.5, 0.6, 0.3 | 5.26 | +0.048 | -0.20 | +1.77 | -5.85 | -2.35 |
+| g6d4s4 | fit | 0.9, 0.6, 0.6 | 34.1 | +1.079 | -0.57 | +7.57 | -16.96 | -4.45 |
+| g8d6s4 | fit | 1.2, 0.9, 0.6 | 12.3 | +0.503 | +0.28 | +9.20 | -9.27 | +2.26 |
+| g9d9s0 | judged | 1.35, 1.35, 0 | 6.07 | +0.426 | +0.14 | +15.39 | +2.47 | -1.22 |
+| g11d3s0 | judged | 1.65, 0.45, 0 | 3.25 | -0.091 | -0.38 | -6.47 | -2.26 | +1.67 |
+| g7d3s3 | judged | 1.05, 0.45, 0.45 | 20.1 | +0.806 | +0.14 | +9.18 | -11.95 | +2.31 |
+| g9d8s3 | judged | 1.35, 1.2, 0.45 | 7.57 | +0.283 | -0.10 | +8.03 | -5.92 | +0.68 |
+
+### pfet_01v8_hvt W/L = 0.64/0.15
+
+Gate sigma 17.75 mV from the kit's delvto expression, paired draw `delvto`, nominal -12.5 mV, reference seed 5000 (chunk k at 5000 + k), run `swems switch-fit pfet_01v8_hvt 0.64/0.15`. It is held out of the switching law.
+
+| bias | use | VGS, VDS, VSB (V) | kit SD (%) | share (/V) | switching set (%) | gate source alone (%) | bench set (%) | against signoff's Monte Carlo (%) | law against signoff's Monte Carlo (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| g6d2s0 | fit | 0.9, 0.3, 0 | 19.6 | +1.191 | -0.52 | +10.64 | -14.53 | -4.41 | -4.32 |
+| g6d6s0 | fit | 0.9, 0.9, 0 | 18.2 | +1.211 | -0.27 | +11.88 | -12.22 | -1.25 | -1.15 |
+| g6d12s0 | fit | 0.9, 1.8, 0 | 16.4 | +1.220 | -0.28 | +13.19 | -8.97 | -3.67 | -3.58 |
+| g8d2s0 | fit | 1.2, 0.3, 0 | 6.15 | +0.637 | +0.13 | +18.34 | +33.98 | -2.74 | -2.34 |
+| g8d6s0 | fit | 1.2, 0.9, 0 | 6.67 | +0.663 | +0.63 | +18.13 | +28.88 | -0.66 | -0.29 |
+| g8d12s0 | fit | 1.2, 1.8, 0 | 6.28 | +0.679 | +0.47 | +19.54 | +33.42 | -1.39 | -1.02 |
+| g10d2s0 | fit | 1.5, 0.3, 0 | 2.83 | +0.130 | +0.10 | +8.22 | +103.00 | -2.20 | -1.31 |
+| g10d6s0 | fit | 1.5, 0.9, 0 | 3.8 | +0.161 | -0.29 | +7.19 | +66.90 | +2.95 | +3.66 |
+| g10d12s0 | fit | 1.5, 1.8, 0 | 3.72 | +0.186 | -0.53 | +8.30 | +69.91 | -1.38 | -0.71 |
+| g12d2s0 | fit | 1.8, 0.3, 0 | 2.06 | -0.327 | +0.07 | -28.08 | +134.20 | -1.22 | -0.26 |
+| g12d6s0 | fit | 1.8, 0.9, 0 | 2.83 | -0.291 | -0.01 | -18.14 | +87.32 | +1.48 | +2.20 |
+| g12d12s0 | fit | 1.8, 1.8, 0 | 2.86 | -0.258 | +0.28 | -15.67 | +87.51 | -1.13 | -0.45 |
+| g8d6s2 | fit | 1.2, 0.9, 0.3 | 7.91 | +0.592 | +0.34 | +13.54 | +16.95 | +0.48 | +0.88 |
+| g10d4s2 | fit | 1.5, 0.6, 0.3 | 4.13 | +0.055 | -0.18 | +2.18 | +55.59 | -2.34 | -1.63 |
+| g6d4s4 | fit | 0.9, 0.6, 0.6 | 26 | +1.105 | -0.57 | +7.67 | -22.26 | -4.53 | -4.38 |
+| g8d6s4 | fit | 1.2, 0.9, 0.6 | 9.25 | +0.522 | +0.26 | +10.22 | +7.81 | +2.22 | +2.63 |
+| g9d9s0 | judged | 1.35, 1.35, 0 | 4.74 | +0.419 | +0.08 | +15.70 | +51.56 | -1.29 | -0.75 |
+| g11d3s0 | judged | 1.65, 0.45, 0 | 2.65 | -0.095 | -0.30 | -6.63 | +103.70 | +1.80 | +2.72 |
+| g7d3s3 | judged | 1.05, 0.45, 0.45 | 15.3 | +0.826 | +0.12 | +9.80 | -9.13 | +2.59 | +2.82 |
+| g9d8s3 | judged | 1.35, 1.2, 0.45 | 5.77 | +0.294 | -0.11 | +8.87 | +32.61 | +0.72 | +1.31 |
+
+### pfet_01v8_hvt W/L = 0.75/0.15
+
+Gate sigma 16.4 mV from the kit's delvto expression, paired draw `delvto`, nominal -13.11 mV, reference seed 5000 (chunk k at 5000 + k), run `swems switch-fit pfet_01v8_hvt 0.75/0.15`.
+
+| bias | use | VGS, VDS, VSB (V) | kit SD (%) | share (/V) | switching set (%) | gate source alone (%) | bench set (%) | against signoff's Monte Carlo (%) |
+|---|---|---|---|---|---|---|---|---|
+| g6d2s0 | fit | 0.9, 0.3, 0 | 18.9 | +1.183 | -0.52 | +10.08 | -5.15 | -4.43 |
+| g6d6s0 | fit | 0.9, 0.9, 0 | 17.3 | +1.199 | -0.30 | +11.35 | -3.70 | -1.26 |
+| g6d12s0 | fit | 0.9, 1.8, 0 | 15.4 | +1.202 | -0.27 | +12.71 | -1.99 | -3.64 |
+| g8d2s0 | fit | 1.2, 0.3, 0 | 5.97 | +0.618 | +0.11 | +16.92 | +9.07 | -2.74 |
+| g8d6s0 | fit | 1.2, 0.9, 0 | 6.33 | +0.641 | +0.55 | +17.06 | +8.50 | -0.71 |
+| g8d12s0 | fit | 1.2, 1.8, 0 | 5.89 | +0.655 | +0.45 | +18.56 | +10.63 | -1.39 |
+| g10d2s0 | fit | 1.5, 0.3, 0 | 2.71 | +0.108 | +0.03 | +6.52 | +15.35 | -2.23 |
+| g10d6s0 | fit | 1.5, 0.9, 0 | 3.57 | +0.139 | -0.38 | +5.95 | +8.33 | +2.88 |
+| g10d12s0 | fit | 1.5, 1.8, 0 | 3.46 | +0.163 | -0.60 | +7.08 | +9.95 | -1.42 |
+| g12d2s0 | fit | 1.8, 0.3, 0 | 1.94 | -0.345 | -0.10 | -29.12 | -3.28 | -1.37 |
+| g12d6s0 | fit | 1.8, 0.9, 0 | 2.65 | -0.308 | -0.09 | -19.03 | -5.11 | +1.42 |
+| g12d12s0 | fit | 1.8, 1.8, 0 | 2.65 | -0.272 | +0.16 | -16.63 | -3.11 | -1.23 |
+| g8d6s2 | fit | 1.2, 0.9, 0.3 | 7.5 | +0.571 | +0.32 | +12.72 | +3.10 | +0.49 |
+| g10d4s2 | fit | 1.5, 0.6, 0.3 | 3.9 | +0.035 | -0.26 | +1.21 | +2.64 | -2.41 |
+| g6d4s4 | fit | 0.9, 0.6, 0.6 | 24 | +1.091 | -0.62 | +7.40 | -8.81 | -4.57 |
+| g8d6s4 | fit | 1.2, 0.9, 0.6 | 8.77 | +0.501 | +0.27 | +9.59 | -0.91 | +2.25 |
+| g9d9s0 | judged | 1.35, 1.35, 0 | 4.44 | +0.396 | -0.00 | +14.52 | +11.38 | -1.35 |
+| g11d3s0 | judged | 1.65, 0.45, 0 | 2.52 | -0.116 | -0.38 | -7.89 | +5.49 | +1.76 |
+| g7d3s3 | judged | 1.05, 0.45, 0.45 | 14.7 | +0.809 | +0.13 | +9.22 | -4.59 | +2.62 |
+| g9d8s3 | judged | 1.35, 1.2, 0.45 | 5.41 | +0.272 | -0.14 | +8.06 | +3.06 | +0.72 |
+
+### pfet_01v8_hvt W/L = 1/0.15
+
+Gate sigma 14.2 mV from the kit's delvto expression, paired draw `delvto`, nominal -14 mV, reference seed 5000 (chunk k at 5000 + k), run `swems switch-fit pfet_01v8_hvt 1/0.15`.
+
+| bias | use | VGS, VDS, VSB (V) | kit SD (%) | share (/V) | switching set (%) | gate source alone (%) | bench set (%) | against signoff's Monte Carlo (%) |
+|---|---|---|---|---|---|---|---|---|
+| g6d2s0 | fit | 0.9, 0.3, 0 | 17.5 | +1.160 | -0.52 | +9.14 | -1.24 | -4.48 |
+| g6d6s0 | fit | 0.9, 0.9, 0 | 15.8 | +1.171 | -0.33 | +10.40 | -0.96 | -1.31 |
+| g6d12s0 | fit | 0.9, 1.8, 0 | 14 | +1.166 | -0.23 | +11.71 | -0.91 | -3.62 |
+| g8d2s0 | fit | 1.2, 0.3, 0 | 5.67 | +0.578 | +0.19 | +14.55 | -15.72 | -2.69 |
+| g8d6s0 | fit | 1.2, 0.9, 0 | 5.79 | +0.599 | +0.52 | +15.10 | -14.53 | -0.75 |
+| g8d12s0 | fit | 1.2, 1.8, 0 | 5.3 | +0.609 | +0.49 | +16.68 | -15.63 | -1.36 |
+| g10d2s0 | fit | 1.5, 0.3, 0 | 2.51 | +0.063 | +0.12 | +3.65 | -64.25 | -2.12 |
+| g10d6s0 | fit | 1.5, 0.9, 0 | 3.2 | +0.094 | -0.36 | +3.77 | -49.60 | +2.89 |
+| g10d12s0 | fit | 1.5, 1.8, 0 | 3.06 | +0.118 | -0.54 | +4.90 | -50.89 | -1.38 |
+| g12d2s0 | fit | 1.8, 0.3, 0 | 1.76 | -0.384 | -0.02 | -30.84 | -72.08 | -1.31 |
+| g12d6s0 | fit | 1.8, 0.9, 0 | 2.36 | -0.343 | +0.04 | -20.55 | -92.68 | +1.52 |
+| g12d12s0 | fit | 1.8, 1.8, 0 | 2.32 | -0.304 | +0.21 | -18.31 | -91.53 | -1.19 |
+| g8d6s2 | fit | 1.2, 0.9, 0.3 | 6.91 | +0.525 | +0.37 | +11.10 | -13.78 | +0.53 |
+| g10d4s2 | fit | 1.5, 0.6, 0.3 | 3.54 | -0.009 | -0.25 | -0.60 | -48.82 | -2.43 |
+| g6d4s4 | fit | 0.9, 0.6, 0.6 | 21 | +1.049 | -0.72 | +6.79 | -2.15 | -4.69 |
+| g8d6s4 | fit | 1.2, 0.9, 0.6 | 8.12 | +0.452 | +0.37 | +8.22 | -12.97 | +2.34 |
+| g9d9s0 | judged | 1.35, 1.35, 0 | 3.98 | +0.350 | -0.01 | +12.39 | -30.60 | -1.37 |
+| g11d3s0 | judged | 1.65, 0.45, 0 | 2.31 | -0.159 | -0.27 | -10.00 | -83.64 | +1.88 |
+| g7d3s3 | judged | 1.05, 0.45, 0.45 | 13.9 | +0.767 | +0.20 | +8.06 | -4.61 | +2.65 |
+| g9d8s3 | judged | 1.35, 1.2, 0.45 | 4.88 | +0.225 | -0.07 | +6.44 | -28.62 | +0.78 |
+
+### special_nfet_01v8 W/L = 0.36/0.15
+
+Gate sigma 20.57 mV from the op vth at g12d12s0 under nominal steps of the kit's toxe, vth0 and voff draws, paired draw op vth at g12d12s0, nominal 749.8 mV, reference seed 5000 (chunk k at 5000 + k), run `swems switch-fit special_nfet_01v8 0.36/0.15`.
+
+| bias | use | VGS, VDS, VSB (V) | kit SD (%) | share (/V) | switching set (%) | gate source alone (%) | bench set (%) | against signoff's Monte Carlo (%) |
+|---|---|---|---|---|---|---|---|---|
+| g6d2s0 | fit | 0.9, 0.3, 0 | 18.4 | +0.858 | -0.24 | -9.94 | no bench set | -4.71 |
+| g6d6s0 | fit | 0.9, 0.9, 0 | 16.3 | +0.718 | -0.26 | -9.38 | no bench set | -2.34 |
+| g6d12s0 | fit | 0.9, 1.8, 0 | 14.3 | +0.604 | -0.51 | -9.15 | no bench set | -3.18 |
+| g8d2s0 | fit | 1.2, 0.3, 0 | 7.02 | +0.780 | +0.89 | -21.30 | no bench set | -1.23 |
+| g8d6s0 | fit | 1.2, 0.9, 0 | 6.72 | +0.653 | +0.36 | -19.04 | no bench set | +1.26 |
+| g8d12s0 | fit | 1.2, 1.8, 0 | 5.99 | +0.558 | +0.49 | -18.12 | no bench set | -1.78 |
+| g10d2s0 | fit | 1.5, 0.3, 0 | 4.1 | +0.728 | -0.22 | -35.55 | no bench set | +0.28 |
+| g10d6s0 | fit | 1.5, 0.9, 0 | 4.31 | +0.614 | -0.50 | -28.89 | no bench set | +0.82 |
+| g10d12s0 | fit | 1.5, 1.8, 0 | 3.94 | +0.539 | -0.64 | -27.89 | no bench set | -2.51 |
+| g12d2s0 | fit | 1.8, 0.3, 0 | 2.84 | +0.705 | +0.25 | -49.04 | no bench set | -2.66 |
+| g12d6s0 | fit | 1.8, 0.9, 0 | 3.26 | +0.604 | +0.03 | -36.82 | no bench set | +4.60 |
+| g12d12s0 | fit | 1.8, 1.8, 0 | 3.03 | +0.549 | +0.26 | -35.68 | no bench set | +0.13 |
+| g8d6s2 | fit | 1.2, 0.9, 0.3 | 7.77 | +0.789 | +0.98 | -19.36 | no bench set | -1.32 |
+| g10d4s2 | fit | 1.5, 0.6, 0.3 | 4.85 | +0.696 | -1.25 | -29.84 | no bench set | -1.79 |
+| g6d4s4 | fit | 0.9, 0.6, 0.6 | 28.1 | +1.266 | -3.27 | -13.19 | no bench set | -6.27 |
+| g8d6s4 | fit | 1.2, 0.9, 0.6 | 8.73 | +0.926 | +1.67 | -19.59 | no bench set | +3.29 |
+| g9d9s0 | judged | 1.35, 1.35, 0 | 4.95 | +0.573 | -0.64 | -23.70 | no bench set | -3.01 |
+| g11d3s0 | judged | 1.65, 0.45, 0 | 3.72 | +0.681 | +0.58 | -35.85 | no bench set | +2.52 |
+| g7d3s3 | judged | 1.05, 0.45, 0.45 | 14.1 | +1.062 | +0.36 | -14.97 | no bench set | +2.08 |
+| g9d8s3 | judged | 1.35, 1.2, 0.45 | 5.86 | +0.715 | +0.13 | -24.21 | no bench set | +0.01 |
+
 ## Runs
 
 Commit 67d09d7, date 2026-12-20. The report was written by `python -m swems.report --signoff build/signoff/release/report.json --commit 67d09d7 --date 2026-12-20 --out reports/devices.md` from the records of these runs.
