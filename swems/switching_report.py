@@ -215,8 +215,9 @@ def missing_lines(card_table):
     return [f"No switching set and no recorded miss, so the cells that use them are refused: {', '.join(missing)}.", ""]
 
 
-def lines(card_table, signoff_path=None):
-    """The section's lines; signoff_path names the report.json of the run whose figures it shows."""
+def lines(card_table, signoff_path=None, run=None):
+    """The section's lines; signoff_path names the report.json of the run whose figures it shows, and run says which
+    commit and date that run had, where the rest of the report comes from another."""
     signoff, name, verdict = None, None, None
     if signoff_path is not None:
         name, verdict, figures = read_signoff(signoff_path)
@@ -228,7 +229,8 @@ def lines(card_table, signoff_path=None):
     if signoff is None:
         found += ["No signoff report was given to the writer, so the tables have no signoff columns.", ""]
     else:
-        found += [f"The signoff columns are from `signoff run signoff/{name}.toml` (verdict {verdict}), whose "
+        found += [f"The signoff columns are from `signoff run signoff/{name}.toml`{f' on {run}' if run else ''} "
+                  f"(verdict {verdict}), whose "
                   f"{switching.SAMPLES}-sample Monte Carlo of the committed decks (one copy a bias) is compared with "
                   f"the switching set's prediction by Gauss-Hermite quadrature over its draw ({switching.NODES} "
                   "nodes), and for the held-out width with the switching law's. The goals bound each SD error at 10%. "
@@ -271,12 +273,14 @@ def main(argv=None):
     parser.add_argument("--signoff", default=None,
                         help="signoff's report.json, such as build/signoff/release/report.json")
     parser.add_argument("--out", default="reports/devices.md", help="report to change (default reports/devices.md)")
+    parser.add_argument("--run", default=None,
+                        help="the commit and date of the signoff run, such as \"commit 830d673, 2026-12-21\"")
     args = parser.parse_args(argv)
     out = Path(args.out)
     try:
         if not out.is_file():
             raise SwitchingReportError(f"no report at {out} to put the section into; run swems report first")
-        text = replace_section(out.read_text(), lines(read_cards(args.cards), args.signoff))
+        text = replace_section(out.read_text(), lines(read_cards(args.cards), args.signoff, args.run))
     except SwemsError as error:
         print(f"swems switching report: error: {error}", file=sys.stderr)
         return 2

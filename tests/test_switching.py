@@ -696,7 +696,8 @@ def test_section_shows_both_sets_and_the_share_by_hand(tmp_path):
     table = {"pfet_01v8_hvt": {"flavour": "pfet_01v8_hvt", "switching": {"w1_l0p15": values},
                                "switching_misses": {"w0p42_l0p15": "missed at g9d9s0 -4.00%"}}}
     path = report_json(tmp_path, rows_of("pfet_01v8_hvt_w1_l0p15", sd=1.03e-6))
-    text = "\n".join(switching_report.lines(table, path))
+    text = "\n".join(switching_report.lines(table, path, "commit 830d673"))
+    assert "`signoff run signoff/release.toml` on commit 830d673 (verdict PASS)" in text
     row = next(line for line in text.splitlines() if line.startswith("| g12d12s0 |"))
     by_hand = SHARE["c0"] + SHARE["c_u"] + SHARE["c_uu"] + SHARE["c_v"] + SHARE["c_vv"] + SHARE["c_uv"]
     cells = [cell.strip() for cell in row.strip("|").split("|")]

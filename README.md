@@ -274,14 +274,17 @@ The switching sets are judged the same way. Each geometry has a committed deck o
 bias in a DC operating point (`signoff/decks/switching_FLAVOUR_GEOMETRY.sp`), and signoff's 1000-sample Monte Carlo of
 it gives the sigma of each bias's drain current. A command bench prints `swems switch-predict` of the same figures,
 and a goal bounds each SD error at 10%. The switching set has one Gaussian draw per device, so the prediction is a
-Gauss-Hermite quadrature over that draw: 24 stand-in runs a bias give the SD and mean with no sampling error (16 and 60
-nodes agree within 2e-7 on the widest spread, and 20,000 fresh draws within 0.16%). CI refits the switching set of pfet_01v8_hvt 1/0.15 and
-judges it together with the committed set of nfet_01v8 0.65/0.15 in one deck (`signoff/decks/switching_ci.sp`), in
-which one kit device a geometry is stepped through the twenty biases by `alter`, as the own reference does. A signoff
-sample costs about 0.25 s of CPU before its first device and 0.01 s a device, so this deck takes 0.51 s a sample
-where two decks of one device a bias would take 0.9 s. The release configuration holds every switching set in decks
-of one device a bias, and judges the switching law at the held-out widths against the same Monte Carlo. The fault `seed_reused_switching`
-plants the reused seed in the switching reference, which must refuse it.
+Gauss-Hermite quadrature over that draw: 24 stand-in runs a bias give the SD and mean with no sampling error. In a
+probe on the committed sets of nfet_01v8 0.42/0.15, special_nfet_01v8 0.36/0.15 and pfet_01v8_hvt 1/0.15 (at g6d4s4,
+g6d2s0 and g12d12s0, not committed), 16 and 60 nodes agreed within 2e-7 and 20,000 fresh draws within 0.16%.
+
+CI refits the switching set of pfet_01v8_hvt 1/0.15 and judges it together with the committed set of nfet_01v8
+0.65/0.15 in one deck (`signoff/decks/switching_ci.sp`), in which one kit device a geometry is stepped through the
+twenty biases by `alter`, as the own reference does. `signoff sim` of 100 samples took 51 s of CPU for that deck, 67 s
+for a probe deck of the same two geometries with one device a bias, and 46 s for a probe deck of one geometry with one
+device a bias, so most of a sample's cost comes before its first device. The release configuration holds every
+switching set in decks of one device a bias, and judges the switching law at the held-out widths against the same
+Monte Carlo. The fault `seed_reused_switching` plants the reused seed in the switching reference, which must refuse it.
 
 `make test` refits its sample into copies of the committed cards (`make ci-fit` copies `cards/nfet_01v8.toml` and
 `cards/pfet_01v8_hvt.toml` to `build/cards/` first), so only the refitted entries are written again, and signoff's

@@ -1725,7 +1725,7 @@ The reference is 1000 single-device copies of the kit's mismatch section, every 
 
 Each geometry's table gives, at every bias, the kit's current SD as a share of its mean, the share that the set applies, and the SD errors against the own reference of the switching set, of the gate source alone at the kit's sigma, and of the bench set (its gate sigma, drain coupling, sigma_l and sigma_id) on the same paired draws. The last two columns show findings F-R6 and F-R7.
 
-The signoff columns are from `signoff run signoff/release.toml` (verdict PASS), whose 1000-sample Monte Carlo of the committed decks (one copy a bias) is compared with the switching set's prediction by Gauss-Hermite quadrature over its draw (24 nodes), and for the held-out width with the switching law's. The goals bound each SD error at 10%. Signoff's Monte Carlo is sampled, so these errors scatter by about 2.2% (one sigma) where the paired errors do not.
+The signoff columns are from `signoff run signoff/release.toml` on the cards, decks and code of commit 830d673 on 2026-12-21 (verdict PASS), whose 1000-sample Monte Carlo of the committed decks (one copy a bias) is compared with the switching set's prediction by Gauss-Hermite quadrature over its draw (24 nodes), and for the held-out width with the switching law's. The goals bound each SD error at 10%. Signoff's Monte Carlo is sampled, so these errors scatter by about 2.2% (one sigma) where the paired errors do not.
 
 At the on-state biases (VGS at the supply) the gate source alone is off by -49.0% at worst (special_nfet_01v8 0.36/0.15 at g12d2s0), and the bench set by +134.2% (pfet_01v8_hvt 0.64/0.15 at g12d2s0).
 
