@@ -239,10 +239,18 @@ def _same_corner(entry):
             raise card.CardError(f"the card was fitted at {name[8:].lower()} {value:g}, and this corner asks for {os.environ[name]}")
 
 
+def _same_corners(card_table, sets):
+    """Refuses a law at a signoff corner that differs from the fit of any of the card's sets."""
+    for entry in card_table.get(sets, {}).values():
+        _same_corner(entry)
+
+
 def command_predict(args):
     device, runner = _device(args), _runner(args)
     if args.law:
-        entry = law.predict(card.read_own(args.card, device.flavour, device.kit), device.w, device.l)
+        chosen = card.read_own(args.card, device.flavour, device.kit)
+        _same_corners(chosen, "geometry")
+        entry = law.predict(chosen, device.w, device.l)
     else:
         entry = _card_entry(args, device)
     names = _names(args, entry)
@@ -396,6 +404,7 @@ def _switching_entry(args, device):
     """The switching set that a command reads: the card's own at W/L, or its law's."""
     chosen = card.read_own(args.card, device.flavour, device.kit)
     if args.law:
+        _same_corners(chosen, "switching")
         entry = switching.law_entry(chosen, device.w, device.l, law.HELD_OUT.get(device.flavour), law.MIN_WIDTHS,
                                     lambda l: law.length_bin(device.flavour, l, device.kit),
                                     lambda w, l: law.sigma_kit(device.flavour, w, l, device.kit))

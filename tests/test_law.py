@@ -1,5 +1,6 @@
 import copy
 import math
+import re
 import shutil
 
 import pytest
@@ -308,6 +309,21 @@ def test_predict_with_law_refuses_before_any_run(tmp_path, path, capsys):
     assert cli.main(words) == 2
     assert capsys.readouterr().err == ("swems: error: nfet_01v8 W/L = 1.2/0.15 is outside the law's fitted range, "
                                        f"W 0.42 to 1 um at L = 0.15 ({WIDTHS})\n")
+    assert not (build / "runs").exists()
+
+
+def test_predict_with_law_at_another_corner_refuses_before_any_run(tmp_path, path, monkeypatch, capsys):
+    def refuse(*args, **options):
+        raise AssertionError("an ngspice run was started")
+
+    monkeypatch.setattr(Runner, "run", refuse)
+    monkeypatch.setattr(Runner, "map", refuse)
+    path.write_text(re.sub(r"^(\[geometry\.[^]]+\]\n)", r"\1vdd = 1.8\n", path.read_text(), flags=re.M))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.95")
+    build = tmp_path / "build"
+    words = ["--build", str(build), "--quiet", "predict", "nfet_01v8", "0.84/0.15", "--card", str(path), "--law"]
+    assert cli.main(words) == 2
+    assert "fitted at vdd 1.8, and this corner asks for 1.95" in capsys.readouterr().err
     assert not (build / "runs").exists()
 
 

@@ -607,6 +607,14 @@ def test_predict_at_another_corner_is_refused(tmp_path, capsys, monkeypatch):
     assert status == 2 and "fitted at vdd 1.8, and this corner asks for 1.6" in said.err
 
 
+def test_law_at_another_corner_is_refused(tmp_path, capsys, monkeypatch):
+    path = write(tmp_path / "card.toml", {"w0p42_l0p15": entry(0.42), "w1_l0p15": entry()})
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    status, said = run_swems(tmp_path, capsys, "switch-predict", "pfet_01v8_hvt", "0.75/0.15", "--card", str(path),
+                             "--law")
+    assert status == 2 and "fitted at temp 25, and this corner asks for 85" in said.err
+
+
 def test_fit_into_a_card_of_another_flavour_is_refused_before_any_run(tmp_path, capsys):
     path = write(tmp_path / "card.toml", {"w1_l0p15": entry()})
     status, said = run_swems(tmp_path, capsys, "switch-fit", "nfet_01v8", "1/0.15", "--card", str(path))
