@@ -1,6 +1,7 @@
 import json
 import math
 import re
+import shutil
 import types
 
 import numpy as np
@@ -8,7 +9,7 @@ import pandas as pd
 import pytest
 
 from conftest import CASES, ROOT
-from swems import benches, cli
+from swems import SwemsError, benches, cli
 from swems.kit import threshold
 from swems.mismatch import card, law, seeds, switching
 from swems.mismatch.card import CardError
@@ -431,32 +432,78 @@ def test_switching_decks_print_every_bias():
         assert {f"{geometry.prefix}id_{name}" for name in NAMES} <= printed
 
 
-def test_ci_deck_prints_every_bias_of_both_geometries():
+def test_ci_deck_is_the_bench_deck_with_the_stepped_copies_after_it():
     from swems import signoff_config
 
-    text = (ROOT / signoff_config.SWITCHING_CI_DECK).read_text()
-    printed = {word for line in text.splitlines() if line.startswith("print ") for word in line.split()[1:]}
+    text = (ROOT / signoff_config.CI_DECK).read_text()
+    assert text == signoff_config.generated_decks(ROOT)[signoff_config.CI_DECK]
+    bench = (ROOT / "signoff" / "decks" / f"{signoff_config.CI_KEY}.sp").read_text().splitlines()
+    lines = text.splitlines()
+    # the bench devices come first and in their order, and the bench's analyses before the steps
+    start = bench.index(".control")
+    assert lines[1:start] == bench[1:start]
+    control = lines.index(".control")
+    assert lines[control:control + len(bench) - start - 2] == bench[start:-2]
+    added = [line for line in lines[start:control] if line.startswith("x_")]
+    assert [line.split()[0] for line in added] == ["x_nfet_01v8_w0p65_l0p15", "x_pfet_01v8_hvt_w1_l0p15"]
+    printed = {word for line in lines if line.startswith("print ") for word in line.split()[1:]}
     for geometry in signoff_config.switching_geometries(signoff_config.read_whole_cards(ROOT),
                                                         signoff_config.SWITCHING_CI):
+        assert geometry.deck == signoff_config.CI_DECK
         assert {f"{geometry.prefix}id_{name}" for name in NAMES} <= printed
-    assert len([line for line in text.splitlines() if line.startswith("x_")]) == 2
+
+
+def _bench_and_stepped():
+    from swems import signoff_config
+
+    stepped = signoff_config.ci_switching_deck(signoff_config.read_whole_cards(ROOT))
+    return (ROOT / "signoff" / "decks" / f"{signoff_config.CI_KEY}.sp").read_text(), stepped
+
+
+@pytest.mark.parametrize("which, change", [
+    (0, lambda text: text.replace(".control\n", "", 1)),
+    (1, lambda text: text.replace(".endc\n", ".endc\n.control\nop\n.endc\n", 1)),
+    (0, lambda text: text.replace(".end\n", "")),
+    (1, lambda text: text.replace(".option reltol=1e-6", ".option reltol=1e-4")),
+    (0, lambda text: ""),
+], ids=["no control block", "two control blocks", "no end", "other options", "empty"])
+def test_ci_deck_refuses_a_garbled_deck(which, change):
+    from swems import signoff_config
+
+    texts = list(_bench_and_stepped())
+    texts[which] = change(texts[which])
+    with pytest.raises(SwemsError, match="is not a generated deck|other models or options"):
+        signoff_config.ci_deck(*texts)
+
+
+def test_ci_deck_needs_the_bench_deck(tmp_path):
+    from swems import signoff_config
+
+    shutil.copytree(ROOT / "cards", tmp_path / "cards")
+    with pytest.raises(SwemsError, match="no bench deck at .*nfet_01v8_w1_l0p15.sp; write it with swems deck nfet_01v8 "
+                                         "1/0.15"):
+        signoff_config.generated_decks(tmp_path)
 
 
 @pytest.mark.spice
-def test_stepped_ci_deck_reads_what_the_decks_of_one_device_a_bias_read(runner):
+def test_ci_deck_reads_what_the_bench_deck_and_the_decks_of_one_device_a_bias_read(runner):
     from swems import signoff_config
 
     models = Device("nfet_01v8", 0.65, 0.15).models(False)
-    decks = signoff_config.switching_decks(signoff_config.read_whole_cards(ROOT))
+    decks = signoff_config.generated_decks(ROOT)
     line = '.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt_mm'
-    stepped_text = decks[signoff_config.SWITCHING_CI_DECK]
-    names = [word for row in stepped_text.splitlines() if row.startswith("print ") for word in row.split()[1:]]
-    stepped = runner.run(stepped_text.replace(line, ".include models.spice"), models, names)
+    text = decks[signoff_config.CI_DECK].replace(line, ".include models.spice")
+    names = [word for row in text.splitlines() if row.startswith("print ") for word in row.split()[1:]]
+    together = runner.run(text, models, names)
     for key in ("nfet_01v8_w0p65_l0p15", "pfet_01v8_hvt_w1_l0p15"):
-        text = decks[f"signoff/decks/switching_{key}.sp"]
+        single_text = decks[f"signoff/decks/switching_{key}.sp"]
         wanted = [f"{key}_id_{name}" for name in NAMES]
-        single = runner.run(text.replace(line, ".include models.spice"), models, wanted)
-        assert [stepped[name] for name in wanted] == pytest.approx([single[name] for name in wanted], rel=1e-6)
+        single = runner.run(single_text.replace(line, ".include models.spice"), models, wanted)
+        assert [together[name] for name in wanted] == pytest.approx([single[name] for name in wanted], rel=1e-6)
+    bench_text = (ROOT / "signoff" / "decks" / f"{signoff_config.CI_KEY}.sp").read_text()
+    figures = benches.figure_names()
+    alone = runner.run(bench_text.replace(line, ".include models.spice"), models, figures)
+    assert [together[name] for name in figures] == pytest.approx([alone[name] for name in figures], rel=1e-6)
 
 
 def test_switching_rows_and_goals_of_the_ci_sample():

@@ -3,7 +3,6 @@
 import dataclasses
 import time
 
-import lmfit
 import numpy as np
 
 from swems import SwemsError
@@ -257,6 +256,8 @@ class Fitter:
         covered = None if coupling == 0.0 else names
         shares = {source: self.variance_shares(source, coupling, covered) for source in sources}
         keys = [(name, figure) for name in names for figure in FIGURES]
+        import lmfit  # about 2 s of import, so only a fit pays it
+
         parameters = lmfit.Parameters()
         for source in sources:
             parameters.add(source, value=1.0, min=0, max=1 if source == "sigma_l" else np.inf)
@@ -330,6 +331,8 @@ class Fitter:
         except CapReached:
             _, sources, errors = self.best[self.fit_benches]
             return Stage(sources, errors, self.evaluations, f"cap of {self.cap} evaluations reached, best point kept")
+        import lmfit  # about 2 s of import, so only a fit pays it
+
         parameters = lmfit.Parameters()
         parameters.add("sigma_l", value=first["sigma_l"], min=0, max=1)
         parameters.add("sigma_vgs", value=first["sigma_vgs"], min=0)

@@ -264,7 +264,8 @@ bench and matches its SHA-256.
 ## Sign-off
 
 `signoff/swems.toml` (CI) holds the committed deck of nfet_01v8 at 1/0.15, in which every bench is one copy, so one
-signoff sample is one ngspice run. signoff's own 1000-sample mismatch Monte Carlo of it is the independent reference:
+signoff sample is one ngspice run (`signoff/decks/nfet_01v8_w1_l0p15.sp`, written by `swems deck`; CI runs it inside
+`signoff/decks/ci.sp`, below). signoff's own 1000-sample mismatch Monte Carlo of it is the independent reference:
 a command bench prints the card's predictions from 4000 fresh samples, and a goal bounds each figure's SD error at
 10%, the OTA offset among them. signoff's faults can't be caught by goals, so two more command benches run the own
 check: binding rows hold every figure of 2000 stand-in samples, and the card's pair sigma, within 10% of the own
@@ -284,12 +285,16 @@ probe on the committed sets of nfet_01v8 0.42/0.15, special_nfet_01v8 0.36/0.15 
 g6d2s0 and g12d12s0, not committed), 16 and 60 nodes agreed within 2e-7 and 20,000 fresh draws within 0.16%.
 
 CI refits the switching set of pfet_01v8_hvt 1/0.15 and judges it together with the committed set of nfet_01v8
-0.65/0.15 in one deck (`signoff/decks/switching_ci.sp`), in which one kit device a geometry is stepped through the
-twenty biases by `alter`, as the own reference does. `signoff sim` of 100 samples took 51 s of CPU for that deck, 67 s
-for a probe deck of the same two geometries with one device a bias, and 46 s for a probe deck of one geometry with one
-device a bias, so most of a sample's cost comes before its first device. The release configuration holds every
-switching set in decks of one device a bias, and judges the switching law at the held-out widths against the same
-Monte Carlo. The fault `seed_reused_switching` plants the reused seed in the switching reference, which must refuse it.
+0.65/0.15 in CI's deck (`signoff/decks/ci.sp`, written by `python -m swems.signoff_config`): the bench deck of
+nfet_01v8 at 1/0.15 with one kit device a switching geometry after its own devices, which `alter` steps through the
+twenty biases after the bench's analyses, as the own reference does. Most of a signoff sample's cost comes before its
+first device: `signoff sim` of 100 samples, each deck held to one core, took 60 s of CPU for the bench deck, 51 s for
+the switching copies in a deck of their own and 74 s for `ci.sp`, whose 40 bench figures in all 100 samples were those
+of the bench deck alone within 3e-9 (probe decks of the same lines, built from the decks of 13edf10; not committed). A nominal run of `ci.sp`
+gives the same figures as the bench deck and the switching decks of one device a bias (`tests/test_switching.py`). The
+release configuration holds every switching set in decks of one device a bias, and judges the switching law at the
+held-out widths against the same Monte Carlo. The fault `seed_reused_switching` plants the reused seed in the
+switching reference, which must refuse it.
 
 `make test` refits its sample into copies of the committed cards (`make ci-fit` copies `cards/nfet_01v8.toml` and
 `cards/pfet_01v8_hvt.toml` to `build/cards/` first), so only the refitted entries are written again, and signoff's
