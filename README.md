@@ -31,16 +31,18 @@ Each time below is of one run named in its row. CPU is user plus system time of 
 
 | job | cores | wall time | CPU | run |
 |---|---|---|---|---|
-| `.ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 43 min 3 s | 4609 s | empty HOME, clean clone of 13edf10; a 4-minute test run elsewhere on the machine overlapped its tests |
-| its refit of nfet_01v8 at 1/0.15 (the same fit as `make run`) | 2 | 9 min 25 s (reference 140 s, fit 425 s) | 962 s of ngspice | the same run |
-| its switching refit of pfet_01v8_hvt at 1/0.15 | 2 | 63 s (reference 12 s, fit 51 s) | 115 s of ngspice | the same run |
-| its `signoff run signoff/swems.toml` | 2 | spec 1358 s, faults 212 s | not kept apart | the same run |
+| `.ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 40 min 31 s | 4454 s | empty HOME, clean clone of f430af1, nothing else running |
+| its refit of nfet_01v8 at 1/0.15 (the same fit as `make run`) | 2 | 8 min 32 s (reference 91 s, fit 421 s) | 963 s of ngspice | the same run |
+| its switching refit of pfet_01v8_hvt at 1/0.15 | 2 | 63 s (reference 11 s, fit 52 s) | 115 s of ngspice | the same run |
+| its `signoff run signoff/swems.toml` | 2 | spec 1321 s, faults 186 s | not kept apart | the same run |
+| `.ci/run` before CI's switching copies moved into its bench deck | 2 (`taskset -c 0,1`) | 45 min 44 s | 4994 s | empty HOME, clean clone of cd31700, nothing else running |
 | `make release` | 6, beside a CI run on the other two, with the own references and the ngspice cache of an earlier release run | 1 h 8 min | 20,200 s | the cards, decks and code of 830d673 |
 | `python -m swems.perf nfet_01v8 1/0.15` | 3, beside other jobs | not kept | 8983 s brute force against 191 s for the reference, a ratio of 47.1 | the bench and device code of c2f2759 |
 | `signoff sim` of the nfet_01v8 1/0.15 deck, 1000 samples | 8 | 2 min 4 s | 561 s | the deck of c2f2759 |
 
-CI must end within 60 minutes on two cores, so within 80 minutes of CPU. The CI run above used 76.8 of them, so
-the cells' CI sample has to come with a cut elsewhere.
+CI must end within 60 minutes on two cores, so within 80 minutes of CPU. The CI run of f430af1 used 74.2 of them,
+and two runs of nearly the same code (13edf10 and cd31700) took 76.8 and 83.2, so the cells' CI sample has to come
+with a cut elsewhere.
 
 `make run` rewrites the committed card, so `git diff cards/` after it shows what the refit changed (nothing,
 when the kit and ngspice are the ones that the card names).
