@@ -437,7 +437,7 @@ def test_ci_deck_is_the_bench_deck_with_the_stepped_copies_after_it():
 
     text = (ROOT / signoff_config.CI_DECK).read_text()
     assert text == signoff_config.generated_decks(ROOT)[signoff_config.CI_DECK]
-    bench = (ROOT / "signoff" / "decks" / f"{signoff_config.CI_KEY}.sp").read_text().splitlines()
+    bench = (ROOT / signoff_config.CI_BENCH_DECK).read_text().splitlines()
     lines = text.splitlines()
     # the bench devices come first and in their order, and the bench's analyses before the steps
     start = bench.index(".control")
@@ -457,7 +457,7 @@ def _bench_and_stepped():
     from swems import signoff_config
 
     stepped = signoff_config.ci_switching_deck(signoff_config.read_whole_cards(ROOT))
-    return (ROOT / "signoff" / "decks" / f"{signoff_config.CI_KEY}.sp").read_text(), stepped
+    return (ROOT / signoff_config.CI_BENCH_DECK).read_text(), stepped
 
 
 @pytest.mark.parametrize("which, change", [
@@ -500,7 +500,7 @@ def test_ci_deck_reads_what_the_bench_deck_and_the_decks_of_one_device_a_bias_re
         wanted = [f"{key}_id_{name}" for name in NAMES]
         single = runner.run(single_text.replace(line, ".include models.spice"), models, wanted)
         assert [together[name] for name in wanted] == pytest.approx([single[name] for name in wanted], rel=1e-6)
-    bench_text = (ROOT / "signoff" / "decks" / f"{signoff_config.CI_KEY}.sp").read_text()
+    bench_text = (ROOT / signoff_config.CI_BENCH_DECK).read_text()
     figures = benches.figure_names()
     alone = runner.run(bench_text.replace(line, ".include models.spice"), models, figures)
     assert [together[name] for name in figures] == pytest.approx([alone[name] for name in figures], rel=1e-6)
