@@ -11,7 +11,7 @@ export SWEMS_JOBS := $(JOBS)
 CARD := cards/nfet_01v8.toml
 PFET_CARD := cards/pfet_01v8_hvt.toml
 
-.PHONY: install run test ci-fit signoff release clean
+.PHONY: install run test ci-fit ci-cells signoff release clean
 
 install: $(VENV)/installed
 
@@ -36,18 +36,28 @@ ci-fit: install
 	$(PYTHON) -m swems reference nfet_g5v0d10v5 0.42/0.5 --benches cs_open,cs_10k,par4,ota5 \
 		--reference build/reference/nfet_g5v0d10v5_w0p42_l0p5_ci.csv
 
+# CI's fixed sample of cell arcs (signoff_config.CI_CELL_ARCS), on the switching sets of the cards that ci-fit wrote
+CI_CELL := sky130_fd_sc_hd__nor3_2
+CI_CELL_ARCS := A_Y
+ci-cells: install
+	$(PYTHON) -m swems cell $(CI_CELL) --arcs $(CI_CELL_ARCS) --cards build/cards
+
 signoff: install
 	signoff run signoff/swems.toml
 
 # every flavour, geometry and bench of the committed cards, before a release, after the own references that its own
 # checks read
+# every cell of signoff_config.CELLS, each with all of its arcs
+CELLS := sky130_fd_sc_hd__nor3_2
 release: install
 	$(PYTHON) -m swems.signoff_config --references
+	for cell in $(CELLS); do $(PYTHON) -m swems cell $$cell || exit 1; done
 	signoff run signoff/release.toml
 
 test: install
 	$(PYTHON) -m pytest -q
 	$(MAKE) ci-fit
+	$(MAKE) ci-cells
 	$(MAKE) signoff
 
 clean:

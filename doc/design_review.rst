@@ -84,7 +84,8 @@ covers it now. Findings whose part is not built yet name the step that will cove
      - The cell validation Monte Carlo had no budget (12,600 runs for signoff and as many for playback).
      - high
      - Playback at one point an arc, and a fixed CI sample of arcs.
-     - Comes with the cells (pending ``review:B2``).
+     - CI runs nor3_2 A to Y, whose tables and 200-sample validation fit its CPU (``reports/cells.md``). Playback
+       and the later cells are pending ``review:B2``.
    * - B3
      - The 200-sample SD's own 9.8% band left about 5% of the 15% cell gate for the device fit.
      - high
@@ -234,7 +235,8 @@ its cell-level part. Findings whose part is not built yet stand on ``signoff/pen
        VGS = VDS = 1.8 V among them (g12d12s0), and accepted only where each bias is within 3.5% of its own
        1000-sample reference. It has no sigma_id. The cells read the switching set alone (findings F-R6 to F-R9).
      - The ten switching fits in ``reports/devices.md``, ``tests/test_switching.py``, and the switching rows of
-       ``signoff/swems.toml`` and ``signoff/release.toml``.
+       ``signoff/swems.toml`` and ``signoff/release.toml``. nor3_2 Y fall, which rests on X7 and X8 near VGS = 1.8 V,
+       is validated at three points an arc in ``reports/cells.md``.
    * - C-R2
      - With several geometries in ``cards/nfet_01v8.toml``, CI's refit of one geometry wrote a one-table file,
        so ``[[rebuilt]]`` failed on every landing and the cell rows found no entry for the other geometries.
@@ -355,9 +357,11 @@ worked cases through these.
        entries, so a one-sigma gate step would move no drain share and the on-current sigma would fall to 72 to 88% of
        the card's.
      - medium
-     - The cell netlist places a drain source wherever sigma_id or ``id_per_vgs`` is nonzero, and the gate step moves
-       its coupled share. Comes with nor3_2.
-     - Pending ``review:E-R2``.
+     - The cells take the switching set, whose drain share follows the gate draw as a function of the device's bias
+       (finding F-R7). The cell netlist places each stepped transistor's gate source and drain share together, and
+       one draw moves both.
+     - ``tests/test_cell_propagate.py``: the stepped transistor alone carries the share, and a -10 mV draw of a
+       pfet_01v8_hvt moves nor3_2 A to Y rise as +10 mV of the kit's ``delvto`` does, within 5%.
    * - E-R3
      - The scaling law had no rule for the coupling, which differs by a factor of two across the law's widths.
      - medium
@@ -382,8 +386,9 @@ worked cases through these.
      - With sigma_l at zero, the cell propagation's plus and minus one-sigma decks are equal and the sensitivity is
        0/0.
      - low
-     - Cell propagation must skip a source of zero sigma. Comes with nor3_2.
-     - Pending ``review:E-R6``.
+     - Cell propagation skips a source of zero sigma and gives it no sensitivity. The switching sets have no
+       sigma_l, so it does not arise in nor3_2.
+     - ``tests/test_cell_propagate.py``: a zero-sigma source gets no copies and a zero sensitivity.
 
 Review of the four further flavours
 -----------------------------------

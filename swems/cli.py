@@ -427,6 +427,86 @@ def command_switch_predict(args):
         print(f"id_{name}_mean = {mean:.8g}")
 
 
+def _cell_arcs(args):
+    from swems.cell import description
+
+    cell = description.load(description.cell_path(args.cell, args.cells))
+    arcs = [cell.arc(name) for name in args.arcs.split(",")] if args.arcs else list(cell.arcs)
+    return cell, arcs
+
+
+def command_cell(args):
+    from swems.cell import netlist as cell_netlist, propagate, truth
+
+    cell, arcs = _cell_arcs(args)
+    runner = _runner(args)
+    setup = propagate.setup(cell, args.cards, args.kit)
+    cell_netlist.check_grid(cell, cell_netlist.kit_range(cell.name, kit=args.kit))
+    truth.check(runner, cell, setup.netlist, setup.models, setup.vdd, setup.temp)
+    print(f"{cell.name}: the transistor netlist gives the function at all {2 ** len(cell.inputs)} input vectors",
+          file=sys.stderr)
+    window = propagate.window(runner, setup, cell.arcs)
+    for arc in arcs:
+        cpu, decks, started = runner.cpu_seconds, runner.runs, time.time()
+        points = propagate.run_arc(runner, setup, arc, window)
+        data = propagate.record(setup, arc, points, window, f"swems cell {cell.name} --cards {args.cards}",
+                                ngspice_version(), runner.cpu_seconds - cpu, runner.runs - decks)
+        data["wall_seconds"] = time.time() - started
+        path = propagate.record_path(args.build, cell.name, arc.name)
+        propagate.save(path, data)
+        for table in propagate.TABLES:
+            sigma = np.array(data["tables"][table]["sigma"]) * 1e12
+            print(f"{arc.name} {table} sigma {sigma.min():.4g} to {sigma.max():.4g} ps")
+        print(f"{arc.name}: {data['decks']} decks of {data['runs_per_point']} copies, {data['cpu_seconds']:.0f} s of "
+              f"CPU, written to {path}", file=sys.stderr)
+
+
+def command_cell_cost(args):
+    import tempfile
+
+    from swems.cell import brute, propagate
+
+    cell, arcs = _cell_arcs(args)
+    setup = propagate.setup(cell, args.cards, args.kit)
+    for arc in arcs:
+        # a build folder of its own, so neither side takes a run from the cache
+        Path(args.build).mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryDirectory(prefix="swems-cost-", dir=args.build) as folder:
+            runner = Runner(folder, workers=args.jobs or _jobs_of_environment(), progress=not args.quiet)
+            window = propagate.window(runner, setup, cell.arcs)
+            cpu, decks, started = runner.cpu_seconds, runner.runs, time.time()
+            propagate.run_arc(runner, setup, arc, window)
+            sensitivity = {"cpu_seconds": runner.cpu_seconds - cpu, "decks": runner.runs - decks,
+                           "copies": (runner.runs - decks) * (1 + 2 * len(setup.netlist.transistors)),
+                           "wall_seconds": time.time() - started}
+            grid, cpu, decks, wall = brute.run(runner, setup, arc, window, args.samples, args.seed)
+            runner.close()
+        points = len(cell.slews) * len(cell.loads)
+        data = {"cell": cell.name, "arc": arc.name, "workers": runner.workers, "sensitivity": sensitivity,
+                "brute_force": {"cpu_seconds": cpu, "decks": decks, "copies": decks * 2 * points, "wall_seconds": wall,
+                                "samples": args.samples, "base_seed": args.seed,
+                                "sd_s": {f"{i},{j}": tables for (i, j), tables in sorted(grid.items())}},
+                "cpu_ratio": cpu / sensitivity["cpu_seconds"],
+                "run": f"swems cell-cost {cell.name} --arcs {arc.name} --samples {args.samples}"}
+        path = propagate.record_path(args.build, cell.name, f"{arc.name}_cost")
+        propagate.save(path, data)
+        print(f"{arc.name}: sensitivities {sensitivity['cpu_seconds']:.0f} s of CPU in {sensitivity['decks']} decks, "
+              f"brute force {cpu:.0f} s in {decks} decks, ratio {data['cpu_ratio']:.2f}; written to {path}")
+
+
+def command_cell_sigma(args):
+    from swems.cell import propagate, validation
+
+    cell, arcs = _cell_arcs(args)
+    records = {}
+    for arc in arcs:
+        records[arc.name] = propagate.load_record(propagate.record_path(args.build, cell.name, arc.name))
+        _same_corner(records[arc.name])
+    for figure, (sigma, nominal) in validation.predictions(cell, arcs, records).items():
+        print(f"{figure}_sd = {sigma:.6g}")
+        print(f"{figure}_nominal = {nominal:.6g}")
+
+
 def _count(text):
     if not re.fullmatch(r"\s*\+?\d+\s*", text) or int(text) < 1:
         raise argparse.ArgumentTypeError(f"want a whole number above 0, not {text!r}")
@@ -546,6 +626,28 @@ def build_parser():
 
     steps.add_parser("report", help="reports/devices.md and the error histograms, from the cards and run records "
                                     "(swems report --help)", add_help=False)
+
+    for name, function, text in (
+            ("cell", command_cell, "the function check, signed sensitivities and sigma tables of a cell's arcs on "
+                                   "its grid, into BUILD/cells"),
+            ("cell-sigma", command_cell_sigma, "the sigma of every validation point, interpolated from BUILD/cells"),
+            ("cell-cost", command_cell_cost, "CPU time of the sensitivities of an arc against the kit's mismatch Monte "
+                                             "Carlo of the same grid points, both run afresh")):
+        sub = steps.add_parser(name, help=text, description=text, parents=[common])
+        sub.add_argument("cell", help="cell name, such as sky130_fd_sc_hd__nor3_2 or nor3_2")
+        sub.add_argument("--arcs", metavar="NAMES", help="comma-separated arcs, such as A_Y (default every arc)")
+        sub.add_argument("--cells", metavar="PATH", default="cells", help="folder of cell descriptions (default cells)")
+        sub.set_defaults(function=function)
+        if name in ("cell", "cell-cost"):
+            sub.add_argument("--cards", metavar="PATH", default="cards",
+                             help="folder of the cards whose switching sets the transistors take (default cards)")
+        if name == "cell-cost":
+            from swems.cell import brute
+
+            sub.add_argument("--samples", type=_count, default=brute.SAMPLES,
+                             help=f"samples of the Monte Carlo (default {brute.SAMPLES})")
+            sub.add_argument("--seed", type=int, default=brute.BASE_SEED,
+                             help=f"seed of the first sample; sample k takes seed plus k (default {brute.BASE_SEED})")
 
     sub = step("deck", command_deck, "the committed signoff deck of one flavour and geometry")
     sub.add_argument("--out", metavar="PATH", required=True, help="deck file to write (required)")

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -100,6 +101,9 @@ def test_every_figure_of_every_entry_has_its_goal(name):
               for flavour, size, item in signoff_config.RELEASE_MISSES}
     for key, entry in chosen:
         for bench in entry["benches"].split(","):
+            if name == "swems.toml" and bench not in signoff_config.CI_SAMPLE_BENCHES:
+                assert not [goal for goal in goals if goal.startswith(f"{key}.{bench}_")]
+                continue
             if (key, bench) in missed:
                 assert not [goal for goal in goals if goal.startswith(f"{key}.{bench}_")]
                 continue
@@ -201,10 +205,14 @@ def test_release_holds_every_geometry():
 
 
 @pytest.mark.parametrize("deck", sorted(path for path in (ROOT / "signoff" / "decks").glob("*.sp")
-                                         if not path.name.startswith("switching_")), ids=lambda path: path.stem)
+                                         if not path.name.startswith(("switching_", "cell_"))), ids=lambda path: path.stem)
 def test_deck_prints_every_figure(deck):
     printed = {word for line in deck.read_text().splitlines() if line.startswith("print ") for word in line.split()[1:]}
-    names = SECOND_BENCHES if deck.stem.endswith("_ci") else None
+    names = None
+    if deck.stem.endswith("_ci"):
+        names = signoff_config.CI_SAMPLE_BENCHES if deck.stem.startswith(CI_KEY) else SECOND_BENCHES
+    elif deck.stem == "ci":
+        names = signoff_config.CI_SAMPLE_BENCHES
     assert set(benches.figure_names(names)) <= printed
 
 
@@ -215,6 +223,11 @@ def test_ci_deck_is_generated(tmp_path):
                            "nfet_01v8", "1/0.15", "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stderr
     assert out.read_text() == (ROOT / "signoff" / "decks" / f"{CI_KEY}.sp").read_text()
+    done = subprocess.run([sys.executable, "-m", "swems", "--build", str(tmp_path / "build"), "-j", "2", "--quiet", "deck",
+                           "nfet_01v8", "1/0.15", "--benches", ",".join(signoff_config.CI_SAMPLE_BENCHES), "--out",
+                           str(out)], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    assert out.read_text() == (ROOT / signoff_config.CI_BENCH_DECK).read_text()
 
 
 # pending rows
@@ -259,6 +272,7 @@ def _root(tmp_path, cards, second=True, switched=True):
     if second:
         cards = {"nfet_g5v0d10v5": {"w0p42_l0p5": _entry(0.42, 0.5, SECOND_BENCHES)}, **cards}
     (tmp_path / "cards").mkdir()
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
     for flavour, entries in cards.items():
         (tmp_path / "cards" / f"{flavour}.toml").write_text(card.render(flavour, "sky130A", entries))
     if switched:
@@ -276,11 +290,13 @@ def test_left_out_bench_gets_a_row_and_no_goal(tmp_path):
     assert rows["fit:nfet_01v8:w1_l0p15:cs_1meg"] == "left out of the card: cs_1meg_av +4.40%"
     assert rows["fit:nfet_01v8:w0p42_l0p15"] == "not fitted yet"
     assert "fit:nfet_01v8:w1_l0p15" not in rows and "fit:pfet_01v8_hvt:w1_l0p15" not in rows
-    text = signoff_config.render(root)
+    text = signoff_config.render_release(root)
     config = tomllib.loads(text)
-    assert "cs_1meg" not in text
+    assert f"{CI_KEY}.cs_1meg" not in text and f"{CI_KEY}.cs_open" in text
     assert f"{CI_KEY}.sf_av.sd_error_pct" in _goals(config)
     assert "--benches sf " in _benches(config)[f"{CI_KEY}_own_rest"]["command"]
+    # CI keeps its sample of benches
+    assert f"{CI_KEY}.sf_av.sd_error_pct" not in _goals(tomllib.loads(signoff_config.render(root)))
 
 
 def test_unfitted_geometry_gets_its_monte_carlo_alone(tmp_path):
@@ -318,7 +334,7 @@ def test_ota_waits_for_its_mirror(tmp_path):
 
 def test_own_check_without_its_benches_keeps_one(tmp_path):
     root = _root(tmp_path, {"nfet_01v8": {"w1_l0p15": _entry(1.0, 0.15, ["sf", "cg"])}})
-    config = _benches(tomllib.loads(signoff_config.render(root)))
+    config = _benches(tomllib.loads(signoff_config.render_release(root)))
     assert "--benches sf " in config[f"{CI_KEY}_own"]["command"]
     assert "--benches cg " in config[f"{CI_KEY}_own_rest"]["command"]
 
@@ -389,3 +405,20 @@ def test_reference_commands_name_only_missing_references(tmp_path):
 def test_configuration_step_refuses_an_unknown_option(capsys):
     assert signoff_config.main(["--nokit"]) == 2
     assert "usage: python -m swems.signoff_config [--references]" in capsys.readouterr().err
+
+
+# cells
+
+def test_makefile_builds_the_cells_that_the_configurations_judge():
+    text = (ROOT / "Makefile").read_text()
+    values = dict(re.findall(r"(?m)^(CI_CELL|CI_CELL_ARCS|CELLS) := (.*)$", text))
+    assert values["CELLS"].split() == list(signoff_config.CELLS)
+    assert {values["CI_CELL"]: tuple(values["CI_CELL_ARCS"].split(","))} == signoff_config.CI_CELL_ARCS
+
+
+@pytest.mark.spice
+def test_committed_cell_decks_are_generated(tmp_path):
+    decks = signoff_config.cell_decks(ROOT, build=tmp_path / "build")
+    assert decks
+    for path, text in decks.items():
+        assert (ROOT / path).read_text() == text

@@ -480,8 +480,8 @@ def test_ci_deck_needs_the_bench_deck(tmp_path):
     from swems import signoff_config
 
     shutil.copytree(ROOT / "cards", tmp_path / "cards")
-    with pytest.raises(SwemsError, match="no bench deck at .*nfet_01v8_w1_l0p15.sp; write it with swems deck nfet_01v8 "
-                                         "1/0.15"):
+    with pytest.raises(SwemsError, match="no bench deck at .*nfet_01v8_w1_l0p15_ci.sp; write it with swems deck "
+                                         "nfet_01v8 1/0.15 --benches cs_open,cs_10k,ota5"):
         signoff_config.generated_decks(tmp_path)
 
 
@@ -501,7 +501,7 @@ def test_ci_deck_reads_what_the_bench_deck_and_the_decks_of_one_device_a_bias_re
         single = runner.run(single_text.replace(line, ".include models.spice"), models, wanted)
         assert [together[name] for name in wanted] == pytest.approx([single[name] for name in wanted], rel=1e-6)
     bench_text = (ROOT / signoff_config.CI_BENCH_DECK).read_text()
-    figures = benches.figure_names()
+    figures = benches.figure_names(signoff_config.CI_SAMPLE_BENCHES)
     alone = runner.run(bench_text.replace(line, ".include models.spice"), models, figures)
     assert [together[name] for name in figures] == pytest.approx([alone[name] for name in figures], rel=1e-6)
 
@@ -526,6 +526,7 @@ def test_pending_lists_a_switching_miss(tmp_path):
     (tmp_path / "cards").mkdir()
     for path in (ROOT / "cards").glob("*.toml"):
         (tmp_path / "cards" / path.name).write_text(path.read_text())
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
     card.write_switching(tmp_path / "cards" / "pfet_01v8_hvt.toml", "pfet_01v8_hvt", "sky130A", "w0p42_l0p15",
                          miss="switching set missed the 3.5% acceptance at 1 of 20 biases: g9d9s0 -4.00%")
     rows = dict(signoff_config.pending_rows(tmp_path))

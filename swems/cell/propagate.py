@@ -1,0 +1,278 @@
+"""First-order propagation of the switching sets through a cell: a nominal copy and one copy per transistor at plus
+and minus one sigma of its draw, every copy of a grid point in one deck, so all of them share the solver's time
+points."""
+
+import dataclasses
+import hashlib
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+from swems import files
+from swems.cell import netlist as cell_netlist, timing
+from swems.cell.description import CellError
+from swems.kit import library
+from swems.mismatch import card, device as device_module
+
+SCHEMA = 1
+# the half window is the slowest point's ramp, delay and this many output transitions
+SETTLE_TRANSITIONS = 4
+# window of the first run, which finds the slowest point's delays
+PROBE_HALF = 60e-9
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@dataclasses.dataclass
+class Setup:
+    """What every deck of a cell shares."""
+
+    cell: object
+    netlist: object
+    sets: dict
+    models: str
+    vdd: float
+    temp: float
+    kit: str = "sky130A"
+
+
+def switching_sets(netlist, cards="cards"):
+    """{transistor name: switching entry} of a cell, each from cards/FLAVOUR.toml."""
+    read, found, missing = {}, {}, []
+    for transistor in netlist.transistors:
+        flavour = transistor.flavour
+        if flavour not in read:
+            path = Path(cards) / f"{flavour}.toml"
+            if not path.is_file():
+                raise CellError(f"{netlist.name}: transistor {transistor.label} has no card, because {path} does not exist")
+            read[flavour] = card.read(path)
+        try:
+            found[transistor.name] = card.switching_set(read[flavour], transistor.w, transistor.l)[1]
+        except card.CardError as error:
+            missing.append(f"{transistor.label}: {error}")
+    if missing:
+        raise CellError(f"{netlist.name}: {len(missing)} transistors have no switching set: " + "; ".join(missing))
+    supplies = {entry["vdd"] for entry in found.values()}
+    temps = {entry["temp"] for entry in found.values()}
+    if len(supplies) != 1 or len(temps) != 1:
+        raise CellError(f"{netlist.name}: the switching sets were fitted at supplies {sorted(supplies)} and "
+                        f"temperatures {sorted(temps)}; a cell takes one of each")
+    return found
+
+
+def setup(cell, cards="cards", kit="sky130A", netlist_path=None):
+    netlist = cell_netlist.read(cell.name, netlist_path, kit)
+    sets = switching_sets(netlist, cards)
+    entry = next(iter(sets.values()))
+    path = library.library_path(kit)
+    nominal = library.mismatch_pair(path, "tt")[1]
+    models = device_module._models(path, nominal.name, tuple(netlist.flavours))
+    return Setup(cell, netlist, sets, models, entry["vdd"], entry["temp"], kit)
+
+
+def _subcircuit_name(setup, tag):
+    return f"{setup.cell.name}_{tag}"
+
+
+def run_copies(runner, setup, copies, window, label, gates=None, plain=False):
+    """{tag: {table: seconds}} of copies; gates {tag: {transistor: volts}}; plain runs the kit's own subcircuit."""
+    gates = gates or {}
+    texts = []
+    for copy in copies:
+        copy.subcircuit = _subcircuit_name(setup, copy.tag)
+        if plain:
+            texts.append(cell_netlist.subcircuit(setup.netlist, copy.subcircuit))
+        else:
+            texts.append(cell_netlist.subcircuit(setup.netlist, copy.subcircuit, setup.sets, gates.get(copy.tag)))
+    deck, starts = timing.render(setup.cell, setup.netlist, copies, texts, window, title=f"swems cell {label}",
+                                 models_line=".include models.spice", vdd=setup.vdd, temp=setup.temp)
+    values = runner.run(deck, setup.models, timing.wanted(copies))
+    try:
+        return timing.read(copies, values, starts, setup.vdd)
+    except CellError as error:
+        kept = _keep(runner, deck, setup.models)
+        raise CellError(f"{label}: {error}; deck kept in {kept}") from None
+
+
+def _keep(runner, deck, models):
+    key = hashlib.sha256((deck + models).encode()).hexdigest()[:16]
+    kept = Path(runner.build) / "failed" / key
+    kept.mkdir(parents=True, exist_ok=True)
+    (kept / "deck.sp").write_text(deck)
+    (kept / "models.spice").write_text(models)
+    return kept
+
+
+def window(runner, setup, arcs):
+    """The half window of every deck of the cell, from the nominal run of each arc at its slowest point: the largest
+    slew's ramp, then the slowest delay and SETTLE_TRANSITIONS of its output transitions."""
+    cell = setup.cell
+    slew, load = cell.slews[-1] * 1e-9, cell.loads[-1] * 1e-12
+    probe = timing.Window(timing.ramp(slew) + PROBE_HALF)
+    copies = [timing.Copy(f"w{number}{edge[0]}", arc, slew, load, (edge,), "") for number, arc in enumerate(arcs)
+              for edge in timing.EDGES]
+    found = run_copies(runner, setup, copies, probe, f"{cell.name} window")
+    longest = max(figures[delay] + SETTLE_TRANSITIONS * figures[transition]
+                  for figures in found.values() for delay, transition in timing.TABLES.values() if delay in figures)
+    half = timing.ramp(slew) + longest
+    return timing.Window(math.ceil(half / 1e-11) * 1e-11)
+
+
+def point_copies(setup, arc, slew, load, edge, steps=(1.0,), only=None):
+    """Copies of one grid point and output edge: c0 nominal, and for each transistor and step k, p.. at +k sigma and
+    m.. at -k sigma; returns (copies, gates). Each copy starts from the operating point, as signoff's own runs do,
+    because the internal nodes of a pfet stack are still settling a window after an earlier edge (the rise of
+    nor3_2 A to Y came 1.3% faster there)."""
+    copies = [timing.Copy("c0", arc, slew, load, (edge,), "")]
+    gates = {"c0": {}}
+    for index, transistor in enumerate(setup.netlist.transistors):
+        sigma = cell_netlist.sigma_volts(setup.sets[transistor.name])
+        # a source of zero sigma has no step to take
+        if sigma == 0 or (only is not None and transistor.name not in only):
+            continue
+        for step in steps:
+            for sign, letter in ((1, "p"), (-1, "m")):
+                tag = f"{letter}{index}" + (f"s{step:g}".replace(".", "p") if step != 1 else "")
+                copies.append(timing.Copy(tag, arc, slew, load, (edge,), ""))
+                gates[tag] = {transistor.name: sign * step * sigma}
+    return copies, gates
+
+
+def sensitivities(found, setup):
+    """{table: (nominal, {transistor: (slope in s per V, second difference in s)})} from the copies of one point. A
+    transistor whose sigma is zero has no step, so its sensitivity is zero."""
+    result = {}
+    nominal = found["c0"]
+    for table in nominal:
+        per = {}
+        for index, transistor in enumerate(setup.netlist.transistors):
+            sigma = cell_netlist.sigma_volts(setup.sets[transistor.name])
+            if sigma == 0:
+                per[transistor.name] = (0.0, 0.0)
+                continue
+            plus, minus = found[f"p{index}"][table], found[f"m{index}"][table]
+            per[transistor.name] = ((plus - minus) / (2 * sigma), plus + minus - 2 * nominal[table])
+        result[table] = (nominal[table], per)
+    return result
+
+
+def sigma_of(per, sets):
+    """Root-sum-square of every transistor's change at one sigma."""
+    return math.sqrt(sum((slope * cell_netlist.sigma_volts(sets[name])) ** 2 for name, (slope, _) in per.items()))
+
+
+def run_arc(runner, setup, arc, window_, progress_label=None):
+    """Sensitivities of one arc at every grid point: {(slew index, load index): sensitivities}."""
+    cell = setup.cell
+    jobs, keys = [], []
+    for i, slew in enumerate(cell.slews):
+        for j, load in enumerate(cell.loads):
+            for edge in timing.EDGES:
+                jobs.append(point_copies(setup, arc, slew * 1e-9, load * 1e-12, edge))
+                keys.append((i, j, edge))
+    results = [None] * len(jobs)
+
+    import concurrent.futures
+
+    pool = concurrent.futures.ThreadPoolExecutor(runner.workers)
+    try:
+        futures = {pool.submit(run_copies, runner, setup, copies, window_,
+                               f"{cell.name} {arc.name} output {key[2]} at slew {cell.slews[key[0]]:g} ns and load "
+                               f"{cell.loads[key[1]]:g} pF", gates): number
+                   for number, ((copies, gates), key) in enumerate(zip(jobs, keys))}
+        progress = None
+        if runner.progress:
+            from swems.spice.runner import Progress
+
+            progress = Progress(progress_label or f"{cell.name} {arc.name}", len(jobs))
+        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+            results[futures[future]] = future.result()
+            if progress:
+                progress.show(done)
+        if progress:
+            progress.close()
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    points = {}
+    for (i, j, edge), found in zip(keys, results):
+        points.setdefault((i, j), {}).update(sensitivities(found, setup))
+    return points
+
+
+def record(setup, arc, points, window_, run, ngspice, cpu_seconds, decks):
+    """The JSON record of one arc: grid, nominal values, signed sensitivities and the sigma tables."""
+    cell = setup.cell
+    names = [transistor.name for transistor in setup.netlist.transistors]
+    sigmas = {name: cell_netlist.sigma_volts(setup.sets[name]) for name in names}
+    tables = {}
+    for table in TABLES:
+        nominal = [[points[(i, j)][table][0] for j in range(len(cell.loads))] for i in range(len(cell.slews))]
+        slopes = {name: [[points[(i, j)][table][1][name][0] for j in range(len(cell.loads))]
+                         for i in range(len(cell.slews))] for name in names}
+        second = {name: [[points[(i, j)][table][1][name][1] for j in range(len(cell.loads))]
+                         for i in range(len(cell.slews))] for name in names}
+        sigma = [[sigma_of(points[(i, j)][table][1], setup.sets) for j in range(len(cell.loads))]
+                 for i in range(len(cell.slews))]
+        mean_shift = [[sum(second[name][i][j] for name in names) / 2 for j in range(len(cell.loads))]
+                      for i in range(len(cell.slews))]
+        tables[table] = {"nominal": nominal, "sigma": sigma, "mean_shift": mean_shift, "slope_s_per_v": slopes,
+                         "second_difference_s": second}
+    return {"schema": SCHEMA, "cell": cell.name, "arc": dataclasses.asdict(arc), "run": run, "ngspice": ngspice,
+            "vdd": setup.vdd, "temp": setup.temp, "index_1_ns": cell.slews, "index_2_pf": cell.loads,
+            "half_window_s": window_.half,
+            "transistors": [{"name": t.name, "flavour": t.flavour, "w": t.w, "l": t.l, "sigma_v": sigmas[t.name],
+                             "drain": t.drain, "gate": t.gate, "source": t.source} for t in setup.netlist.transistors],
+            "runs_per_point": 1 + 2 * len(names), "decks": decks, "cpu_seconds": cpu_seconds, "tables": tables}
+
+
+def record_path(build, cell_name, arc_name):
+    return Path(build) / "cells" / cell_name / f"{arc_name}.json"
+
+
+def save(path, data):
+    files.write_atomic(path, json.dumps(data, indent=1) + "\n")
+
+
+def load_record(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CellError(f"no sensitivity record at {path}; run swems cell first")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CellError(f"{path} is not a readable sensitivity record: {error}") from None
+    if not isinstance(data, dict) or data.get("schema") != SCHEMA:
+        raise CellError(f"{path} is not a sensitivity record of schema {SCHEMA}")
+    for key in ("cell", "arc", "index_1_ns", "index_2_pf", "tables", "transistors", "run", "ngspice",
+                "runs_per_point"):
+        if key not in data:
+            raise CellError(f"{path} lacks {key}")
+    transistors = data["transistors"]
+    if not isinstance(transistors, list) or not transistors or not all(
+            isinstance(entry, dict) and isinstance(entry.get("name"), str)
+            and isinstance(entry.get("sigma_v"), (int, float)) for entry in transistors):
+        raise CellError(f"{path}: transistors is not a list of names with their sigma_v")
+    for table in TABLES:
+        if table not in data["tables"]:
+            raise CellError(f"{path} lacks the {table} table")
+        for part in ("nominal", "sigma"):
+            shape = (len(data["index_1_ns"]), len(data["index_2_pf"]))
+            try:
+                numbers = np.asarray(data["tables"][table][part], dtype=float)
+            except (TypeError, ValueError):
+                raise CellError(f"{path}: {table} {part} is not a table of numbers") from None
+            if numbers.shape != shape or not np.all(np.isfinite(numbers)):
+                raise CellError(f"{path}: {table} {part} is not a {shape[0]} by {shape[1]} table of finite numbers")
+        slopes = data["tables"][table].get("slope_s_per_v")
+        names = [entry["name"] for entry in transistors]
+        if not isinstance(slopes, dict) or sorted(slopes) != sorted(names):
+            raise CellError(f"{path}: {table} has no slope table of each transistor")
+        for name in names:
+            try:
+                numbers = np.asarray(slopes[name], dtype=float)
+            except (TypeError, ValueError):
+                raise CellError(f"{path}: {table} slopes of {name} are not a table of numbers") from None
+            if numbers.shape != shape or not np.all(np.isfinite(numbers)):
+                raise CellError(f"{path}: {table} slopes of {name} are not a {shape[0]} by {shape[1]} table")
+    return data

@@ -8,7 +8,9 @@ on every bench of that paper: nfet_01v8 and pfet_01v8_hvt at every geometry that
 nfet_01v8_lvt, pfet_01v8 and nfet_g5v0d10v5 at four geometries each, and special_nfet_01v8, which dfxtp_1 uses, at
 0.36/0.15. Every geometry that a cell uses also has a switching set, the sources that the cells will read: a gate
 source at the kit's own threshold sigma and a drain share that follows the device's bias, fitted to the kit's
-drain-current spread where a cell transistor switches. Cells, their arcs and the Liberty come later.
+drain-current spread where a cell transistor switches. The first cell, sky130_fd_sc_hd__nor3_2, takes those sets
+through first-order sensitivity to sigma tables of delay and output slew on a 5 by 5 slew-load grid, judged by
+signoff's 200-sample Monte Carlo of the kit's netlist. The other cells, playback and the Liberty come later.
 `signoff/pending` lists every part of the requirements that is not built yet, every geometry whose fit missed, and
 every bench that a card entry leaves out, with its error.
 
@@ -18,14 +20,14 @@ On a fresh machine with ngspice, the sky130A kit under `$PDK_ROOT`, Python 3.11 
 command:
 
     make run     # installs, fits nfet_01v8 at 1/0.15 and rewrites its entry in the committed cards/nfet_01v8.toml
-    make test    # installs, runs the tests, refits the CI sample into build/, runs the own reference of the second CI geometry and runs signoff on all of it
+    make test    # installs, runs the tests, refits the CI sample into build/, runs the own reference of the second CI geometry, builds the CI arc of nor3_2 and runs signoff on all of it
 
 Both install the Debian packages they use (`.ci/install-packages`) and a virtual environment in `.venv` with
 numpy, scipy, lmfit, pandas, jinja2, matplotlib and pytest. `.ci/run` prints `signoff/pending`, refuses an accuracy gate on
 it, and calls `make test`. Both take a count of ngspice runs at once, such as `make run JOBS=2`, and use every core
 without it. Make exports the count as `SWEMS_JOBS`, which swems takes as the default of its `-j`. `make release`
-runs the own references that are missing under `build/reference/` and then `signoff/release.toml`, which holds every
-flavour, geometry and bench.
+runs the own references that are missing under `build/reference/`, builds every arc of every cell, and then runs
+`signoff/release.toml`, which holds every flavour, geometry, bench, cell and arc.
 
 Each time below is of one run named in its row. CPU is user plus system time of the whole job.
 
@@ -234,6 +236,10 @@ the bench set only.
 | `python -m swems.signoff_config` | writes the switching decks, `signoff/swems.toml`, `signoff/release.toml` and the card rows of `signoff/pending` |
 | `python -m swems.signoff_config --references` | runs the own reference of every card entry that `build/reference/` lacks |
 | `python -m swems.perf FLAVOUR W/L` | CPU of the reference against the same samples run one deck a sample on the full library |
+| `swems cell CELL [--arcs NAMES] [--cards PATH]` | the DC truth table, then the signed sensitivities and sigma tables of the cell's arcs on its grid, into `build/cells/CELL/ARC.json` |
+| `swems cell-sigma CELL [--arcs NAMES]` | the sigma and nominal value of every validation point, read from those tables by bilinear interpolation |
+| `swems cell-cost CELL [--arcs NAMES] [--samples N]` | the sensitivities of an arc and the kit's own Monte Carlo of the same grid points, both afresh, with their CPU |
+| `python -m swems.cell.report CELL --signoff PATH --run TEXT` | `reports/cells.md` from the records and a signoff report of the cell's validation rows |
 
 `swems --help` and `swems STEP --help` list every option with its default. The options `--build`, `-j`, `--kit`
 and `--quiet` go before or after the step. predict and check read the OTA mirror's entry from
@@ -259,6 +265,8 @@ reads, changes and writes back are held under a lock file beside them.
 | `build/runs/FLAVOUR_GEOMETRY.json` | run times and fit details, a table a step and reference seed |
 | `cards/FLAVOUR.toml` | the fitted card |
 | `build/report/FLAVOUR_sd_error.png` | histogram of the SD errors of a flavour, not committed |
+| `build/cells/CELL/ARC.json` | one arc's grid, nominal values, signed sensitivities a transistor, second differences and sigma tables |
+| `build/cells/CELL/ARC_cost.json` | the CPU and deck counts of one arc's sensitivities against the kit's Monte Carlo of its grid |
 
 A reference file is refused, with its path, unless it holds exactly the samples that its run record names for every
 bench and matches its SHA-256.
@@ -266,8 +274,8 @@ bench and matches its SHA-256.
 ## Sign-off
 
 `signoff/swems.toml` (CI) holds the committed deck of nfet_01v8 at 1/0.15, in which every bench is one copy, so one
-signoff sample is one ngspice run (`signoff/decks/nfet_01v8_w1_l0p15.sp`, written by `swems deck`; CI runs it inside
-`signoff/decks/ci.sp`, below). signoff's own 1000-sample mismatch Monte Carlo of it is the independent reference:
+signoff sample is one ngspice run (`signoff/decks/nfet_01v8_w1_l0p15.sp`, written by `swems deck`, which the release
+runs; CI runs its CI benches inside `signoff/decks/ci.sp`, below). signoff's own 1000-sample mismatch Monte Carlo of it is the independent reference:
 a command bench prints the card's predictions from 4000 fresh samples, and a goal bounds each figure's SD error at
 10%, the OTA offset among them. signoff's faults can't be caught by goals, so two more command benches run the own
 check: binding rows hold every figure of 2000 stand-in samples, and the card's pair sigma, within 10% of the own
@@ -303,6 +311,32 @@ switching reference, which must refuse it.
 `[[rebuilt]]` check holds each committed card equal to the built one. The results of the fits and of the release run
 are in `reports/devices.md`.
 
+## Cells
+
+A cell is described in `cells/CELL.toml` in Liberty's names: its pins and functions, its arcs with `related_pin`,
+`timing_sense`, `timing_type` and `when`, the grid (`index_1` input slew from 20 to 80% in ns, `index_2` load in pF)
+and the validation points. `swems cell` first checks the function by a DC operating point of the kit's netlist at
+every input vector. For each arc, grid point and output edge it then runs one deck that holds a nominal copy of the
+cell and, for each transistor, a copy with that transistor's switching set drawn at plus and at minus one sigma: a 0 V
+source in series with its gate and the drain share that follows it. All copies of a deck share the solver's time
+points, so the small differences between them are not buried in step noise. Every copy starts from the operating
+point and switches once, as signoff's own runs do. The transient length is that of the slowest grid point (its ramp,
+delay and four output transitions), and each copy must start at its rail and settle within 2% of the other, or the
+run is an error with its deck kept in `build/failed/`. The sigma of an entry is the root-sum-square of the half
+differences.
+
+signoff judges the tables at three points an arc: the middle grid point, a point off the grid in both axes and one
+in the last interval of both. The committed deck `signoff/decks/cell_CELL.sp` holds one copy of the kit's cell for
+each arc, point and output edge, each with its own ramp and load, so one signoff sample is one transient run.
+signoff's 200-sample Monte Carlo of it is the reference, `swems cell-sigma` prints the interpolated sigmas of the
+tables that the run has just built, and a goal bounds each delay sigma at 15% or 0.2 ps, the larger. CI builds and
+judges nor3_2 A to Y (`make ci-cells`, into `signoff/decks/cell_sky130_fd_sc_hd__nor3_2_ci.sp`) on the switching
+sets of `build/cards/`; the release holds every arc. The results are in `reports/cells.md`.
+
+To leave CPU for the cell rows, CI's own device sample holds the benches of the plan's CI decks that the card entry
+of nfet_01v8 at 1/0.15 keeps (cs_open, cs_10k and the OTA, `signoff/decks/nfet_01v8_w1_l0p15_ci.sp`); the release
+runs every bench.
+
 ## Kit reading
 
 The mismatch section and its nominal twin are read from `libs.tech/combined/sky130.lib.spice`: the nominal
@@ -321,7 +355,9 @@ simulates 10 nm below its minimum length. The pfet cards stop converging before 
 | `swems/spice/` | ngspice runner, cache and worker pool |
 | `swems/benches/` | SPICE deck templates |
 | `swems/mismatch/` | reference, stand-in sources, fit, card, scaling law, switching sets |
+| `swems/cell/` | cell descriptions, the kit's cell netlists, truth table, propagation, tables, validation deck, report |
 | `cards/` | fitted cards |
+| `cells/` | cell descriptions: pins, functions, arcs in Liberty's names, the grid and the validation points |
 | `signoff/` | configurations, committed decks and the pending list |
 | `tests/cases/`, `tests/fixtures/`, `tests/faults/` | own inputs, outside files, planted bugs |
 | `reports/` | short reports, each naming the run that made it |
