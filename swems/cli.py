@@ -447,18 +447,18 @@ def command_cell(args):
           file=sys.stderr)
     window = propagate.window(runner, setup, cell.arcs)
     for arc in arcs:
-        cpu, decks, started = runner.cpu_seconds, runner.runs, time.time()
+        cpu, decks, hits, started = runner.cpu_seconds, runner.runs, runner.hits, time.time()
         points = propagate.run_arc(runner, setup, arc, window)
         data = propagate.record(setup, arc, points, window, f"swems cell {cell.name} --cards {args.cards}",
                                 ngspice_version(), runner.cpu_seconds - cpu, runner.runs - decks)
-        data["wall_seconds"] = time.time() - started
+        data["wall_seconds"], data["cache_hits"] = time.time() - started, runner.hits - hits
         path = propagate.record_path(args.build, cell.name, arc.name)
         propagate.save(path, data)
         for table in propagate.TABLES:
             sigma = np.array(data["tables"][table]["sigma"]) * 1e12
             print(f"{arc.name} {table} sigma {sigma.min():.4g} to {sigma.max():.4g} ps")
-        print(f"{arc.name}: {data['decks']} decks of {data['runs_per_point']} copies, {data['cpu_seconds']:.0f} s of "
-              f"CPU, written to {path}", file=sys.stderr)
+        print(f"{arc.name}: {data['decks']} decks of {data['runs_per_point']} copies run and {data['cache_hits']} taken "
+              f"from the cache, {data['cpu_seconds']:.0f} s of CPU, written to {path}", file=sys.stderr)
 
 
 def command_cell_cost(args):

@@ -523,9 +523,10 @@ def _cell_configuration(root, ci):
                             statistic="sigma", stretch=True, unit="s", about=about)
             lines += _table("spec", name=f"{row}.mc_mean", figure=f"{short}.{figure}", samples=validation.SAMPLES,
                             statistic="mean", stretch=True, unit="s")
+            lines += _table("spec", name=f"{row}.nominal", figure=f"{short}.{figure}", stretch=True, unit="s")
             lines += _table("spec", name=f"{row}.sd", figure=f"{short}_sigma.{figure}_sd", stretch=True, unit="s")
-            lines += _table("spec", name=f"{row}.nominal", figure=f"{short}_sigma.{figure}_nominal", stretch=True,
-                            unit="s")
+            lines += _table("spec", name=f"{row}.table_nominal", figure=f"{short}_sigma.{figure}_nominal",
+                            stretch=True, unit="s")
             error = f"abs(spec.{row}.sd - spec.{row}.mc_sd)"
             bound = f"max({CELL_GOAL_PCT / 100:g} * spec.{row}.mc_sd, {CELL_GOAL_PS * 1e-12:g})"
             goals += _table("goal", figure=f"{row}.sd_error_pct", value=f"(spec.{row}.sd / spec.{row}.mc_sd - 1) * 100")

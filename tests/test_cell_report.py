@@ -59,7 +59,7 @@ def _figures(cell, arcs, changed=None):
     for name, _, _, _ in validation.figures(cell, arcs):
         row = f"spec.{SHORT}.{name}"
         found.update({f"{row}.sd": changed.get(name, MEASURED), f"{row}.mc_sd": MEASURED,
-                      f"{row}.nominal": NOMINAL, f"{row}.mc_mean": MEAN})
+                      f"{row}.nominal": NOMINAL, f"{row}.table_nominal": NOMINAL, f"{row}.mc_mean": MEAN})
     return found
 
 
@@ -378,7 +378,9 @@ def test_every_validated_figure_has_its_rows_and_goals(committed, name, ci):
         for row, table in _cell_figures(cell, ci):
             assert specs[f"{row}.mc_sd"]["samples"] == 200 and specs[f"{row}.mc_sd"]["statistic"] == "sigma"
             assert specs[f"{row}.mc_mean"]["samples"] == 200 and specs[f"{row}.mc_mean"]["statistic"] == "mean"
-            assert f"{row}.sd" in specs and f"{row}.nominal" in specs
+            assert f"{row}.sd" in specs and f"{row}.table_nominal" in specs
+            # signoff's own nominal run of the deck, with no samples
+            assert specs[f"{row}.nominal"]["figure"] == row and "samples" not in specs[f"{row}.nominal"]
             goal = goals[f"{row}.sd_error_of_bound"]
             assert goal["value"] == _bound_formula(row)
             if table in ("cell_rise", "cell_fall"):
@@ -392,7 +394,8 @@ def test_ci_holds_its_arcs_and_the_release_every_arc(committed, name, ci):
     specs, _, benches = committed[name]
     for cell in signoff_config.CELLS:
         short = cell.split("__")[-1]
-        wanted = {f"{row}.{part}" for row, _ in _cell_figures(cell, ci) for part in ("mc_sd", "mc_mean", "sd", "nominal")}
+        wanted = {f"{row}.{part}" for row, _ in _cell_figures(cell, ci) for part in ("mc_sd", "mc_mean", "sd", "nominal",
+                                                                                    "table_nominal")}
         assert {spec for spec in specs if spec.startswith(f"{short}.")} == wanted
         assert benches[short]["deck"] == signoff_config.cell_deck_path(cell, ci)
     assert benches[f"{SHORT}_sigma"]["command"].endswith("--arcs A_Y" if ci else "--arcs A_Y,B_Y,C_Y")
@@ -427,3 +430,14 @@ def test_delay_goal_formula_by_hand(committed, predicted, measured, expected):
     assert value == pytest.approx(expected, rel=1e-9)
     assert (value > goal["max"]) == (expected > 1)
     assert value == pytest.approx(abs(predicted - measured) / report.bound_of(measured, "cell_rise")[0], rel=1e-9)
+
+
+def test_validation_rows_take_the_mean_shift_from_signoff_nominal_run(nor3):
+    found = _figures(nor3, [nor3.arc("A_Y")])
+    row = f"spec.{SHORT}.a_y_p2_cell_fall"
+    found[f"{row}.nominal"], found[f"{row}.mc_mean"], found[f"{row}.table_nominal"] = 400e-12, 403e-12, 370e-12
+    chosen = [item for item in report.validation_rows(nor3, [nor3.arc("A_Y")], found, SHORT)
+              if item["point"] == 2 and item["table"] == "cell_fall"][0]
+    # hand calculation: 403 - 400 ps, and 370 / 400 - 1
+    assert chosen["mean_shift"] == pytest.approx(3e-12)
+    assert chosen["table_error"] == pytest.approx(-0.075)

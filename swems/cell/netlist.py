@@ -8,6 +8,7 @@ from pathlib import Path
 
 from swems import benches
 from swems.cell.description import CellError
+from swems.kit import library
 from swems.mismatch import switching
 
 LIBRARY = "sky130_fd_sc_hd"
@@ -72,19 +73,6 @@ class Netlist:
         return sorted({transistor.flavour for transistor in self.transistors})
 
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def read(name, path=None, kit="sky130A"):
     """The kit's transistor netlist of one cell."""
     path = Path(path) if path else kit_file(NETLIST, kit)
@@ -95,7 +83,7 @@ def read(name, path=None, kit="sky130A"):
     found = pattern.search(text)
     if not found:
         raise CellError(f"no subcircuit {name} in {path}")
-    lines = _logical_lines(found[0])
+    lines = library.logical_lines(found[0])
     ports = lines[0].split()[2:]
     transistors = []
     for line in lines[1:-1]:
@@ -147,6 +135,24 @@ def check_grid(cell, bounds):
                         f"{lower:g} pF to the max_capacitance {cap:g} pF")
 
 
+def port_nodes(cell, netlist, assigned, tag):
+    """Nodes of an instance of the kit's cell in port order: assigned {pin: node} first, supply pins on their rails,
+    other outputs on nodes of their own."""
+    from swems.cell.description import PG_TYPES
+
+    nodes = []
+    for port in netlist.ports:
+        if port in assigned:
+            nodes.append(assigned[port])
+        elif port in cell.pg_pins:
+            nodes.append(PG_TYPES[cell.pg_pins[port]])
+        elif port in cell.outputs:
+            nodes.append(f"{port.lower()}_{tag}")
+        else:
+            raise CellError(f"{cell.name}: port {port} of the kit's netlist is not a pin of the description")
+    return " ".join(nodes)
+
+
 # the cell with its stand-in sources
 
 def switching_parts(netlist, sets):
@@ -165,7 +171,7 @@ def subcircuit(netlist, name, sets=None, gates=None):
     """The cell as subcircuit name: the kit's text where sets is None, else every transistor with a gate source (gates
     {transistor: volts}, zero where absent) and its switching set's drain share."""
     if sets is None:
-        body = _logical_lines(netlist.text)[1:-1]
+        body = library.logical_lines(netlist.text)[1:-1]
         return "\n".join([f".subckt {name} {' '.join(netlist.ports)}", *body, f".ends {name}"])
     macro = benches._environment.get_template("switched.j2").module.device
     gates = gates or {}

@@ -75,8 +75,8 @@ def _subcircuit_name(setup, tag):
     return f"{setup.cell.name}_{tag}"
 
 
-def run_copies(runner, setup, copies, window, label, gates=None, plain=False):
-    """{tag: {table: seconds}} of copies; gates {tag: {transistor: volts}}; plain runs the kit's own subcircuit."""
+def render(setup, copies, window, label, gates=None, plain=False):
+    """(deck, starts) of copies; gates {tag: {transistor: volts}}; plain takes the kit's own subcircuit."""
     gates = gates or {}
     texts = []
     for copy in copies:
@@ -85,14 +85,23 @@ def run_copies(runner, setup, copies, window, label, gates=None, plain=False):
             texts.append(cell_netlist.subcircuit(setup.netlist, copy.subcircuit))
         else:
             texts.append(cell_netlist.subcircuit(setup.netlist, copy.subcircuit, setup.sets, gates.get(copy.tag)))
-    deck, starts = timing.render(setup.cell, setup.netlist, copies, texts, window, title=f"swems cell {label}",
-                                 models_line=".include models.spice", vdd=setup.vdd, temp=setup.temp)
-    values = runner.run(deck, setup.models, timing.wanted(copies))
+    return timing.render(setup.cell, setup.netlist, copies, texts, window, title=f"swems cell {label}",
+                         models_line=".include models.spice", vdd=setup.vdd, temp=setup.temp)
+
+
+def read(runner, setup, copies, deck, starts, values, label):
+    """{tag: {table: seconds}} of a run's copies; a copy that did not start or settle keeps its deck."""
     try:
         return timing.read(copies, values, starts, setup.vdd)
     except CellError as error:
         kept = _keep(runner, deck, setup.models)
         raise CellError(f"{label}: {error}; deck kept in {kept}") from None
+
+
+def run_copies(runner, setup, copies, window, label, gates=None, plain=False):
+    deck, starts = render(setup, copies, window, label, gates, plain)
+    values = runner.run(deck, setup.models, timing.wanted(copies))
+    return read(runner, setup, copies, deck, starts, values, label)
 
 
 def _keep(runner, deck, models):
@@ -162,41 +171,22 @@ def sigma_of(per, sets):
     return math.sqrt(sum((slope * cell_netlist.sigma_volts(sets[name])) ** 2 for name, (slope, _) in per.items()))
 
 
-def run_arc(runner, setup, arc, window_, progress_label=None):
+def run_arc(runner, setup, arc, window_):
     """Sensitivities of one arc at every grid point: {(slew index, load index): sensitivities}."""
     cell = setup.cell
-    jobs, keys = [], []
+    jobs = []
     for i, slew in enumerate(cell.slews):
         for j, load in enumerate(cell.loads):
             for edge in timing.EDGES:
-                jobs.append(point_copies(setup, arc, slew * 1e-9, load * 1e-12, edge))
-                keys.append((i, j, edge))
-    results = [None] * len(jobs)
-
-    import concurrent.futures
-
-    pool = concurrent.futures.ThreadPoolExecutor(runner.workers)
-    try:
-        futures = {pool.submit(run_copies, runner, setup, copies, window_,
-                               f"{cell.name} {arc.name} output {key[2]} at slew {cell.slews[key[0]]:g} ns and load "
-                               f"{cell.loads[key[1]]:g} pF", gates): number
-                   for number, ((copies, gates), key) in enumerate(zip(jobs, keys))}
-        progress = None
-        if runner.progress:
-            from swems.spice.runner import Progress
-
-            progress = Progress(progress_label or f"{cell.name} {arc.name}", len(jobs))
-        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
-            results[futures[future]] = future.result()
-            if progress:
-                progress.show(done)
-        if progress:
-            progress.close()
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
+                copies, gates = point_copies(setup, arc, slew * 1e-9, load * 1e-12, edge)
+                label = f"{cell.name} {arc.name} output {edge} at slew {slew:g} ns and load {load:g} pF"
+                deck, starts = render(setup, copies, window_, label, gates)
+                jobs.append(((i, j), copies, deck, starts, label))
+    results = runner.map([(deck, setup.models, timing.wanted(copies)) for _, copies, deck, _, _ in jobs],
+                         f"{cell.name} {arc.name}")
     points = {}
-    for (i, j, edge), found in zip(keys, results):
-        points.setdefault((i, j), {}).update(sensitivities(found, setup))
+    for (key, copies, deck, starts, label), values in zip(jobs, results):
+        points.setdefault(key, {}).update(sensitivities(read(runner, setup, copies, deck, starts, values, label), setup))
     return points
 
 

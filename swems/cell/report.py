@@ -71,11 +71,13 @@ def validation_rows(cell, arcs, signoff_figures, short, samples=validation.SAMPL
         row = f"spec.{short}.{name}"
         predicted, measured = figure(signoff_figures, f"{row}.sd"), figure(signoff_figures, f"{row}.mc_sd")
         nominal, mean = figure(signoff_figures, f"{row}.nominal"), figure(signoff_figures, f"{row}.mc_mean")
+        table_nominal = figure(signoff_figures, f"{row}.table_nominal")
         bound, gated = bound_of(measured, table)
         rows.append({"arc": arc.name, "point": number, "table": table, "predicted": predicted, "measured": measured,
                      "band": sd_band(measured, samples), "error": predicted / measured - 1,
                      "of_bound": abs(predicted - measured) / bound, "gated": gated,
                      "z": z_score(predicted, measured, samples), "mean_shift": mean - nominal,
+                     "table_error": table_nominal / nominal - 1,
                      "mean_band": 1.96 * measured / math.sqrt(samples)})
     return rows
 
@@ -121,20 +123,23 @@ def render(cell, records, costs, signoff_figures, signoff_run, short):
     chosen = signoff_config.CI_CELL_ARCS.get(cell.name, ())
     lines += [f"CI builds the tables of {', '.join(chosen) or 'no arc'} of {cell.name} afresh on the switching sets "
               "that it has just refitted or copied, and runs its validation rows; `signoff/release.toml` holds every "
-              "arc. The sample was chosen from the measured costs below: one arc's tables and its 200-sample "
-              "validation fit CI's CPU, and a second arc would not.", ""]
+              "arc. The sample was chosen from measured costs: CI may take 4800 s of CPU on two cores, and the "
+              "README gives what its run with one arc took and what the arc's tables took of it. A second arc would "
+              "cost about as much again as the first, which leaves the later cells no room.", ""]
     lines += ["## Validation", "",
               "| arc | point | table | predicted (ps) | Monte Carlo (ps) | 95% band (ps) | error | of bound | z | "
-              "mean shift (ps) |", "|---|---|---|---|---|---|---|---|---|---|"]
+              "mean shift (ps) | nominal table |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         slew, load = cell.points[row["point"]]
         mark = "" if not row["gated"] else (" (miss)" if row["of_bound"] > 1 else "")
         lines.append(f"| {row['arc']} | p{row['point']} ({slew:g} ns, {load:g} pF) | {row['table']} | "
                      f"{_ps(row['predicted'], 4)} | {_ps(row['measured'], 4)} | {_ps(row['band'][0])} to "
                      f"{_ps(row['band'][1])} | {100 * row['error']:+.1f}% | {row['of_bound']:.2f}{mark} | "
-                     f"{row['z']:+.1f} | {_ps(row['mean_shift'])} ± {_ps(row['mean_band'], 2)} |")
-    lines += ["", "The mean shift is the Monte Carlo mean less the nominal value interpolated from the tables, with "
-              "its 95% band."]
+                     f"{row['z']:+.1f} | {_ps(row['mean_shift'])} ± {_ps(row['mean_band'], 2)} | "
+                     f"{100 * row['table_error']:+.1f}% |")
+    lines += ["", "The mean shift is the Monte Carlo mean less signoff's nominal run of the same deck, with its 95% "
+              "band. The last column is the nominal table's interpolated value against that nominal run; the nominal "
+              "tables are not yet what a Liberty needs, where signoff's arcs check allows 5%."]
     if misses:
         lines += ["", "Delay sigmas outside the bound: " + ", ".join(
             f"{row['arc']} p{row['point']} {row['table']} ({100 * row['error']:+.1f}%)" for row in misses) + "."]

@@ -4,7 +4,7 @@ import dataclasses
 import math
 
 from swems import benches
-from swems.cell import description
+from swems.cell import description, netlist as cell_netlist
 from swems.cell.description import CellError
 
 # Liberty's thresholds of the kit's library
@@ -87,21 +87,9 @@ def _copy_lines(cell, netlist, copy, window, vdd):
     for first, second in zip(copy.edges, copy.edges[1:]):
         if first == second:
             raise CellError(f"copy {copy.tag}: an output can't {first} twice in a row")
-    side = arc.side_values(cell)
-    nodes = []
-    for port in netlist.ports:
-        if port == arc.related_pin:
-            nodes.append(f"in_{copy.tag}")
-        elif port == arc.pin:
-            nodes.append(f"out_{copy.tag}")
-        elif port in side:
-            nodes.append("vdd" if side[port] else "0")
-        elif port in cell.pg_pins:
-            nodes.append(description.PG_TYPES[cell.pg_pins[port]])
-        elif port in cell.outputs:
-            nodes.append(f"{port.lower()}_{copy.tag}")
-        else:
-            raise CellError(f"{cell.name}: port {port} of the kit's netlist is not a pin of the description")
+    assigned = {pin: "vdd" if level else "0" for pin, level in arc.side_values(cell).items()}
+    assigned |= {arc.related_pin: f"in_{copy.tag}", arc.pin: f"out_{copy.tag}"}
+    nodes = cell_netlist.port_nodes(cell, netlist, assigned, copy.tag)
     level = vdd if not related_rises else 0.0
     points = [(0.0, level)]
     starts = window.starts(len(copy.edges))
@@ -131,7 +119,7 @@ def _copy_lines(cell, netlist, copy, window, vdd):
         if copy.checks:
             measures.append(f"{head}_settle{number} find v(out_{tag}) at={ends[number] * (1 - 1e-6):.9g}")
         input_edge = other(input_edge)
-    return " ".join(nodes), pwl, measures, start_high
+    return nodes, pwl, measures, start_high
 
 
 def render(cell, netlist, copies, subcircuits, window, *, title, models_line, vdd, temp=25, reltol=RELTOL):

@@ -3,7 +3,7 @@
 import itertools
 
 from swems import benches
-from swems.cell import description, netlist as cell_netlist
+from swems.cell import netlist as cell_netlist
 from swems.cell.description import CellError
 
 # an output counts as a logic level within this share of the supply from its rail
@@ -20,17 +20,9 @@ def render(cell, netlist, vdd, temp, models_line=".include models.spice"):
     found = []
     for number, vector in enumerate(rows(cell)):
         tag = f"v{number}"
-        nodes = []
-        for port in netlist.ports:
-            if port in vector:
-                nodes.append("vdd" if vector[port] else "0")
-            elif port in cell.pg_pins:
-                nodes.append(description.PG_TYPES[cell.pg_pins[port]])
-            elif port in cell.outputs:
-                nodes.append(f"{port.lower()}_{tag}")
-            else:
-                raise CellError(f"{cell.name}: port {port} of the kit's netlist is not a pin of the description")
-        found.append({"tag": tag, "nodes": " ".join(nodes), "outputs": list(cell.outputs)})
+        nodes = cell_netlist.port_nodes(cell, netlist, {pin: "vdd" if level else "0" for pin, level in vector.items()},
+                                        tag)
+        found.append({"tag": tag, "nodes": nodes, "outputs": list(cell.outputs)})
     return benches._environment.get_template("truth.sp.j2").render(
         title=f"swems truth table {cell.name}", models_line=models_line, temp=temp, vdd=f"{vdd:g}",
         subcircuit=cell_netlist.subcircuit(netlist, name), name=name, rows=found)

@@ -165,7 +165,7 @@ def _within(value, low, high):
     return low * (1 - EDGE) <= value < high * (1 - EDGE)
 
 
-def _cards(subcircuit):
+def logical_lines(subcircuit):
     """Logical lines of a subcircuit, with continuation lines joined and comment lines dropped."""
     cards = []
     for line in subcircuit.splitlines():
@@ -173,7 +173,7 @@ def _cards(subcircuit):
         if not stripped or stripped.startswith("*"):
             continue
         if stripped.startswith("+") and cards:
-            cards[-1] += " " + stripped[1:]
+            cards[-1] += " " + stripped[1:].strip()
         else:
             cards.append(stripped)
     return cards
@@ -184,7 +184,7 @@ def bins(subcircuit):
     head = subcircuit.split(maxsplit=2)
     name = head[1] if len(head) > 1 else "the subcircuit"
     found = []
-    for card in _cards(subcircuit):
+    for card in logical_lines(subcircuit):
         words = card.split()
         if words[0].lower() != ".model":
             continue

@@ -4,7 +4,7 @@ import math
 import re
 
 from swems import benches
-from swems.kit.library import KitError, _cards, _expand, _is_parameter_file, _number, bins, subcircuit_text
+from swems.kit.library import KitError, logical_lines, _expand, _is_parameter_file, _number, bins, subcircuit_text
 
 DRAW = "__draw"
 NOMINAL_MEASURE = "nominal_delvto"
@@ -88,7 +88,7 @@ def varied(path, section, flavour):
 def _bin_card(subcircuit, w, l):
     """Text of the model card whose bin holds W/L in um."""
     held = [edges.model for edges in bins(subcircuit) if edges.holds(w, l)]
-    for card in _cards(subcircuit):
+    for card in logical_lines(subcircuit):
         words = card.split()
         if held and words[0].lower() == ".model" and len(words) > 1 and words[1] == held[0]:
             return card

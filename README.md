@@ -33,18 +33,24 @@ Each time below is of one run named in its row. CPU is user plus system time of 
 
 | job | cores | wall time | CPU | run |
 |---|---|---|---|---|
-| `.ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 40 min 31 s | 4454 s | empty HOME, clean clone of f430af1, nothing else running |
+| `.ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 39 min 31 s | 4160 s | empty HOME, clean clone of b069c64, other jobs on the other six cores |
+| its `swems cell sky130_fd_sc_hd__nor3_2 --arcs A_Y` (`make ci-cells`) | 2 | 3 min 48 s | 393 s of ngspice | the same run |
+| its `signoff run signoff/swems.toml` | 2 | spec 940 s, faults 188 s | not kept apart | the same run |
+| `.ci/run` before the cells, every bench of the CI sample | 2 (`taskset -c 0,1`) | 40 min 31 s | 4454 s | empty HOME, clean clone of f430af1, nothing else running |
 | its refit of nfet_01v8 at 1/0.15 (the same fit as `make run`) | 2 | 8 min 32 s (reference 91 s, fit 421 s) | 963 s of ngspice | the same run |
 | its switching refit of pfet_01v8_hvt at 1/0.15 | 2 | 63 s (reference 11 s, fit 52 s) | 115 s of ngspice | the same run |
 | its `signoff run signoff/swems.toml` | 2 | spec 1321 s, faults 186 s | not kept apart | the same run |
-| `.ci/run` before CI's switching copies moved into its bench deck | 2 (`taskset -c 0,1`) | 45 min 44 s | 4994 s | empty HOME, clean clone of cd31700, nothing else running |
+| `swems cell sky130_fd_sc_hd__nor3_2`, all three arcs | 8 | 3 min 34 s | 1429 s of ngspice | the code of b069c64 before its commit |
+| `swems cell-cost sky130_fd_sc_hd__nor3_2 --arcs A_Y` | 6 (`taskset -c 2-7`) | 18 min 2 s | 507 s for the sensitivities against 5614 s for the kit's 200-sample Monte Carlo of the same grid points, a ratio of 11.1 | the code of b069c64 |
+| signoff run of the nor3_2 part of `signoff/release.toml`, `--only spec,goals` | 6 | 2 min 24 s | 776 s | the configuration of b069c64 with signoff's own nominal rows, which reports/cells.md names || `.ci/run` before CI's switching copies moved into its bench deck | 2 (`taskset -c 0,1`) | 45 min 44 s | 4994 s | empty HOME, clean clone of cd31700, nothing else running |
 | `make release` | 6, beside a CI run on the other two, with the own references and the ngspice cache of an earlier release run | 1 h 8 min | 20,200 s | the cards, decks and code of 830d673 |
 | `python -m swems.perf nfet_01v8 1/0.15` | 3, beside other jobs | not kept | 8983 s brute force against 191 s for the reference, a ratio of 47.1 | the bench and device code of c2f2759 |
 | `signoff sim` of the nfet_01v8 1/0.15 deck, 1000 samples | 8 | 2 min 4 s | 561 s | the deck of c2f2759 |
 
-CI must end within 60 minutes on two cores, so within 80 minutes of CPU. The CI run of f430af1 used 74.2 of them,
-and two runs of nearly the same code (13edf10 and cd31700) took 76.8 and 83.2, so the cells' CI sample has to come
-with a cut elsewhere.
+CI must end within 60 minutes on two cores, so within 80 minutes of CPU. The CI run of f430af1 used 74.2 of them
+with devices alone. To make room for the cells, CI's device sample now holds cs_open, cs_10k and the OTA of nfet_01v8
+at 1/0.15, and the run of b069c64, with nor3_2 A to Y, took 69.3 minutes. A second arc would add about 390 s of
+ngspice for its tables and the cost of its validation copies, so CI keeps one.
 
 `make run` rewrites the committed card, so `git diff cards/` after it shows what the refit changed (nothing,
 when the kit and ngspice are the ones that the card names).
