@@ -280,3 +280,28 @@ def test_an_unknown_arc_is_refused(nor3, tmp_path, capsys):
     assert cli.main(["--build", str(tmp_path / "build"), "cell-sigma", cell.name, "--arcs", "A_X",
                      "--cells", str(ROOT / "cells")]) == 2
     assert "has no arc 'A_X'" in capsys.readouterr().err
+
+
+# brute force
+
+@pytest.mark.spice
+def test_brute_force_draws_a_fresh_sample_each_deck(nor3, runner, window):
+    from swems.cell import brute
+
+    cell, setup = nor3
+    small = dataclasses.replace(cell, slews=cell.slews[:2], loads=cell.loads[:2])
+    grid, cpu, decks, _ = brute.run(runner, dataclasses.replace(setup, cell=small), small.arc("A_Y"), window, samples=3)
+    assert decks == 3 and cpu > 0
+    assert sorted(grid) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    for tables in grid.values():
+        assert sorted(tables) == sorted(propagate.TABLES)
+        # a seed reused for every sample would give no spread
+        assert all(value > 0 for value in tables.values())
+
+
+def test_brute_force_needs_two_samples(nor3, window):
+    from swems.cell import brute
+
+    cell, setup = nor3
+    with pytest.raises(CellError, match="2 or more samples"):
+        brute.run(None, setup, cell.arc("A_Y"), window, samples=1)

@@ -81,7 +81,7 @@ def _output_start(cell, arc, first_edge):
 
 
 def _copy_lines(cell, netlist, copy, window, vdd):
-    """(nodes, pwl, measures) of one copy."""
+    """(nodes, pwl, measures, output starts high) of one copy."""
     arc = copy.arc
     related_rises, start_high = _output_start(cell, arc, copy.edges[0])
     for first, second in zip(copy.edges, copy.edges[1:]):

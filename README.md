@@ -33,9 +33,11 @@ Each time below is of one run named in its row. CPU is user plus system time of 
 
 | job | cores | wall time | CPU | run |
 |---|---|---|---|---|
-| `.ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 39 min 31 s | 4160 s | empty HOME, clean clone of b069c64, other jobs on the other six cores |
-| its `swems cell sky130_fd_sc_hd__nor3_2 --arcs A_Y` (`make ci-cells`) | 2 | 3 min 48 s | 393 s of ngspice | the same run |
-| its `signoff run signoff/swems.toml` | 2 | spec 940 s, faults 188 s | not kept apart | the same run |
+| `.ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 37 min 9 s | 4037 s | empty HOME, clean clone of 0a8b4ab, only short test runs on the other six cores |
+| its tests | 2 | 4 min 49 s | not kept apart | the same run |
+| its `swems cell sky130_fd_sc_hd__nor3_2 --arcs A_Y` (`make ci-cells`) | 2 | 3 min 22 s | 399 s of ngspice | the same run |
+| its `signoff run signoff/swems.toml` | 2 | spec 880 s, faults 158 s | not kept apart | the same run |
+| `.ci/run` | 2 (`taskset -c 0,1`) | 39 min 31 s | 4160 s | empty HOME, clean clone of b069c64, other jobs on the other six cores |
 | `.ci/run` before the cells, every bench of the CI sample | 2 (`taskset -c 0,1`) | 40 min 31 s | 4454 s | empty HOME, clean clone of f430af1, nothing else running |
 | its refit of nfet_01v8 at 1/0.15 (the same fit as `make run`) | 2 | 8 min 32 s (reference 91 s, fit 421 s) | 963 s of ngspice | the same run |
 | its switching refit of pfet_01v8_hvt at 1/0.15 | 2 | 63 s (reference 11 s, fit 52 s) | 115 s of ngspice | the same run |
@@ -49,7 +51,7 @@ Each time below is of one run named in its row. CPU is user plus system time of 
 
 CI must end within 60 minutes on two cores, so within 80 minutes of CPU. The CI run of f430af1 used 74.2 of them
 with devices alone. To make room for the cells, CI's device sample now holds cs_open, cs_10k and the OTA of nfet_01v8
-at 1/0.15, and the run of b069c64, with nor3_2 A to Y, took 69.3 minutes. A second arc would add about 390 s of
+at 1/0.15, and the run of 0a8b4ab, with nor3_2 A to Y, took 67.3 minutes. A second arc would add about 400 s of
 ngspice for its tables and the cost of its validation copies, so CI keeps one.
 
 `make run` rewrites the committed card, so `git diff cards/` after it shows what the refit changed (nothing,
