@@ -477,7 +477,7 @@ def command_cell_cost(args):
             cpu, decks, started = runner.cpu_seconds, runner.runs, time.time()
             propagate.run_arc(runner, setup, arc, window)
             sensitivity = {"cpu_seconds": runner.cpu_seconds - cpu, "decks": runner.runs - decks,
-                           "copies": (runner.runs - decks) * (1 + 2 * len(setup.netlist.transistors)),
+                           "copies": (runner.runs - decks) * propagate.runs_per_point(setup),
                            "wall_seconds": time.time() - started}
             grid, cpu, decks, wall = brute.run(runner, setup, arc, window, args.samples, args.seed)
             runner.close()

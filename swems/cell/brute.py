@@ -14,11 +14,13 @@ BASE_SEED = 9100
 
 
 def copies(cell, arc):
+    """(copy, (slew index, load index)) of every grid point and output edge."""
     found = []
     for i, slew in enumerate(cell.slews):
         for j, load in enumerate(cell.loads):
             for edge in timing.EDGES:
-                found.append(timing.Copy(f"g{i}{j}{edge[0]}", arc, slew * 1e-9, load * 1e-12, (edge,), "kit_cell"))
+                found.append((timing.Copy(f"g{i}_{j}{edge[0]}", arc, slew * 1e-9, load * 1e-12, (edge,), "kit_cell"),
+                              (i, j)))
     return found
 
 
@@ -29,7 +31,9 @@ def run(runner, setup, arc, window, samples=SAMPLES, base_seed=BASE_SEED):
         raise CellError(f"a Monte Carlo needs 2 or more samples, not {samples}")
     path = library.library_path(setup.kit)
     section = library.mismatch_pair(path, "tt")[0]
-    chosen = copies(setup.cell, arc)
+    points = copies(setup.cell, arc)
+    chosen = [copy for copy, _ in points]
+    where = {copy.tag: key for copy, key in points}
     text, starts = timing.render(setup.cell, setup.netlist, chosen, [cell_netlist.subcircuit(setup.netlist, "kit_cell")],
                                  window, title=f"swems brute force {setup.cell.name} {arc.name}",
                                  models_line=f".lib {path} {section.name}", vdd=setup.vdd, temp=setup.temp)
@@ -40,10 +44,10 @@ def run(runner, setup, arc, window, samples=SAMPLES, base_seed=BASE_SEED):
     results = runner.map(jobs, f"{setup.cell.name} {arc.name} brute force")
     figures = {}
     for values in results:
-        for copy, found in timing.read(chosen, values, starts, setup.vdd).items():
+        for tag, found in timing.read(chosen, values, starts, setup.vdd).items():
             for table, value in found.items():
-                figures.setdefault((copy[1:3], table), []).append(value)
+                figures.setdefault((where[tag], table), []).append(value)
     grid = {}
     for (key, table), values in figures.items():
-        grid.setdefault((int(key[0]), int(key[1])), {})[table] = float(np.std(values, ddof=1))
+        grid.setdefault(key, {})[table] = float(np.std(values, ddof=1))
     return grid, runner.cpu_seconds - cpu, runner.runs - decks, time.time() - started

@@ -16,7 +16,6 @@ NETLIST = f"libs.ref/{LIBRARY}/spice/{LIBRARY}.spice"
 LIBERTY = f"libs.ref/{LIBRARY}/lib/{LIBRARY}__tt_025C_1v80.lib"
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12,
           "mil": 25.4e-6}
-POLARITY = {"n": "n", "p": "p"}
 
 
 def kit_file(relative, kit="sky130A", pdk_root=None):
@@ -91,8 +90,7 @@ def read(name, path=None, kit="sky130A"):
         if not words[0].lower().startswith("x") or len(words) < 6:
             raise CellError(f"{name} in {path} has a line that is not a kit transistor: {line!r}")
         values = dict(re.findall(r"(\w+)\s*=\s*(\S+)", " ".join(words[6:])))
-        extra = set(values) - {"w", "l"}
-        if not words[5].startswith("sky130_fd_pr__") or extra or set(values) != {"w", "l"}:
+        if not words[5].startswith("sky130_fd_pr__") or set(values) != {"w", "l"}:
             raise CellError(f"{name} in {path}: this version reads transistors with w and l only, not {line!r}")
         transistor = Transistor(words[0], *words[1:5], words[5][len("sky130_fd_pr__"):],
                                 round(spice_number(values["w"]), 9), round(spice_number(values["l"]), 9))
@@ -154,18 +152,6 @@ def port_nodes(cell, netlist, assigned, tag):
 
 
 # the cell with its stand-in sources
-
-def switching_parts(netlist, sets):
-    """{transistor name: Part} of every transistor, from sets {(flavour, W, L): switching entry}; a transistor whose
-    geometry has no set is refused by name."""
-    parts = {}
-    for transistor in netlist.transistors:
-        entry = sets.get((transistor.flavour, transistor.w, transistor.l))
-        if entry is None:
-            raise CellError(f"{netlist.name}: transistor {transistor.label} has no switching set in the cards")
-        parts[transistor.name] = entry
-    return parts
-
 
 def subcircuit(netlist, name, sets=None, gates=None):
     """The cell as subcircuit name: the kit's text where sets is None, else every transistor with a gate source (gates

@@ -148,6 +148,11 @@ def point_copies(setup, arc, slew, load, edge, steps=(1.0,), only=None):
     return copies, gates
 
 
+def runs_per_point(setup):
+    """Copies of a grid point and edge: the nominal one and two a transistor of nonzero sigma."""
+    return 1 + 2 * sum(cell_netlist.sigma_volts(entry) > 0 for entry in setup.sets.values())
+
+
 def sensitivities(found, setup):
     """{table: (nominal, {transistor: (slope in s per V, second difference in s)})} from the copies of one point. A
     transistor whose sigma is zero has no step, so its sensitivity is zero."""
@@ -213,7 +218,7 @@ def record(setup, arc, points, window_, run, ngspice, cpu_seconds, decks):
             "half_window_s": window_.half,
             "transistors": [{"name": t.name, "flavour": t.flavour, "w": t.w, "l": t.l, "sigma_v": sigmas[t.name],
                              "drain": t.drain, "gate": t.gate, "source": t.source} for t in setup.netlist.transistors],
-            "runs_per_point": 1 + 2 * len(names), "decks": decks, "cpu_seconds": cpu_seconds, "tables": tables}
+            "runs_per_point": runs_per_point(setup), "decks": decks, "cpu_seconds": cpu_seconds, "tables": tables}
 
 
 def record_path(build, cell_name, arc_name):
@@ -243,26 +248,25 @@ def load_record(path):
             isinstance(entry, dict) and isinstance(entry.get("name"), str)
             and isinstance(entry.get("sigma_v"), (int, float)) for entry in transistors):
         raise CellError(f"{path}: transistors is not a list of names with their sigma_v")
+    shape = (len(data["index_1_ns"]), len(data["index_2_pf"]))
+
+    def check_grid(values, what):
+        try:
+            numbers = np.asarray(values, dtype=float)
+        except (TypeError, ValueError):
+            raise CellError(f"{path}: {what} is not a table of numbers") from None
+        if numbers.shape != shape or not np.all(np.isfinite(numbers)):
+            raise CellError(f"{path}: {what} is not a {shape[0]} by {shape[1]} table of finite numbers")
+
+    names = [entry["name"] for entry in transistors]
     for table in TABLES:
         if table not in data["tables"]:
             raise CellError(f"{path} lacks the {table} table")
         for part in ("nominal", "sigma"):
-            shape = (len(data["index_1_ns"]), len(data["index_2_pf"]))
-            try:
-                numbers = np.asarray(data["tables"][table][part], dtype=float)
-            except (TypeError, ValueError):
-                raise CellError(f"{path}: {table} {part} is not a table of numbers") from None
-            if numbers.shape != shape or not np.all(np.isfinite(numbers)):
-                raise CellError(f"{path}: {table} {part} is not a {shape[0]} by {shape[1]} table of finite numbers")
+            check_grid(data["tables"][table].get(part), f"{table} {part}")
         slopes = data["tables"][table].get("slope_s_per_v")
-        names = [entry["name"] for entry in transistors]
         if not isinstance(slopes, dict) or sorted(slopes) != sorted(names):
             raise CellError(f"{path}: {table} has no slope table of each transistor")
         for name in names:
-            try:
-                numbers = np.asarray(slopes[name], dtype=float)
-            except (TypeError, ValueError):
-                raise CellError(f"{path}: {table} slopes of {name} are not a table of numbers") from None
-            if numbers.shape != shape or not np.all(np.isfinite(numbers)):
-                raise CellError(f"{path}: {table} slopes of {name} are not a {shape[0]} by {shape[1]} table")
+            check_grid(slopes[name], f"{table} slopes of {name}")
     return data
