@@ -47,11 +47,12 @@ signoff: install
 
 # every flavour, geometry and bench of the committed cards, before a release, after the own references that its own
 # checks read
-# every cell of signoff_config.CELLS, each with all of its arcs
+# every cell of signoff_config.CELLS, each with all of its arcs on indexes chosen afresh, which swems cell --refine
+# writes into cells/CELL.toml
 CELLS := sky130_fd_sc_hd__nor3_2
 release: install
 	$(PYTHON) -m swems.signoff_config --references
-	for cell in $(CELLS); do $(PYTHON) -m swems cell $$cell || exit 1; done
+	for cell in $(CELLS); do $(PYTHON) -m swems cell $$cell --refine || exit 1; done
 	signoff run signoff/release.toml
 
 test: install

@@ -571,3 +571,134 @@ transients of the kit's first order, and ``swems switch-predict`` against indepe
      - None in this issue. A set at each bin start, interpolation inside one bin and a held-out width across a bin
        edge would measure it.
      - Pending ``review:SW-R5``.
+
+Fifth round: the cell grid
+--------------------------
+
+After nor3_2 landed, its 5 by 5 tables read the last-interval validation point 11% to 12% low on nominal cell_fall
+and 38% to 46% high on fall_transition sigma. One fresh reviewer, who had the requirements and the plan with index
+refinement at cell middles, worked cases through it. Four of the five faults shown concern the index, and G-R5, the
+new width and the card write of a cell step, comes with that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - G-R1
+     - The ratio middle of nor3_2's last grid cell is (0.8018 ns, 48.16 fF), and the last-interval validation point
+       was (0.802 ns, 48.4 fF). A first-round miss there makes the point a node, so it judges a run that built the
+       table, and the new last interval holds no point.
+     - high
+     - The validation points are named in the description (``grid_point``, ``off_grid``, ``last_interval``) and sit
+       a third of the way through the second interval and five sixths through the last, in log terms, where
+       refinement never puts a node. An index with a node within 5% of an interval of one, that moves
+       ``last_interval`` out of the last interval, or without a node at ``grid_point`` is refused by the loader and
+       by ``--refine`` before it runs the points.
+     - ``tests/test_cell_refine.py``: a node just inside and just outside 5% of each point, the grid point's node,
+       a committed index near a point, the last-interval point after two rounds and after two full rounds, and the
+       committed points' places. The refined indexes of all three nor3_2 arcs load (``cells/``).
+   * - G-R2
+     - Each round needs the middles of the cells the last one made, so refining nor3_2 A to Y costs about 131 point
+       runs, and inside CI it would take about 89 of the 80 minutes of CPU.
+     - high
+     - The index is chosen by ``swems cell --refine`` (``make release``) and committed in ``cells/CELL.toml``; without
+       the option the committed index runs as it stands, without middles.
+     - The release refinement of nor3_2 (147 point runs for A to Y, 2173 s of CPU, ``reports/cells.md``);
+       ``tests/test_cell_refine.py`` counts the points of each call; the 2-core CI run in the README.
+   * - G-R3
+     - A sigma trigger at half the 15% bound would let a table read 7.5% high, and with a 200-sample SD's 5% standard
+       error a perfect stand-in would then fail a point in about one run in ten.
+     - high
+     - The sigma trigger is 2% or 0.05 ps, and the report splits each validation error at a stand-in run at the point
+       itself into interpolation and the rest.
+     - ``tests/test_cell_refine.py::test_trigger_limit`` (each limit just past and just inside, both parts, share and
+       floor); ``tests/test_cell_report.py`` (the split by hand); the release rows in ``reports/cells.md``.
+   * - G-R4
+     - A nominal table 3% off at a final middle would stand on the list while signoff's off-grid runs pass it at 5%,
+       and a transition sigma that misses was only reported.
+     - medium
+     - The middles steer the index and are no verdict: a table past its trigger at the cap is written as it is, and
+       its worst middle error is reported. Transition sigma is judged at the same bound as delay sigma, and an arc
+       with a sigma table of either kind past its bound leaves the tables that a Liberty writes and stands in
+       ``signoff/pending`` with its error, its rows reported without a bound until it passes.
+     - ``tests/test_cell_refine.py::test_worst_takes_the_middle_furthest_past_its_trigger``;
+       ``tests/test_cell_report.py`` (a transition alone past its bound takes its arc out, every goal with max 1, a
+       missed arc is reported without a bound and stands in pending); the release runs, after which every nor3_2 arc
+       stands in ``signoff/pending`` on its last-interval fall_transition sigma (``cell:nor3_2:*``).
+
+Review of the index refinement as built
+---------------------------------------
+
+Building the refinement changed the plan in a few places: named validation points in the cell description, a
+per-axis cap that ranks the asked values by how far their cells miss, new nodes rounded to four digits, a stand-in run
+at each validation point for the report's split, the generated index block of the description, and misses listed per
+validated figure. One fresh reviewer, who had the requirements, the plan and a list of these changes, worked cases
+through them with the release run's records, synthetic functions through ``refine()`` and six ngspice runs of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - G-B1
+     - On the final 9 by 9 indexes the table alone misses the validation bound (15% or 0.2 ps) against the stand-in
+       run at some middles: 2 sigma figures of 256 on A to Y, 6 on B to Y and 9 on C to Y, for example B to Y
+       rise_transition at (1.097 ns, 9.484 fF), 1.827 ps against 1.302 ps (2.62 times the bound). Runs at 2000 time
+       points moved these by under 10%. No validation point falls in these cells, and the middles are no verdict.
+     - high
+     - In part. ``reports/cells.md`` sets each arc's worst sigma middle against the validation bound, so the figure
+       is seen. A gate on middles, more validation points or more than nine points an axis change the plan and are
+       not built; every nor3_2 arc is out of a Liberty's tables for now.
+     - Pending ``review:G-B1``; ``reports/cells.md``.
+   * - G-B2
+     - Every missed cell gains both axes, so a table that bends along slew alone fills the load axis (a synthetic
+       knee at 0.6 ns gave load all four middles and 156 point runs), and values tied on their need go to the smaller
+       value. On nor3_2 both axes bend (adding only the slew middle leaves 11 of 16 first-round cells missing, only
+       the load middle 14).
+     - medium
+     - None in this issue: the plan gives both axes. Gaining only the axis whose one-dimensional reading misses would
+       need the four edge middles of a missed cell.
+     - Pending ``review:G-B2``.
+   * - G-B3
+     - 81 nodes are 162 decks, about 1200 to 1290 s of CPU, so CI with the 9 by 9 index of A to Y was estimated at
+       80.6 to 82.2 minutes from the run of 0a8b4ab.
+     - medium
+     - Measured on 2 cores instead (README).
+     - The 2-core CI run in the README.
+   * - G-B4
+     - The loader took validation points that refinement then breaks: a last-interval point at 0.45 of the last
+       interval passes the node checks of the named grid, and the first round's middle moves it out of the last
+       interval.
+     - low
+     - The loader holds ``off_grid`` a third of the way through an inner interval and ``last_interval`` five sixths
+       through the last interval of the named grid, within 0.01 in log terms.
+     - ``tests/test_cell_refine.py::test_an_off_grid_point_sits_at_its_place_within_a_hundredth`` and
+       ``test_an_off_grid_point_away_from_its_interval_is_refused``.
+   * - G-B5
+     - fall_transition sigma at p0 and p1 is 0.05 to 0.13 ps, so the 0.2 ps floor passes any prediction up to about
+       0.3 ps, and the table's off-grid reading (+138% on A to Y against the stand-in run at p1) is never judged.
+     - medium-low
+     - None: the floor is the specification's. The report gives the interpolation part at every point.
+     - Pending ``review:G-B5``; ``reports/cells.md``.
+   * - G-B6
+     - The report's two parts of an error multiply but read as if they added (B to Y p1 fall_transition: +158.0% and
+       -37.0% for +62.6%).
+     - low
+     - The report says that (1 + error) is (1 + interpolation) times (1 + rest).
+     - ``reports/cells.md``.
+   * - G-B7
+     - With every nor3_2 arc listed, CI's goals lost their bound on all twelve figures of A to Y, eleven of which
+       pass.
+     - high
+     - Misses are listed per validated figure. Only that figure loses its bound, the arc's other figures keep theirs,
+       and the arc leaves a Liberty's tables.
+     - ``tests/test_cell_report.py::test_a_figure_that_misses_is_reported_without_a_bound_and_takes_its_arc_out``.

@@ -436,7 +436,7 @@ def _cell_arcs(args):
 
 
 def command_cell(args):
-    from swems.cell import netlist as cell_netlist, propagate, truth
+    from swems.cell import description, netlist as cell_netlist, propagate, refine, truth
 
     cell, arcs = _cell_arcs(args)
     runner = _runner(args)
@@ -446,11 +446,24 @@ def command_cell(args):
     print(f"{cell.name}: the transistor netlist gives the function at all {2 ** len(cell.inputs)} input vectors",
           file=sys.stderr)
     window = propagate.window(runner, setup, cell.arcs)
+    run = f"swems cell {cell.name} --cards {args.cards}" + (" --refine" if args.refine else "")
     for arc in arcs:
         cpu, decks, hits, started = runner.cpu_seconds, runner.runs, runner.hits, time.time()
-        points = propagate.run_arc(runner, setup, arc, window)
-        data = propagate.record(setup, arc, points, window, f"swems cell {cell.name} --cards {args.cards}",
-                                ngspice_version(), runner.cpu_seconds - cpu, runner.runs - decks)
+        if args.refine:
+            result, points = refine.run_arc(runner, setup, arc, window,
+                                            say=lambda text: print(f"{arc.name} {text}", file=sys.stderr))
+            index = result.index
+            found = refine.record(setup, arc, result, points, run, runner.cpu_seconds - cpu, runner.runs - decks)
+            propagate.save(refine.record_path(args.build, cell.name, arc.name), found)
+            _print_worst_middles(arc, found)
+            description.write_indexes(cell.path, {arc.name: index}, run)
+            print(f"{arc.name}: index of {len(index[0])} slews by {len(index[1])} loads written to {cell.path}",
+                  file=sys.stderr)
+        else:
+            index = cell.index(arc.name)
+            points = propagate.run_arc(runner, setup, arc, window, index)
+        data = propagate.record(setup, arc, index, points, window, run, ngspice_version(), runner.cpu_seconds - cpu,
+                                runner.runs - decks)
         data["wall_seconds"], data["cache_hits"] = time.time() - started, runner.hits - hits
         path = propagate.record_path(args.build, cell.name, arc.name)
         propagate.save(path, data)
@@ -459,6 +472,15 @@ def command_cell(args):
             print(f"{arc.name} {table} sigma {sigma.min():.4g} to {sigma.max():.4g} ps")
         print(f"{arc.name}: {data['decks']} decks of {data['runs_per_point']} copies run and {data['cache_hits']} taken "
               f"from the cache, {data['cpu_seconds']:.0f} s of CPU, written to {path}", file=sys.stderr)
+
+
+def _print_worst_middles(arc, found):
+    for table, parts in found["worst"].items():
+        for part, worst in parts.items():
+            slew, load = worst["point"]
+            print(f"{arc.name} {table} {part}: worst middle ({slew:g} ns, {load:g} pF) reads "
+                  f"{worst['reading'] * 1e12:.6g} ps against its run's {worst['run'] * 1e12:.6g} ps, "
+                  f"{worst['of_trigger']:.2f} of its trigger")
 
 
 def command_cell_cost(args):
@@ -481,7 +503,7 @@ def command_cell_cost(args):
                            "wall_seconds": time.time() - started}
             grid, cpu, decks, wall = brute.run(runner, setup, arc, window, args.samples, args.seed)
             runner.close()
-        points = len(cell.slews) * len(cell.loads)
+        points = len(propagate.nodes(cell.index(arc.name)))
         data = {"cell": cell.name, "arc": arc.name, "workers": runner.workers, "sensitivity": sensitivity,
                 "brute_force": {"cpu_seconds": cpu, "decks": decks, "copies": decks * 2 * points, "wall_seconds": wall,
                                 "samples": args.samples, "base_seed": args.seed,
@@ -500,8 +522,13 @@ def command_cell_sigma(args):
     cell, arcs = _cell_arcs(args)
     records = {}
     for arc in arcs:
-        records[arc.name] = propagate.load_record(propagate.record_path(args.build, cell.name, arc.name))
+        path = propagate.record_path(args.build, cell.name, arc.name)
+        records[arc.name] = propagate.load_record(path)
         _same_corner(records[arc.name])
+        index = [list(values) for values in cell.index(arc.name)]
+        if [records[arc.name]["index_1_ns"], records[arc.name]["index_2_pf"]] != index:
+            raise SwemsError(f"{path} is not on the index of {arc.name} in {cell.path}; run swems cell {cell.name} "
+                             f"--arcs {arc.name} again")
     for figure, (sigma, nominal) in validation.predictions(cell, arcs, records).items():
         print(f"{figure}_sd = {sigma:.6g}")
         print(f"{figure}_nominal = {nominal:.6g}")
@@ -641,6 +668,10 @@ def build_parser():
         if name in ("cell", "cell-cost"):
             sub.add_argument("--cards", metavar="PATH", default="cards",
                              help="folder of the cards whose switching sets the transistors take (default cards)")
+        if name == "cell":
+            sub.add_argument("--refine", action="store_true",
+                             help="choose each arc's index afresh from the named grid, where its tables bend, and write "
+                                  "it into the cell description (default: run the committed index)")
         if name == "cell-cost":
             from swems.cell import brute
 

@@ -243,11 +243,15 @@ CELL_LINE = 'cell = "sky130_fd_sc_hd__nor3_2"'
 GRID = "[grid]\nindex_1 = [0.01, 0.035, 0.122, 0.429, 1.5]\nindex_2 = [0.0005, 0.00185, 0.00684, 0.0253, 0.0924]\n"
 SLEW_AXIS = "index_1 = [0.01, 0.035, 0.122, 0.429, 1.5]"
 LOAD_AXIS = "index_2 = [0.0005, 0.00185, 0.00684, 0.0253, 0.0924]"
-POINTS = "points = [[0.122, 0.00684], [0.0653, 0.00356], [0.802, 0.0484]]"
+GRID_POINT = "grid_point = [0.122, 0.00684]"
+OFF_GRID = "off_grid = [0.0531, 0.00286]"
+LAST_INTERVAL = "last_interval = [1.217, 0.0744]"
+VALIDATION = f"[validation]\n{GRID_POINT}\n{OFF_GRID}\n{LAST_INTERVAL}\n"
 
 
 @pytest.mark.parametrize("old, new, message", [
     (GRID, "", "lacks grid"),
+    (VALIDATION, "", "lacks validation"),
     (CELL_LINE, CELL_LINE + '\nowner = "nokit"', "keys that a cell description does not use: owner"),
     (SLEW_AXIS, "index_1 = [0.01, 0.05, 0.2, 0.6]", "must hold 5 rising positive values"),
     (SLEW_AXIS, "index_1 = [0.01, 0.05, 0.2, 0.6, 1.5, 2.0]", "must hold 5 rising positive values"),
@@ -255,9 +259,28 @@ POINTS = "points = [[0.122, 0.00684], [0.0653, 0.00356], [0.802, 0.0484]]"
     (SLEW_AXIS, "index_1 = [1.5, 0.6, 0.2, 0.05, 0.01]", "must hold 5 rising positive values"),
     (LOAD_AXIS, "index_2 = [0.0005, 0.004, 0.004, 0.045, 0.0924]", "must hold 5 rising positive values"),
     (LOAD_AXIS, 'index_2 = [0.0005, 0.004, "0.015", 0.045, 0.0924]', "is not a list of numbers"),
-    (POINTS, "points = [[0.2, 0.015], [1.51, 0.07]]", r"validation point \[1.51, 0.07\] is not \[slew, load\] inside"),
-    (POINTS, "points = [[0.2, 0.015], [0.1, 0.0004]]", r"validation point \[0.1, 0.0004\]"),
-    (POINTS, "points = [[0.2, 0.015], [0.1]]", r"validation point \[0.1\]"),
+    (LAST_INTERVAL, "last_interval = [1.51, 0.0744]",
+     "puts the validation last_interval at a slew of 1.51, outside 0.01 to 1.5"),
+    (OFF_GRID, "off_grid = [0.0531, 0.0004]", "puts the validation off_grid at a load of 0.0004, outside 0.0005 to 0.0924"),
+    (GRID_POINT, "grid_point = [0.122, 0.1]", "puts the validation grid_point at a load of 0.1, outside 0.0005 to 0.0924"),
+    (OFF_GRID, "off_grid = [0.0531]", r"validation off_grid \[0.0531\] is not \[slew, load\]"),
+    (OFF_GRID, "off_grid = [0.0531, 0.00286, 0.1]", r"validation off_grid \[0.0531, 0.00286, 0.1\] is not \[slew, load\]"),
+    (OFF_GRID, 'off_grid = ["0.0531", 0.00286]', "validation off_grid is not a list of numbers"),
+    (LAST_INTERVAL, "last_interval = [1.217, nan]", "validation last_interval is not a list of numbers"),
+    (VALIDATION, "[validation]\npoints = [[0.122, 0.00684], [0.0531, 0.00286], [1.217, 0.0744]]\n",
+     "validation holds grid_point, off_grid, last_interval"),
+    (LAST_INTERVAL, "", "validation holds grid_point, off_grid, last_interval"),
+    (LAST_INTERVAL, LAST_INTERVAL + "\nspare = [0.2, 0.015]", "validation holds grid_point, off_grid, last_interval"),
+    (GRID_POINT, "grid_point = [0.13, 0.00684]", "the grid has no node at the validation grid_point's slew of 0.13"),
+    (GRID_POINT, "grid_point = [0.122, 0.007]", "the grid has no node at the validation grid_point's load of 0.007"),
+    (OFF_GRID, "off_grid = [0.035, 0.00286]", "the grid has a node within 5% of an interval of the validation off_grid's slew"),
+    (OFF_GRID, "off_grid = [0.0531, 0.0068]", "the grid has a node within 5% of an interval of the validation off_grid's load"),
+    (LAST_INTERVAL, "last_interval = [1.5, 0.0924]",
+     "the grid has a node within 5% of an interval of the validation last_interval's slew"),
+    (LAST_INTERVAL, "last_interval = [0.3, 0.0744]",
+     "moves the validation last_interval's slew of 0.3 out of the last interval, 0.429 to 1.5"),
+    (LAST_INTERVAL, "last_interval = [1.217, 0.015]",
+     "moves the validation last_interval's load of 0.015 out of the last interval, 0.0253 to 0.0924"),
     ('timing_sense = "negative_unate"', 'timing_sense = "positive_unate"',
      "arc A_Y is negative_unate by the function of Y, and the file says positive_unate"),
     ('when = "!B&!C"', 'when = "!B"', "arc A_Y: when '!B' sets B, and the side inputs are B, C"),
@@ -268,9 +291,10 @@ def test_description_refusal(tmp_path, old, new, message):
         description.load(_variant(tmp_path, old, new))
 
 
-def test_validation_point_at_the_far_corner_of_the_grid_loads(tmp_path):
-    cell = description.load(_variant(tmp_path, POINTS, "points = [[0.01, 0.0005], [1.5, 0.0924]]"))
-    assert cell.points == [(0.01, 0.0005), (1.5, 0.0924)]
+@pytest.mark.parametrize("corner", [(0.01, 0.0005), (1.5, 0.0924)])
+def test_grid_point_at_a_corner_of_the_grid_loads(tmp_path, nor3, corner):
+    cell = description.load(_variant(tmp_path, GRID_POINT, f"grid_point = {list(corner)}"))
+    assert cell.points == [corner, *nor3.points[1:]]
 
 
 # truth table

@@ -6,6 +6,7 @@ import math
 import re
 import shutil
 
+import numpy as np
 import pytest
 
 from conftest import ROOT
@@ -71,14 +72,14 @@ def test_nominal_copy_equals_the_kit_netlist(nor3, runner, window):
         plain = timing.Copy("k0", arc, *POINT, (edge,), "")
         kit = _run(runner, setup, [plain], window, {}, texts=[cell_netlist.subcircuit(setup.netlist, "cell_k0")])
         delay = timing.TABLES[edge][0]
-        assert found["c0"][delay] == pytest.approx(kit["k0"][delay], rel=1e-3)
+        assert found["c0"][delay] == pytest.approx(kit["k0"][delay], rel=1e-3, abs=0)
 
         # the point's sigma against a root-sum-square of the printed half differences
         halves = [(found[f"p{index}"][delay] - found[f"m{index}"][delay]) / 2
                   for index in range(len(setup.netlist.transistors))]
         per = propagate.sensitivities(found, setup)[delay][1]
         assert propagate.sigma_of(per, setup.sets) == pytest.approx(math.sqrt(sum(half ** 2 for half in halves)),
-                                                                    rel=1e-9)
+                                                                    rel=1e-9, abs=0)
         assert max(abs(half) for half in halves) > 0.5e-12
 
 
@@ -123,7 +124,7 @@ def test_pfet_draw_matches_a_delvto_step_of_the_kit_model(nor3, runner, window):
     kit_change = found["k1"]["cell_rise"] - found["k0"]["cell_rise"]
     draw_change = found["s1"]["cell_rise"] - found["k0"]["cell_rise"]
     assert kit_change < -0.2e-12
-    assert draw_change == pytest.approx(kit_change, rel=0.05)
+    assert draw_change == pytest.approx(kit_change, rel=0.05, abs=0)
 
 
 @pytest.mark.spice
@@ -149,13 +150,13 @@ def test_sigma_is_the_root_sum_square_of_half_differences():
     found = {"c0": {"cell_fall": 100e-12}, "p0": {"cell_fall": 103e-12}, "m0": {"cell_fall": 97.4e-12},
              "p1": {"cell_fall": 99e-12}, "m1": {"cell_fall": 100.6e-12}}
     nominal, per = propagate.sensitivities(found, setup)["cell_fall"]
-    assert per["X0"][0] == pytest.approx(5.6e-12 / 0.04)
-    assert per["X1"][0] == pytest.approx(-1.6e-12 / 0.02)
+    assert per["X0"][0] == pytest.approx(5.6e-12 / 0.04, rel=1e-9, abs=0)
+    assert per["X1"][0] == pytest.approx(-1.6e-12 / 0.02, rel=1e-9, abs=0)
     # second differences: 3 - 2.6 and -1 + 0.6
-    assert per["X0"][1] == pytest.approx(0.4e-12)
-    assert per["X1"][1] == pytest.approx(-0.4e-12)
+    assert per["X0"][1] == pytest.approx(0.4e-12, rel=1e-9, abs=0)
+    assert per["X1"][1] == pytest.approx(-0.4e-12, rel=1e-9, abs=0)
     # by hand: half differences 2.8 ps and 0.8 ps
-    assert propagate.sigma_of(per, setup.sets) == pytest.approx(math.hypot(2.8e-12, 0.8e-12))
+    assert propagate.sigma_of(per, setup.sets) == pytest.approx(math.hypot(2.8e-12, 0.8e-12), rel=1e-9, abs=0)
 
 
 def test_a_source_of_zero_sigma_has_zero_sensitivity():
@@ -163,7 +164,7 @@ def test_a_source_of_zero_sigma_has_zero_sensitivity():
     found = {"c0": {"cell_rise": 50e-12}, "p0": {"cell_rise": 51e-12}, "m0": {"cell_rise": 49e-12}}
     per = propagate.sensitivities(found, setup)["cell_rise"][1]
     assert per["X1"] == (0.0, 0.0)
-    assert propagate.sigma_of(per, setup.sets) == pytest.approx(1e-12)
+    assert propagate.sigma_of(per, setup.sets) == pytest.approx(1e-12, rel=1e-9, abs=0)
 
 
 def test_a_zero_sigma_source_gets_no_copies(nor3):
@@ -223,63 +224,214 @@ def test_a_missing_card_is_refused(nor3, tmp_path):
 
 # records and cell-sigma
 
-def _record(tmp_path, nor3, scale=1.0):
-    cell, setup = nor3
-    size = (len(cell.slews), len(cell.loads))
+@pytest.fixture(params=["committed index", "named grid"])
+def described(request, tmp_path):
+    """(cell, folder of its description): the committed one, and a copy without the block of arc indexes."""
+    if request.param == "committed index":
+        return description.load(NOR3), NOR3.parent
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    (folder / NOR3.name).write_text(NOR3.read_text().split(description.INDEX_START)[0])
+    cell = description.load(folder / NOR3.name)
+    assert not cell.indexes
+    return cell, folder
+
+
+def _other_index(index):
+    """The index with one more slew node, in the middle of its last interval."""
+    slews, loads = index
+    return sorted(slews + [math.sqrt(slews[-2] * slews[-1])]), loads
+
+
+def _record(tmp_path, cell, index, scale=1.0):
+    """A made-up record of A_Y on index whose tables rise by 1 ps a slew node and 10 ps a load node."""
+    slews, loads = index
     tables = {}
     for number, table in enumerate(propagate.TABLES):
-        grid = [[(1 + i + 10 * j + number) * 1e-12 * scale for j in range(size[1])] for i in range(size[0])]
+        grid = [[(1 + i + 10 * j + number) * 1e-12 * scale for j in range(len(loads))] for i in range(len(slews))]
         tables[table] = {"nominal": grid, "sigma": grid, "slope_s_per_v": {"X0": grid}}
-    data = {"schema": propagate.SCHEMA, "cell": cell.name, "arc": {}, "index_1_ns": cell.slews,
-            "index_2_pf": cell.loads, "tables": tables, "transistors": [{"name": "X0", "sigma_v": 0.02}],
+    data = {"schema": propagate.SCHEMA, "cell": cell.name, "arc": {}, "index_1_ns": list(slews),
+            "index_2_pf": list(loads), "tables": tables, "transistors": [{"name": "X0", "sigma_v": 0.02}],
             "vdd": 1.8, "temp": 25.0, "run": "swems cell", "ngspice": "45", "runs_per_point": 3}
     path = propagate.record_path(tmp_path / "build", cell.name, "A_Y")
     propagate.save(path, data)
     return path
 
 
-def test_cell_sigma_prints_the_interpolated_sigma(nor3, tmp_path, capsys):
-    cell, _ = nor3
-    _record(tmp_path, nor3)
-    assert cli.main(["--build", str(tmp_path / "build"), "cell-sigma", cell.name, "--arcs", "A_Y",
-                     "--cells", str(ROOT / "cells")]) == 0
+def _cell_sigma(tmp_path, folder, arcs="A_Y"):
+    return cli.main(["--build", str(tmp_path / "build"), "cell-sigma", "sky130_fd_sc_hd__nor3_2", "--arcs", arcs,
+                     "--cells", str(folder)])
+
+
+def test_cell_sigma_prints_the_interpolated_sigma(described, tmp_path, capsys):
+    cell, folder = described
+    slews, loads = cell.index("A_Y")
+    _record(tmp_path, cell, (slews, loads))
+    assert _cell_sigma(tmp_path, folder) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    # the first validation point is the middle grid point: row 2, column 2
-    assert float(printed["a_y_p0_cell_rise_sd"]) == pytest.approx((1 + 2 + 20) * 1e-12)
     assert len(printed) == 2 * len(validation.figures(cell, [cell.arc("A_Y")]))
+
+    # the grid point sits on a node
+    i, j = slews.index(cell.points[0][0]), loads.index(cell.points[0][1])
+    assert float(printed["a_y_p0_cell_rise_sd"]) == pytest.approx((1 + i + 10 * j) * 1e-12, rel=1e-5, abs=0)
+    # the tables are 1 + i + 10 j + table number in node numbers, so a bilinear reading is that of the point's
+    # fractional node numbers on each axis
+    for number, (slew, load) in enumerate(cell.points):
+        place = np.interp(slew, slews, range(len(slews))) + 10 * np.interp(load, loads, range(len(loads)))
+        reading = pytest.approx((4 + place) * 1e-12, rel=1e-5, abs=0)
+        assert float(printed[f"a_y_p{number}_fall_transition_sd"]) == reading
+        assert float(printed[f"a_y_p{number}_cell_fall_nominal"]) == pytest.approx((2 + place) * 1e-12, rel=1e-5, abs=0)
+
+
+def test_cell_sigma_refuses_a_record_of_another_index(described, tmp_path, capsys):
+    cell, folder = described
+    path = _record(tmp_path, cell, _other_index(cell.index("A_Y")))
+    assert _cell_sigma(tmp_path, folder) == 2
+    error = capsys.readouterr().err
+    assert f"{path} is not on the index of A_Y in {folder / NOR3.name}" in error
+
+
+def test_cell_sigma_refuses_a_record_of_the_named_grid_once_an_index_is_committed(tmp_path, capsys):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    # the named grid with the middles of both first intervals, far from every validation point
+    (folder / NOR3.name).write_text(NOR3.read_text().split(description.INDEX_START)[0].rstrip("\n") + "\n\n"
+                                    + description.INDEX_START + "\n\n[index.A_Y]\n"
+                                    "index_1 = [0.01, 0.01871, 0.035, 0.122, 0.429, 1.5]\n"
+                                    "index_2 = [0.0005, 0.0009618, 0.00185, 0.00684, 0.0253, 0.0924]\n")
+    cell = description.load(folder / NOR3.name)
+    assert cell.index("A_Y")[0] == [0.01, 0.01871, 0.035, 0.122, 0.429, 1.5]
+    _record(tmp_path, cell, (cell.slews, cell.loads))
+    assert _cell_sigma(tmp_path, folder) == 2
+    assert "not on the index of A_Y" in capsys.readouterr().err
+    _record(tmp_path, cell, cell.index("A_Y"))
+    assert _cell_sigma(tmp_path, folder) == 0
 
 
 def test_cell_sigma_refuses_a_missing_or_garbled_record(nor3, tmp_path, capsys):
     cell, _ = nor3
-    build = tmp_path / "build"
-    arguments = ["--build", str(build), "cell-sigma", cell.name, "--arcs", "A_Y", "--cells", str(ROOT / "cells")]
-    assert cli.main(arguments) == 2
+    assert _cell_sigma(tmp_path, NOR3.parent) == 2
     assert "no sensitivity record" in capsys.readouterr().err
-    path = _record(tmp_path, nor3)
+    path = _record(tmp_path, cell, cell.index("A_Y"))
     data = json.loads(path.read_text())
     data["tables"]["cell_fall"]["sigma"][0][0] = "fast"
     path.write_text(json.dumps(data))
-    assert cli.main(arguments) == 2
+    assert _cell_sigma(tmp_path, NOR3.parent) == 2
     assert "not a table of numbers" in capsys.readouterr().err
     path.write_text("{")
-    assert cli.main(arguments) == 2
+    assert _cell_sigma(tmp_path, NOR3.parent) == 2
     assert "not a readable sensitivity record" in capsys.readouterr().err
 
 
 def test_cell_sigma_refuses_another_corner(nor3, tmp_path, capsys, monkeypatch):
     cell, _ = nor3
-    _record(tmp_path, nor3)
+    _record(tmp_path, cell, cell.index("A_Y"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.6")
-    assert cli.main(["--build", str(tmp_path / "build"), "cell-sigma", cell.name, "--arcs", "A_Y",
-                     "--cells", str(ROOT / "cells")]) == 2
+    assert _cell_sigma(tmp_path, NOR3.parent) == 2
     assert "this corner asks for 1.6" in capsys.readouterr().err
 
 
 def test_an_unknown_arc_is_refused(nor3, tmp_path, capsys):
-    cell, _ = nor3
-    assert cli.main(["--build", str(tmp_path / "build"), "cell-sigma", cell.name, "--arcs", "A_X",
-                     "--cells", str(ROOT / "cells")]) == 2
+    assert _cell_sigma(tmp_path, NOR3.parent, arcs="A_X") == 2
     assert "has no arc 'A_X'" in capsys.readouterr().err
+
+
+# an uneven made-up index: four slews and three loads, unevenly spaced
+UNEVEN = ([0.01, 0.02, 0.122, 1.5], [0.0005, 0.004, 0.0924])
+
+
+def _found(setup, i, j):
+    """Made-up sensitivities of node (i, j), every value its own: {table: (nominal, {transistor: (slope, second)})}."""
+    return {table: ((1 + i + 10 * j + 100 * number) * 1e-12,
+                    {t.name: ((1 + i + 10 * j + 100 * number + 1000 * k) * 1e-11,
+                              (2 + i + 10 * j + 100 * number + 1000 * k) * 1e-15)
+                     for k, t in enumerate(setup.netlist.transistors)})
+            for number, table in enumerate(propagate.TABLES)}
+
+
+def test_record_places_each_point_at_its_node_of_an_uneven_index(nor3, tmp_path):
+    cell, setup = nor3
+    slews, loads = UNEVEN
+    nodes = {(slew, load): (i, j) for i, slew in enumerate(slews) for j, load in enumerate(loads)}
+    # points in reverse order, with a middle and a validation point that are no node and stay out
+    points = {point: _found(setup, *where) for point, where in reversed(nodes.items())}
+    points[(0.0447, 0.001414)] = points[(1.217, 0.0744)] = _found(setup, 7, 7)
+    data = propagate.record(setup, cell.arc("A_Y"), UNEVEN, points, timing.Window(5e-9), "swems cell", "45", 10.0, 24)
+    assert data["index_1_ns"] == slews and data["index_2_pf"] == loads
+    sigmas = {entry["name"]: entry["sigma_v"] for entry in data["transistors"]}
+    for number, table in enumerate(propagate.TABLES):
+        found = data["tables"][table]
+        assert [len(row) for row in found["nominal"]] == [len(loads)] * len(slews)
+        for (slew, load), (i, j) in nodes.items():
+            base = 1 + i + 10 * j + 100 * number
+            assert found["nominal"][i][j] == pytest.approx(base * 1e-12, rel=1e-9, abs=0)
+            for k, name in enumerate(sigmas):
+                assert found["slope_s_per_v"][name][i][j] == pytest.approx((base + 1000 * k) * 1e-11, rel=1e-9, abs=0)
+                second = pytest.approx((base + 1 + 1000 * k) * 1e-15, rel=1e-9, abs=0)
+                assert found["second_difference_s"][name][i][j] == second
+            assert found["sigma"][i][j] == pytest.approx(math.sqrt(sum(
+                ((base + 1000 * k) * 1e-11 * sigmas[name]) ** 2 for k, name in enumerate(sigmas))), rel=1e-9, abs=0)
+            assert found["mean_shift"][i][j] == pytest.approx(sum(
+                (base + 1 + 1000 * k) * 1e-15 for k in range(len(sigmas))) / 2, rel=1e-9, abs=0)
+    path = propagate.record_path(tmp_path, cell.name, "A_Y")
+    propagate.save(path, data)
+    assert propagate.load_record(path)["index_1_ns"] == slews
+
+
+class _Runner:
+    """Takes the decks of a run without running them."""
+
+    def __init__(self):
+        self.jobs = []
+
+    def map(self, jobs, label):
+        self.jobs += jobs
+        return [None] * len(jobs)
+
+
+def _read_place(runner, setup, copies, deck, starts, values, label):
+    """Each copy reads its own slew and load, 1 ps a ns of slew and 1 ns a pF of load, 0.1 ps more at a plus step and
+    0.1 ps less at a minus step."""
+    found = {}
+    for copy in copies:
+        step = {"p": 0.1e-12, "m": -0.1e-12}.get(copy.tag[0], 0.0)
+        value = copy.slew * 1e-3 + copy.load * 1e3 + step
+        found[copy.tag] = {table: value for table in timing.TABLES[copy.edges[0]]}
+    return found
+
+
+def test_run_arc_keys_each_node_by_its_slew_and_load(nor3, monkeypatch):
+    cell, setup = nor3
+    monkeypatch.setattr(propagate, "read", _read_place)
+    runner = _Runner()
+    found = propagate.run_arc(runner, setup, cell.arc("A_Y"), timing.Window(5e-9), UNEVEN)
+    assert list(found) == propagate.nodes(UNEVEN)
+    assert len(runner.jobs) == len(timing.EDGES) * len(found)
+    for (slew, load), tables in found.items():
+        assert sorted(tables) == sorted(propagate.TABLES)
+        # hand calculation: slew in ns gives ps, load in pF gives ns
+        assert tables["cell_rise"][0] == pytest.approx(slew * 1e-12 + load * 1e-9, rel=1e-9, abs=0)
+        assert tables["fall_transition"][0] == pytest.approx(slew * 1e-12 + load * 1e-9, rel=1e-9, abs=0)
+
+
+def test_run_arc_takes_the_committed_index(described, monkeypatch):
+    cell, _ = described
+    setup = propagate.Setup(cell, None, {}, "", 1.8, 25.0)
+    asked = []
+    monkeypatch.setattr(propagate, "run_points", lambda runner, setup, arc, window, points: asked.append(points))
+    propagate.run_arc(None, setup, cell.arc("A_Y"), timing.Window(5e-9))
+    slews, loads = cell.index("A_Y")
+    assert asked == [[(slew, load) for slew in slews for load in loads]]
+
+
+def test_run_points_runs_a_repeated_point_once(nor3, monkeypatch):
+    cell, setup = nor3
+    monkeypatch.setattr(propagate, "read", _read_place)
+    runner = _Runner()
+    found = propagate.run_points(runner, setup, cell.arc("A_Y"), timing.Window(5e-9),
+                                 [(0.122, 0.00684), (1.217, 0.0744), (0.122, 0.00684)])
+    assert list(found) == [(0.122, 0.00684), (1.217, 0.0744)]
+    assert len(runner.jobs) == 2 * len(timing.EDGES)
 
 
 # brute force
@@ -289,7 +441,8 @@ def test_brute_force_draws_a_fresh_sample_each_deck(nor3, runner, window):
     from swems.cell import brute
 
     cell, setup = nor3
-    small = dataclasses.replace(cell, slews=cell.slews[:2], loads=cell.loads[:2])
+    small = dataclasses.replace(cell, slews=cell.slews[:2], loads=cell.loads[:2], indexes={})
+    assert small.index("A_Y") == (cell.slews[:2], cell.loads[:2])
     grid, cpu, decks, _ = brute.run(runner, dataclasses.replace(setup, cell=small), small.arc("A_Y"), window, samples=3)
     assert decks == 3 and cpu > 0
     assert sorted(grid) == [(0, 0), (0, 1), (1, 0), (1, 1)]
@@ -299,9 +452,23 @@ def test_brute_force_draws_a_fresh_sample_each_deck(nor3, runner, window):
         assert all(value > 0 for value in tables.values())
 
 
-def test_brute_force_needs_two_samples(nor3, window):
+def test_brute_force_needs_two_samples(nor3):
     from swems.cell import brute
 
     cell, setup = nor3
     with pytest.raises(CellError, match="2 or more samples"):
-        brute.run(None, setup, cell.arc("A_Y"), window, samples=1)
+        brute.run(None, setup, cell.arc("A_Y"), timing.Window(5e-9), samples=1)
+
+
+def test_brute_force_copies_cover_the_arcs_index(nor3):
+    from swems.cell import brute
+
+    cell, _ = nor3
+    uneven = dataclasses.replace(cell, indexes={"A_Y": UNEVEN})
+    found = brute.copies(uneven, uneven.arc("A_Y"))
+    slews, loads = UNEVEN
+    assert sorted({where for _, where in found}) == [(i, j) for i in range(len(slews)) for j in range(len(loads))]
+    assert len(found) == len(timing.EDGES) * len(slews) * len(loads)
+    for copy, (i, j) in found:
+        assert copy.slew == pytest.approx(slews[i] * 1e-9, rel=1e-12, abs=0)
+        assert copy.load == pytest.approx(loads[j] * 1e-12, rel=1e-12, abs=0)

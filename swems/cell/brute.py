@@ -14,10 +14,11 @@ BASE_SEED = 9100
 
 
 def copies(cell, arc):
-    """(copy, (slew index, load index)) of every grid point and output edge."""
+    """(copy, (slew index, load index)) of every node of the arc's index and output edge."""
     found = []
-    for i, slew in enumerate(cell.slews):
-        for j, load in enumerate(cell.loads):
+    slews, loads = cell.index(arc.name)
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
             for edge in timing.EDGES:
                 found.append((timing.Copy(f"g{i}_{j}{edge[0]}", arc, slew * 1e-9, load * 1e-12, (edge,), "kit_cell"),
                               (i, j)))

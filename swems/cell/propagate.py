@@ -176,45 +176,62 @@ def sigma_of(per, sets):
     return math.sqrt(sum((slope * cell_netlist.sigma_volts(sets[name])) ** 2 for name, (slope, _) in per.items()))
 
 
-def run_arc(runner, setup, arc, window_):
-    """Sensitivities of one arc at every grid point: {(slew index, load index): sensitivities}."""
+def run_points(runner, setup, arc, window_, points):
+    """Sensitivities of one arc at points [(slew in ns, load in pF)], both output edges of each: {point:
+    sensitivities}."""
     cell = setup.cell
     jobs = []
-    for i, slew in enumerate(cell.slews):
-        for j, load in enumerate(cell.loads):
-            for edge in timing.EDGES:
-                copies, gates = point_copies(setup, arc, slew * 1e-9, load * 1e-12, edge)
-                label = f"{cell.name} {arc.name} output {edge} at slew {slew:g} ns and load {load:g} pF"
-                deck, starts = render(setup, copies, window_, label, gates)
-                jobs.append(((i, j), copies, deck, starts, label))
+    for point in dict.fromkeys(points):
+        slew, load = point
+        for edge in timing.EDGES:
+            copies, gates = point_copies(setup, arc, slew * 1e-9, load * 1e-12, edge)
+            label = f"{cell.name} {arc.name} output {edge} at slew {slew:g} ns and load {load:g} pF"
+            deck, starts = render(setup, copies, window_, label, gates)
+            jobs.append((point, copies, deck, starts, label))
     results = runner.map([(deck, setup.models, timing.wanted(copies)) for _, copies, deck, _, _ in jobs],
                          f"{cell.name} {arc.name}")
-    points = {}
-    for (key, copies, deck, starts, label), values in zip(jobs, results):
-        points.setdefault(key, {}).update(sensitivities(read(runner, setup, copies, deck, starts, values, label), setup))
-    return points
+    found = {}
+    for (point, copies, deck, starts, label), values in zip(jobs, results):
+        found.setdefault(point, {}).update(sensitivities(read(runner, setup, copies, deck, starts, values, label), setup))
+    return found
 
 
-def record(setup, arc, points, window_, run, ngspice, cpu_seconds, decks):
-    """The JSON record of one arc: grid, nominal values, signed sensitivities and the sigma tables."""
-    cell = setup.cell
+def nodes(index):
+    """(slew, load) of every node of an index (index_1, index_2)."""
+    return [(slew, load) for slew in index[0] for load in index[1]]
+
+
+def run_arc(runner, setup, arc, window_, index=None):
+    """Sensitivities of one arc at every node of its index, the committed one unless index is given: {(slew, load):
+    sensitivities}."""
+    return run_points(runner, setup, arc, window_, nodes(index or setup.cell.index(arc.name)))
+
+
+def summary(found, sets):
+    """{table: {"nominal": seconds, "sigma": seconds}} of one point's sensitivities."""
+    return {table: {"nominal": nominal, "sigma": sigma_of(per, sets)} for table, (nominal, per) in found.items()}
+
+
+def record(setup, arc, index, points, window_, run, ngspice, cpu_seconds, decks):
+    """The JSON record of one arc on index (index_1, index_2): nominal values, signed sensitivities and the sigma
+    tables, from points {(slew, load): sensitivities}."""
+    slews, loads = index
     names = [transistor.name for transistor in setup.netlist.transistors]
     sigmas = {name: cell_netlist.sigma_volts(setup.sets[name]) for name in names}
+
+    def grid(value):
+        return [[value(points[(slew, load)]) for load in loads] for slew in slews]
+
     tables = {}
     for table in TABLES:
-        nominal = [[points[(i, j)][table][0] for j in range(len(cell.loads))] for i in range(len(cell.slews))]
-        slopes = {name: [[points[(i, j)][table][1][name][0] for j in range(len(cell.loads))]
-                         for i in range(len(cell.slews))] for name in names}
-        second = {name: [[points[(i, j)][table][1][name][1] for j in range(len(cell.loads))]
-                         for i in range(len(cell.slews))] for name in names}
-        sigma = [[sigma_of(points[(i, j)][table][1], setup.sets) for j in range(len(cell.loads))]
-                 for i in range(len(cell.slews))]
-        mean_shift = [[sum(second[name][i][j] for name in names) / 2 for j in range(len(cell.loads))]
-                      for i in range(len(cell.slews))]
-        tables[table] = {"nominal": nominal, "sigma": sigma, "mean_shift": mean_shift, "slope_s_per_v": slopes,
-                         "second_difference_s": second}
-    return {"schema": SCHEMA, "cell": cell.name, "arc": dataclasses.asdict(arc), "run": run, "ngspice": ngspice,
-            "vdd": setup.vdd, "temp": setup.temp, "index_1_ns": cell.slews, "index_2_pf": cell.loads,
+        tables[table] = {
+            "nominal": grid(lambda found: found[table][0]),
+            "sigma": grid(lambda found: sigma_of(found[table][1], setup.sets)),
+            "mean_shift": grid(lambda found: sum(found[table][1][name][1] for name in names) / 2),
+            "slope_s_per_v": {name: grid(lambda found: found[table][1][name][0]) for name in names},
+            "second_difference_s": {name: grid(lambda found: found[table][1][name][1]) for name in names}}
+    return {"schema": SCHEMA, "cell": setup.cell.name, "arc": dataclasses.asdict(arc), "run": run, "ngspice": ngspice,
+            "vdd": setup.vdd, "temp": setup.temp, "index_1_ns": list(slews), "index_2_pf": list(loads),
             "half_window_s": window_.half,
             "transistors": [{"name": t.name, "flavour": t.flavour, "w": t.w, "l": t.l, "sigma_v": sigmas[t.name],
                              "drain": t.drain, "gate": t.gate, "source": t.source} for t in setup.netlist.transistors],

@@ -1,5 +1,5 @@
-"""reports/cells.md: sigma tables, validation against signoff's Monte Carlo, the transistors that drive the spread,
-and the cost against the brute force."""
+"""reports/cells.md: each arc's index, sigma tables, validation against signoff's Monte Carlo split into interpolation
+and the rest, the transistors that drive the spread, and the cost against the brute force."""
 
 import argparse
 import json
@@ -10,7 +10,7 @@ from pathlib import Path
 from scipy import stats
 
 from swems import SwemsError, files
-from swems.cell import description, propagate, validation
+from swems.cell import description, propagate, refine, validation
 
 # two-sided band of a sample SD
 BAND = 0.95
@@ -47,12 +47,11 @@ def shares(record, table, i, j):
     return dict(sorted(((name, value / total) for name, value in parts.items()), key=lambda pair: -pair[1]))
 
 
-def bound_of(measured, table):
-    """(bound in seconds, gated) of one validated figure: 15% or 0.2 ps, the larger; delays are gated."""
+def bound_of(measured):
+    """Bound in seconds of one validated sigma, delay or transition: 15% or 0.2 ps, the larger."""
     from swems import signoff_config
 
-    return (max(signoff_config.CELL_GOAL_PCT / 100 * measured, signoff_config.CELL_GOAL_PS * 1e-12),
-            table.startswith("cell_"))
+    return max(signoff_config.CELL_GOAL_PCT / 100 * measured, signoff_config.CELL_GOAL_PS * 1e-12)
 
 
 def figure(found, name):
@@ -64,22 +63,48 @@ def figure(found, name):
     return float(value)
 
 
-def validation_rows(cell, arcs, signoff_figures, short, samples=validation.SAMPLES):
-    """One row a validated figure: point, table, predicted and measured sigma, band, error, bound, z and mean shift."""
+# signoff prints six digits, and the refinement record keeps every digit
+SAME_READING = 1e-4
+
+
+def validation_rows(cell, arcs, signoff_figures, short, refinements, samples=validation.SAMPLES):
+    """One row a validated figure: point, table, predicted and measured sigma, band, error, bound, z, mean shift, and
+    the error split at the stand-in run at the point itself (refinements {arc: refinement record})."""
     rows = []
     for name, table, arc, number in validation.figures(cell, arcs):
         row = f"spec.{short}.{name}"
         predicted, measured = figure(signoff_figures, f"{row}.sd"), figure(signoff_figures, f"{row}.mc_sd")
         nominal, mean = figure(signoff_figures, f"{row}.nominal"), figure(signoff_figures, f"{row}.mc_mean")
         table_nominal = figure(signoff_figures, f"{row}.table_nominal")
-        bound, gated = bound_of(measured, table)
+        if arc.name not in refinements:
+            raise ReportError(f"{arc.name} has no refinement record")
+        point = refinements[arc.name]["validation_points"][number]
+        if point["point"] != list(cell.points[number]):
+            raise ReportError(f"{arc.name}'s refinement record ran its validation point {number} at {point['point']}, "
+                              f"and the description puts it at {list(cell.points[number])}")
+        sigma = point["tables"][table]["sigma"]
+        if not math.isclose(sigma["reading"], predicted, rel_tol=SAME_READING):
+            raise ReportError(f"{name}: the refinement record reads {sigma['reading']:.6g} s and signoff's command "
+                              f"bench printed {predicted:.6g} s, so the two come from tables of different runs")
+        stand_in = sigma["run"]
+        if not stand_in > 0:
+            raise ReportError(f"{name}: the stand-in run at the point gives a sigma of {stand_in!r} s")
         rows.append({"arc": arc.name, "point": number, "table": table, "predicted": predicted, "measured": measured,
                      "band": sd_band(measured, samples), "error": predicted / measured - 1,
-                     "of_bound": abs(predicted - measured) / bound, "gated": gated,
+                     "of_bound": abs(predicted - measured) / bound_of(measured),
                      "z": z_score(predicted, measured, samples), "mean_shift": mean - nominal,
-                     "table_error": table_nominal / nominal - 1,
-                     "mean_band": 1.96 * measured / math.sqrt(samples)})
+                     "table_error": table_nominal / nominal - 1, "mean_band": 1.96 * measured / math.sqrt(samples),
+                     "stand_in": stand_in, "interpolation": predicted / stand_in - 1, "rest": stand_in / measured - 1})
     return rows
+
+
+def arc_misses(rows):
+    """{arc: its row furthest past the bound} of every arc with a sigma, delay or transition, past its bound."""
+    found = {}
+    for row in rows:
+        if row["of_bound"] > 1 and (row["arc"] not in found or row["of_bound"] > found[row["arc"]]["of_bound"]):
+            found[row["arc"]] = row
+    return found
 
 
 def _ps(value, digits=3):
@@ -95,24 +120,84 @@ def _grid_table(record, table):
     return lines
 
 
-def render(cell, records, costs, signoff_figures, signoff_run, short):
+def _percent(value):
+    return f"{100 * value:+.1f}%"
+
+
+def _node(axis, value):
+    for number, node in enumerate(axis):
+        if math.isclose(node, value, rel_tol=1e-9):
+            return number
+    raise ReportError(f"the grid point {value:g} is no node of the index {axis}")
+
+
+def _index_lines(refinements):
+    nominal, sigma = (refine.TRIGGERS[part] for part in ("nominal", "sigma"))
+    lines = ["## Index", "",
+             "Each arc's index starts from the named 5 by 5 grid. The ratio middle of every grid cell is run like a "
+             "node, and where the bilinear reading of the cell's four corners misses that run by more than the trigger "
+             f"({100 * nominal[0]:g}% or {nominal[1] * 1e12:g} ps on nominal delay and slew, {100 * sigma[0]:g}% or "
+             f"{sigma[1] * 1e12:g} ps on their sigma, the larger in each), both axes gain the middles of that cell's "
+             "intervals. The new rows and columns are run with the middles of the cells they make. Refinement stops "
+             f"after {refine.ROUNDS} rounds or at {description.MOST_POINTS} points an axis, and the index is "
+             "committed in the cell description, so CI runs its nodes alone.", "",
+             "| arc | index_1 (ns) | index_2 (pF) | round gains | points run | decks | CPU (s) |",
+             "|---|---|---|---|---|---|---|"]
+    for name, found in refinements.items():
+        gains = "; ".join(f"{item['round']}: {len(item['index_1_gains'])} slews, {len(item['index_2_gains'])} loads "
+                          f"({item['missed']} of {item['checked']} middles past)" for item in found["rounds"]) or "none"
+        lines.append(f"| {name} | {', '.join(f'{value:g}' for value in found['index_1_ns'])} | "
+                     f"{', '.join(f'{value:g}' for value in found['index_2_pf'])} | {gains} | {found['points_run']} | "
+                     f"{found['decks']} | {found['cpu_seconds']:.0f} |")
+    lines += ["", "The worst middle of each table on the final index, as the bilinear reading against the run at the "
+              "middle and as a share of the trigger. A table still past its trigger is written as it is. The middles "
+              "steer the index and are no verdict, because signoff judges the nominal tables and its Monte Carlo the "
+              "sigma. The last column sets the sigma middle's error against the validation's bound of 15% or 0.2 ps, "
+              "which the table alone uses up where it passes 1.", "",
+              "| arc | table | nominal at | nominal error | of trigger | sigma at | sigma error | of trigger | "
+              "of the validation bound |", "|---|---|---|---|---|---|---|---|---|"]
+    for name, found in refinements.items():
+        for table in propagate.TABLES:
+            cells = []
+            for part in ("nominal", "sigma"):
+                worst = found["worst"][table][part]
+                slew, load = worst["point"]
+                cells += [f"({slew:g} ns, {load:g} pF)", _percent(worst["reading"] / worst["run"] - 1),
+                          f"{worst['of_trigger']:.2f}"]
+            # the sigma middle against the validation's 15% or 0.2 ps, the stand-in run taken as the truth
+            cells.append(f"{abs(worst['reading'] - worst['run']) / bound_of(worst['run']):.2f}")
+            lines.append(f"| {name} | {table} | " + " | ".join(cells) + " |")
+    return lines + [""]
+
+
+def render(cell, records, costs, signoff_figures, signoff_run, short, refinements):
     arcs = [cell.arc(name) for name in records]
-    rows = validation_rows(cell, arcs, signoff_figures, short)
-    misses = [row for row in rows if row["gated"] and row["of_bound"] > 1]
+    for name, record in records.items():
+        found = refinements.get(name)
+        if found is None:
+            raise ReportError(f"{name} has no refinement record; run swems cell {cell.name} --refine first")
+        if [found["index_1_ns"], found["index_2_pf"]] != [record["index_1_ns"], record["index_2_pf"]]:
+            raise ReportError(f"{name}'s sensitivity record is not on the index that its refinement record chose")
+    rows = validation_rows(cell, arcs, signoff_figures, short, refinements)
+    misses = arc_misses(rows)
     lines = [f"# Cell sigma: {cell.name}", ""]
     lines += [
         f"Each arc of {cell.name} is propagated by first-order sensitivity. Every transistor takes the switching set "
         "of its flavour and geometry, a gate source at the kit's threshold sigma with the drain share that follows "
-        "it, and each grid point runs one nominal copy and two copies per transistor at plus and minus one sigma, "
-        f"{next(iter(records.values()))['runs_per_point']} copies in one deck for each output edge. The "
-        "sigma of a table entry is the root-sum-square of the half differences. The grid runs in equal ratios over "
-        "the kit's own range for the cell, and the tables are read back by bilinear interpolation.",
+        "it, and each node of the arc's index runs one nominal copy and two copies per transistor at plus and minus "
+        f"one sigma, {next(iter(records.values()))['runs_per_point']} copies in one deck for each output edge. The "
+        "sigma of a table entry is the root-sum-square of the half differences. The index runs in equal ratios over "
+        "the kit's own range for the cell, with points added where the tables bend, and the tables are read back by "
+        "bilinear interpolation.",
         "",
-        "The judge is signoff's 200-sample mismatch Monte Carlo of the kit's netlist at three points per arc: the "
-        "middle grid point (p0), a point off the grid in both axes (p1) and one in the last interval of both axes (p2). "
-        "Delay sigma must come within 15% or 0.2 ps of it, the larger. The band of a 200-sample SD is about plus or "
-        "minus 10% at 95%, so the z-score (error over the SD's standard error) is shown beside each error. Transition "
-        "sigma is reported against the same bound and not gated.",
+        "The judge is signoff's 200-sample mismatch Monte Carlo of the kit's netlist at three points per arc: a node of "
+        "the grid (p0), a point a third of the way through the second interval of both axes (p1) and one five sixths "
+        "of the way through the last interval of both axes (p2), in log terms, where refinement never puts a node. "
+        "Delay and transition sigma must come within 15% or 0.2 ps of it, the larger. The band of a 200-sample SD is "
+        "about plus or minus 10% at 95%, so the z-score (error over the SD's standard error) is shown beside each "
+        "error. Each error is split at a stand-in run at the point itself: interpolation is the table against that "
+        "run, and the rest is that run against the Monte Carlo. The two parts multiply, so (1 + error) is (1 + "
+        "interpolation) times (1 + rest).",
         "",
         f"Sensitivity records: {', '.join(sorted({record['run'] for record in records.values()}))} "
         f"(ngspice {next(iter(records.values()))['ngspice']}). Validation: {signoff_run}.",
@@ -121,44 +206,53 @@ def render(cell, records, costs, signoff_figures, signoff_run, short):
     from swems import signoff_config
 
     chosen = signoff_config.CI_CELL_ARCS.get(cell.name, ())
-    lines += [f"CI builds the tables of {', '.join(chosen) or 'no arc'} of {cell.name} afresh on the switching sets "
-              "that it has just refitted or copied, and runs its validation rows; `signoff/release.toml` holds every "
-              "arc. The sample was chosen from measured costs: CI may take 4800 s of CPU on two cores, and the "
-              "README gives what its run with one arc took and what the arc's tables took of it. A second arc would "
-              "cost about as much again as the first, which leaves the later cells no room.", ""]
+    lines += [f"CI builds the tables of {', '.join(chosen) or 'no arc'} of {cell.name} afresh on its committed index, "
+              "on the switching sets that it has just refitted or copied, and runs its validation rows; "
+              "`signoff/release.toml` holds every arc. The README gives what CI's run took and what the arc's tables "
+              "took of it.", ""]
+    lines += _index_lines(refinements)
     lines += ["## Validation", "",
-              "| arc | point | table | predicted (ps) | Monte Carlo (ps) | 95% band (ps) | error | of bound | z | "
-              "mean shift (ps) | nominal table |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| arc | point | table | predicted (ps) | stand-in at the point (ps) | Monte Carlo (ps) | 95% band (ps) | "
+              "error | interpolation | rest | of bound | z | mean shift (ps) | nominal table |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         slew, load = cell.points[row["point"]]
-        mark = "" if not row["gated"] else (" (miss)" if row["of_bound"] > 1 else "")
+        mark = " (miss)" if row["of_bound"] > 1 else ""
         lines.append(f"| {row['arc']} | p{row['point']} ({slew:g} ns, {load:g} pF) | {row['table']} | "
-                     f"{_ps(row['predicted'], 4)} | {_ps(row['measured'], 4)} | {_ps(row['band'][0])} to "
-                     f"{_ps(row['band'][1])} | {100 * row['error']:+.1f}% | {row['of_bound']:.2f}{mark} | "
+                     f"{_ps(row['predicted'], 4)} | {_ps(row['stand_in'], 4)} | {_ps(row['measured'], 4)} | "
+                     f"{_ps(row['band'][0])} to {_ps(row['band'][1])} | {_percent(row['error'])} | "
+                     f"{_percent(row['interpolation'])} | {_percent(row['rest'])} | {row['of_bound']:.2f}{mark} | "
                      f"{row['z']:+.1f} | {_ps(row['mean_shift'])} ± {_ps(row['mean_band'], 2)} | "
-                     f"{100 * row['table_error']:+.1f}% |")
+                     f"{_percent(row['table_error'])} |")
     lines += ["", "The mean shift is the Monte Carlo mean less signoff's nominal run of the same deck, with its 95% "
-              "band. The last column is the nominal table's interpolated value against that nominal run; the nominal "
-              "tables are not yet what a Liberty needs, where signoff's arcs check allows 5%."]
+              "band. The last column is the nominal table's interpolated value against that nominal run."]
     if misses:
-        lines += ["", "Delay sigmas outside the bound: " + ", ".join(
-            f"{row['arc']} p{row['point']} {row['table']} ({100 * row['error']:+.1f}%)" for row in misses) + "."]
+        lines += ["", "Arcs with a sigma past its bound in this run, each with the figure furthest past it: "
+                  + ", ".join(f"{row['arc']} (p{row['point']} {row['table']} {_percent(row['error'])})"
+                              for row in misses.values()) + "."]
     else:
-        lines += ["", "Every validated delay sigma is inside its bound."]
-
+        lines += ["", "Every validated sigma, delay and transition, is inside its bound in this run."]
+    left = [(key.split(":")[-1], text.split(": ", 1)[1]) for key, text in signoff_config.cell_rows()
+            if key.startswith(f"cell:{short}:")]
+    if left:
+        lines += ["", "Arcs that the release left out of a Liberty's tables (`signoff/pending`). The figures named are "
+                  "reported without a bound until they pass, and the arc's other figures keep theirs.", "",
+                  "| arc | measured |", "|---|---|"]
+        lines += [f"| {arc} | {text} |" for arc, text in left]
     lines += ["", "## Transistors that drive the spread", "",
-              "Share of each transistor in the variance at the middle grid point, largest first, with every share "
-              "of 5% or more.", "", "| arc | table | shares |", "|---|---|---|"]
-    middle = (len(cell.slews) // 2, len(cell.loads) // 2)
+              "Share of each transistor in the variance at the grid point p0, largest first, with every share of 5% "
+              "or more.", "", "| arc | table | shares |", "|---|---|---|"]
     for name, record in records.items():
+        middle = (_node(record["index_1_ns"], cell.points[0][0]), _node(record["index_2_pf"], cell.points[0][1]))
         for table in propagate.TABLES:
             found = shares(record, table, *middle)
             shown = ", ".join(f"{device} {100 * share:.0f}%" for device, share in found.items() if share >= 0.05)
             lines.append(f"| {name} | {table} | {shown} |")
 
     lines += ["", "## Cost against the brute force", "",
-              "Both sides of each row ran afresh in one command, with no cache, on the grid points of one arc. The brute "
-              "force is the kit's own mismatch Monte Carlo with a fresh parse of the kit's library for every sample.",
+              "Both sides of each row ran afresh in one command, with no cache, on the nodes of one arc's index as it "
+              "stood then. The brute force is the kit's own mismatch Monte Carlo with a fresh parse of the kit's "
+              "library for every sample.",
               "", "| arc | sensitivity decks | copies | CPU (s) | Monte Carlo decks | copies | CPU (s) | ratio | run |",
               "|---|---|---|---|---|---|---|---|---|"]
     for name, cost in costs.items():
@@ -216,7 +310,9 @@ def main(argv=None):
             found = json.loads(path.read_text())["figures"]
         except (json.JSONDecodeError, KeyError, TypeError) as error:
             raise ReportError(f"{path} is not a signoff report with figures: {error}") from None
-        text = render(cell, records, costs, found, args.run, cell.name.split("__")[-1])
+        refinements = {arc.name: refine.load_record(refine.record_path(args.build, cell.name, arc.name), cell.name,
+                                                    arc.name) for arc in cell.arcs}
+        text = render(cell, records, costs, found, args.run, cell.name.split("__")[-1], refinements)
     except SwemsError as error:
         print(f"python -m swems.cell.report: error: {error}", file=sys.stderr)
         return 2

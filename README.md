@@ -9,10 +9,11 @@ nfet_01v8_lvt, pfet_01v8 and nfet_g5v0d10v5 at four geometries each, and special
 0.36/0.15. Every geometry that a cell uses also has a switching set, the sources that the cells will read: a gate
 source at the kit's own threshold sigma and a drain share that follows the device's bias, fitted to the kit's
 drain-current spread where a cell transistor switches. The first cell, sky130_fd_sc_hd__nor3_2, takes those sets
-through first-order sensitivity to sigma tables of delay and output slew on a 5 by 5 slew-load grid, judged by
-signoff's 200-sample Monte Carlo of the kit's netlist. The other cells, playback and the Liberty come later.
-`signoff/pending` lists every part of the requirements that is not built yet, every geometry whose fit missed, and
-every bench that a card entry leaves out, with its error.
+through first-order sensitivity to sigma tables of delay and output slew, judged by signoff's 200-sample Monte Carlo
+of the kit's netlist. Each arc's slew-load index starts from a 5 by 5 grid and gains points where its tables bend
+when the cell is characterised for release. The other cells, playback and the Liberty come later. `signoff/pending`
+lists every part of the requirements that is not built yet, every geometry whose fit missed, every bench that a card
+entry leaves out and every arc that the release run left out, with its error.
 
 ## Two commands
 
@@ -244,7 +245,7 @@ the bench set only.
 | `python -m swems.signoff_config` | writes the switching decks, `signoff/swems.toml`, `signoff/release.toml` and the card rows of `signoff/pending` |
 | `python -m swems.signoff_config --references` | runs the own reference of every card entry that `build/reference/` lacks |
 | `python -m swems.perf FLAVOUR W/L` | CPU of the reference against the same samples run one deck a sample on the full library |
-| `swems cell CELL [--arcs NAMES] [--cards PATH]` | the DC truth table, then the signed sensitivities and sigma tables of the cell's arcs on its grid, into `build/cells/CELL/ARC.json` |
+| `swems cell CELL [--arcs NAMES] [--cards PATH] [--refine]` | the DC truth table, then the signed sensitivities and sigma tables of the cell's arcs on their committed indexes, into `build/cells/CELL/ARC.json`; with `--refine`, each arc's index chosen afresh and written into `cells/CELL.toml` |
 | `swems cell-sigma CELL [--arcs NAMES]` | the sigma and nominal value of every validation point, read from those tables by bilinear interpolation |
 | `swems cell-cost CELL [--arcs NAMES] [--samples N]` | the sensitivities of an arc and the kit's own Monte Carlo of the same grid points, both afresh, with their CPU |
 | `python -m swems.cell.report CELL --signoff PATH --run TEXT` | `reports/cells.md` from the records and a signoff report of the cell's validation rows |
@@ -274,7 +275,8 @@ reads, changes and writes back are held under a lock file beside them.
 | `cards/FLAVOUR.toml` | the fitted card |
 | `build/report/FLAVOUR_sd_error.png` | histogram of the SD errors of a flavour, not committed |
 | `build/cells/CELL/ARC.json` | one arc's grid, nominal values, signed sensitivities a transistor, second differences and sigma tables |
-| `build/cells/CELL/ARC_cost.json` | the CPU and deck counts of one arc's sensitivities against the kit's Monte Carlo of its grid |
+| `build/cells/CELL/ARC_cost.json` | the CPU and deck counts of one arc's sensitivities against the kit's Monte Carlo of its index |
+| `build/cells/CELL/ARC_refine.json` | one arc's refinement: its rounds, every middle with its reading and run, the worst middle of each table, the stand-in at the validation points and every point's signed sensitivities |
 
 A reference file is refused, with its path, unless it holds exactly the samples that its run record names for every
 bench and matches its SHA-256.
@@ -322,24 +324,78 @@ are in `reports/devices.md`.
 ## Cells
 
 A cell is described in `cells/CELL.toml` in Liberty's names: its pins and functions, its arcs with `related_pin`,
-`timing_sense`, `timing_type` and `when`, the grid (`index_1` input slew from 20 to 80% in ns, `index_2` load in pF)
-and the validation points. `swems cell` first checks the function by a DC operating point of the kit's netlist at
-every input vector. For each arc, grid point and output edge it then runs one deck that holds a nominal copy of the
-cell and, for each transistor, a copy with that transistor's switching set drawn at plus and at minus one sigma: a 0 V
-source in series with its gate and the drain share that follows it. All copies of a deck share the solver's time
-points, so the small differences between them are not buried in step noise. Every copy starts from the operating
-point and switches once, as signoff's own runs do. The transient length is that of the slowest grid point (its ramp,
-delay and four output transitions), and each copy must start at its rail and settle within 2% of the other, or the
-run is an error with its deck kept in `build/failed/`. The sigma of an entry is the root-sum-square of the half
-differences.
+`timing_sense`, `timing_type` and `when`, the named grid (`index_1` input slew from 20 to 80% in ns, `index_2` load in
+pF, five values each) and the three validation points. `swems cell` first checks the function by a DC operating
+point of the kit's netlist at every input vector. For each arc, node of the arc's index and output edge it then runs
+one deck that holds a nominal copy of the cell and, for each transistor, a copy with that transistor's switching set
+drawn at plus and at minus one sigma: a 0 V source in series with its gate and the drain share that follows it. All
+copies of a deck share the solver's time points, so the small differences between them are not buried in step noise.
+Every copy starts from the operating point and switches once, as signoff's own runs do. The transient length is that
+of the slowest grid point (its ramp, delay and four output transitions), and each copy must start at its rail and
+settle within 2% of the other, or the run is an error with its deck kept in `build/failed/`. The sigma of an entry is
+the root-sum-square of the half differences.
 
-signoff judges the tables at three points an arc: the middle grid point, a point off the grid in both axes and one
-in the last interval of both. The committed deck `signoff/decks/cell_CELL.sp` holds one copy of the kit's cell for
-each arc, point and output edge, each with its own ramp and load, so one signoff sample is one transient run.
-signoff's 200-sample Monte Carlo of it is the reference, `swems cell-sigma` prints the interpolated sigmas of the
-tables that the run has just built, and a goal bounds each delay sigma at 15% or 0.2 ps, the larger. CI builds and
-judges nor3_2 A to Y (`make ci-cells`, into `signoff/decks/cell_sky130_fd_sc_hd__nor3_2_ci.sp`) on the switching
-sets of `build/cards/`; the release holds every arc. The results are in `reports/cells.md`.
+### The index of an arc
+
+Each arc has its own index, which every table of the arc shares, nominal and sigma. It starts from the named grid and
+gains points where the tables bend. `swems cell CELL --refine` runs the ratio middle of every grid cell like a node and
+reads the four corners of the cell bilinearly at the middle, with the same interpolation as `swems cell-sigma`. Where a
+reading misses its run by more than the trigger, both axes gain the middles of that cell's intervals, and the new rows
+and columns run together with the middles of the cells they make.
+
+| figure | trigger, the larger of |
+|---|---|
+| nominal delay and slew | 2.5% or 1 ps |
+| sigma of delay and slew | 2% or 0.05 ps |
+
+Refinement stops after two rounds, and an axis takes no more than nine points; where fewer places are left than
+asked, the points asked by the cells furthest past their trigger go first. New nodes are rounded to four digits. A
+table still past its trigger at the end is written as it is, and `reports/cells.md` gives its worst middle error. The
+middles only steer the index: signoff judges the tables. `--refine` also runs the stand-in at each validation point
+itself, so the report can split a validation error into interpolation and the rest. It writes the arc's index into a
+generated block at the end of `cells/CELL.toml` (from the line that begins `# arc indexes`), under the file's lock,
+and the refinement's middles, worst middles and point runs into `build/cells/CELL/ARC_refine.json`. `make release`
+refines every arc.
+
+Without `--refine`, `swems cell` runs the committed index as it stands, without middles, so CI rebuilds the release's
+tables at the cost of their nodes alone. An arc without a committed index runs the named grid. The loader refuses a
+committed index that is garbled, does not rise, holds fewer than five or more than nine points an axis, or drops a
+node of the named grid, and `swems cell-sigma` refuses a record that is not on the arc's committed index.
+
+The validation points sit where refinement never puts a node:
+
+| point | where, in log terms | nor3_2 |
+|---|---|---|
+| `grid_point` | a node of the named grid | 0.122 ns, 6.84 fF |
+| `off_grid` | a third of the way through the second interval of both axes | 0.0531 ns, 2.86 fF |
+| `last_interval` | five sixths of the way through the last interval of both axes | 1.217 ns, 74.4 fF |
+
+An index with a node within 5% of an interval (in log terms) of `off_grid` or `last_interval`, one that moves
+`last_interval` out of the last interval or one without a node at `grid_point` is refused, by the loader and by
+`--refine` before it runs the points.
+
+### Validation
+
+signoff judges the tables at the three points of every arc. The committed deck `signoff/decks/cell_CELL.sp` holds one
+copy of the kit's cell for each arc, point and output edge, each with its own ramp and load, so one signoff sample is
+one transient run. signoff's 200-sample Monte Carlo of it is the reference, `swems cell-sigma` prints the
+interpolated sigmas of the tables that the run has just built, and a goal bounds each sigma, delay and transition
+alike, at 15% or 0.2 ps, the larger. An arc with a sigma table of either kind past its bound in the release run is
+left out of the tables that a Liberty will write and stands in `signoff/pending` by name with its measured error
+(`CELL_MISSES` in `swems/signoff_config.py`). Its rows stay in both configurations as figures without a bound, so
+every run shows where it stands.
+
+Every arc of nor3_2 stands there now. The fall_transition sigma at the last-interval point reads 9% to 17% low
+against signoff's Monte Carlo on all three arcs (A to Y -17.0% in the release deck, B to Y and C to Y -11.7% and
+-9.3% there and -17.4% and -15.8% in a deck without A to Y), while every delay sigma and every other point is
+inside its bound. The index is not the cause: at A to Y's point the table reads +5.3% against the stand-in run at the
+point itself, and that run is -21.2% against the Monte Carlo. The output slope there answers the A-input NMOS pair
+quadratically, and first order cannot see it (`method:transition_second_order` in `signoff/pending`).
+
+CI builds nor3_2 A to Y on its committed 9 by 9 index (`make ci-cells`, into
+`signoff/decks/cell_sky130_fd_sc_hd__nor3_2_ci.sp`) on the switching sets of `build/cards/`, and runs its validation
+rows, which report and do not gate while the arc stands in `signoff/pending`. The release holds every arc. The
+results are in `reports/cells.md`.
 
 To leave CPU for the cell rows, CI's own device sample holds the benches of the plan's CI decks that the card entry
 of nfet_01v8 at 1/0.15 keeps (cs_open, cs_10k and the OTA, `signoff/decks/nfet_01v8_w1_l0p15_ci.sp`); the release
@@ -365,7 +421,7 @@ simulates 10 nm below its minimum length. The pfet cards stop converging before 
 | `swems/mismatch/` | reference, stand-in sources, fit, card, scaling law, switching sets |
 | `swems/cell/` | cell descriptions, the kit's cell netlists, truth table, propagation, tables, validation deck, report |
 | `cards/` | fitted cards |
-| `cells/` | cell descriptions: pins, functions, arcs in Liberty's names, the grid and the validation points |
+| `cells/` | cell descriptions: pins, functions, arcs in Liberty's names, the named grid, the validation points and each arc's committed index |
 | `signoff/` | configurations, committed decks and the pending list |
 | `tests/cases/`, `tests/fixtures/`, `tests/faults/` | own inputs, outside files, planted bugs |
 | `reports/` | short reports, each naming the run that made it |
