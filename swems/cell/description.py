@@ -1,5 +1,5 @@
-"""Cell descriptions in cells/CELL.toml: pins, functions, arcs in Liberty's names, the grid and the validation
-points."""
+"""Cell descriptions in cells/CELL.toml: pins, functions, arcs in Liberty's names, the named grid, the validation
+points and each arc's committed index."""
 
 import bisect
 import dataclasses
@@ -332,7 +332,7 @@ def parse(text, path):
 # validation points and arc indexes
 
 def _share(axis, x):
-    """(interval number, share of the way through it in log terms) of x on a rising axis; x outside is refused."""
+    """(interval number, share of the way through it in log terms) of x on a rising axis, or None outside it."""
     if not axis[0] <= x <= axis[-1]:
         return None
     low = min(max(bisect.bisect_right(axis, x) - 1, 0), len(axis) - 2)

@@ -34,6 +34,13 @@ Each time below is of one run named in its row. CPU is user plus system time of 
 
 | job | cores | wall time | CPU | run |
 |---|---|---|---|---|
+| `.ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 47 min 27 s | 5249 s | empty HOME, clean clone of 9283aab, beside the `swems cell-cost` run below on the other six cores |
+| its tests | 2 | 5 min 7 s | not kept apart | the same run |
+| its `swems cell sky130_fd_sc_hd__nor3_2 --arcs A_Y` on the committed 9 by 9 index (`make ci-cells`) | 2 | not kept | 1544 s of ngspice | the same run |
+| its `signoff run signoff/swems.toml` | 2 | spec 892 s, faults 191 s | not kept apart | the same run |
+| `swems cell sky130_fd_sc_hd__nor3_2 --refine`, all three arcs | 8 | 15 min 10 s | 6652 s, of which 6616 s of ngspice (A to Y 2173 s, B to Y 2052 s, C to Y 2391 s) | the code of 9283aab before its commit, with an empty cache |
+| `swems cell-cost sky130_fd_sc_hd__nor3_2 --arcs B_Y` on the committed 9 by 9 index | 6 (`taskset -c 2-7`) | 68 min 35 s | 1444 s for the sensitivities against 22,657 s for the kit's 200-sample Monte Carlo of the same 81 nodes, a ratio of 15.7 | the code of 9283aab, beside the CI run above on the other two cores |
+| signoff run of the nor3_2 part of `signoff/release.toml`, `--only spec,goals` | 8 | 1 min 42 s | 770 s | the configuration of 9283aab, which reports/cells.md names |
 | `.ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 37 min 9 s | 4037 s | empty HOME, clean clone of 0a8b4ab, only short test runs on the other six cores |
 | its tests | 2 | 4 min 49 s | not kept apart | the same run |
 | its `swems cell sky130_fd_sc_hd__nor3_2 --arcs A_Y` (`make ci-cells`) | 2 | 3 min 22 s | 399 s of ngspice | the same run |
@@ -45,15 +52,17 @@ Each time below is of one run named in its row. CPU is user plus system time of 
 | its `signoff run signoff/swems.toml` | 2 | spec 1321 s, faults 186 s | not kept apart | the same run |
 | `swems cell sky130_fd_sc_hd__nor3_2`, all three arcs | 8 | 3 min 34 s | 1429 s of ngspice | the code of b069c64 before its commit |
 | `swems cell-cost sky130_fd_sc_hd__nor3_2 --arcs A_Y` | 6 (`taskset -c 2-7`) | 18 min 2 s | 507 s for the sensitivities against 5614 s for the kit's 200-sample Monte Carlo of the same grid points, a ratio of 11.1 | the code of b069c64 |
-| signoff run of the nor3_2 part of `signoff/release.toml`, `--only spec,goals` | 6 | 2 min 24 s | 776 s | the configuration of b069c64 with signoff's own nominal rows, which reports/cells.md names || `.ci/run` before CI's switching copies moved into its bench deck | 2 (`taskset -c 0,1`) | 45 min 44 s | 4994 s | empty HOME, clean clone of cd31700, nothing else running |
+| signoff run of the nor3_2 part of `signoff/release.toml`, `--only spec,goals` | 6 | 2 min 24 s | 776 s | the configuration of b069c64 with signoff's own nominal rows |
+| `.ci/run` before CI's switching copies moved into its bench deck | 2 (`taskset -c 0,1`) | 45 min 44 s | 4994 s | empty HOME, clean clone of cd31700, nothing else running |
 | `make release` | 6, beside a CI run on the other two, with the own references and the ngspice cache of an earlier release run | 1 h 8 min | 20,200 s | the cards, decks and code of 830d673 |
 | `python -m swems.perf nfet_01v8 1/0.15` | 3, beside other jobs | not kept | 8983 s brute force against 191 s for the reference, a ratio of 47.1 | the bench and device code of c2f2759 |
 | `signoff sim` of the nfet_01v8 1/0.15 deck, 1000 samples | 8 | 2 min 4 s | 561 s | the deck of c2f2759 |
 
 CI must end within 60 minutes on two cores, so within 80 minutes of CPU. The CI run of f430af1 used 74.2 of them
 with devices alone. To make room for the cells, CI's device sample now holds cs_open, cs_10k and the OTA of nfet_01v8
-at 1/0.15, and the run of 0a8b4ab, with nor3_2 A to Y, took 67.3 minutes. A second arc would add about 400 s of
-ngspice for its tables and the cost of its validation copies, so CI keeps one.
+at 1/0.15, and the run of 0a8b4ab, with nor3_2 A to Y on the 5 by 5 grid, took 67.3 minutes. The committed 9 by 9
+index of A to Y costs 162 decks where the grid cost 50: 1544 s of ngspice in the run of 9283aab, against 399 s, with
+a brute-force Monte Carlo loading the other six cores. That run used 87.5 minutes of CPU, so CI keeps one arc.
 
 `make run` rewrites the committed card, so `git diff cards/` after it shows what the refit changed (nothing,
 when the kit and ngspice are the ones that the card names).

@@ -1,61 +1,96 @@
 # Cell sigma: sky130_fd_sc_hd__nor3_2
 
-Each arc of sky130_fd_sc_hd__nor3_2 is propagated by first-order sensitivity. Every transistor takes the switching set of its flavour and geometry, a gate source at the kit's threshold sigma with the drain share that follows it, and each grid point runs one nominal copy and two copies per transistor at plus and minus one sigma, 25 copies in one deck for each output edge. The sigma of a table entry is the root-sum-square of the half differences. The grid runs in equal ratios over the kit's own range for the cell, and the tables are read back by bilinear interpolation.
+Each arc of sky130_fd_sc_hd__nor3_2 is propagated by first-order sensitivity. Every transistor takes the switching set of its flavour and geometry, a gate source at the kit's threshold sigma with the drain share that follows it, and each node of the arc's index runs one nominal copy and two copies per transistor at plus and minus one sigma, 25 copies in one deck for each output edge. The sigma of a table entry is the root-sum-square of the half differences. The index runs in equal ratios over the kit's own range for the cell, with points added where the tables bend, and the tables are read back by bilinear interpolation.
 
-The judge is signoff's 200-sample mismatch Monte Carlo of the kit's netlist at three points per arc: the middle grid point (p0), a point off the grid in both axes (p1) and one in the last interval of both axes (p2). Delay sigma must come within 15% or 0.2 ps of it, the larger. The band of a 200-sample SD is about plus or minus 10% at 95%, so the z-score (error over the SD's standard error) is shown beside each error. Transition sigma is reported against the same bound and not gated.
+The judge is signoff's 200-sample mismatch Monte Carlo of the kit's netlist at three points per arc: a node of the grid (p0), a point a third of the way through the second interval of both axes (p1) and one five sixths of the way through the last interval of both axes (p2), in log terms, where refinement never puts a node. Delay and transition sigma must come within 15% or 0.2 ps of it, the larger. The band of a 200-sample SD is about plus or minus 10% at 95%, so the z-score (error over the SD's standard error) is shown beside each error. Each error is split at a stand-in run at the point itself: interpolation is the table against that run, and the rest is that run against the Monte Carlo. The two parts multiply, so (1 + error) is (1 + interpolation) times (1 + rest).
 
-Sensitivity records: swems cell sky130_fd_sc_hd__nor3_2 --cards cards (ngspice 45). Validation: signoff 1.6c run of the nor3_2 part of signoff/release.toml (written into build/probe/release_nor3_2.toml by the same function of swems.signoff_config, --only spec,goals) on the records of swems cell sky130_fd_sc_hd__nor3_2 at the code of b069c64.
+Sensitivity records: swems cell sky130_fd_sc_hd__nor3_2 --cards cards --refine (ngspice 45). Validation: signoff 1.6c run of the nor3_2 part of signoff/release.toml of 9283aab (written into build/probe/release_nor3_2.toml by the same function of swems.signoff_config, --only spec,goals), goals 33 of 33, on the records of swems cell sky130_fd_sc_hd__nor3_2 --refine at the code of 9283aab before its commit; every figure equals that of the first run of the same deck, made while the three last-interval fall_transition figures still had their bound.
 
-CI builds the tables of A_Y of sky130_fd_sc_hd__nor3_2 afresh on the switching sets that it has just refitted or copied, and runs its validation rows; `signoff/release.toml` holds every arc. The sample was chosen from measured costs: CI may take 4800 s of CPU on two cores, and the README gives what its run with one arc took and what the arc's tables took of it. A second arc would cost about as much again as the first, which leaves the later cells no room.
+CI builds the tables of A_Y of sky130_fd_sc_hd__nor3_2 afresh on its committed index, on the switching sets that it has just refitted or copied, and runs its validation rows; `signoff/release.toml` holds every arc. The README gives what CI's run took and what the arc's tables took of it.
+
+## Index
+
+Each arc's index starts from the named 5 by 5 grid. The ratio middle of every grid cell is run like a node, and where the bilinear reading of the cell's four corners misses that run by more than the trigger (2.5% or 1 ps on nominal delay and slew, 2% or 0.05 ps on their sigma, the larger in each), both axes gain the middles of that cell's intervals. The new rows and columns are run with the middles of the cells they make. Refinement stops after 2 rounds or at 9 points an axis, and the index is committed in the cell description, so CI runs its nodes alone.
+
+| arc | index_1 (ns) | index_2 (pF) | round gains | points run | decks | CPU (s) |
+|---|---|---|---|---|---|---|
+| A_Y | 0.01, 0.01871, 0.035, 0.06535, 0.122, 0.2288, 0.429, 0.8022, 1.5 | 0.0005, 0.0009618, 0.00185, 0.003557, 0.00684, 0.01315, 0.0253, 0.04835, 0.0924 | 1: 4 slews, 4 loads (15 of 16 middles past); 2: 0 slews, 0 loads (45 of 64 middles past) | 147 | 294 | 2173 |
+| B_Y | 0.01, 0.01871, 0.035, 0.06535, 0.122, 0.2288, 0.429, 0.8022, 1.5 | 0.0005, 0.0009618, 0.00185, 0.003557, 0.00684, 0.01315, 0.0253, 0.04835, 0.0924 | 1: 4 slews, 4 loads (15 of 16 middles past); 2: 0 slews, 0 loads (44 of 64 middles past) | 147 | 294 | 2052 |
+| C_Y | 0.01, 0.01871, 0.035, 0.06535, 0.122, 0.2288, 0.429, 0.8022, 1.5 | 0.0005, 0.0009618, 0.00185, 0.003557, 0.00684, 0.01315, 0.0253, 0.04835, 0.0924 | 1: 4 slews, 4 loads (14 of 16 middles past); 2: 0 slews, 0 loads (44 of 64 middles past) | 147 | 294 | 2391 |
+
+The worst middle of each table on the final index, as the bilinear reading against the run at the middle and as a share of the trigger. A table still past its trigger is written as it is. The middles steer the index and are no verdict, because signoff judges the nominal tables and its Monte Carlo the sigma. The last column sets the sigma middle's error against the validation's bound of 15% or 0.2 ps, which the table alone uses up where it passes 1.
+
+| arc | table | nominal at | nominal error | of trigger | sigma at | sigma error | of trigger | of the validation bound |
+|---|---|---|---|---|---|---|---|---|
+| A_Y | cell_rise | (1.097 ns, 0.004933 pF) | -1.2% | 0.48 | (0.3133 ns, 0.009484 pF) | +3.2% | 1.62 | 0.22 |
+| A_Y | cell_fall | (1.097 ns, 0.0006935 pF) | -4.7% | 1.87 | (0.08929 ns, 0.01824 pF) | +7.9% | 3.44 | 0.52 |
+| A_Y | rise_transition | (1.097 ns, 0.03498 pF) | +0.9% | 0.36 | (0.08929 ns, 0.009484 pF) | +12.1% | 3.88 | 0.81 |
+| A_Y | fall_transition | (0.08929 ns, 0.01824 pF) | +2.0% | 0.79 | (0.5866 ns, 0.06684 pF) | +81.3% | 11.74 | 2.93 |
+| B_Y | cell_rise | (1.097 ns, 0.009484 pF) | -1.5% | 0.60 | (0.3133 ns, 0.009484 pF) | +5.3% | 2.63 | 0.35 |
+| B_Y | cell_fall | (1.097 ns, 0.001334 pF) | -6.4% | 2.51 | (0.08929 ns, 0.01824 pF) | +8.0% | 3.43 | 0.54 |
+| B_Y | rise_transition | (1.097 ns, 0.0006935 pF) | -1.5% | 0.60 | (1.097 ns, 0.004933 pF) | +35.7% | 10.50 | 2.38 |
+| B_Y | fall_transition | (0.08929 ns, 0.01824 pF) | +2.1% | 0.85 | (0.5866 ns, 0.06684 pF) | +48.3% | 7.82 | 1.96 |
+| C_Y | cell_rise | (1.097 ns, 0.01824 pF) | -2.0% | 0.79 | (0.3133 ns, 0.009484 pF) | +8.5% | 4.24 | 0.57 |
+| C_Y | cell_fall | (1.097 ns, 0.004933 pF) | -7.8% | 3.12 | (0.08929 ns, 0.01824 pF) | +6.3% | 2.65 | 0.42 |
+| C_Y | rise_transition | (0.1671 ns, 0.0006935 pF) | -3.5% | 1.39 | (1.097 ns, 0.01824 pF) | +18.8% | 9.40 | 1.25 |
+| C_Y | fall_transition | (0.08929 ns, 0.01824 pF) | +2.1% | 0.84 | (0.3133 ns, 0.06684 pF) | +35.0% | 12.27 | 2.33 |
 
 ## Validation
 
-| arc | point | table | predicted (ps) | Monte Carlo (ps) | 95% band (ps) | error | of bound | z | mean shift (ps) | nominal table |
-|---|---|---|---|---|---|---|---|---|---|---|
-| A_Y | p0 (0.122 ns, 0.00684 pF) | cell_rise | 1.857 | 2.05 | 1.87 to 2.27 | -9.4% | 0.63 | -1.9 | 0.0474 ± 0.28 | -0.0% |
-| A_Y | p0 (0.122 ns, 0.00684 pF) | rise_transition | 1.254 | 1.405 | 1.28 to 1.56 | -10.7% | 0.71 | -2.1 | 0.153 ± 0.19 | +0.1% |
-| A_Y | p0 (0.122 ns, 0.00684 pF) | cell_fall | 2.804 | 2.831 | 2.58 to 3.14 | -1.0% | 0.06 | -0.2 | -0.049 ± 0.39 | -0.0% |
-| A_Y | p0 (0.122 ns, 0.00684 pF) | fall_transition | 0.07863 | 0.1176 | 0.107 to 0.13 | -33.1% | 0.19 | -6.6 | -0.0182 ± 0.016 | +0.1% |
-| A_Y | p1 (0.0653 ns, 0.00356 pF) | cell_rise | 1.253 | 1.086 | 0.989 to 1.2 | +15.3% | 0.83 | +3.1 | 0.107 ± 0.15 | -0.4% |
-| A_Y | p1 (0.0653 ns, 0.00356 pF) | rise_transition | 0.7907 | 0.7218 | 0.657 to 0.8 | +9.6% | 0.34 | +1.9 | 0.099 ± 0.1 | +0.2% |
-| A_Y | p1 (0.0653 ns, 0.00356 pF) | cell_fall | 1.569 | 1.514 | 1.38 to 1.68 | +3.6% | 0.24 | +0.7 | 0.0853 ± 0.21 | -6.4% |
-| A_Y | p1 (0.0653 ns, 0.00356 pF) | fall_transition | 0.2087 | 0.07877 | 0.0717 to 0.0874 | +164.9% | 0.65 | +32.9 | -0.00355 ± 0.011 | -1.8% |
-| A_Y | p2 (0.802 ns, 0.0484 pF) | cell_rise | 10.3 | 10.75 | 9.79 to 11.9 | -4.1% | 0.28 | -0.8 | -0.694 ± 1.5 | -0.9% |
-| A_Y | p2 (0.802 ns, 0.0484 pF) | rise_transition | 7.541 | 8.289 | 7.55 to 9.19 | -9.0% | 0.60 | -1.8 | -0.316 ± 1.1 | +2.1% |
-| A_Y | p2 (0.802 ns, 0.0484 pF) | cell_fall | 17.51 | 19.63 | 17.9 to 21.8 | -10.8% | 0.72 | -2.1 | -2.94 ± 2.7 | -11.0% |
-| A_Y | p2 (0.802 ns, 0.0484 pF) | fall_transition | 1.41 | 0.9656 | 0.879 to 1.07 | +46.0% | 2.22 | +9.2 | 0.193 ± 0.13 | -6.6% |
-| B_Y | p0 (0.122 ns, 0.00684 pF) | cell_rise | 1.787 | 1.765 | 1.61 to 1.96 | +1.3% | 0.08 | +0.3 | -0.153 ± 0.24 | -0.0% |
-| B_Y | p0 (0.122 ns, 0.00684 pF) | rise_transition | 1.308 | 1.315 | 1.2 to 1.46 | -0.5% | 0.04 | -0.1 | -0.00279 ± 0.18 | +0.1% |
-| B_Y | p0 (0.122 ns, 0.00684 pF) | cell_fall | 2.775 | 2.487 | 2.26 to 2.76 | +11.6% | 0.77 | +2.3 | -0.297 ± 0.34 | -0.0% |
-| B_Y | p0 (0.122 ns, 0.00684 pF) | fall_transition | 0.0924 | 0.1128 | 0.103 to 0.125 | -18.1% | 0.10 | -3.6 | -0.0125 ± 0.016 | -0.1% |
-| B_Y | p1 (0.0653 ns, 0.00356 pF) | cell_rise | 1.183 | 1.231 | 1.12 to 1.36 | -3.9% | 0.24 | -0.8 | 0.0889 ± 0.17 | -0.1% |
-| B_Y | p1 (0.0653 ns, 0.00356 pF) | rise_transition | 0.7936 | 0.8886 | 0.809 to 0.985 | -10.7% | 0.47 | -2.1 | 0.0618 ± 0.12 | +0.6% |
-| B_Y | p1 (0.0653 ns, 0.00356 pF) | cell_fall | 1.546 | 1.525 | 1.39 to 1.69 | +1.4% | 0.09 | +0.3 | 0.0387 ± 0.21 | -6.6% |
-| B_Y | p1 (0.0653 ns, 0.00356 pF) | fall_transition | 0.1798 | 0.0667 | 0.0607 to 0.074 | +169.5% | 0.57 | +33.8 | 0.0158 ± 0.0092 | -2.0% |
-| B_Y | p2 (0.802 ns, 0.0484 pF) | cell_rise | 10.15 | 9.569 | 8.71 to 10.6 | +6.1% | 0.41 | +1.2 | 0.396 ± 1.3 | -1.0% |
-| B_Y | p2 (0.802 ns, 0.0484 pF) | rise_transition | 7.397 | 7.516 | 6.84 to 8.34 | -1.6% | 0.11 | -0.3 | 0.856 ± 1 | +3.1% |
-| B_Y | p2 (0.802 ns, 0.0484 pF) | cell_fall | 17.43 | 16.41 | 14.9 to 18.2 | +6.2% | 0.42 | +1.2 | 1.8 ± 2.3 | -11.5% |
-| B_Y | p2 (0.802 ns, 0.0484 pF) | fall_transition | 1.237 | 0.8986 | 0.818 to 0.996 | +37.7% | 1.69 | +7.5 | 0.426 ± 0.12 | -6.8% |
-| C_Y | p0 (0.122 ns, 0.00684 pF) | cell_rise | 1.695 | 1.801 | 1.64 to 2 | -5.9% | 0.39 | -1.2 | -0.154 ± 0.25 | +0.0% |
-| C_Y | p0 (0.122 ns, 0.00684 pF) | rise_transition | 1.307 | 1.423 | 1.3 to 1.58 | -8.1% | 0.54 | -1.6 | -0.18 ± 0.2 | +0.0% |
-| C_Y | p0 (0.122 ns, 0.00684 pF) | cell_fall | 2.707 | 2.674 | 2.44 to 2.97 | +1.2% | 0.08 | +0.2 | -0.0741 ± 0.37 | -0.0% |
-| C_Y | p0 (0.122 ns, 0.00684 pF) | fall_transition | 0.05984 | 0.1239 | 0.113 to 0.137 | -51.7% | 0.32 | -10.3 | 0.0274 ± 0.017 | +0.2% |
-| C_Y | p1 (0.0653 ns, 0.00356 pF) | cell_rise | 1.12 | 1.183 | 1.08 to 1.31 | -5.3% | 0.32 | -1.1 | 0.019 ± 0.16 | +1.0% |
-| C_Y | p1 (0.0653 ns, 0.00356 pF) | rise_transition | 0.7784 | 0.9162 | 0.834 to 1.02 | -15.0% | 0.69 | -3.0 | 0.0694 ± 0.13 | +1.5% |
-| C_Y | p1 (0.0653 ns, 0.00356 pF) | cell_fall | 1.466 | 1.369 | 1.25 to 1.52 | +7.0% | 0.47 | +1.4 | 0.101 ± 0.19 | -7.9% |
-| C_Y | p1 (0.0653 ns, 0.00356 pF) | fall_transition | 0.115 | 0.0604 | 0.055 to 0.067 | +90.4% | 0.27 | +18.0 | 0.0268 ± 0.0084 | -3.2% |
-| C_Y | p2 (0.802 ns, 0.0484 pF) | cell_rise | 10.12 | 9.666 | 8.8 to 10.7 | +4.7% | 0.32 | +0.9 | 0.63 ± 1.3 | -0.9% |
-| C_Y | p2 (0.802 ns, 0.0484 pF) | rise_transition | 7.462 | 7.282 | 6.63 to 8.08 | +2.5% | 0.16 | +0.5 | 0.869 ± 1 | +4.3% |
-| C_Y | p2 (0.802 ns, 0.0484 pF) | cell_fall | 17.31 | 17.33 | 15.8 to 19.2 | -0.1% | 0.01 | -0.0 | -0.657 ± 2.4 | -12.3% |
-| C_Y | p2 (0.802 ns, 0.0484 pF) | fall_transition | 1.307 | 0.9266 | 0.844 to 1.03 | +41.1% | 1.90 | +8.2 | 0.315 ± 0.13 | -6.8% |
+| arc | point | table | predicted (ps) | stand-in at the point (ps) | Monte Carlo (ps) | 95% band (ps) | error | interpolation | rest | of bound | z | mean shift (ps) | nominal table |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| A_Y | p0 (0.122 ns, 0.00684 pF) | cell_rise | 1.857 | 1.857 | 2.049 | 1.87 to 2.27 | -9.4% | -0.0% | -9.4% | 0.63 | -1.9 | 0.0361 ± 0.28 | -0.0% |
+| A_Y | p0 (0.122 ns, 0.00684 pF) | rise_transition | 1.254 | 1.254 | 1.416 | 1.29 to 1.57 | -11.5% | +0.0% | -11.5% | 0.76 | -2.3 | 0.138 ± 0.2 | +0.0% |
+| A_Y | p0 (0.122 ns, 0.00684 pF) | cell_fall | 2.804 | 2.804 | 2.83 | 2.58 to 3.14 | -0.9% | -0.0% | -0.9% | 0.06 | -0.2 | -0.047 ± 0.39 | -0.0% |
+| A_Y | p0 (0.122 ns, 0.00684 pF) | fall_transition | 0.07863 | 0.07863 | 0.1153 | 0.105 to 0.128 | -31.8% | -0.0% | -31.8% | 0.18 | -6.3 | 0.0169 ± 0.016 | +0.2% |
+| A_Y | p1 (0.0531 ns, 0.00286 pF) | cell_rise | 1.095 | 1.112 | 0.9702 | 0.883 to 1.08 | +12.9% | -1.5% | +14.6% | 0.63 | +2.6 | 0.0938 ± 0.13 | -0.0% |
+| A_Y | p1 (0.0531 ns, 0.00286 pF) | rise_transition | 0.7127 | 0.7247 | 0.637 | 0.58 to 0.706 | +11.9% | -1.7% | +13.8% | 0.38 | +2.4 | 0.0792 ± 0.088 | +0.1% |
+| A_Y | p1 (0.0531 ns, 0.00286 pF) | cell_fall | 1.259 | 1.269 | 1.244 | 1.13 to 1.38 | +1.3% | -0.7% | +2.0% | 0.08 | +0.3 | 0.0709 ± 0.17 | -1.5% |
+| A_Y | p1 (0.0531 ns, 0.00286 pF) | fall_transition | 0.1313 | 0.05528 | 0.05747 | 0.0523 to 0.0637 | +128.5% | +137.6% | -3.8% | 0.37 | +25.6 | -0.0114 ± 0.008 | -0.1% |
+| A_Y | p2 (1.217 ns, 0.0744 pF) | cell_rise | 14.56 | 14.26 | 16.03 | 14.6 to 17.8 | -9.2% | +2.1% | -11.0% | 0.61 | -1.8 | -0.991 ± 2.2 | -0.1% |
+| A_Y | p2 (1.217 ns, 0.0744 pF) | rise_transition | 11.48 | 11.54 | 12.59 | 11.5 to 14 | -8.8% | -0.5% | -8.3% | 0.59 | -1.8 | -0.4 ± 1.7 | +0.6% |
+| A_Y | p2 (1.217 ns, 0.0744 pF) | cell_fall | 26.73 | 26.85 | 29.69 | 27 to 32.9 | -10.0% | -0.4% | -9.6% | 0.66 | -2.0 | -4.47 ± 4.1 | -2.7% |
+| A_Y | p2 (1.217 ns, 0.0744 pF) | fall_transition | 1.269 | 1.205 | 1.529 | 1.39 to 1.7 | -17.0% | +5.3% | -21.2% | 1.13 (miss) | -3.4 | 0.275 ± 0.21 | -1.7% |
+| B_Y | p0 (0.122 ns, 0.00684 pF) | cell_rise | 1.787 | 1.787 | 1.765 | 1.61 to 1.96 | +1.2% | +0.0% | +1.2% | 0.08 | +0.2 | -0.151 ± 0.24 | -0.0% |
+| B_Y | p0 (0.122 ns, 0.00684 pF) | rise_transition | 1.308 | 1.308 | 1.325 | 1.21 to 1.47 | -1.3% | -0.0% | -1.3% | 0.09 | -0.3 | -0.00553 ± 0.18 | +0.1% |
+| B_Y | p0 (0.122 ns, 0.00684 pF) | cell_fall | 2.775 | 2.775 | 2.486 | 2.26 to 2.76 | +11.6% | -0.0% | +11.6% | 0.77 | +2.3 | -0.294 ± 0.34 | -0.0% |
+| B_Y | p0 (0.122 ns, 0.00684 pF) | fall_transition | 0.0924 | 0.0924 | 0.1113 | 0.101 to 0.123 | -17.0% | +0.0% | -17.0% | 0.09 | -3.4 | 0.0277 ± 0.015 | +0.0% |
+| B_Y | p1 (0.0531 ns, 0.00286 pF) | cell_rise | 1.021 | 1.014 | 1.095 | 0.997 to 1.21 | -6.7% | +0.8% | -7.4% | 0.37 | -1.3 | 0.075 ± 0.15 | -0.0% |
+| B_Y | p1 (0.0531 ns, 0.00286 pF) | rise_transition | 0.739 | 0.6612 | 0.7825 | 0.713 to 0.868 | -5.5% | +11.8% | -15.5% | 0.22 | -1.1 | 0.0613 ± 0.11 | +0.2% |
+| B_Y | p1 (0.0531 ns, 0.00286 pF) | cell_fall | 1.242 | 1.249 | 1.252 | 1.14 to 1.39 | -0.8% | -0.5% | -0.3% | 0.05 | -0.2 | 0.0346 ± 0.17 | -1.5% |
+| B_Y | p1 (0.0531 ns, 0.00286 pF) | fall_transition | 0.1027 | 0.03981 | 0.05289 | 0.0482 to 0.0586 | +94.2% | +158.0% | -24.7% | 0.25 | +18.8 | -0.00963 ± 0.0073 | -0.4% |
+| B_Y | p2 (1.217 ns, 0.0744 pF) | cell_rise | 14.37 | 14.1 | 14.36 | 13.1 to 15.9 | +0.1% | +1.9% | -1.8% | 0.00 | +0.0 | 0.661 ± 2 | -0.1% |
+| B_Y | p2 (1.217 ns, 0.0744 pF) | rise_transition | 11.24 | 11.3 | 11.44 | 10.4 to 12.7 | -1.7% | -0.5% | -1.3% | 0.12 | -0.3 | 1.3 ± 1.6 | +0.9% |
+| B_Y | p2 (1.217 ns, 0.0744 pF) | cell_fall | 26.7 | 26.76 | 24.85 | 22.6 to 27.6 | +7.4% | -0.2% | +7.7% | 0.49 | +1.5 | 2.75 ± 3.4 | -2.8% |
+| B_Y | p2 (1.217 ns, 0.0744 pF) | fall_transition | 1.245 | 1.289 | 1.411 | 1.28 to 1.56 | -11.7% | -3.4% | -8.6% | 0.78 | -2.3 | 0.668 ± 0.2 | -1.7% |
+| C_Y | p0 (0.122 ns, 0.00684 pF) | cell_rise | 1.695 | 1.695 | 1.801 | 1.64 to 2 | -5.9% | +0.0% | -5.9% | 0.39 | -1.2 | -0.127 ± 0.25 | +0.0% |
+| C_Y | p0 (0.122 ns, 0.00684 pF) | rise_transition | 1.307 | 1.307 | 1.422 | 1.29 to 1.58 | -8.0% | -0.0% | -8.0% | 0.54 | -1.6 | -0.18 ± 0.2 | +0.0% |
+| C_Y | p0 (0.122 ns, 0.00684 pF) | cell_fall | 2.707 | 2.707 | 2.674 | 2.43 to 2.97 | +1.2% | -0.0% | +1.2% | 0.08 | +0.2 | -0.0766 ± 0.37 | -0.1% |
+| C_Y | p0 (0.122 ns, 0.00684 pF) | fall_transition | 0.05984 | 0.05984 | 0.1219 | 0.111 to 0.135 | -50.9% | +0.0% | -50.9% | 0.31 | -10.2 | 0.0599 ± 0.017 | +0.2% |
+| C_Y | p1 (0.0531 ns, 0.00286 pF) | cell_rise | 0.9754 | 0.9987 | 1.05 | 0.956 to 1.16 | -7.1% | -2.3% | -4.9% | 0.37 | -1.4 | 0.0137 ± 0.15 | +0.3% |
+| C_Y | p1 (0.0531 ns, 0.00286 pF) | rise_transition | 0.7342 | 0.6867 | 0.7937 | 0.723 to 0.88 | -7.5% | +6.9% | -13.5% | 0.30 | -1.5 | 0.0709 ± 0.11 | +0.0% |
+| C_Y | p1 (0.0531 ns, 0.00286 pF) | cell_fall | 1.196 | 1.206 | 1.119 | 1.02 to 1.24 | +6.8% | -0.8% | +7.7% | 0.38 | +1.4 | 0.0805 ± 0.16 | -1.7% |
+| C_Y | p1 (0.0531 ns, 0.00286 pF) | fall_transition | 0.05275 | 0.05106 | 0.04933 | 0.0449 to 0.0547 | +6.9% | +3.3% | +3.5% | 0.02 | +1.4 | 0.0256 ± 0.0068 | -0.9% |
+| C_Y | p2 (1.217 ns, 0.0744 pF) | cell_rise | 14.34 | 14.2 | 14.59 | 13.3 to 16.2 | -1.8% | +1.0% | -2.7% | 0.12 | -0.4 | 0.973 ± 2 | +0.1% |
+| C_Y | p2 (1.217 ns, 0.0744 pF) | rise_transition | 10.77 | 10.73 | 11.05 | 10.1 to 12.3 | -2.6% | +0.3% | -2.9% | 0.17 | -0.5 | 1.27 ± 1.5 | +1.3% |
+| C_Y | p2 (1.217 ns, 0.0744 pF) | cell_fall | 26.6 | 26.72 | 26.28 | 23.9 to 29.1 | +1.2% | -0.5% | +1.7% | 0.08 | +0.2 | -1.07 ± 3.6 | -2.9% |
+| C_Y | p2 (1.217 ns, 0.0744 pF) | fall_transition | 1.315 | 1.3 | 1.449 | 1.32 to 1.61 | -9.3% | +1.2% | -10.3% | 0.62 | -1.8 | 0.442 ± 0.2 | -1.7% |
 
-The mean shift is the Monte Carlo mean less signoff's nominal run of the same deck, with its 95% band. The last column is the nominal table's interpolated value against that nominal run; the nominal tables are not yet what a Liberty needs, where signoff's arcs check allows 5%.
+The mean shift is the Monte Carlo mean less signoff's nominal run of the same deck, with its 95% band. The last column is the nominal table's interpolated value against that nominal run.
 
-Every validated delay sigma is inside its bound.
+Arcs with a sigma past its bound in this run, each with the figure furthest past it: A_Y (p2 fall_transition -17.0%).
+
+Arcs that the release left out of a Liberty's tables (`signoff/pending`). The figures named are reported without a bound until they pass, and the arc's other figures keep theirs.
+
+| arc | measured |
+|---|---|
+| A_Y | a_y_p2_fall_transition 1.269 ps against 1.529 ps from the 200-sample Monte Carlo of the release deck (-17.0%, 1.13 of its bound); the stand-in run at the point gives 1.205 ps, so the table adds +5.3% and the first-order stand-in -21.2% |
+| B_Y | b_y_p2_fall_transition 1.245 ps against 1.411 ps from the release deck (-11.7%, 0.78 of its bound) and 1.507 ps from a deck without A to Y (-17.4%, 1.16); the stand-in run at the point gives 1.289 ps |
+| C_Y | c_y_p2_fall_transition 1.315 ps against 1.449 ps from the release deck (-9.3%, 0.62 of its bound) and 1.561 ps from a deck without A to Y (-15.8%, 1.05); the stand-in run at the point gives 1.300 ps |
 
 ## Transistors that drive the spread
 
-Share of each transistor in the variance at the middle grid point, largest first, with every share of 5% or more.
+Share of each transistor in the variance at the grid point p0, largest first, with every share of 5% or more.
 
 | arc | table | shares |
 |---|---|---|
@@ -74,130 +109,178 @@ Share of each transistor in the variance at the middle grid point, largest first
 
 ## Cost against the brute force
 
-Both sides of each row ran afresh in one command, with no cache, on the grid points of one arc. The brute force is the kit's own mismatch Monte Carlo with a fresh parse of the kit's library for every sample.
+Both sides of each row ran afresh in one command, with no cache, on the nodes of one arc's index as it stood then. The brute force is the kit's own mismatch Monte Carlo with a fresh parse of the kit's library for every sample.
 
 | arc | sensitivity decks | copies | CPU (s) | Monte Carlo decks | copies | CPU (s) | ratio | run |
 |---|---|---|---|---|---|---|---|---|
-| A_Y | 50 | 1250 | 507 | 200 | 10000 | 5614 | 11.1 | `swems cell-cost sky130_fd_sc_hd__nor3_2 --arcs A_Y --samples 200` |
+| B_Y | 162 | 4050 | 1444 | 200 | 32400 | 22657 | 15.7 | `swems cell-cost sky130_fd_sc_hd__nor3_2 --arcs B_Y --samples 200` |
 
 ## Sigma tables
 
-A_Y cell_rise sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards`:
+A_Y cell_rise sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards --refine`:
 
-| slew (ns) \ load (pF) | 0.0005 | 0.00185 | 0.00684 | 0.0253 | 0.0924 |
-|---|---|---|---|---|---|
-| 0.01 | 0.732 | 0.896 | 1.55 | 3.98 | 12.9 |
-| 0.035 | 0.716 | 0.897 | 1.57 | 4 | 12.9 |
-| 0.122 | 1.15 | 1.29 | 1.86 | 4.21 | 13 |
-| 0.429 | 3.62 | 3.65 | 3.81 | 5.35 | 13.7 |
-| 1.5 | 11.6 | 11.7 | 11.9 | 12.4 | 17.5 |
+| slew (ns) \ load (pF) | 0.0005 | 0.0009618 | 0.00185 | 0.003557 | 0.00684 | 0.01315 | 0.0253 | 0.04835 | 0.0924 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.732 | 0.754 | 0.896 | 1.1 | 1.55 | 2.4 | 3.98 | 7.04 | 12.9 |
+| 0.01871 | 0.703 | 0.751 | 0.9 | 1.09 | 1.57 | 2.37 | 4 | 7.05 | 12.9 |
+| 0.035 | 0.716 | 0.801 | 0.897 | 1.13 | 1.57 | 2.42 | 4 | 7.05 | 12.9 |
+| 0.06535 | 0.843 | 0.903 | 1 | 1.23 | 1.66 | 2.45 | 4.05 | 7.1 | 12.9 |
+| 0.122 | 1.15 | 1.23 | 1.29 | 1.47 | 1.86 | 2.62 | 4.21 | 7.22 | 13 |
+| 0.2288 | 2.02 | 2.02 | 2.06 | 2.13 | 2.36 | 3.04 | 4.53 | 7.5 | 13.2 |
+| 0.429 | 3.62 | 3.63 | 3.65 | 3.69 | 3.81 | 4.09 | 5.35 | 8.12 | 13.7 |
+| 0.8022 | 6.59 | 6.61 | 6.62 | 6.64 | 6.7 | 6.87 | 7.44 | 9.56 | 14.8 |
+| 1.5 | 11.6 | 11.7 | 11.7 | 11.7 | 11.9 | 12.1 | 12.4 | 13.5 | 17.5 |
 
-A_Y cell_fall sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards`:
+A_Y cell_fall sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards --refine`:
 
-| slew (ns) \ load (pF) | 0.0005 | 0.00185 | 0.00684 | 0.0253 | 0.0924 |
-|---|---|---|---|---|---|
-| 0.01 | 0.454 | 0.562 | 0.874 | 1.83 | 5.12 |
-| 0.035 | 0.847 | 0.853 | 1.07 | 2.07 | 5.37 |
-| 0.122 | 2.75 | 2.75 | 2.8 | 2.93 | 6.25 |
-| 0.429 | 9.15 | 9.11 | 9.29 | 9.59 | 10 |
-| 1.5 | 29 | 29.2 | 30.1 | 31.6 | 33 |
+| slew (ns) \ load (pF) | 0.0005 | 0.0009618 | 0.00185 | 0.003557 | 0.00684 | 0.01315 | 0.0253 | 0.04835 | 0.0924 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.454 | 0.493 | 0.562 | 0.678 | 0.874 | 1.22 | 1.83 | 2.97 | 5.12 |
+| 0.01871 | 0.497 | 0.539 | 0.617 | 0.74 | 0.946 | 1.3 | 1.92 | 3.05 | 5.22 |
+| 0.035 | 0.847 | 0.834 | 0.853 | 0.846 | 1.07 | 1.44 | 2.07 | 3.22 | 5.37 |
+| 0.06535 | 1.51 | 1.55 | 1.54 | 1.54 | 1.55 | 1.69 | 2.36 | 3.51 | 5.68 |
+| 0.122 | 2.75 | 2.75 | 2.75 | 2.78 | 2.8 | 2.85 | 2.93 | 4.07 | 6.25 |
+| 0.2288 | 4.95 | 5.06 | 5.07 | 5.05 | 5.11 | 5.17 | 5.25 | 5.39 | 7.3 |
+| 0.429 | 9.15 | 9.09 | 9.11 | 9.19 | 9.29 | 9.39 | 9.59 | 9.79 | 10 |
+| 0.8022 | 16.4 | 16.4 | 16.4 | 16.6 | 16.8 | 17.1 | 17.4 | 17.7 | 18.1 |
+| 1.5 | 29 | 29.2 | 29.2 | 29.6 | 30.1 | 30.8 | 31.6 | 32.3 | 33 |
 
-A_Y rise_transition sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards`:
+A_Y rise_transition sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards --refine`:
 
-| slew (ns) \ load (pF) | 0.0005 | 0.00185 | 0.00684 | 0.0253 | 0.0924 |
-|---|---|---|---|---|---|
-| 0.01 | 0.482 | 0.53 | 1.3 | 4.11 | 15 |
-| 0.035 | 0.352 | 0.561 | 1.3 | 4.14 | 15 |
-| 0.122 | 0.307 | 0.483 | 1.25 | 4.23 | 15 |
-| 0.429 | 0.428 | 0.369 | 0.938 | 4.15 | 15 |
-| 1.5 | 1.36 | 1.11 | 0.895 | 3.08 | 14.2 |
+| slew (ns) \ load (pF) | 0.0005 | 0.0009618 | 0.00185 | 0.003557 | 0.00684 | 0.01315 | 0.0253 | 0.04835 | 0.0924 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.482 | 0.496 | 0.53 | 0.911 | 1.3 | 2.21 | 4.11 | 7.93 | 15 |
+| 0.01871 | 0.461 | 0.464 | 0.538 | 0.907 | 1.32 | 2.45 | 4.28 | 7.94 | 15 |
+| 0.035 | 0.352 | 0.434 | 0.561 | 0.901 | 1.3 | 2.23 | 4.14 | 7.98 | 15 |
+| 0.06535 | 0.429 | 0.485 | 0.554 | 0.766 | 1.36 | 2.47 | 4.12 | 7.98 | 15 |
+| 0.122 | 0.307 | 0.366 | 0.483 | 0.759 | 1.25 | 2.48 | 4.23 | 8.03 | 15 |
+| 0.2288 | 0.3 | 0.329 | 0.371 | 0.587 | 1.1 | 2.46 | 4.24 | 7.92 | 15 |
+| 0.429 | 0.428 | 0.399 | 0.369 | 0.538 | 0.938 | 2 | 4.15 | 7.84 | 15 |
+| 0.8022 | 0.766 | 0.656 | 0.612 | 0.475 | 0.793 | 1.73 | 3.72 | 7.63 | 15 |
+| 1.5 | 1.36 | 1.26 | 1.11 | 1.02 | 0.895 | 1.27 | 3.08 | 6.66 | 14.2 |
 
-A_Y fall_transition sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards`:
+A_Y fall_transition sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards --refine`:
 
-| slew (ns) \ load (pF) | 0.0005 | 0.00185 | 0.00684 | 0.0253 | 0.0924 |
-|---|---|---|---|---|---|
-| 0.01 | 0.396 | 0.516 | 0.834 | 2.02 | 6.44 |
-| 0.035 | 0.0445 | 0.0946 | 0.631 | 2 | 6.42 |
-| 0.122 | 0.0922 | 0.0782 | 0.0786 | 1.05 | 6.44 |
-| 0.429 | 0.241 | 0.2 | 0.223 | 0.62 | 2.96 |
-| 1.5 | 0.805 | 0.919 | 1.12 | 1.32 | 1.5 |
+| slew (ns) \ load (pF) | 0.0005 | 0.0009618 | 0.00185 | 0.003557 | 0.00684 | 0.01315 | 0.0253 | 0.04835 | 0.0924 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.396 | 0.451 | 0.516 | 0.616 | 0.834 | 1.24 | 2.02 | 3.51 | 6.44 |
+| 0.01871 | 0.197 | 0.27 | 0.382 | 0.557 | 0.842 | 1.23 | 2 | 3.5 | 6.38 |
+| 0.035 | 0.0445 | 0.0424 | 0.0946 | 0.343 | 0.631 | 1.2 | 2 | 3.51 | 6.42 |
+| 0.06535 | 0.0634 | 0.0766 | 0.0593 | 0.0552 | 0.208 | 0.815 | 1.9 | 3.5 | 6.35 |
+| 0.122 | 0.0922 | 0.0945 | 0.0782 | 0.0917 | 0.0786 | 0.165 | 1.05 | 2.95 | 6.44 |
+| 0.2288 | 0.151 | 0.151 | 0.146 | 0.135 | 0.157 | 0.157 | 0.486 | 1.56 | 5.41 |
+| 0.429 | 0.241 | 0.234 | 0.2 | 0.223 | 0.223 | 0.3 | 0.62 | 0.539 | 2.96 |
+| 0.8022 | 0.445 | 0.452 | 0.394 | 0.448 | 0.441 | 0.571 | 0.657 | 0.834 | 1.15 |
+| 1.5 | 0.805 | 0.814 | 0.919 | 0.987 | 1.12 | 1.24 | 1.32 | 1.35 | 1.5 |
 
-B_Y cell_rise sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards`:
+B_Y cell_rise sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards --refine`:
 
-| slew (ns) \ load (pF) | 0.0005 | 0.00185 | 0.00684 | 0.0253 | 0.0924 |
-|---|---|---|---|---|---|
-| 0.01 | 0.632 | 0.823 | 1.51 | 3.98 | 12.8 |
-| 0.035 | 0.657 | 0.837 | 1.52 | 3.97 | 12.9 |
-| 0.122 | 1.08 | 1.18 | 1.79 | 4.17 | 13 |
-| 0.429 | 3.6 | 3.65 | 3.75 | 5.2 | 13.7 |
-| 1.5 | 13.3 | 12.4 | 11.7 | 12.2 | 17.3 |
+| slew (ns) \ load (pF) | 0.0005 | 0.0009618 | 0.00185 | 0.003557 | 0.00684 | 0.01315 | 0.0253 | 0.04835 | 0.0924 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.632 | 0.707 | 0.823 | 1.08 | 1.51 | 2.37 | 3.98 | 7.02 | 12.8 |
+| 0.01871 | 0.626 | 0.7 | 0.819 | 1.08 | 1.53 | 2.35 | 3.96 | 7.03 | 12.8 |
+| 0.035 | 0.657 | 0.712 | 0.837 | 1.08 | 1.52 | 2.39 | 3.97 | 7.03 | 12.9 |
+| 0.06535 | 0.752 | 0.808 | 0.918 | 1.14 | 1.61 | 2.42 | 4.03 | 7.11 | 12.9 |
+| 0.122 | 1.08 | 1.12 | 1.18 | 1.37 | 1.79 | 2.57 | 4.17 | 7.19 | 13 |
+| 0.2288 | 2.01 | 2.03 | 2.06 | 2.12 | 2.22 | 2.98 | 4.48 | 7.43 | 13.2 |
+| 0.429 | 3.6 | 3.62 | 3.65 | 3.67 | 3.75 | 3.9 | 5.2 | 8.02 | 13.7 |
+| 0.8022 | 6.18 | 6.26 | 6.38 | 6.49 | 6.57 | 6.74 | 7.21 | 9.39 | 14.7 |
+| 1.5 | 13.3 | 12.9 | 12.4 | 11.9 | 11.7 | 11.8 | 12.2 | 13.1 | 17.3 |
 
-B_Y cell_fall sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards`:
+B_Y cell_fall sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards --refine`:
 
-| slew (ns) \ load (pF) | 0.0005 | 0.00185 | 0.00684 | 0.0253 | 0.0924 |
-|---|---|---|---|---|---|
-| 0.01 | 0.466 | 0.542 | 0.799 | 1.71 | 5 |
-| 0.035 | 0.839 | 0.848 | 1.03 | 1.96 | 5.23 |
-| 0.122 | 2.7 | 2.71 | 2.77 | 2.91 | 6.12 |
-| 0.429 | 8.81 | 8.96 | 9.18 | 9.51 | 10 |
-| 1.5 | 28.4 | 28.7 | 29.6 | 31.4 | 33 |
+| slew (ns) \ load (pF) | 0.0005 | 0.0009618 | 0.00185 | 0.003557 | 0.00684 | 0.01315 | 0.0253 | 0.04835 | 0.0924 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.466 | 0.496 | 0.542 | 0.634 | 0.799 | 1.11 | 1.71 | 2.83 | 5 |
+| 0.01871 | 0.521 | 0.555 | 0.612 | 0.712 | 0.883 | 1.2 | 1.8 | 2.93 | 5.07 |
+| 0.035 | 0.839 | 0.839 | 0.848 | 0.837 | 1.03 | 1.36 | 1.96 | 3.09 | 5.23 |
+| 0.06535 | 1.49 | 1.49 | 1.51 | 1.52 | 1.54 | 1.63 | 2.26 | 3.4 | 5.55 |
+| 0.122 | 2.7 | 2.7 | 2.71 | 2.74 | 2.77 | 2.83 | 2.91 | 3.95 | 6.12 |
+| 0.2288 | 4.84 | 4.9 | 4.94 | 4.98 | 5.02 | 5.12 | 5.24 | 5.39 | 7.18 |
+| 0.429 | 8.81 | 8.89 | 8.96 | 9.06 | 9.18 | 9.3 | 9.51 | 9.73 | 10 |
+| 0.8022 | 15.9 | 16 | 16 | 16.2 | 16.5 | 16.9 | 17.3 | 17.7 | 18.1 |
+| 1.5 | 28.4 | 28.3 | 28.7 | 29 | 29.6 | 30.4 | 31.4 | 32.2 | 33 |
 
-B_Y rise_transition sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards`:
+B_Y rise_transition sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards --refine`:
 
-| slew (ns) \ load (pF) | 0.0005 | 0.00185 | 0.00684 | 0.0253 | 0.0924 |
-|---|---|---|---|---|---|
-| 0.01 | 0.358 | 0.538 | 1.39 | 4.24 | 15 |
-| 0.035 | 0.407 | 0.574 | 1.26 | 4.13 | 15 |
-| 0.122 | 0.318 | 0.48 | 1.31 | 4.3 | 15 |
-| 0.429 | 0.497 | 0.394 | 0.808 | 4.07 | 15 |
-| 1.5 | 3.93 | 3.81 | 3.34 | 2.7 | 14 |
+| slew (ns) \ load (pF) | 0.0005 | 0.0009618 | 0.00185 | 0.003557 | 0.00684 | 0.01315 | 0.0253 | 0.04835 | 0.0924 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.358 | 0.481 | 0.538 | 0.793 | 1.39 | 2.15 | 4.24 | 7.94 | 15 |
+| 0.01871 | 0.378 | 0.476 | 0.604 | 0.757 | 1.31 | 2.49 | 4.14 | 7.9 | 15 |
+| 0.035 | 0.407 | 0.46 | 0.574 | 0.908 | 1.26 | 2.25 | 4.13 | 8.03 | 15 |
+| 0.06535 | 0.403 | 0.444 | 0.549 | 0.833 | 1.34 | 2.5 | 4.15 | 7.85 | 15 |
+| 0.122 | 0.318 | 0.278 | 0.48 | 0.696 | 1.31 | 2.41 | 4.3 | 8.01 | 15 |
+| 0.2288 | 0.354 | 0.37 | 0.385 | 0.609 | 1.02 | 2.16 | 4.39 | 8.02 | 15 |
+| 0.429 | 0.497 | 0.472 | 0.394 | 0.539 | 0.808 | 1.89 | 4.07 | 7.83 | 15 |
+| 0.8022 | 0.92 | 0.878 | 0.853 | 0.807 | 0.858 | 1.27 | 3.41 | 7.5 | 15 |
+| 1.5 | 3.93 | 3.82 | 3.81 | 3.77 | 3.34 | 2.34 | 2.7 | 6.14 | 14 |
 
-B_Y fall_transition sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards`:
+B_Y fall_transition sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards --refine`:
 
-| slew (ns) \ load (pF) | 0.0005 | 0.00185 | 0.00684 | 0.0253 | 0.0924 |
-|---|---|---|---|---|---|
-| 0.01 | 0.275 | 0.351 | 0.678 | 1.88 | 6.29 |
-| 0.035 | 0.0403 | 0.0767 | 0.504 | 1.89 | 6.28 |
-| 0.122 | 0.0753 | 0.102 | 0.0924 | 0.865 | 6.27 |
-| 0.429 | 0.327 | 0.329 | 0.229 | 0.19 | 2.88 |
-| 1.5 | 1.03 | 1.11 | 1.36 | 1.42 | 1.55 |
+| slew (ns) \ load (pF) | 0.0005 | 0.0009618 | 0.00185 | 0.003557 | 0.00684 | 0.01315 | 0.0253 | 0.04835 | 0.0924 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.275 | 0.306 | 0.351 | 0.471 | 0.678 | 1.09 | 1.88 | 3.43 | 6.29 |
+| 0.01871 | 0.189 | 0.228 | 0.325 | 0.485 | 0.681 | 1.09 | 1.88 | 3.4 | 6.27 |
+| 0.035 | 0.0403 | 0.0374 | 0.0767 | 0.216 | 0.504 | 1.02 | 1.89 | 3.39 | 6.28 |
+| 0.06535 | 0.0573 | 0.0684 | 0.0469 | 0.077 | 0.101 | 0.694 | 1.69 | 3.4 | 6.32 |
+| 0.122 | 0.0753 | 0.0773 | 0.102 | 0.144 | 0.0924 | 0.223 | 0.865 | 3.05 | 6.27 |
+| 0.2288 | 0.181 | 0.17 | 0.14 | 0.19 | 0.166 | 0.143 | 0.499 | 1.6 | 5.2 |
+| 0.429 | 0.327 | 0.291 | 0.329 | 0.326 | 0.229 | 0.382 | 0.19 | 0.429 | 2.88 |
+| 0.8022 | 0.625 | 0.57 | 0.702 | 0.738 | 0.714 | 0.702 | 0.594 | 0.729 | 1.02 |
+| 1.5 | 1.03 | 1.17 | 1.11 | 1.22 | 1.36 | 1.44 | 1.42 | 1.37 | 1.55 |
 
-C_Y cell_rise sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards`:
+C_Y cell_rise sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards --refine`:
 
-| slew (ns) \ load (pF) | 0.0005 | 0.00185 | 0.00684 | 0.0253 | 0.0924 |
-|---|---|---|---|---|---|
-| 0.01 | 0.561 | 0.759 | 1.43 | 3.88 | 12.7 |
-| 0.035 | 0.582 | 0.819 | 1.48 | 3.94 | 12.8 |
-| 0.122 | 1.03 | 1.03 | 1.69 | 4.15 | 13 |
-| 0.429 | 3.35 | 3.46 | 3.44 | 5.14 | 14 |
-| 1.5 | 15.7 | 14.4 | 12.3 | 11.8 | 17.5 |
+| slew (ns) \ load (pF) | 0.0005 | 0.0009618 | 0.00185 | 0.003557 | 0.00684 | 0.01315 | 0.0253 | 0.04835 | 0.0924 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.561 | 0.626 | 0.759 | 0.985 | 1.43 | 2.3 | 3.88 | 6.92 | 12.7 |
+| 0.01871 | 0.583 | 0.633 | 0.766 | 0.994 | 1.45 | 2.28 | 3.87 | 6.95 | 12.7 |
+| 0.035 | 0.582 | 0.666 | 0.819 | 1.04 | 1.48 | 2.29 | 3.94 | 6.98 | 12.8 |
+| 0.06535 | 0.657 | 0.731 | 0.847 | 1.09 | 1.56 | 2.37 | 3.98 | 7.04 | 12.9 |
+| 0.122 | 1.03 | 1.03 | 1.03 | 1.25 | 1.69 | 2.54 | 4.15 | 7.2 | 13 |
+| 0.2288 | 1.87 | 1.83 | 1.81 | 1.88 | 2.03 | 2.9 | 4.47 | 7.52 | 13.4 |
+| 0.429 | 3.35 | 3.42 | 3.46 | 3.34 | 3.44 | 3.55 | 5.14 | 8.16 | 14 |
+| 0.8022 | 7.09 | 6.84 | 6.7 | 6.4 | 6.22 | 6.38 | 6.61 | 9.39 | 15.2 |
+| 1.5 | 15.7 | 15.2 | 14.4 | 13.3 | 12.3 | 11.8 | 11.8 | 12.3 | 17.5 |
 
-C_Y cell_fall sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards`:
+C_Y cell_fall sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards --refine`:
 
-| slew (ns) \ load (pF) | 0.0005 | 0.00185 | 0.00684 | 0.0253 | 0.0924 |
-|---|---|---|---|---|---|
-| 0.01 | 0.313 | 0.382 | 0.646 | 1.57 | 4.83 |
-| 0.035 | 0.776 | 0.805 | 0.889 | 1.79 | 5.07 |
-| 0.122 | 2.47 | 2.62 | 2.71 | 2.87 | 5.95 |
-| 0.429 | 8.31 | 8.51 | 9.01 | 9.42 | 9.96 |
-| 1.5 | 26.7 | 27.5 | 29 | 31.1 | 32.9 |
+| slew (ns) \ load (pF) | 0.0005 | 0.0009618 | 0.00185 | 0.003557 | 0.00684 | 0.01315 | 0.0253 | 0.04835 | 0.0924 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.313 | 0.342 | 0.382 | 0.487 | 0.646 | 0.962 | 1.57 | 2.7 | 4.83 |
+| 0.01871 | 0.438 | 0.434 | 0.465 | 0.564 | 0.726 | 1.05 | 1.66 | 2.77 | 4.95 |
+| 0.035 | 0.776 | 0.796 | 0.805 | 0.829 | 0.889 | 1.2 | 1.79 | 2.96 | 5.07 |
+| 0.06535 | 1.4 | 1.44 | 1.43 | 1.47 | 1.51 | 1.56 | 2.12 | 3.26 | 5.44 |
+| 0.122 | 2.47 | 2.57 | 2.62 | 2.66 | 2.71 | 2.79 | 2.87 | 3.76 | 5.95 |
+| 0.2288 | 4.56 | 4.66 | 4.73 | 4.83 | 4.95 | 5.06 | 5.19 | 5.34 | 7.01 |
+| 0.429 | 8.31 | 8.39 | 8.51 | 8.71 | 9.01 | 9.24 | 9.42 | 9.63 | 9.96 |
+| 0.8022 | 14.9 | 15 | 15.3 | 15.7 | 16.1 | 16.6 | 17.2 | 17.6 | 18.1 |
+| 1.5 | 26.7 | 27 | 27.5 | 28.1 | 29 | 30.1 | 31.1 | 32 | 32.9 |
 
-C_Y rise_transition sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards`:
+C_Y rise_transition sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards --refine`:
 
-| slew (ns) \ load (pF) | 0.0005 | 0.00185 | 0.00684 | 0.0253 | 0.0924 |
-|---|---|---|---|---|---|
-| 0.01 | 0.393 | 0.552 | 1.33 | 4.2 | 15 |
-| 0.035 | 0.414 | 0.553 | 1.29 | 4.37 | 15 |
-| 0.122 | 0.346 | 0.429 | 1.31 | 4.18 | 15 |
-| 0.429 | 1.38 | 1.11 | 0.88 | 3.88 | 15 |
-| 1.5 | 4.31 | 5.23 | 5.68 | 3.69 | 13.4 |
+| slew (ns) \ load (pF) | 0.0005 | 0.0009618 | 0.00185 | 0.003557 | 0.00684 | 0.01315 | 0.0253 | 0.04835 | 0.0924 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.393 | 0.473 | 0.552 | 0.768 | 1.33 | 2.32 | 4.2 | 8.02 | 15 |
+| 0.01871 | 0.434 | 0.468 | 0.594 | 0.776 | 1.27 | 2.17 | 4.13 | 7.85 | 15 |
+| 0.035 | 0.414 | 0.503 | 0.553 | 0.914 | 1.29 | 2.47 | 4.37 | 7.91 | 15 |
+| 0.06535 | 0.352 | 0.416 | 0.581 | 0.803 | 1.3 | 2.43 | 4.24 | 7.95 | 15 |
+| 0.122 | 0.346 | 0.344 | 0.429 | 0.67 | 1.31 | 2.41 | 4.18 | 7.94 | 15 |
+| 0.2288 | 0.399 | 0.403 | 0.446 | 0.519 | 1.02 | 2.06 | 4.14 | 8.02 | 15 |
+| 0.429 | 1.38 | 1.27 | 1.11 | 0.959 | 0.88 | 1.7 | 3.88 | 8.01 | 15 |
+| 0.8022 | 2.86 | 2.72 | 2.88 | 2.57 | 2.22 | 1.78 | 2.8 | 7.11 | 15 |
+| 1.5 | 4.31 | 4.73 | 5.23 | 5.78 | 5.68 | 4.69 | 3.69 | 5.34 | 13.4 |
 
-C_Y fall_transition sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards`:
+C_Y fall_transition sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards --refine`:
 
-| slew (ns) \ load (pF) | 0.0005 | 0.00185 | 0.00684 | 0.0253 | 0.0924 |
-|---|---|---|---|---|---|
-| 0.01 | 0.151 | 0.25 | 0.575 | 1.78 | 6.2 |
-| 0.035 | 0.0253 | 0.0149 | 0.354 | 1.79 | 6.16 |
-| 0.122 | 0.0755 | 0.0981 | 0.0598 | 0.746 | 6.15 |
-| 0.429 | 0.446 | 0.373 | 0.383 | 0.43 | 2.66 |
-| 1.5 | 0.773 | 1.19 | 1.42 | 1.45 | 1.62 |
+| slew (ns) \ load (pF) | 0.0005 | 0.0009618 | 0.00185 | 0.003557 | 0.00684 | 0.01315 | 0.0253 | 0.04835 | 0.0924 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.151 | 0.198 | 0.25 | 0.364 | 0.575 | 0.985 | 1.78 | 3.28 | 6.2 |
+| 0.01871 | 0.0199 | 0.0533 | 0.138 | 0.292 | 0.574 | 0.982 | 1.78 | 3.32 | 6.23 |
+| 0.035 | 0.0253 | 0.0343 | 0.0149 | 0.0566 | 0.354 | 0.866 | 1.79 | 3.27 | 6.16 |
+| 0.06535 | 0.0591 | 0.0381 | 0.0616 | 0.0617 | 0.109 | 0.477 | 1.48 | 3.29 | 6.23 |
+| 0.122 | 0.0755 | 0.0986 | 0.0981 | 0.0719 | 0.0598 | 0.224 | 0.746 | 2.87 | 6.15 |
+| 0.2288 | 0.212 | 0.208 | 0.202 | 0.208 | 0.225 | 0.184 | 0.121 | 1.67 | 5.13 |
+| 0.429 | 0.446 | 0.484 | 0.373 | 0.418 | 0.383 | 0.538 | 0.43 | 0.375 | 2.66 |
+| 0.8022 | 0.86 | 0.828 | 0.572 | 0.771 | 0.86 | 0.711 | 0.764 | 0.815 | 1.06 |
+| 1.5 | 0.773 | 0.948 | 1.19 | 1.23 | 1.42 | 1.46 | 1.45 | 1.47 | 1.62 |
