@@ -36,11 +36,12 @@ ci-fit: install
 	$(PYTHON) -m swems reference nfet_g5v0d10v5 0.42/0.5 --benches cs_open,cs_10k,par4,ota5 \
 		--reference build/reference/nfet_g5v0d10v5_w0p42_l0p5_ci.csv
 
-# CI's fixed sample of cell arcs (signoff_config.CI_CELL_ARCS), on the switching sets of the cards that ci-fit wrote
+# CI's fixed sample of cell arcs (signoff_config.CI_CELL_ARCS), on the switching sets of the cards that ci-fit wrote,
+# at the nodes of their committed indexes that the validation points read
 CI_CELL := sky130_fd_sc_hd__nor3_2
 CI_CELL_ARCS := A_Y
 ci-cells: install
-	$(PYTHON) -m swems cell $(CI_CELL) --arcs $(CI_CELL_ARCS) --cards build/cards
+	$(PYTHON) -m swems cell $(CI_CELL) --arcs $(CI_CELL_ARCS) --cards build/cards --validation-nodes
 
 signoff: install
 	signoff run signoff/swems.toml

@@ -607,7 +607,8 @@ new width and the card write of a cell step, comes with that part.
        runs, and inside CI it would take about 89 of the 80 minutes of CPU.
      - high
      - The index is chosen by ``swems cell --refine`` (``make release``) and committed in ``cells/CELL.toml``; without
-       the option the committed index runs as it stands, without middles.
+       the option the committed index runs as it stands, without middles, and CI runs only the nodes that the
+       validation points read (see G-B3).
      - The release refinement of nor3_2 (147 point runs for A to Y, 2173 s of CPU, ``reports/cells.md``);
        ``tests/test_cell_refine.py`` counts the points of each call; the 2-core CI run in the README.
    * - G-R3
@@ -672,8 +673,12 @@ through them with the release run's records, synthetic functions through ``refin
      - 81 nodes are 162 decks, about 1200 to 1290 s of CPU, so CI with the 9 by 9 index of A to Y was estimated at
        80.6 to 82.2 minutes from the run of 0a8b4ab.
      - medium
-     - Measured on 2 cores instead (README).
-     - The 2-core CI run in the README.
+     - Measured on 2 cores: the clean-clone CI of d9504ea took 1779 s of ngspice for the 9 by 9 index and 94.2 minutes
+       of CPU in all, over the budget. CI now builds only the validation nodes of A to Y (``--validation-nodes``, 5 by
+       5 of the 9 by 9), whose readings at the three points equal those of the whole index.
+     - The 2-core CI runs in the README; ``tests/test_cell_refine.py`` and ``tests/test_cell_propagate.py`` (the
+       validation nodes read at the points as the whole index, and a part without a node around a point is
+       refused).
    * - G-B4
      - The loader took validation points that refinement then breaks: a last-interval point at 0.45 of the last
        interval passes the node checks of the named grid, and the first round's middle moves it out of the last

@@ -438,6 +438,9 @@ def _cell_arcs(args):
 def command_cell(args):
     from swems.cell import description, netlist as cell_netlist, propagate, refine, truth
 
+    if args.refine and args.validation_nodes:
+        raise SwemsError("--refine chooses a whole index, and --validation-nodes runs part of the committed one; "
+                         "give one of them")
     cell, arcs = _cell_arcs(args)
     runner = _runner(args)
     setup = propagate.setup(cell, args.cards, args.kit)
@@ -446,7 +449,8 @@ def command_cell(args):
     print(f"{cell.name}: the transistor netlist gives the function at all {2 ** len(cell.inputs)} input vectors",
           file=sys.stderr)
     window = propagate.window(runner, setup, cell.arcs)
-    run = f"swems cell {cell.name} --cards {args.cards}" + (" --refine" if args.refine else "")
+    run = (f"swems cell {cell.name} --cards {args.cards}" + (" --refine" if args.refine else "")
+           + (" --validation-nodes" if args.validation_nodes else ""))
     for arc in arcs:
         cpu, decks, hits, started = runner.cpu_seconds, runner.runs, runner.hits, time.time()
         if args.refine:
@@ -460,7 +464,7 @@ def command_cell(args):
             print(f"{arc.name}: index of {len(index[0])} slews by {len(index[1])} loads written to {cell.path}",
                   file=sys.stderr)
         else:
-            index = cell.index(arc.name)
+            index = cell.validation_index(arc.name) if args.validation_nodes else cell.index(arc.name)
             points = propagate.run_arc(runner, setup, arc, window, index)
         data = propagate.record(setup, arc, index, points, window, run, ngspice_version(), runner.cpu_seconds - cpu,
                                 runner.runs - decks)
@@ -525,10 +529,12 @@ def command_cell_sigma(args):
         path = propagate.record_path(args.build, cell.name, arc.name)
         records[arc.name] = propagate.load_record(path)
         _same_corner(records[arc.name])
-        index = [list(values) for values in cell.index(arc.name)]
-        if [records[arc.name]["index_1_ns"], records[arc.name]["index_2_pf"]] != index:
-            raise SwemsError(f"{path} is not on the index of {arc.name} in {cell.path}; run swems cell {cell.name} "
-                             f"--arcs {arc.name} again")
+        # the validation nodes read the same at the points as the whole index
+        found = [records[arc.name]["index_1_ns"], records[arc.name]["index_2_pf"]]
+        if found not in ([list(values) for values in cell.index(arc.name)],
+                         [list(values) for values in cell.validation_index(arc.name)]):
+            raise SwemsError(f"{path} is not on the index of {arc.name} in {cell.path}, nor on its validation nodes; "
+                             f"run swems cell {cell.name} --arcs {arc.name} again")
     for figure, (sigma, nominal) in validation.predictions(cell, arcs, records).items():
         print(f"{figure}_sd = {sigma:.6g}")
         print(f"{figure}_nominal = {nominal:.6g}")
@@ -672,6 +678,9 @@ def build_parser():
             sub.add_argument("--refine", action="store_true",
                              help="choose each arc's index afresh from the named grid, where its tables bend, and write "
                                   "it into the cell description (default: run the committed index)")
+            sub.add_argument("--validation-nodes", action="store_true",
+                             help="run only the nodes of the committed index that the readings at the validation "
+                                  "points take, as CI does (default: every node)")
         if name == "cell-cost":
             from swems.cell import brute
 

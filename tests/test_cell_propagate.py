@@ -291,6 +291,43 @@ def test_cell_sigma_refuses_a_record_of_another_index(described, tmp_path, capsy
     assert f"{path} is not on the index of A_Y in {folder / NOR3.name}" in error
 
 
+def test_cell_sigma_reads_the_validation_nodes_as_the_whole_index(described, tmp_path, capsys):
+    cell, folder = described
+    _record(tmp_path, cell, cell.index("A_Y"))
+    assert _cell_sigma(tmp_path, folder) == 0
+    whole = capsys.readouterr().out
+
+    # the validation nodes of the same tables, each value at its node of the whole index
+    slews, loads = cell.index("A_Y")
+    part = cell.validation_index("A_Y")
+    assert len(part[0]) < len(slews) or len(part[1]) < len(loads) or not cell.indexes
+    path = _record(tmp_path, cell, part)
+    data = json.loads(path.read_text())
+    for number, table in enumerate(propagate.TABLES):
+        grid = [[(1 + slews.index(slew) + 10 * loads.index(load) + number) * 1e-12 for load in part[1]]
+                for slew in part[0]]
+        data["tables"][table].update({"nominal": grid, "sigma": grid, "slope_s_per_v": {"X0": grid}})
+    path.write_text(json.dumps(data))
+    assert _cell_sigma(tmp_path, folder) == 0
+    assert capsys.readouterr().out == whole
+
+
+def test_cell_sigma_refuses_validation_nodes_without_a_node_around_a_point(tmp_path, capsys):
+    cell = description.load(NOR3)
+    slews, loads = cell.validation_index("A_Y")
+    # the off-grid point's upper slew node left out
+    dropped = [slew for slew in slews if slew > cell.points[1][0]][0]
+    path = _record(tmp_path, cell, ([slew for slew in slews if slew != dropped], loads))
+    assert _cell_sigma(tmp_path, NOR3.parent) == 2
+    assert f"{path} is not on the index of A_Y in {NOR3}, nor on its validation nodes" in capsys.readouterr().err
+
+
+def test_refine_and_validation_nodes_are_refused_together(tmp_path, capsys):
+    assert cli.main(["--build", str(tmp_path / "build"), "cell", "sky130_fd_sc_hd__nor3_2", "--refine",
+                     "--validation-nodes", "--cells", str(NOR3.parent)]) == 2
+    assert "give one of them" in capsys.readouterr().err
+
+
 def test_cell_sigma_refuses_a_record_of_the_named_grid_once_an_index_is_committed(tmp_path, capsys):
     folder = tmp_path / "cells"
     folder.mkdir()

@@ -437,6 +437,30 @@ def test_bilinear_on_an_uneven_refined_index(point, i, j, corners, expected):
     assert found == pytest.approx(expected, rel=1e-9)
 
 
+# the validation nodes of an index
+
+def test_validation_nodes_of_the_committed_nor3_2_index(nor3):
+    assert nor3.validation_index("A_Y") == ([0.035, 0.06535, 0.122, 0.8022, 1.5],
+                                           [0.00185, 0.003557, 0.00684, 0.04835, 0.0924])
+
+
+def test_validation_nodes_of_the_named_grid(tmp_path):
+    cell = description.load(_copy(tmp_path))
+    assert cell.validation_index("A_Y") == ([0.035, 0.122, 0.429, 1.5], [0.00185, 0.00684, 0.0253, 0.0924])
+
+
+@pytest.mark.parametrize("arc", ["A_Y", "B_Y"])
+def test_validation_nodes_read_at_the_points_as_the_whole_index(nor3, tmp_path, arc):
+    cell = description.load(_copy(tmp_path)) if arc == "B_Y" else nor3
+    slews, loads = cell.index(arc)
+    # corners that all differ, with a twist in every cell
+    whole = [[1.0 + 3.0 * i + 7.0 * j + 0.5 * i * j * j for j in range(len(loads))] for i in range(len(slews))]
+    part = cell.validation_index(arc)
+    sliced = [[whole[slews.index(slew)][loads.index(load)] for load in part[1]] for slew in part[0]]
+    for point in cell.points:
+        assert tables.bilinear(*part, sliced, *point) == tables.bilinear(slews, loads, whole, *point)
+
+
 # writing the committed indexes
 
 RUN = "swems cell sky130_fd_sc_hd__nor3_2 --refine, first run"

@@ -199,6 +199,20 @@ class Cell:
         """(index_1, index_2) of an arc: its committed index, or the named grid where it has none."""
         return self.indexes.get(arc_name, (self.slews, self.loads))
 
+    def validation_index(self, arc_name):
+        """The nodes of an arc's index that the bilinear readings at the validation points take: on each axis, a
+        point's own node, or the two nodes around it. Read at the points, its tables give what the whole index
+        gives."""
+        found = []
+        for number, axis in enumerate(self.index(arc_name)):
+            kept = set()
+            for point in self.points:
+                interval, share = _share(axis, point[number])
+                kept |= {axis[interval]} if share == 0 else {axis[interval + 1]} if share == 1 else {
+                    axis[interval], axis[interval + 1]}
+            found.append(sorted(kept))
+        return tuple(found)
+
     def arc(self, name):
         for arc in self.arcs:
             if arc.name == name:

@@ -206,10 +206,11 @@ def render(cell, records, costs, signoff_figures, signoff_run, short, refinement
     from swems import signoff_config
 
     chosen = signoff_config.CI_CELL_ARCS.get(cell.name, ())
-    lines += [f"CI builds the tables of {', '.join(chosen) or 'no arc'} of {cell.name} afresh on its committed index, "
-              "on the switching sets that it has just refitted or copied, and runs its validation rows; "
-              "`signoff/release.toml` holds every arc. The README gives what CI's run took and what the arc's tables "
-              "took of it.", ""]
+    lines += [f"CI builds the tables of {', '.join(chosen) or 'no arc'} of {cell.name} afresh, on the switching sets "
+              "that it has just refitted or copied, at the nodes of the committed index that the readings at the "
+              "validation points take (`swems cell --validation-nodes`), which read there as the whole index does. "
+              "It runs the arc's validation rows, and `signoff/release.toml` holds every arc. The README gives what "
+              "CI's run took and what the arc's tables took of it.", ""]
     lines += _index_lines(refinements)
     lines += ["## Validation", "",
               "| arc | point | table | predicted (ps) | stand-in at the point (ps) | Monte Carlo (ps) | 95% band (ps) | "

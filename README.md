@@ -34,6 +34,10 @@ Each time below is of one run named in its row. CPU is user plus system time of 
 
 | job | cores | wall time | CPU | run |
 |---|---|---|---|---|
+| `.ci/run` (`make test`) with the whole 9 by 9 index of A to Y | 2 (`taskset -c 0,1`) | 50 min 38 s | 5651 s | empty HOME, clean clone of d9504ea, nothing else running |
+| its tests | 2 | 4 min 59 s | not kept apart | the same run |
+| its `swems cell sky130_fd_sc_hd__nor3_2 --arcs A_Y` on the 9 by 9 index | 2 | not kept | 1779 s of ngspice | the same run |
+| its `signoff run signoff/swems.toml` | 2 | spec 996 s, faults 203 s | not kept apart | the same run |
 | `.ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 47 min 27 s | 5249 s | empty HOME, clean clone of 9283aab, beside the `swems cell-cost` run below on the other six cores |
 | its tests | 2 | 5 min 7 s | not kept apart | the same run |
 | its `swems cell sky130_fd_sc_hd__nor3_2 --arcs A_Y` on the committed 9 by 9 index (`make ci-cells`) | 2 | not kept | 1544 s of ngspice | the same run |
@@ -61,8 +65,10 @@ Each time below is of one run named in its row. CPU is user plus system time of 
 CI must end within 60 minutes on two cores, so within 80 minutes of CPU. The CI run of f430af1 used 74.2 of them
 with devices alone. To make room for the cells, CI's device sample now holds cs_open, cs_10k and the OTA of nfet_01v8
 at 1/0.15, and the run of 0a8b4ab, with nor3_2 A to Y on the 5 by 5 grid, took 67.3 minutes. The committed 9 by 9
-index of A to Y costs 162 decks where the grid cost 50: 1544 s of ngspice in the run of 9283aab, against 399 s, with
-a brute-force Monte Carlo loading the other six cores. That run used 87.5 minutes of CPU, so CI keeps one arc.
+index of A to Y costs 162 decks where the grid cost 50: 1779 s of ngspice in the clean-clone run of d9504ea, against
+399 s, and that run used 94.2 minutes of CPU, over the budget. So CI now builds only the validation nodes of A to Y,
+25 nodes and 50 decks, whose readings at the three points equal those of the whole index (`swems cell-sigma` of both
+records of the release run printed the same 24 figures), and CI keeps one arc.
 
 `make run` rewrites the committed card, so `git diff cards/` after it shows what the refit changed (nothing,
 when the kit and ngspice are the ones that the card names).
@@ -254,7 +260,7 @@ the bench set only.
 | `python -m swems.signoff_config` | writes the switching decks, `signoff/swems.toml`, `signoff/release.toml` and the card rows of `signoff/pending` |
 | `python -m swems.signoff_config --references` | runs the own reference of every card entry that `build/reference/` lacks |
 | `python -m swems.perf FLAVOUR W/L` | CPU of the reference against the same samples run one deck a sample on the full library |
-| `swems cell CELL [--arcs NAMES] [--cards PATH] [--refine]` | the DC truth table, then the signed sensitivities and sigma tables of the cell's arcs on their committed indexes, into `build/cells/CELL/ARC.json`; with `--refine`, each arc's index chosen afresh and written into `cells/CELL.toml` |
+| `swems cell CELL [--arcs NAMES] [--cards PATH] [--refine \| --validation-nodes]` | the DC truth table, then the signed sensitivities and sigma tables of the cell's arcs on their committed indexes, into `build/cells/CELL/ARC.json`; with `--refine`, each arc's index chosen afresh and written into `cells/CELL.toml`; with `--validation-nodes`, only the nodes that the validation points read |
 | `swems cell-sigma CELL [--arcs NAMES]` | the sigma and nominal value of every validation point, read from those tables by bilinear interpolation |
 | `swems cell-cost CELL [--arcs NAMES] [--samples N]` | the sensitivities of an arc and the kit's own Monte Carlo of the same grid points, both afresh, with their CPU |
 | `python -m swems.cell.report CELL --signoff PATH --run TEXT` | `reports/cells.md` from the records and a signoff report of the cell's validation rows |
@@ -366,8 +372,11 @@ generated block at the end of `cells/CELL.toml` (from the line that begins `# ar
 and the refinement's middles, worst middles and point runs into `build/cells/CELL/ARC_refine.json`. `make release`
 refines every arc.
 
-Without `--refine`, `swems cell` runs the committed index as it stands, without middles, so CI rebuilds the release's
-tables at the cost of their nodes alone. An arc without a committed index runs the named grid. The loader refuses a
+Without `--refine`, `swems cell` runs the committed index as it stands, without middles, at the cost of its nodes
+alone. An arc without a committed index runs the named grid. `--validation-nodes` runs only the nodes that the
+bilinear readings at the validation points take: on each axis a point's own node or the two nodes around it (5 by 5
+of the 9 by 9 for nor3_2). Read at the points, those tables give exactly what the whole index gives, so CI judges the
+release's readings at the cost of 25 nodes. The loader refuses a
 committed index that is garbled, does not rise, holds fewer than five or more than nine points an axis, or drops a
 node of the named grid, and `swems cell-sigma` refuses a record that is not on the arc's committed index.
 
@@ -401,10 +410,11 @@ inside its bound. The index is not the cause: at A to Y's point the table reads 
 point itself, and that run is -21.2% against the Monte Carlo. The output slope there answers the A-input NMOS pair
 quadratically, and first order cannot see it (`method:transition_second_order` in `signoff/pending`).
 
-CI builds nor3_2 A to Y on its committed 9 by 9 index (`make ci-cells`, into
-`signoff/decks/cell_sky130_fd_sc_hd__nor3_2_ci.sp`) on the switching sets of `build/cards/`, and runs its validation
-rows, which report and do not gate while the arc stands in `signoff/pending`. The release holds every arc. The
-results are in `reports/cells.md`.
+CI builds nor3_2 A to Y at the validation nodes of its committed 9 by 9 index (`make ci-cells`, which passes
+`--validation-nodes`) on the switching sets of `build/cards/`, and runs its validation rows
+(`signoff/decks/cell_sky130_fd_sc_hd__nor3_2_ci.sp`). Eleven of its twelve figures gate, and the last-interval
+fall_transition sigma is reported while the arc stands in `signoff/pending`. The whole index of every arc is built by
+`make release`, and the release holds every arc. The results are in `reports/cells.md`.
 
 To leave CPU for the cell rows, CI's own device sample holds the benches of the plan's CI decks that the card entry
 of nfet_01v8 at 1/0.15 keeps (cs_open, cs_10k and the OTA, `signoff/decks/nfet_01v8_w1_l0p15_ci.sp`); the release

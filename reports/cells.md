@@ -6,7 +6,7 @@ The judge is signoff's 200-sample mismatch Monte Carlo of the kit's netlist at t
 
 Sensitivity records: swems cell sky130_fd_sc_hd__nor3_2 --cards cards --refine (ngspice 45). Validation: signoff 1.6c run of the nor3_2 part of signoff/release.toml of 9283aab (written into build/probe/release_nor3_2.toml by the same function of swems.signoff_config, --only spec,goals), goals 33 of 33, on the records of swems cell sky130_fd_sc_hd__nor3_2 --refine at the code of 9283aab before its commit; every figure equals that of the first run of the same deck, made while the three last-interval fall_transition figures still had their bound.
 
-CI builds the tables of A_Y of sky130_fd_sc_hd__nor3_2 afresh on its committed index, on the switching sets that it has just refitted or copied, and runs its validation rows; `signoff/release.toml` holds every arc. The README gives what CI's run took and what the arc's tables took of it.
+CI builds the tables of A_Y of sky130_fd_sc_hd__nor3_2 afresh, on the switching sets that it has just refitted or copied, at the nodes of the committed index that the readings at the validation points take (`swems cell --validation-nodes`), which read there as the whole index does. It runs the arc's validation rows, and `signoff/release.toml` holds every arc. The README gives what CI's run took and what the arc's tables took of it.
 
 ## Index
 
