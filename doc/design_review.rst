@@ -675,7 +675,8 @@ through them with the release run's records, synthetic functions through ``refin
      - medium
      - Measured on 2 cores: the clean-clone CI of d9504ea took 1779 s of ngspice for the 9 by 9 index and 94.2 minutes
        of CPU in all, over the budget. CI now builds only the validation nodes of A to Y (``--validation-nodes``, 5 by
-       5 of the 9 by 9), whose readings at the three points equal those of the whole index.
+       5 of the 9 by 9), whose readings at the three points equal those of the whole index. The clean-clone CI of
+       a596d86 took 556 s of ngspice for them and 75.2 minutes of CPU in all.
      - The 2-core CI runs in the README; ``tests/test_cell_refine.py`` and ``tests/test_cell_propagate.py`` (the
        validation nodes read at the points as the whole index, and a part without a node around a point is
        refused).

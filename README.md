@@ -34,6 +34,10 @@ Each time below is of one run named in its row. CPU is user plus system time of 
 
 | job | cores | wall time | CPU | run |
 |---|---|---|---|---|
+| `.ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 41 min 19 s | 4512 s | empty HOME, clean clone of a596d86, nothing else running |
+| its tests | 2 | 5 min 18 s | not kept apart | the same run |
+| its `swems cell sky130_fd_sc_hd__nor3_2 --arcs A_Y --validation-nodes` (`make ci-cells`) | 2 | not kept | 556 s of ngspice | the same run |
+| its `signoff run signoff/swems.toml` | 2 | spec 955 s, faults 222 s | not kept apart | the same run |
 | `.ci/run` (`make test`) with the whole 9 by 9 index of A to Y | 2 (`taskset -c 0,1`) | 50 min 38 s | 5651 s | empty HOME, clean clone of d9504ea, nothing else running |
 | its tests | 2 | 4 min 59 s | not kept apart | the same run |
 | its `swems cell sky130_fd_sc_hd__nor3_2 --arcs A_Y` on the 9 by 9 index | 2 | not kept | 1779 s of ngspice | the same run |
@@ -68,7 +72,8 @@ at 1/0.15, and the run of 0a8b4ab, with nor3_2 A to Y on the 5 by 5 grid, took 6
 index of A to Y costs 162 decks where the grid cost 50: 1779 s of ngspice in the clean-clone run of d9504ea, against
 399 s, and that run used 94.2 minutes of CPU, over the budget. So CI now builds only the validation nodes of A to Y,
 25 nodes and 50 decks, whose readings at the three points equal those of the whole index (`swems cell-sigma` of both
-records of the release run printed the same 24 figures), and CI keeps one arc.
+records of the release run printed the same 24 figures). The clean-clone CI of a596d86 took 556 s of ngspice for them
+and 75.2 minutes of CPU in all, and CI keeps one arc.
 
 `make run` rewrites the committed card, so `git diff cards/` after it shows what the refit changed (nothing,
 when the kit and ngspice are the ones that the card names).
