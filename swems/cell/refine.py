@@ -57,9 +57,14 @@ class Middle:
     round: int
     figures: dict
 
+    def of_trigger(self, key):
+        """How far the reading of one (table, part) sits from the run, in triggers."""
+        read, run, limit = self.figures[key]
+        return abs(read - run) / limit
+
     def worst(self):
         """(of trigger, table, part) of the figure furthest past its trigger."""
-        return max((abs(read - run) / limit, table, part) for (table, part), (read, run, limit) in self.figures.items())
+        return max((self.of_trigger(key), *key) for key in self.figures)
 
     def misses(self):
         return self.worst()[0] > 1
@@ -91,14 +96,9 @@ class Refinement:
         for cell in cells(self.index):
             item = self.middles[cell]
             for key in item.figures:
-                if key not in found or _of_trigger(item, key) > _of_trigger(found[key], key):
+                if key not in found or item.of_trigger(key) > found[key].of_trigger(key):
                     found[key] = item
         return found
-
-
-def _of_trigger(item, key):
-    read, run, limit = item.figures[key]
-    return abs(read - run) / limit
 
 
 def _gains(axis, asked, most):
@@ -111,11 +111,9 @@ def _gains(axis, asked, most):
 def refine(index, run, points, rounds=ROUNDS, most=description.MOST_POINTS, where="the index", say=None):
     """Refines index (index_1, index_2). run(points) gives {point: {table: {part: seconds}}} for a list of (slew,
     load) points; points are the validation points, which no new node may come near."""
-    slews, loads = list(index[0]), list(index[1])
     say = say or (lambda text: None)
-    current = (slews, loads)
-    values = run(list(dict.fromkeys(
-        [(slew, load) for slew in slews for load in loads] + [middle(cell) for cell in cells(current)])))
+    current = (list(index[0]), list(index[1]))
+    values = run(list(dict.fromkeys(propagate.nodes(current) + [middle(cell) for cell in cells(current)])))
     middles = {cell: judge(current, values, cell, 0) for cell in cells(current)}
     fresh = list(middles)
     history = []
@@ -140,7 +138,7 @@ def refine(index, run, points, rounds=ROUNDS, most=description.MOST_POINTS, wher
         current = (sorted(current[0] + gained_1), sorted(current[1] + gained_2))
         description.check_points(*current, points, where)
         fresh = [cell for cell in cells(current) if cell not in before]
-        wanted = [(slew, load) for slew in current[0] for load in current[1] if (slew, load) not in values]
+        wanted = [point for point in propagate.nodes(current) if point not in values]
         wanted += [middle(cell) for cell in fresh if middle(cell) not in values]
         values.update(run(list(dict.fromkeys(wanted))))
         middles.update({cell: judge(current, values, cell, number) for cell in fresh})
@@ -189,7 +187,7 @@ def record(setup, arc, result, found, run, cpu_seconds, decks):
     for (table, part), item in result.worst().items():
         read, value, limit = item.figures[(table, part)]
         worst.setdefault(table, {})[part] = {"point": list(item.point), "reading": read, "run": value, "trigger": limit,
-                                             "of_trigger": abs(read - value) / limit}
+                                             "of_trigger": item.of_trigger((table, part))}
     points = []
     for kind, point in zip(description.POINT_KINDS, cell.points):
         tables = {}

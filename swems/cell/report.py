@@ -140,7 +140,7 @@ def _index_lines(refinements):
              f"{sigma[1] * 1e12:g} ps on their sigma, the larger in each), both axes gain the middles of that cell's "
              "intervals. The new rows and columns are run with the middles of the cells they make. Refinement stops "
              f"after {refine.ROUNDS} rounds or at {description.MOST_POINTS} points an axis, and the index is "
-             "committed in the cell description, so CI runs its nodes alone.", "",
+             "committed in the cell description, so a later run takes its nodes alone.", "",
              "| arc | index_1 (ns) | index_2 (pF) | round gains | points run | decks | CPU (s) |",
              "|---|---|---|---|---|---|---|"]
     for name, found in refinements.items():
@@ -165,7 +165,8 @@ def _index_lines(refinements):
                 cells += [f"({slew:g} ns, {load:g} pF)", _percent(worst["reading"] / worst["run"] - 1),
                           f"{worst['of_trigger']:.2f}"]
             # the sigma middle against the validation's 15% or 0.2 ps, the stand-in run taken as the truth
-            cells.append(f"{abs(worst['reading'] - worst['run']) / bound_of(worst['run']):.2f}")
+            sigma = found["worst"][table]["sigma"]
+            cells.append(f"{abs(sigma['reading'] - sigma['run']) / bound_of(sigma['run']):.2f}")
             lines.append(f"| {name} | {table} | " + " | ".join(cells) + " |")
     return lines + [""]
 

@@ -10,7 +10,7 @@ CI builds the tables of A_Y of sky130_fd_sc_hd__nor3_2 afresh, on the switching 
 
 ## Index
 
-Each arc's index starts from the named 5 by 5 grid. The ratio middle of every grid cell is run like a node, and where the bilinear reading of the cell's four corners misses that run by more than the trigger (2.5% or 1 ps on nominal delay and slew, 2% or 0.05 ps on their sigma, the larger in each), both axes gain the middles of that cell's intervals. The new rows and columns are run with the middles of the cells they make. Refinement stops after 2 rounds or at 9 points an axis, and the index is committed in the cell description, so CI runs its nodes alone.
+Each arc's index starts from the named 5 by 5 grid. The ratio middle of every grid cell is run like a node, and where the bilinear reading of the cell's four corners misses that run by more than the trigger (2.5% or 1 ps on nominal delay and slew, 2% or 0.05 ps on their sigma, the larger in each), both axes gain the middles of that cell's intervals. The new rows and columns are run with the middles of the cells they make. Refinement stops after 2 rounds or at 9 points an axis, and the index is committed in the cell description, so a later run takes its nodes alone.
 
 | arc | index_1 (ns) | index_2 (pF) | round gains | points run | decks | CPU (s) |
 |---|---|---|---|---|---|---|
