@@ -37,11 +37,12 @@ ci-fit: install
 		--reference build/reference/nfet_g5v0d10v5_w0p42_l0p5_ci.csv
 
 # CI's fixed sample of cell arcs (signoff_config.CI_CELL_ARCS), on the switching sets of the cards that ci-fit wrote,
-# at the nodes of their committed indexes that the validation points read
+# at the nodes of their committed indexes that the validation points read; --no-fit refuses a set missing from
+# a card instead of fitting it, so no card changes on the way to signoff
 CI_CELL := sky130_fd_sc_hd__nor3_2
 CI_CELL_ARCS := A_Y
 ci-cells: install
-	$(PYTHON) -m swems cell $(CI_CELL) --arcs $(CI_CELL_ARCS) --cards build/cards --validation-nodes
+	$(PYTHON) -m swems cell $(CI_CELL) --arcs $(CI_CELL_ARCS) --cards build/cards --validation-nodes --no-fit
 
 signoff: install
 	signoff run signoff/swems.toml
@@ -49,11 +50,11 @@ signoff: install
 # every flavour, geometry and bench of the committed cards, before a release, after the own references that its own
 # checks read
 # every cell of signoff_config.CELLS, each with all of its arcs on indexes chosen afresh, which swems cell --refine
-# writes into cells/CELL.toml
+# writes into cells/CELL.toml; --no-fit, because release.toml judges the switching sets that the committed cards hold
 CELLS := sky130_fd_sc_hd__nor3_2
 release: install
 	$(PYTHON) -m swems.signoff_config --references
-	for cell in $(CELLS); do $(PYTHON) -m swems cell $$cell --refine || exit 1; done
+	for cell in $(CELLS); do $(PYTHON) -m swems cell $$cell --refine --no-fit || exit 1; done
 	signoff run signoff/release.toml
 
 test: install

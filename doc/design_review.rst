@@ -577,8 +577,8 @@ Fifth round: the cell grid
 
 After nor3_2 landed, its 5 by 5 tables read the last-interval validation point 11% to 12% low on nominal cell_fall
 and 38% to 46% high on fall_transition sigma. One fresh reviewer, who had the requirements and the plan with index
-refinement at cell middles, worked cases through it. Four of the five faults shown concern the index, and G-R5, the
-new width and the card write of a cell step, comes with that part.
+refinement at cell middles, worked cases through it. Four of the five faults shown concern the index. G-R5, the
+new width and the card write of a cell step, was built with the cell step's fit of a missing switching set.
 
 .. list-table::
    :header-rows: 1
@@ -631,6 +631,29 @@ new width and the card write of a cell step, comes with that part.
        ``tests/test_cell_report.py`` (a transition alone past its bound takes its arc out, every goal with max 1, a
        missed arc is reported without a bound and stands in pending); the release runs, after which every nor3_2 arc
        stands in ``signoff/pending`` on its last-interval fall_transition sigma (``cell:nor3_2:*``).
+   * - G-R5
+     - ``swems cell`` writes the switching set of a new width into a card while another command may read it. tomllib
+       reads an empty file as an empty card, so a reader between truncate and write would see every set missing,
+       and a sign-off run that fitted a set would judge a card that it had just changed.
+     - medium
+     - The cell step writes through the card's lock and a rename (``card.write_switching``), re-reading the card
+       under the lock, so a set written meanwhile stays. An empty or unreadable card is an error to reader and
+       writer alike, and the file is left as it is. With ``--no-fit``, which ``make ci-cells`` and ``make release``
+       pass, a missing set is an error that names each geometry and the ``swems switch-fit`` command that fits it.
+       signoff's command benches run ``swems cell-sigma``, which reads records and no card. A set that misses its
+       acceptance stops the cell, and its miss in the card reaches ``signoff/pending`` as any switching miss does.
+     - ``tests/test_cell_new.py``: a cards folder without nor3_2's pfet_01v8_hvt 1/0.15 set fits it and builds A to Y
+       on it (fit stood in), ``--no-fit`` names the geometry and leaves the card, a set written meanwhile stays, two
+       writer processes keep every set, an empty, blank or garbled card is refused and left as it is, a miss stops
+       the cell and is listed; the hand check that the cell step's set of pfet_01v8_hvt 0.7/0.15 equals
+       ``swems switch-fit``'s; ``tests/test_config.py`` (CI and the release pass ``--no-fit``).
+
+Low, with the same part: a start that ngspice reaches only through its transient operating point is taken only in a
+deck whose every copy checks its start and settling, only after all three stepping failures and the transient
+operating point's success, and the cache keeps the note with the figures, so a cache hit reports it and a caller
+that does not take such a start runs the deck again and is refused. ``tests/test_cell_new.py`` runs the issue's
+xor2_1 deck in ngspice, reads it from the cache, refuses it to another caller, refuses eight other arrangements of
+ngspice's words, and refuses a copy off its rail.
 
 Review of the index refinement as built
 ---------------------------------------

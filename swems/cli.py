@@ -11,12 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
-from swems import SwemsError, benches, files
+from swems import SwemsError, benches, counted, files
 from swems.benches import BENCHES
 from swems.kit import library
 from swems.mismatch import card, fit, law, reference, standin, stats, switching
 from swems.mismatch.device import Device, parse_geometry
-from swems.spice.runner import Runner, ngspice_version
+from swems.spice.runner import TRANSIENT_OP, Runner, ngspice_version
 
 PREDICT_SAMPLES = 20000
 PREDICT_SEED = 3000
@@ -287,7 +287,7 @@ def command_check(args):
     misses = fit.accepted(errors, CHECK_LIMIT)
     if misses:
         name, error = misses[0]
-        print(f"PREDICTION MISS: {len(misses)} figures over {CHECK_LIMIT:.0%}, worst {name} at {error:+.2%}")
+        print(f"PREDICTION MISS: {counted(len(misses), 'figure')} over {CHECK_LIMIT:.0%}, worst {name} at {error:+.2%}")
         return 0 if args.figures else 1
     print(f"all {len(errors)} figures within {CHECK_LIMIT:.0%} of the own reference")
     return 0
@@ -353,7 +353,10 @@ def _switching_reference_path(args, device, seed=None, samples=None):
 
 
 def command_switch_reference(args):
-    device, runner = _device(args), _runner(args)
+    _switching_reference(args, _device(args), _runner(args))
+
+
+def _switching_reference(args, device, runner):
     path = _switching_reference_path(args, device)
     if path.suffix != ".csv":
         raise switching.SwitchingError(f"a switching reference file ends in .csv, not {path.name!r}")
@@ -371,9 +374,19 @@ def command_switch_reference(args):
 def command_switch_fit(args):
     device, runner = _device(args), _runner(args)
     card_path = _card_to_write(args, device)
+    entry = fit_switching_set(args, device, runner, card_path,
+                              f"swems switch-fit {device.flavour} {device.w:g}/{device.l:g}")
+    print(card.render(device.flavour, device.kit, {}, switching_tables={device.key: entry}))
+
+
+def fit_switching_set(args, device, runner, card_path, run):
+    """The switching reference of device where its file is missing, then its fit, written into the card under the
+    card's lock and by a rename; returns the entry. A miss is written to the card as the reason the geometry has no
+    set, and raised with the set's errors. args holds build, reference, seed and samples, as swems switch-fit takes
+    them."""
     path = _switching_reference_path(args, device)
     if not path.is_file():
-        command_switch_reference(args)
+        _switching_reference(args, device, runner)
     frame, seed = switching.load(path, device)
     bench_entry = None
     if card_path.is_file():
@@ -385,19 +398,19 @@ def command_switch_fit(args):
     _record(args, device, "switching_fit", seed,
             {"cpu_seconds": runner.cpu_seconds - cpu_before, "wall_seconds": result.seconds, "workers": runner.workers,
              "coefficients": result.coefficients, "errors": result.errors, "gate_only": result.gate_only,
-             "bench_set": result.bench_set, "sigma_mv": result.sigma_mv, "reference": str(path)})
+             "bench_set": result.bench_set, "sigma_mv": result.sigma_mv, "reference": str(path), "run": run})
     if result.misses:
         reason = switching.miss_text(result)
         card.write_switching(card_path, device.flavour, device.kit, device.key, miss=reason)
         raise switching.SwitchingError(f"{device.label}: {reason}; the miss is written to {card_path}, and cells that "
                                        "use this geometry are refused")
-    entry = switching.entry_of(result, f"swems switch-fit {device.flavour} {device.w:g}/{device.l:g}", ngspice_version())
+    entry = switching.entry_of(result, run, ngspice_version())
     card.write_switching(card_path, device.flavour, device.kit, device.key, entry)
     name, error = result.worst_fit
     judged, judged_error = result.worst_judged
-    print(card.render(device.flavour, device.kit, {}, switching_tables={device.key: entry}))
     print(f"switching set of {device.label} written to {card_path}: worst fit bias {name} {error:+.2%}, worst judged "
           f"bias {judged} {judged_error:+.2%}", file=sys.stderr)
+    return entry
 
 
 def _switching_entry(args, device):
@@ -435,6 +448,35 @@ def _cell_arcs(args):
     return cell, arcs
 
 
+def _missing_sets(args, cell, runner):
+    """Fits the switching set of every geometry of the cell that its card lacks, or refuses them with --no-fit."""
+    from swems.cell import netlist as cell_netlist, propagate
+
+    missing = propagate.missing_sets(cell_netlist.read(cell.name, kit=args.kit), args.cards)
+    if not missing:
+        return
+    names = [f"{flavour} W/L = {w:g}/{l:g} ({', '.join(labels)})" for flavour, w, l, labels in missing]
+    if args.no_fit:
+        commands = [f"{name}, which swems switch-fit {flavour} {w:g}/{l:g} --card {Path(args.cards, flavour + '.toml')} "
+                    "fits" for name, (flavour, w, l, _) in zip(names, missing)]
+        raise SwemsError(f"{cell.name}: {counted(len(missing), 'geometry', 'geometries')} "
+                         f"{'has' if len(missing) == 1 else 'have'} no switching set, and --no-fit leaves "
+                         f"{'it' if len(missing) == 1 else 'them'} so: " + "; ".join(commands)
+                         + "; or run swems cell without --no-fit")
+    for name, (flavour, w, l, _) in zip(names, missing):
+        device = Device(flavour, w, l, kit=args.kit)
+        library.check_geometry(device.sections[1], flavour, w, l)
+        print(f"{cell.name}: {name} has no switching set in {Path(args.cards, flavour + '.toml')}; running its "
+              "switching reference and fit as swems switch-fit would", file=sys.stderr)
+        fitting = argparse.Namespace(**{**vars(args), "reference": None, "seed": switching.BASE_SEED,
+                                        "samples": switching.SAMPLES})
+        try:
+            fit_switching_set(fitting, device, runner, Path(args.cards, f"{flavour}.toml"),
+                              f"swems cell {cell.name}, as swems switch-fit {flavour} {w:g}/{l:g}")
+        except switching.SwitchingError as error:
+            raise SwemsError(f"{cell.name} stops: {error}") from None
+
+
 def command_cell(args):
     from swems.cell import description, netlist as cell_netlist, propagate, refine, truth
 
@@ -443,16 +485,20 @@ def command_cell(args):
                          "give one of them")
     cell, arcs = _cell_arcs(args)
     runner = _runner(args)
-    setup = propagate.setup(cell, args.cards, args.kit)
     cell_netlist.check_grid(cell, cell_netlist.kit_range(cell.name, kit=args.kit))
+    _missing_sets(args, cell, runner)
+    setup = propagate.setup(cell, args.cards, args.kit)
     truth.check(runner, cell, setup.netlist, setup.models, setup.vdd, setup.temp)
     print(f"{cell.name}: the transistor netlist gives the function at all {2 ** len(cell.inputs)} input vectors",
           file=sys.stderr)
+    noted = len(runner.noted)
     window = propagate.window(runner, setup, cell.arcs)
+    window_starts = _transient_op_starts(runner, noted)
     run = (f"swems cell {cell.name} --cards {args.cards}" + (" --refine" if args.refine else "")
            + (" --validation-nodes" if args.validation_nodes else ""))
     for arc in arcs:
         cpu, decks, hits, started = runner.cpu_seconds, runner.runs, runner.hits, time.time()
+        noted = len(runner.noted)
         if args.refine:
             result, points = refine.run_arc(runner, setup, arc, window,
                                             say=lambda text: print(f"{arc.name} {text}", file=sys.stderr))
@@ -469,13 +515,29 @@ def command_cell(args):
         data = propagate.record(setup, arc, index, points, window, run, ngspice_version(), runner.cpu_seconds - cpu,
                                 runner.runs - decks)
         data["wall_seconds"], data["cache_hits"] = time.time() - started, runner.hits - hits
+        data["transient_op_starts"] = window_starts + _transient_op_starts(runner, noted)
         path = propagate.record_path(args.build, cell.name, arc.name)
         propagate.save(path, data)
+        _say_transient_op_starts(arc.name, data["transient_op_starts"], path)
         for table in propagate.TABLES:
             sigma = np.array(data["tables"][table]["sigma"]) * 1e12
             print(f"{arc.name} {table} sigma {sigma.min():.4g} to {sigma.max():.4g} ps")
-        print(f"{arc.name}: {data['decks']} decks of {data['runs_per_point']} copies run and {data['cache_hits']} taken "
+        print(f"{arc.name}: {counted(data['decks'], 'deck')} of {data['runs_per_point']} copies run and {data['cache_hits']} taken "
               f"from the cache, {data['cpu_seconds']:.0f} s of CPU, written to {path}", file=sys.stderr)
+
+
+def _transient_op_starts(runner, since):
+    """The first lines of the decks, run or read from the cache after the runner's first since notes, whose start came
+    from ngspice's transient operating point."""
+    return [title for title, notes in runner.noted[since:] if TRANSIENT_OP in notes]
+
+
+def _say_transient_op_starts(what, found, path):
+    if found:
+        print(f"{what}: {counted(len(found), 'deck')} started from ngspice's transient operating point after gmin and "
+              f"source stepping failed, and every copy in {'it' if len(found) == 1 else 'them'} started at its rail "
+              f"and settled; the first: {found[0]}; {'it is' if len(found) == 1 else 'all are'} named in {path}",
+              file=sys.stderr)
 
 
 def _print_worst_middles(arc, found):
@@ -516,8 +578,8 @@ def command_cell_cost(args):
                 "run": f"swems cell-cost {cell.name} --arcs {arc.name} --samples {args.samples}"}
         path = propagate.record_path(args.build, cell.name, f"{arc.name}_cost")
         propagate.save(path, data)
-        print(f"{arc.name}: sensitivities {sensitivity['cpu_seconds']:.0f} s of CPU in {sensitivity['decks']} decks, "
-              f"brute force {cpu:.0f} s in {decks} decks, ratio {data['cpu_ratio']:.2f}; written to {path}")
+        print(f"{arc.name}: sensitivities {sensitivity['cpu_seconds']:.0f} s of CPU in "
+              f"{counted(sensitivity['decks'], 'deck')}, brute force {cpu:.0f} s in {counted(decks, 'deck')}, ratio {data['cpu_ratio']:.2f}; written to {path}")
 
 
 def command_cell_sigma(args):
@@ -678,6 +740,9 @@ def build_parser():
             sub.add_argument("--refine", action="store_true",
                              help="choose each arc's index afresh from the named grid, where its tables bend, and write "
                                   "it into the cell description (default: run the committed index)")
+            sub.add_argument("--no-fit", action="store_true",
+                             help="refuse a transistor whose card holds no switching set of its geometry, as CI does "
+                                  "(default: run its switching reference and fit first and write it into its card)")
             sub.add_argument("--validation-nodes", action="store_true",
                              help="run only the nodes of the committed index that the readings at the validation "
                                   "points take, as CI does (default: every node)")

@@ -159,10 +159,10 @@ NFET, PFET = Part("nfet_01v8", 1, 0.15), Part("pfet_01v8_hvt", 1, 0.15)
 @pytest.mark.parametrize("copy, message", [
     (Copy("c0", "cs_open", [NFET, NFET]), "copy c0 of cs_open has 2 devices and 0 mirror devices, and the bench takes 1 and 0"),
     (Copy("c0", "cs_open", []), "has 0 devices"),
-    (Copy("c0", "cs_open", [NFET], [PFET, PFET]), "has 1 devices and 2 mirror devices, and the bench takes 1 and 0"),
+    (Copy("c0", "cs_open", [NFET], [PFET, PFET]), "has 1 device and 2 mirror devices, and the bench takes 1 and 0"),
     (Copy("c3", "par4", [NFET] * 3), "copy c3 of par4 has 3 devices and 0 mirror devices, and the bench takes 4 and 0"),
     (Copy("c0", "ota5", [NFET, NFET]), "ota5 has 2 devices and 0 mirror devices, and the bench takes 2 and 2"),
-    (Copy("c0", "ota5", [NFET, NFET], [PFET]), "has 2 devices and 1 mirror devices"),
+    (Copy("c0", "ota5", [NFET, NFET], [PFET]), "has 2 devices and 1 mirror device"),
     (Copy("c0", "nope", [NFET]), "no bench 'nope'"),
 ])
 def test_render_refuses_a_copy_of_the_wrong_size(copy, message):

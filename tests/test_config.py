@@ -416,6 +416,12 @@ def test_makefile_builds_the_cells_that_the_configurations_judge():
     assert {values["CI_CELL"]: tuple(values["CI_CELL_ARCS"].split(","))} == signoff_config.CI_CELL_ARCS
 
 
+def test_ci_and_the_release_build_cells_without_fitting_a_set():
+    text = (ROOT / "Makefile").read_text().replace("\\\n", " ")
+    cells = [line for line in text.splitlines() if "-m swems cell " in line]
+    assert len(cells) == 2 and all("--no-fit" in line.split() for line in cells)
+
+
 @pytest.mark.spice
 def test_committed_cell_decks_are_generated(tmp_path):
     decks = signoff_config.cell_decks(ROOT, build=tmp_path / "build")

@@ -270,7 +270,7 @@ def test_ideal_mirror_renders_f_source():
     (ota_copy(bench="cs_open", parts=[Part("nfet_g5v0d10v5", 0.42, 0.5)]), "cs_open asks for an ideal mirror"),
     (ota_copy(bench="sf", parts=[Part("nfet_g5v0d10v5", 0.42, 0.5)]), "sf asks for an ideal mirror"),
     (ota_copy(mirror=[Part("pfet_01v8_hvt", 1.0, 0.5) for _ in range(2)]), "2 mirror devices, and the bench takes 2 and 0"),
-    (ota_copy(mirror=[Part("pfet_01v8_hvt", 1.0, 0.5)]), "1 mirror devices, and the bench takes 2 and 0"),
+    (ota_copy(mirror=[Part("pfet_01v8_hvt", 1.0, 0.5)]), "1 mirror device, and the bench takes 2 and 0"),
     (ota_copy(ideal=False), "0 mirror devices, and the bench takes 2 and 2"),
 ], ids=["cs_open", "sf", "two_mirror_parts", "one_mirror_part", "real_mirror_without_parts"])
 def test_ideal_mirror_refused(copy, message):

@@ -236,7 +236,7 @@ def test_load_refuses_a_file_cut_mid_line(tmp_path):
     path = saved(tmp_path, two_benches(), TWO_BENCHES)
     text = path.read_text()
     path.write_text(text[:text.index("\n", 3 * len(text) // 4) - 4])
-    with pytest.raises(ReferenceError, match=r"samples.csv: cs_10k holds [0-4] samples, and its run record says 5"):
+    with pytest.raises(ReferenceError, match=r"samples.csv: cs_10k holds [0-4] samples?, and its run record says 5"):
         reference.load(path)
 
 

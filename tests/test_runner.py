@@ -37,12 +37,12 @@ def test_parse_refuses_an_error_said_apart():
 
 
 def test_parse_takes_values_only_from_the_printed_text():
-    with pytest.raises(RunError, match="1 measures missing, first vb"):
+    with pytest.raises(RunError, match="1 measure missing, first vb"):
         parse("note = text\n", ["vb"], "vb = 0.75\n")
 
 
 def test_parse_refuses_missing_measure():
-    with pytest.raises(RunError, match="1 measures missing, first c0_rout"):
+    with pytest.raises(RunError, match="1 measure missing, first c0_rout"):
         parse("c0_gm = 1e-4\n", ["c0_gm", "c0_rout"])
 
 

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import jinja2
 
+from swems import counted
+
 FIGURES = ("gm", "rout", "av")
 OFFSET = "offset"
 # R_D of the cs bench; None is open
@@ -147,8 +149,8 @@ def render(*, title, models_line, copies, bias, temp=25, seed=None, read_delvto=
         if copy.ideal and not spec.mirror:
             raise BenchError(f"copy {copy.tag} of {spec.name} asks for an ideal mirror, and the bench has no mirror")
         if len(copy.parts) != spec.units or len(copy.mirror) != mirrors:
-            raise BenchError(f"copy {copy.tag} of {spec.name} has {len(copy.parts)} devices and {len(copy.mirror)} "
-                             f"mirror devices, and the bench takes {spec.units} and {mirrors}")
+            raise BenchError(f"copy {copy.tag} of {spec.name} has {counted(len(copy.parts), 'device')} and "
+                             f"{counted(len(copy.mirror), 'mirror device')}, and the bench takes {spec.units} and {mirrors}")
     return _environment.get_template("bench.sp.j2").render(
         title=title, models_line=models_line, copies=copies, bias=bias.values, temp=temp, seed=seed,
         read_delvto=read_delvto, draw=draw)

@@ -10,11 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from swems import files
+from swems import counted, files
 from swems.cell import netlist as cell_netlist, timing
 from swems.cell.description import CellError
 from swems.kit import library
 from swems.mismatch import card, device as device_module
+from swems.spice.runner import TRANSIENT_OP
 
 SCHEMA = 1
 # the half window is the slowest point's ramp, delay and this many output transitions
@@ -37,9 +38,9 @@ class Setup:
     kit: str = "sky130A"
 
 
-def switching_sets(netlist, cards="cards"):
-    """{transistor name: switching entry} of a cell, each from cards/FLAVOUR.toml."""
-    read, found, missing = {}, {}, []
+def _cards(netlist, cards):
+    """{flavour: card} of every flavour of a cell, each from cards/FLAVOUR.toml; an empty or garbled card is refused."""
+    read = {}
     for transistor in netlist.transistors:
         flavour = transistor.flavour
         if flavour not in read:
@@ -47,12 +48,37 @@ def switching_sets(netlist, cards="cards"):
             if not path.is_file():
                 raise CellError(f"{netlist.name}: transistor {transistor.label} has no card, because {path} does not exist")
             read[flavour] = card.read(path)
+            if read[flavour]["flavour"] != flavour:
+                raise CellError(f"{path} is the card of {read[flavour]['flavour']}, not of {flavour}")
+    return read
+
+
+def missing_sets(netlist, cards="cards"):
+    """[(flavour, w, l, [transistor names])] of each geometry of a cell whose card holds neither a switching set nor
+    the reason it has none, in the netlist's order."""
+    read, found = _cards(netlist, cards), {}
+    for transistor in netlist.transistors:
+        known = read[transistor.flavour]
         try:
-            found[transistor.name] = card.switching_set(read[flavour], transistor.w, transistor.l)[1]
+            card.switching_set(known, transistor.w, transistor.l)
+        except card.CardError:
+            if card.geometry_key(transistor.w, transistor.l) in known.get("switching_misses", {}):
+                continue
+            found.setdefault((transistor.flavour, transistor.w, transistor.l), []).append(transistor.name)
+    return [(*key, names) for key, names in found.items()]
+
+
+def switching_sets(netlist, cards="cards"):
+    """{transistor name: switching entry} of a cell, each from cards/FLAVOUR.toml."""
+    read, found, missing = _cards(netlist, cards), {}, []
+    for transistor in netlist.transistors:
+        try:
+            found[transistor.name] = card.switching_set(read[transistor.flavour], transistor.w, transistor.l)[1]
         except card.CardError as error:
             missing.append(f"{transistor.label}: {error}")
     if missing:
-        raise CellError(f"{netlist.name}: {len(missing)} transistors have no switching set: " + "; ".join(missing))
+        raise CellError(f"{netlist.name}: {counted(len(missing), 'transistor')} {'has' if len(missing) == 1 else 'have'} "
+                        "no switching set: " + "; ".join(missing))
     supplies = {entry["vdd"] for entry in found.values()}
     temps = {entry["temp"] for entry in found.values()}
     if len(supplies) != 1 or len(temps) != 1:
@@ -95,12 +121,20 @@ def read(runner, setup, copies, deck, starts, values, label):
         return timing.read(copies, values, starts, setup.vdd)
     except CellError as error:
         kept = _keep(runner, deck, setup.models)
-        raise CellError(f"{label}: {error}; deck kept in {kept}") from None
+        how = (", and the start came from ngspice's transient operating point"
+               if TRANSIENT_OP in getattr(values, "notes", ()) else "")
+        raise CellError(f"{label}: {error}{how}; deck kept in {kept}") from None
+
+
+def takes_transient_op(copies):
+    """A deck's start may come from ngspice's transient operating point only where every copy checks its start and
+    settling."""
+    return all(copy.checks for copy in copies)
 
 
 def run_copies(runner, setup, copies, window, label, gates=None, plain=False):
     deck, starts = render(setup, copies, window, label, gates, plain)
-    values = runner.run(deck, setup.models, timing.wanted(copies))
+    values = runner.run(deck, setup.models, timing.wanted(copies), takes_transient_op(copies))
     return read(runner, setup, copies, deck, starts, values, label)
 
 
@@ -188,7 +222,8 @@ def run_points(runner, setup, arc, window_, points):
             label = f"{cell.name} {arc.name} output {edge} at slew {slew:g} ns and load {load:g} pF"
             deck, starts = render(setup, copies, window_, label, gates)
             jobs.append((point, copies, deck, starts, label))
-    results = runner.map([(deck, setup.models, timing.wanted(copies)) for _, copies, deck, _, _ in jobs],
+    results = runner.map([(deck, setup.models, timing.wanted(copies), takes_transient_op(copies))
+                          for _, copies, deck, _, _ in jobs],
                          f"{cell.name} {arc.name}")
     found = {}
     for (point, copies, deck, starts, label), values in zip(jobs, results):

@@ -7,6 +7,7 @@ import json
 import math
 from pathlib import Path
 
+from swems import counted
 from swems.cell import description, netlist as cell_netlist, propagate, tables as table_module
 from swems.cell.description import CellError
 
@@ -130,7 +131,7 @@ def refine(index, run, points, rounds=ROUNDS, most=description.MOST_POINTS, wher
         gained_1, gained_2 = _gains(current[0], asked_1, most), _gains(current[1], asked_2, most)
         history.append({"round": number, "checked": len(fresh), "missed": len(missed), "index_1_gains": gained_1,
                         "index_2_gains": gained_2})
-        say(f"round {number}: {len(missed)} of {len(fresh)} middles past their trigger; index_1 gains "
+        say(f"round {number}: {len(missed)} of {counted(len(fresh), 'middle')} past their trigger; index_1 gains "
             f"{_listed(gained_1)}, index_2 gains {_listed(gained_2)}")
         if not gained_1 and not gained_2:
             break

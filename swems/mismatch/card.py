@@ -191,9 +191,13 @@ def read(path):
     if not path.is_file():
         raise CardError(f"no parameter card at {path}")
     try:
-        card = tomllib.loads(path.read_text())
+        text = path.read_text()
+        card = tomllib.loads(text)
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise CardError(f"{path} is not a readable card: {error}") from None
+    # an empty file reads as a card without entries, which a card never is
+    if not text.strip():
+        raise CardError(f"{path} is empty, and a card holds its flavour, its kit and its tables")
     for name in ("flavour", "kit"):
         if name not in card:
             raise CardError(f"{path} lacks the key {name}")

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from swems import SwemsError, benches, files
+from swems import SwemsError, benches, counted, files
 from swems.benches import FIGURES, Copy, Part
 from swems.mismatch.seeds import chunk_seed, repeated_chunks
 
@@ -147,7 +147,7 @@ def check(frame):
             if not np.all(np.isfinite(values)):
                 raise ReferenceError(f"{figure} of {name} has a value that is not finite")
             if len(values) < 2 or np.ptp(values) == 0:
-                raise ReferenceError(f"{figure} of {name} has no spread over {len(values)} samples")
+                raise ReferenceError(f"{figure} of {name} has no spread over {counted(len(values), 'sample')}")
 
 
 def file_name(flavour, key, seed, samples):
@@ -250,7 +250,7 @@ def _check_counts(frame, record):
     for name, part in frame.groupby("bench"):
         numbers = pd.to_numeric(part["sample"], errors="coerce")
         if len(part) != record["samples"] or set(numbers) != wanted:
-            raise ReferenceError(f"{name} holds {len(part)} samples, and its run record says {record['samples']} "
+            raise ReferenceError(f"{name} holds {counted(len(part), 'sample')}, and its run record says {record['samples']} "
                                  f"numbered 0 to {record['samples'] - 1}")
 
 

@@ -14,7 +14,7 @@ import tempfile
 import threading
 from pathlib import Path
 
-from swems import SwemsError, files
+from swems import SwemsError, counted, files
 
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
 
@@ -23,11 +23,27 @@ ERRORS = re.compile(
     r"could not find a valid modelname|undefined parameter|unable to open|gmin stepping failed|"
     r"source stepping failed|is not a valid .* line|no such vector|unknown subckt|cannot compute",
     re.I)
+# ngspice's three ways to the operating point before its transient operating point, in the order it tries them
+STEPPING = re.compile(r"^\s*warning:\s*(dynamic gmin|true gmin|source) stepping failed\s*$", re.I)
+TRANSIENT_OP_DONE = re.compile(r"^\s*note:\s*transient op finished successfully\s*$", re.I)
+# the note that a run keeps, in its values and in the cache, when its start came from the transient operating point
+TRANSIENT_OP = "transient operating point"
+# key of the notes in a cache file; no measure name starts with #
+NOTES = "#notes"
 VALUE = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.I)
 
 
 class RunError(SwemsError):
     pass
+
+
+class Values(dict):
+    """{measure: value} of one run, and the notes that came with it (TRANSIENT_OP where the start came from ngspice's
+    transient operating point)."""
+
+    def __init__(self, values, notes=()):
+        super().__init__(values)
+        self.notes = tuple(notes)
 
 
 class Progress:
@@ -77,19 +93,39 @@ def cache_key(deck, models):
     return digest.hexdigest()
 
 
-def parse(text, wanted, said=None):
-    """{name: value} of the wanted measures in text; an ngspice error in text or said, or a missing measure, raises."""
-    errors = [line.strip() for line in (text if said is None else said).splitlines() if ERRORS.search(line)]
-    if errors:
-        raise RunError("ngspice: " + "; ".join(errors[:3]))
+def transient_op_start(said):
+    """True where the only error lines of said are the three stepping failures, every one of them, and ngspice's
+    transient operating point finished after the last."""
+    lines = said.splitlines()
+    failed = [number for number, line in enumerate(lines) if ERRORS.search(line)]
+    if not failed or not all(STEPPING.match(lines[number]) for number in failed):
+        return False
+    kinds = {STEPPING.match(lines[number])[1].lower() for number in failed}
+    if kinds != {"dynamic gmin", "true gmin", "source"}:
+        return False
+    return any(TRANSIENT_OP_DONE.match(line) for line in lines[failed[-1] + 1:])
+
+
+def parse(text, wanted, said=None, transient_op=False):
+    """Values {name: value} of the wanted measures in text; an ngspice error in text or said, or a missing measure,
+    raises. With transient_op, a start that ngspice reached only through its transient operating point is taken,
+    and the values carry the note TRANSIENT_OP; the caller must then check each copy's start."""
+    said = text if said is None else said
+    notes = ()
+    if transient_op and transient_op_start(said):
+        notes = (TRANSIENT_OP,)
+    else:
+        errors = [line.strip() for line in said.splitlines() if ERRORS.search(line)]
+        if errors:
+            raise RunError("ngspice: " + "; ".join(errors[:3]))
     values = {}
     for line in text.splitlines():
         if found := VALUE.match(line):
             values[found[1].lower()] = float(found[2])
     missing = [name for name in wanted if name.lower() not in values]
     if missing:
-        raise RunError(f"{len(missing)} measures missing, first {missing[0]}")
-    return {name: values[name.lower()] for name in wanted}
+        raise RunError(f"{counted(len(missing), 'measure')} missing, first {missing[0]}")
+    return Values({name: values[name.lower()] for name in wanted}, notes)
 
 
 def remove_stale_folders(parent):
@@ -128,6 +164,8 @@ class Runner:
         self.folders = []
         self.free = []
         self.written = {}
+        # (first line of the deck, notes) of every run and cache hit that came with notes, in order
+        self.noted = []
         atexit.register(self.close)
 
     def _take_folder(self):
@@ -158,25 +196,41 @@ class Runner:
     def _cached(self, key):
         path = self.build / "cache" / key[:2] / f"{key}.json"
         try:
-            return path, json.loads(path.read_text())
+            values = json.loads(path.read_text())
         except (FileNotFoundError, json.JSONDecodeError):
             return path, None
+        # a cache file that is not a table of values with a list of notes is run again
+        notes = values.get(NOTES, []) if isinstance(values, dict) else None
+        if not isinstance(notes, list) or not all(isinstance(note, str) for note in notes):
+            return path, None
+        return path, values
 
-    def run(self, deck, models, wanted):
+    def run(self, deck, models, wanted, transient_op=False):
+        """Values of the wanted measures of deck; transient_op takes a start through ngspice's transient operating
+        point (see parse), and the note comes with the values on a cache hit as well."""
         key = cache_key(deck, models)
         path, values = self._cached(key)
-        if values is not None and set(wanted) <= set(values):
+        notes = tuple(values.pop(NOTES, ())) if values is not None else ()
+        # a start through the transient operating point stays refused to a caller that does not take it, so that one
+        # runs the deck again and keeps it with ngspice's words
+        if values is not None and set(wanted) <= set(values) and (transient_op or not notes):
             with self.lock:
                 self.hits += 1
-            return {name: values[name] for name in wanted}
+            return self._noted(deck, Values({name: values[name] for name in wanted}, notes))
         folder = self._take_folder()
         try:
-            return self._run_in(folder, key, path, deck, models, wanted)
+            return self._noted(deck, self._run_in(folder, key, path, deck, models, wanted, transient_op))
         finally:
             with self.lock:
                 self.free.append(folder)
 
-    def _run_in(self, folder, key, path, deck, models, wanted):
+    def _noted(self, deck, values):
+        if values.notes:
+            with self.lock:
+                self.noted.append((deck.splitlines()[0].lstrip("* ").strip(), values.notes))
+        return values
+
+    def _run_in(self, folder, key, path, deck, models, wanted, transient_op=False):
         digest = hashlib.sha256(models.encode()).hexdigest()
         if self.written.get(folder) != digest:
             (folder / "models.spice").write_text(models)
@@ -199,7 +253,7 @@ class Runner:
             if process.returncode:
                 said = [line.strip() for line in said_text.splitlines() if ERRORS.search(line)] or said_text.strip().splitlines()[-2:]
                 raise RunError(f"ngspice exited with {process.returncode}: " + "; ".join(said[:3]))
-            values = parse(text, wanted, said_text)
+            values = parse(text, wanted, said_text, transient_op)
         except RunError as error:
             kept = self.build / "failed" / key[:16]
             kept.mkdir(parents=True, exist_ok=True)
@@ -208,11 +262,12 @@ class Runner:
             for name in ("ngspice.log", "ngspice.err"):
                 shutil.copy(folder / name, kept / name)
             raise RunError(f"{error}; deck kept in {kept}") from None
-        files.write_atomic(path, json.dumps(values))
+        files.write_atomic(path, json.dumps({**values, NOTES: list(values.notes)} if values.notes else values))
         return values
 
     def map(self, jobs, label=""):
-        """Runs (deck, models, wanted) jobs; returns their values in order, or raises the first error."""
+        """Runs (deck, models, wanted) or (deck, models, wanted, transient_op) jobs; returns their values in order, or
+        raises the first error."""
         jobs = list(jobs)
         results = [None] * len(jobs)
         own = self.executor is None

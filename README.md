@@ -11,7 +11,9 @@ source at the kit's own threshold sigma and a drain share that follows the devic
 drain-current spread where a cell transistor switches. The first cell, sky130_fd_sc_hd__nor3_2, takes those sets
 through first-order sensitivity to sigma tables of delay and output slew, judged by signoff's 200-sample Monte Carlo
 of the kit's netlist. Each arc's slew-load index starts from a 5 by 5 grid and gains points where its tables bend
-when the cell is characterised for release. The other cells, playback and the Liberty come later. `signoff/pending`
+when the cell is characterised for release. A new cell takes one command: a transistor whose geometry no card
+holds gets its switching set fitted first (see "A new cell" under Cells). The other cells, playback and the Liberty
+come later. `signoff/pending`
 lists every part of the requirements that is not built yet, every geometry whose fit missed, every bench that a card
 entry leaves out and every arc that the release run left out, with its error.
 
@@ -265,7 +267,7 @@ the bench set only.
 | `python -m swems.signoff_config` | writes the switching decks, `signoff/swems.toml`, `signoff/release.toml` and the card rows of `signoff/pending` |
 | `python -m swems.signoff_config --references` | runs the own reference of every card entry that `build/reference/` lacks |
 | `python -m swems.perf FLAVOUR W/L` | CPU of the reference against the same samples run one deck a sample on the full library |
-| `swems cell CELL [--arcs NAMES] [--cards PATH] [--refine \| --validation-nodes]` | the DC truth table, then the signed sensitivities and sigma tables of the cell's arcs on their committed indexes, into `build/cells/CELL/ARC.json`; with `--refine`, each arc's index chosen afresh and written into `cells/CELL.toml`; with `--validation-nodes`, only the nodes that the validation points read |
+| `swems cell CELL [--arcs NAMES] [--cells PATH] [--cards PATH] [--no-fit] [--refine \| --validation-nodes]` | the switching set of every geometry that its card lacks, fitted into the card (refused by name with `--no-fit`), the DC truth table, then the signed sensitivities and sigma tables of the cell's arcs on their committed indexes, into `build/cells/CELL/ARC.json`; with `--refine`, each arc's index chosen afresh and written into `cells/CELL.toml`; with `--validation-nodes`, only the nodes that the validation points read |
 | `swems cell-sigma CELL [--arcs NAMES]` | the sigma and nominal value of every validation point, read from those tables by bilinear interpolation |
 | `swems cell-cost CELL [--arcs NAMES] [--samples N]` | the sensitivities of an arc and the kit's own Monte Carlo of the same grid points, both afresh, with their CPU |
 | `python -m swems.cell.report CELL --signoff PATH --run TEXT` | `reports/cells.md` from the records and a signoff report of the cell's validation rows |
@@ -277,8 +279,11 @@ run when no bin of the flavour in the kit holds it. A bad input is one line on s
 
 Every ngspice run works in a folder of its own worker with one thread, and its measured figures are cached in
 `build/cache/` by the SHA-256 of the deck, the run-time model file and the ngspice version. A run that prints an
-ngspice error, fails to converge or misses a measure is an error, and its deck is kept in `build/failed/`. An
-interrupted command loses no finished run. On a terminal each step draws a progress bar; in a log it prints one
+ngspice error, fails to converge or misses a measure is an error, and its deck is kept in `build/failed/`. The one
+exception is a cell deck whose operating point ngspice reaches only through its transient operating point, after
+dynamic gmin, true gmin and source stepping have all failed: it is taken when every copy in it starts at its rail
+and settles, its run record names it, and the cache keeps that note with the figures, so a cache hit names it too.
+An interrupted command loses no finished run. On a terminal each step draws a progress bar; in a log it prints one
 line at every tenth of its decks.
 
 ### Result files
@@ -294,7 +299,7 @@ reads, changes and writes back are held under a lock file beside them.
 | `build/runs/FLAVOUR_GEOMETRY.json` | run times and fit details, a table a step and reference seed |
 | `cards/FLAVOUR.toml` | the fitted card |
 | `build/report/FLAVOUR_sd_error.png` | histogram of the SD errors of a flavour, not committed |
-| `build/cells/CELL/ARC.json` | one arc's grid, nominal values, signed sensitivities a transistor, second differences and sigma tables |
+| `build/cells/CELL/ARC.json` | one arc's grid, nominal values, signed sensitivities a transistor, second differences and sigma tables, and the decks whose start came from ngspice's transient operating point (`transient_op_starts`) |
 | `build/cells/CELL/ARC_cost.json` | the CPU and deck counts of one arc's sensitivities against the kit's Monte Carlo of its index |
 | `build/cells/CELL/ARC_refine.json` | one arc's refinement: its rounds, every middle with its reading and run, the worst middle of each table, the stand-in at the validation points and every point's signed sensitivities |
 
@@ -416,7 +421,7 @@ point itself, and that run is -21.2% against the Monte Carlo. The output slope t
 quadratically, and first order cannot see it (`method:transition_second_order` in `signoff/pending`).
 
 CI builds nor3_2 A to Y at the validation nodes of its committed 9 by 9 index (`make ci-cells`, which passes
-`--validation-nodes`) on the switching sets of `build/cards/`, and runs its validation rows
+`--validation-nodes` and `--no-fit`) on the switching sets of `build/cards/`, and runs its validation rows
 (`signoff/decks/cell_sky130_fd_sc_hd__nor3_2_ci.sp`). Eleven of its twelve figures gate, and the last-interval
 fall_transition sigma is reported while the arc stands in `signoff/pending`. The whole index of every arc is built by
 `make release`, and the release holds every arc. The results are in `reports/cells.md`.
@@ -424,6 +429,68 @@ fall_transition sigma is reported while the arc stands in `signoff/pending`. The
 To leave CPU for the cell rows, CI's own device sample holds the benches of the plan's CI decks that the card entry
 of nfet_01v8 at 1/0.15 keeps (cs_open, cs_10k and the OTA, `signoff/decks/nfet_01v8_w1_l0p15_ci.sp`); the release
 runs every bench.
+
+### A new cell
+
+A cell that no committed description holds is characterised by writing its description and running one command.
+The worked example is sky130_fd_sc_hd__o21ai_1, Y = !((A1 | A2) & B1), whose description is
+`doc/examples/sky130_fd_sc_hd__o21ai_1.toml`. Its pfet_01v8_hvt X1 is 0.7/0.15, a width that no committed card
+holds (pfet_01v8_hvt has sets at 0.42, 0.64, 0.75 and 1).
+
+1. Write `CELL.toml` as `cells/sky130_fd_sc_hd__nor3_2.toml` is written, in Liberty's names:
+
+   | table | holds |
+   |---|---|
+   | `cell` | the kit's cell name, which is also the file's name |
+   | `pins.NAME` | `direction`, and `function` on an output (`!`, `&`, `\|`, `^`, brackets) |
+   | `pg_pins` | each supply pin and its `pg_type` |
+   | `grid` | five slews (`index_1`, ns) and five loads (`index_2`, pF) in equal ratios, from the kit's least index to its largest slew and to the output's `max_capacitance` in the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`: value k is low times (high / low) to the power k / 4 |
+   | `validation` | `grid_point` on a node, `off_grid` a third of the way through the second interval of both axes, `last_interval` five sixths through the last, in log terms |
+   | `[[arc]]` | `pin`, `related_pin`, `timing_sense`, `timing_type` and a `when` that sets every other input so that the output switches; an input that switches the output under two side states, as in a non-unate XOR, takes one arc for each, named `A_X_B` and `A_X_nB` |
+
+   The loader refuses a description whose arcs do not switch under their `when`, whose sense disagrees with the
+   function, or whose validation points sit elsewhere, and `swems cell` refuses a grid outside the kit's range.
+2. Run it:
+
+       swems cell sky130_fd_sc_hd__o21ai_1 --cells doc/examples
+
+   The command checks the grid against the kit's range, then looks up every transistor's switching set in
+   `cards/FLAVOUR.toml`. Each geometry without one is named on stderr, and its switching reference (1000 kit samples at
+   the twenty switching biases) and fit run as `swems switch-fit` runs them, with the same seeds; the set is written
+   into the card under the card's lock and by a rename, re-reading the card there, so a set that another command
+   wrote meanwhile stays. Then the DC truth table at every input vector, and every arc at the 25 nodes of its grid,
+   both output edges:
+
+       sky130_fd_sc_hd__o21ai_1: pfet_01v8_hvt W/L = 0.7/0.15 (X1) has no switching set in cards/pfet_01v8_hvt.toml; running its switching reference and fit as swems switch-fit would
+       switching set of pfet_01v8_hvt W/L = 0.7/0.15 written to cards/pfet_01v8_hvt.toml: worst fit bias g6d4s4 -0.60%, worst judged bias g11d3s0 -0.33%
+       sky130_fd_sc_hd__o21ai_1: the transistor netlist gives the function at all 8 input vectors
+       A1_Y: 50 decks of 13 copies run and 0 taken from the cache, 47 s of CPU, written to build/cells/sky130_fd_sc_hd__o21ai_1/A1_Y.json
+       ...
+       A1_Y cell_rise sigma 1.105 to 29.59 ps
+
+3. The tables are in `build/cells/CELL/ARC.json` (nominal, sigma, signed sensitivities). `swems cell CELL --refine`
+   chooses each arc's index where its tables bend and writes it into the description, and `swems cell-sigma` reads
+   the tables at the validation points. signoff judges a cell once `swems/signoff_config.py` names it in `CELLS`,
+   which writes its validation deck and rows.
+
+The run of step 2 took 54 s of wall time with `-j 4` and 198 s of CPU: 12 s for the switching reference of
+pfet_01v8_hvt 0.7/0.15, 33 s for its fit and 47 s to 51 s of ngspice for each of the three arcs (the code of this
+README's commit, on a copy of the committed cards, `--cards`, and an empty build folder, nothing else running). At
+the grid point, A1 to Y reads cell_rise 202 ps with a sigma of 3.13 ps.
+
+A set that misses its acceptance stops the cell with the set's errors. The miss is written into the card's
+`[switching_misses]`, `python -m swems.signoff_config` lists it in `signoff/pending`, and later runs stop on it
+without fitting again. With `--no-fit`, which `make ci-cells` and `make release` pass, a missing set is an error
+that names each geometry and the `swems switch-fit` command that fits it, so a sign-off run never changes a card.
+An empty or unreadable card is an error, and it is left as it is.
+
+Some cells need ngspice's transient operating point. On sky130_fd_sc_hd__xor2_1 (description in
+`tests/cases/cells/`), all 25 output-rise decks of A to X with B high, and all 25 of B to X with A high, reach their
+operating point only that way: dynamic gmin, true gmin and source stepping fail, then "Transient op finished
+successfully", and every copy starts at its rail and settles (a run of all four arcs on the 5 by 5 grid, 21 copies a
+deck, not committed). Such a deck is taken, `swems cell` names the decks on stderr, and the record lists them in
+`transient_op_starts`. Any other ngspice warning or error, or a copy that does not start at its rail, stays an error
+with its deck kept.
 
 ## Kit reading
 
@@ -449,4 +516,4 @@ simulates 10 nm below its minimum length. The pfet cards stop converging before 
 | `signoff/` | configurations, committed decks and the pending list |
 | `tests/cases/`, `tests/fixtures/`, `tests/faults/` | own inputs, outside files, planted bugs |
 | `reports/` | short reports, each naming the run that made it |
-| `doc/` | the design review |
+| `doc/` | the design review, and `doc/examples/` the description of the README's worked example of a new cell |
