@@ -457,8 +457,8 @@ def _missing_sets(args, cell, runner):
         return
     names = [f"{flavour} W/L = {w:g}/{l:g} ({', '.join(labels)})" for flavour, w, l, labels in missing]
     if args.no_fit:
-        commands = [f"{name}, which swems switch-fit {flavour} {w:g}/{l:g} --card {Path(args.cards, flavour + '.toml')} "
-                    "fits" for name, (flavour, w, l, _) in zip(names, missing)]
+        commands = [f"{name}, which swems switch-fit {flavour} {w:g}/{l:g} --card "
+                    f"{Path(args.cards, flavour + '.toml')} fits" for name, (flavour, w, l, _) in zip(names, missing)]
         raise SwemsError(f"{cell.name}: {counted(len(missing), 'geometry', 'geometries')} "
                          f"{'has' if len(missing) == 1 else 'have'} no switching set, and --no-fit leaves "
                          f"{'it' if len(missing) == 1 else 'them'} so: " + "; ".join(commands)
@@ -522,8 +522,9 @@ def command_cell(args):
         for table in propagate.TABLES:
             sigma = np.array(data["tables"][table]["sigma"]) * 1e12
             print(f"{arc.name} {table} sigma {sigma.min():.4g} to {sigma.max():.4g} ps")
-        print(f"{arc.name}: {counted(data['decks'], 'deck')} of {data['runs_per_point']} copies run and {data['cache_hits']} taken "
-              f"from the cache, {data['cpu_seconds']:.0f} s of CPU, written to {path}", file=sys.stderr)
+        print(f"{arc.name}: {counted(data['decks'], 'deck')} of {data['runs_per_point']} copies run and "
+              f"{data['cache_hits']} taken from the cache, {data['cpu_seconds']:.0f} s of CPU, written to {path}",
+              file=sys.stderr)
 
 
 def _transient_op_starts(runner, since):
@@ -579,7 +580,8 @@ def command_cell_cost(args):
         path = propagate.record_path(args.build, cell.name, f"{arc.name}_cost")
         propagate.save(path, data)
         print(f"{arc.name}: sensitivities {sensitivity['cpu_seconds']:.0f} s of CPU in "
-              f"{counted(sensitivity['decks'], 'deck')}, brute force {cpu:.0f} s in {counted(decks, 'deck')}, ratio {data['cpu_ratio']:.2f}; written to {path}")
+              f"{counted(sensitivity['decks'], 'deck')}, brute force {cpu:.0f} s in {counted(decks, 'deck')}, ratio "
+              f"{data['cpu_ratio']:.2f}; written to {path}")
 
 
 def command_cell_sigma(args):

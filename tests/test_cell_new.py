@@ -69,7 +69,8 @@ def test_a_run_without_stepping_carries_no_note():
     lambda said: said.replace("Warning: True gmin stepping failed\n", ""),
     lambda said: said.replace("Warning: source stepping failed\n", ""),
     lambda said: said.replace("Note: Transient op finished successfully\n", ""),
-    lambda said: "Note: Transient op finished successfully\n" + said.replace("Note: Transient op finished successfully\n", ""),
+    lambda said: "Note: Transient op finished successfully\n" + said.replace(
+        "Note: Transient op finished successfully\n", ""),
     lambda said: said + "doAnalyses: TRAN:  Timestep too small\n",
     lambda said: said.replace("Note: Transient op started\n", "Warning: singular matrix:  check node x_c0.a\n"),
     lambda said: said + "Error: measure  c0_cell_rise  trig :  out of interval\n",
@@ -239,13 +240,15 @@ def test_a_geometry_without_a_set_is_fitted_and_the_arc_built(tmp_path, monkeypa
     assert _cell(tmp_path, cards) == 0
     said = capsys.readouterr().err
     assert (f"sky130_fd_sc_hd__nor3_2: pfet_01v8_hvt W/L = 1/0.15 (X1, X2, X3, X5, X6, X10) has no switching set in "
-            f"{cards / 'pfet_01v8_hvt.toml'}; running its switching reference and fit as swems switch-fit would") in said
-    assert fit.calls == [("reference", PFET, 1.0, 0.15, switching.BASE_SEED, switching.SAMPLES), ("fit", PFET, 1.0, 0.15, 5000)]
+            f"{cards / 'pfet_01v8_hvt.toml'}; running its switching reference and fit as swems switch-fit "
+            "would") in said
+    assert fit.calls == [("reference", PFET, 1.0, 0.15, switching.BASE_SEED, switching.SAMPLES),
+                         ("fit", PFET, 1.0, 0.15, 5000)]
     written = card.read(cards / f"{PFET}.toml")["switching"][DROPPED]
     assert written.pop("run") == "swems cell sky130_fd_sc_hd__nor3_2, as swems switch-fit pfet_01v8_hvt 1/0.15"
     committed = _committed()
-    assert written == {name: value for name, value in committed.items() if name not in ("run", "ngspice", "bench_set_pct")} | {
-        "ngspice": written["ngspice"]}
+    kept = {name: value for name, value in committed.items() if name not in ("run", "ngspice", "bench_set_pct")}
+    assert written == kept | {"ngspice": written["ngspice"]}
     # the arc took the set just written
     assert [name for name, _ in fit.arcs] == ["A_Y"] and fit.arcs[0][1]["X1"]["share"] == committed["share"]
     record = propagate.load_record(propagate.record_path(tmp_path / "build", "sky130_fd_sc_hd__nor3_2", "A_Y"))

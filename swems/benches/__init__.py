@@ -150,7 +150,8 @@ def render(*, title, models_line, copies, bias, temp=25, seed=None, read_delvto=
             raise BenchError(f"copy {copy.tag} of {spec.name} asks for an ideal mirror, and the bench has no mirror")
         if len(copy.parts) != spec.units or len(copy.mirror) != mirrors:
             raise BenchError(f"copy {copy.tag} of {spec.name} has {counted(len(copy.parts), 'device')} and "
-                             f"{counted(len(copy.mirror), 'mirror device')}, and the bench takes {spec.units} and {mirrors}")
+                             f"{counted(len(copy.mirror), 'mirror device')}, and the bench takes {spec.units} and "
+                             f"{mirrors}")
     return _environment.get_template("bench.sp.j2").render(
         title=title, models_line=models_line, copies=copies, bias=bias.values, temp=temp, seed=seed,
         read_delvto=read_delvto, draw=draw)

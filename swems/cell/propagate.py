@@ -77,8 +77,8 @@ def switching_sets(netlist, cards="cards"):
         except card.CardError as error:
             missing.append(f"{transistor.label}: {error}")
     if missing:
-        raise CellError(f"{netlist.name}: {counted(len(missing), 'transistor')} {'has' if len(missing) == 1 else 'have'} "
-                        "no switching set: " + "; ".join(missing))
+        raise CellError(f"{netlist.name}: {counted(len(missing), 'transistor')} "
+                        f"{'has' if len(missing) == 1 else 'have'} no switching set: " + "; ".join(missing))
     supplies = {entry["vdd"] for entry in found.values()}
     temps = {entry["temp"] for entry in found.values()}
     if len(supplies) != 1 or len(temps) != 1:

@@ -250,8 +250,8 @@ def _check_counts(frame, record):
     for name, part in frame.groupby("bench"):
         numbers = pd.to_numeric(part["sample"], errors="coerce")
         if len(part) != record["samples"] or set(numbers) != wanted:
-            raise ReferenceError(f"{name} holds {counted(len(part), 'sample')}, and its run record says {record['samples']} "
-                                 f"numbered 0 to {record['samples'] - 1}")
+            raise ReferenceError(f"{name} holds {counted(len(part), 'sample')}, and its run record says "
+                                 f"{record['samples']} numbered 0 to {record['samples'] - 1}")
 
 
 def draw_sigma(frame, nominal):

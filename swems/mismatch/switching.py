@@ -337,7 +337,8 @@ def check(frame):
         if not np.all(np.isfinite(values)):
             raise SwitchingError(f"{column} of the switching reference has a value that is not a finite number")
         if len(values) < 2 or np.ptp(values) == 0:
-            raise SwitchingError(f"{column} of the switching reference has no spread over {counted(len(values), 'sample')}")
+            raise SwitchingError(f"{column} of the switching reference has no spread over "
+                                 f"{counted(len(values), 'sample')}")
     repeated = seeds.repeated_chunks(frame, draw)
     if repeated:
         raise SwitchingError(f"chunks {repeated[0]} and {repeated[1]} repeat each other, so a seed was reused")
@@ -661,7 +662,8 @@ def law_entry(card_table, w, l, held_out, min_widths, length_bin, sigma_kit):
                and not (math.isclose(entry["w"], held_out[0]) and math.isclose(entry["l"], held_out[1]))]
     widths = sorted({round(entry["w"], 9) for entry in entries})
     if len(widths) < min_widths:
-        raise SwitchingError(f"{label} has no switching law: the card has {counted(len(widths), 'fitted width')} at L = {l:g} "
+        raise SwitchingError(f"{label} has no switching law: the card has {counted(len(widths), 'fitted width')} at "
+                             f"L = {l:g} "
                              f"besides the held-out one ({', '.join(f'{width:g}' for width in widths) or 'none'}), and "
                              f"a law needs {min_widths}")
     if not widths[0] * (1 - 1e-9) <= w <= widths[-1] * (1 + 1e-9):
