@@ -25,9 +25,13 @@ CHECK_LIMIT = 0.10
 
 
 def _device(args):
-    w, l = parse_geometry(args.geometry)
-    device = Device(args.flavour, w, l, kit=args.kit)
-    library.check_geometry(device.sections[1], device.flavour, w, l)
+    return _device_at(args.flavour, *parse_geometry(args.geometry), args.kit)
+
+
+def _device_at(flavour, w, l, kit):
+    """The device, refused before any run where no bin of the flavour in the kit holds W/L."""
+    device = Device(flavour, w, l, kit=kit)
+    library.check_geometry(device.sections[1], flavour, w, l)
     return device
 
 
@@ -464,8 +468,7 @@ def _missing_sets(args, cell, runner):
                          f"{'it' if len(missing) == 1 else 'them'} so: " + "; ".join(commands)
                          + "; or run swems cell without --no-fit")
     for name, (flavour, w, l, _) in zip(names, missing):
-        device = Device(flavour, w, l, kit=args.kit)
-        library.check_geometry(device.sections[1], flavour, w, l)
+        device = _device_at(flavour, w, l, args.kit)
         print(f"{cell.name}: {name} has no switching set in {Path(args.cards, flavour + '.toml')}; running its "
               "switching reference and fit as swems switch-fit would", file=sys.stderr)
         fitting = argparse.Namespace(**{**vars(args), "reference": None, "seed": switching.BASE_SEED,
