@@ -482,8 +482,8 @@ holds (pfet_01v8_hvt has sets at 0.42, 0.64, 0.75 and 1).
    which writes its validation deck and rows.
 
 The run of step 2 took 54 s of wall time with `-j 4` and 198 s of CPU: 12 s for the switching reference of
-pfet_01v8_hvt 0.7/0.15, 33 s for its fit and 47 s to 51 s of ngspice for each of the three arcs (the code of this
-README's commit, on a copy of the committed cards, `--cards`, and an empty build folder, nothing else running). At
+pfet_01v8_hvt 0.7/0.15, 33 s for its fit and 47 s to 51 s of ngspice for each of the three arcs (the code of
+f3140fb, on a copy of the committed cards, `--cards`, and an empty build folder, nothing else running). At
 the grid point, A1 to Y reads cell_rise 202 ps with a sigma of 3.13 ps.
 
 A set that misses its acceptance stops the cell with the set's errors. The miss is written into the card's
