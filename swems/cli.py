@@ -607,6 +607,39 @@ def command_cell_sigma(args):
         print(f"{figure}_nominal = {nominal:.6g}")
 
 
+def command_cell_playback(args):
+    from swems.cell import playback, propagate
+
+    cell, arcs = _cell_arcs(args)
+    runner = _runner(args)
+    setup = propagate.setup(cell, args.cards, args.kit)
+    noted = len(runner.noted)
+    window = propagate.window(runner, setup, cell.arcs)
+    data = playback.run(runner, setup, arcs, window, args.samples, args.seed)
+    data["run"] = (f"swems cell-playback {cell.name} --arcs {','.join(arc.name for arc in arcs)} --samples "
+                   f"{args.samples} --seed {args.seed} --cards {args.cards}")
+    data["transient_op_starts"] = _transient_op_starts(runner, noted)
+    path = playback.record_path(args.build, cell.name)
+    propagate.save(path, data)
+    _say_transient_op_starts(cell.name, data["transient_op_starts"], path)
+    for arc in arcs:
+        for table, entry in data["arcs"][arc.name]["tables"].items():
+            print(f"{arc.name.lower()}_{table}_slope = {entry['slope']:.6g}")
+            print(f"{arc.name.lower()}_{table}_correlation = {entry['correlation']:.6g}")
+            print(f"{arc.name} {table}: slope {entry['slope']:.4f}, intercept {entry['intercept_s'] * 1e12:.4g} ps, "
+                  f"correlation {entry['correlation']:.4f} over {entry['samples']} samples", file=sys.stderr)
+    low, high = playback.LIMITS
+    for figure in playback.outside(playback.slopes_of(data)):
+        print(f"{figure}: slope outside {low:g} to {high:g}", file=sys.stderr)
+    monte_carlo = data["monte_carlo"]
+    sensitivity = [found["sensitivity"] for found in data["arcs"].values()]
+    print(f"{cell.name}: Monte Carlo {counted(monte_carlo['runs'], 'run')} and {monte_carlo['cache_hits']} from the "
+          f"cache, {monte_carlo['cpu_seconds']:.0f} s of CPU; sensitivities "
+          f"{counted(sum(entry['runs'] for entry in sensitivity), 'run')} and "
+          f"{sum(entry['cache_hits'] for entry in sensitivity)} from the cache, "
+          f"{sum(entry['cpu_seconds'] for entry in sensitivity):.0f} s of CPU; written to {path}", file=sys.stderr)
+
+
 def _count(text):
     if not re.fullmatch(r"\s*\+?\d+\s*", text) or int(text) < 1:
         raise argparse.ArgumentTypeError(f"want a whole number above 0, not {text!r}")
@@ -732,13 +765,16 @@ def build_parser():
                                    "its grid, into BUILD/cells"),
             ("cell-sigma", command_cell_sigma, "the sigma of every validation point, interpolated from BUILD/cells"),
             ("cell-cost", command_cell_cost, "CPU time of the sensitivities of an arc against the kit's mismatch Monte "
-                                             "Carlo of the same grid points, both run afresh")):
+                                             "Carlo of the same grid points, both run afresh"),
+            ("cell-playback", command_cell_playback, "the kit's mismatch Monte Carlo at each arc's grid point, played "
+                                                     "back through the signed sensitivities: slope and correlation of "
+                                                     "the delays on the linear model's predictions")):
         sub = steps.add_parser(name, help=text, description=text, parents=[common])
         sub.add_argument("cell", help="cell name, such as sky130_fd_sc_hd__nor3_2 or nor3_2")
         sub.add_argument("--arcs", metavar="NAMES", help="comma-separated arcs, such as A_Y (default every arc)")
         sub.add_argument("--cells", metavar="PATH", default="cells", help="folder of cell descriptions (default cells)")
         sub.set_defaults(function=function)
-        if name in ("cell", "cell-cost"):
+        if name in ("cell", "cell-cost", "cell-playback"):
             sub.add_argument("--cards", metavar="PATH", default="cards",
                              help="folder of the cards whose switching sets the transistors take (default cards)")
         if name == "cell":
@@ -758,6 +794,14 @@ def build_parser():
                              help=f"samples of the Monte Carlo (default {brute.SAMPLES})")
             sub.add_argument("--seed", type=int, default=brute.BASE_SEED,
                              help=f"seed of the first sample; sample k takes seed plus k (default {brute.BASE_SEED})")
+        if name == "cell-playback":
+            from swems.cell import playback
+
+            sub.add_argument("--samples", type=_count, default=playback.SAMPLES,
+                             help=f"samples of the Monte Carlo, 3 or more (default {playback.SAMPLES})")
+            sub.add_argument("--seed", type=int, default=playback.BASE_SEED,
+                             help="seed of the first sample; sample k takes seed plus k "
+                                  f"(default {playback.BASE_SEED})")
 
     sub = step("deck", command_deck, "the committed signoff deck of one flavour and geometry")
     sub.add_argument("--out", metavar="PATH", required=True, help="deck file to write (required)")

@@ -46,6 +46,50 @@ def test_parse_refuses_missing_measure():
         parse("c0_gm = 1e-4\n", ["c0_gm", "c0_rout"])
 
 
+SHOW = """k0_cell_rise = 2.0403050000e-10
+ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.x_k0.x11.msky130_fd m.x_k0.x10.msky130_fd m.x_k0.x9.msky130_fd_
+      model x_k0.x11:nshort_model x_k0.x10:phighvt_mode x_k0.x9:nshort_model.
+     delvto            -0.0223655            -0.0211514             0.0669039
+
+ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.x_k1.x8.msky130_fd_
+      model x_k1.x8:nshort_model.
+     delvto             1.2e-05
+
+Note: Simulation executed from .control section
+"""
+
+
+def test_parse_reads_show_tables():
+    wanted = ["k0_cell_rise", "delvto:m.x_k0.x10.msky130_fd", "DELVTO:M.X_K0.X9.MSKY130_FD_",
+              "delvto:m.x_k1.x8.msky130_fd_"]
+    assert parse(SHOW, wanted) == {"k0_cell_rise": 2.040305e-10, "delvto:m.x_k0.x10.msky130_fd": -0.0211514,
+                                   "DELVTO:M.X_K0.X9.MSKY130_FD_": 0.0669039, "delvto:m.x_k1.x8.msky130_fd_": 1.2e-05}
+
+
+def test_parse_refuses_a_missing_show_cell():
+    with pytest.raises(RunError, match="1 measure missing, first delvto:m.x_k1.x7.msky130_fd_"):
+        parse(SHOW, ["delvto:m.x_k0.x9.msky130_fd_", "delvto:m.x_k1.x7.msky130_fd_"])
+
+
+@pytest.mark.parametrize("cell, garbled", [("            -0.0211514", ""), ("0.0669039", "0.0669039 0.1"),
+                                           ("-0.0211514", "-0.02115l4")])
+def test_parse_refuses_a_garbled_show_table(cell, garbled):
+    with pytest.raises(RunError, match="a show table row does not give one number for each of its 3 devices"):
+        parse(SHOW.replace(cell, garbled), ["delvto:m.x_k0.x9.msky130_fd_"])
+
+
+def test_parse_refuses_a_device_named_twice():
+    twice = SHOW.replace("m.x_k1.x8.msky130_fd_\n", "m.x_k0.x9.msky130_fd_\n")
+    with pytest.raises(RunError, match="the show tables give delvto:m.x_k0.x9.msky130_fd_ twice"):
+        parse(twice, ["delvto:m.x_k0.x9.msky130_fd_"])
+
+
+def test_show_tables_are_read_only_where_asked():
+    assert parse(SHOW.replace("0.0669039", "garbled"), ["k0_cell_rise"]) == {"k0_cell_rise": 2.040305e-10}
+
+
 def test_cache_key_follows_deck_models_and_version(monkeypatch):
     monkeypatch.setattr(spice, "ngspice_version", lambda: "45")
     first = cache_key("deck", "models")

@@ -30,7 +30,8 @@ TRANSIENT_OP_DONE = re.compile(r"^\s*note:\s*transient op finished successfully\
 TRANSIENT_OP = "transient operating point"
 # key of the notes in a cache file; no measure name starts with #
 NOTES = "#notes"
-VALUE = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.I)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
+VALUE = re.compile(rf"^\s*([a-z_][\w.]*)\s*=\s*({NUMBER})\s*$", re.I)
 
 
 class RunError(SwemsError):
@@ -122,10 +123,37 @@ def parse(text, wanted, said=None, transient_op=False):
     for line in text.splitlines():
         if found := VALUE.match(line):
             values[found[1].lower()] = float(found[2])
+    # a name such as delvto:m.x_k0.x5.msky130_fd_ asks for a cell of a show table
+    if any(":" in name for name in wanted):
+        values |= show_values(text)
     missing = [name for name in wanted if name.lower() not in values]
     if missing:
         raise RunError(f"{counted(len(missing), 'measure')} missing, first {missing[0]}")
     return Values({name: values[name.lower()] for name in wanted}, notes)
+
+
+def show_values(text):
+    """{parameter:device: value} of the tables that ngspice's show command printed, in lower case. Each table opens
+    with a row of device names and ends at a blank line; a row whose values are not one number a device, or a name
+    that two columns share, raises."""
+    values, devices = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            devices = None
+        elif words[0] == "device" and len(words) > 1:
+            devices = [word.lower() for word in words[1:]]
+        elif devices is not None and words[0] != "model":
+            numbers = words[1:]
+            if len(numbers) != len(devices) or not all(re.fullmatch(NUMBER, word, re.I) for word in numbers):
+                raise RunError(f"a show table row does not give one number for each of its {len(devices)} devices: "
+                               f"{line.strip()!r}")
+            for device, number in zip(devices, numbers):
+                key = f"{words[0].lower()}:{device}"
+                if key in values:
+                    raise RunError(f"the show tables give {key} twice")
+                values[key] = float(number)
+    return values
 
 
 def remove_stale_folders(parent):
