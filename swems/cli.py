@@ -522,7 +522,7 @@ def command_cell(args):
         path = propagate.record_path(args.build, cell.name, arc.name)
         propagate.save(path, data)
         _say_transient_op_starts(arc.name, data["transient_op_starts"], path)
-        for table in propagate.TABLES:
+        for table in propagate.arc_tables(arc):
             sigma = np.array(data["tables"][table]["sigma"]) * 1e12
             print(f"{arc.name} {table} sigma {sigma.min():.4g} to {sigma.max():.4g} ps")
         print(f"{arc.name}: {counted(data['decks'], 'deck')} of {data['runs_per_point']} copies run and "

@@ -95,7 +95,7 @@ def _fall(nor3, start):
     values = Values({"a_start": start, "a_cell_fall": 3.1e-11, "a_fall_transition": 2.4e-11, "a_settle0": 0.0},
                     (TRANSIENT_OP,))
     # A rises from low in the first edge, and Y is high while A is low
-    return [copy], {"a": True}, values
+    return [copy], {"a": 1.8}, values
 
 
 def test_a_transient_op_start_whose_copies_start_at_their_rails_is_read(nor3, tmp_path):

@@ -415,7 +415,7 @@ def _fall_values(**changes):
 
 
 # A rises from low in the first edge, and Y is high while A is low
-STARTS = {"a": True}
+STARTS = {"a": VDD}
 
 
 def test_timing_read_of_a_good_fall(nor3):

@@ -250,7 +250,7 @@ def _record(tmp_path, cell, index, scale=1.0):
     for number, table in enumerate(propagate.TABLES):
         grid = [[(1 + i + 10 * j + number) * 1e-12 * scale for j in range(len(loads))] for i in range(len(slews))]
         tables[table] = {"nominal": grid, "sigma": grid, "slope_s_per_v": {"X0": grid}}
-    data = {"schema": propagate.SCHEMA, "cell": cell.name, "arc": {}, "index_1_ns": list(slews),
+    data = {"schema": propagate.SCHEMA, "cell": cell.name, "arc": {"timing_type": "combinational"}, "index_1_ns": list(slews),
             "index_2_pf": list(loads), "tables": tables, "transistors": [{"name": "X0", "sigma_v": 0.02}],
             "vdd": 1.8, "temp": 25.0, "run": "swems cell", "ngspice": "45", "runs_per_point": 3}
     path = propagate.record_path(tmp_path / "build", cell.name, "A_Y")

@@ -12,10 +12,11 @@
 v_{{ c.tag }} in_{{ c.tag }} 0 pwl({{ c.pwl }})
 x_{{ c.tag }} {{ c.nodes }} {{ c.subcircuit }}
 c_{{ c.tag }} out_{{ c.tag }} 0 {{ c.load }}
-{% endfor %}
+{% for line in c.extra %}{{ line }}
+{% endfor %}{% endfor %}
 .control
 tran {{ step }} {{ stop }}
-{% for c in copies %}{% for m in c.measures %}meas tran {{ m }}
+{% for c in copies %}{% for m in c.measures %}{{ m if m.startswith("let ") else "meas tran " ~ m }}
 {% endfor %}{% endfor %}print{% for c in copies %}{% for name in c.names %} {{ name }}{% endfor %}{% endfor %}
 
 .endc

@@ -8,7 +8,8 @@
 
 vdd vdd 0 {vdd}
 {% for row in rows %}x_{{ row.tag }} {{ row.nodes }} {{ name }}
-{% endfor %}
+{% for line in row.extra %}{{ line }}
+{% endfor %}{% endfor %}
 .control
 op
 {% for row in rows %}{% for output in row.outputs %}let {{ row.tag }}_{{ output.lower() }} = v({{ output.lower() }}_{{ row.tag }})

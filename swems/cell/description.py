@@ -3,6 +3,7 @@ points and each arc's committed index."""
 
 import bisect
 import dataclasses
+import itertools
 import math
 import re
 import tomllib
@@ -13,8 +14,12 @@ from swems import SwemsError, files
 DIRECTIONS = ("input", "output")
 PG_TYPES = {"primary_power": "vdd", "primary_ground": "0", "nwell": "vdd", "pwell": "0"}
 SENSES = ("negative_unate", "positive_unate", "non_unate")
-TIMING_TYPES = ("combinational",)
+TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
+THREE_STATE_TYPES = {"three_state_enable": "enable", "three_state_disable": "disable"}
 GRID_SIZE = 5
+EDGES = ("rise", "fall")
+# the delay and transition table of each output edge; for a disable arc, rise is 0 to Z and fall is 1 to Z
+TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 # an arc's index: the named grid and the points that refinement adds
 MOST_POINTS = 9
 # validation points by kind: on a node of both axes, off the grid, in the last interval of both axes
@@ -159,9 +164,16 @@ class Arc:
     when: str
     name: str = ""
 
+    @property
+    def three_state(self):
+        """"enable" or "disable" for a three-state arc, else ""."""
+        return THREE_STATE_TYPES.get(self.timing_type, "")
+
     def side_values(self, cell):
         """{input: level} of the side inputs that the arc's when sets; each input other than the related pin must be
-        set exactly once."""
+        set exactly once. A three-state arc has no when, and takes its side inputs for each edge (edge_state)."""
+        if self.three_state:
+            raise CellError(f"{cell.name} arc {self.name}: a three-state arc sets its side inputs for each output edge")
         values = {}
         for term in re.split(r"\s*&\s*|\s+", self.when.strip()) if self.when.strip() else []:
             found = re.fullmatch(r"(!?)([A-Za-z_]\w*)", term)
@@ -191,9 +203,19 @@ class Cell:
     loads: list
     points: list
     indexes: dict = dataclasses.field(default_factory=dict)
+    # {output: Function true where the output is high impedance}
+    three_states: dict = dataclasses.field(default_factory=dict)
+    # {three-state output: farads with the driver off}, measured before any timing deck is written
+    off_capacitance: dict = dataclasses.field(default_factory=dict)
 
     def function(self, pin):
         return self.outputs[pin]
+
+    def tables(self, arc):
+        """The tables of an arc: a disable arc has delays alone, because a high-impedance output has no slew."""
+        if arc.three_state == "disable":
+            return [TABLES[edge][0] for edge in EDGES]
+        return [table for edge in EDGES for table in TABLES[edge]]
 
     def index(self, arc_name):
         """(index_1, index_2) of an arc: its committed index, or the named grid where it has none."""
@@ -261,22 +283,25 @@ def parse(text, path):
     pins = data["pins"]
     if not isinstance(pins, dict) or not pins:
         raise CellError(f"{path}: pins is not a table of pins")
-    inputs, outputs = [], {}
+    inputs, outputs, three_states = [], {}, {}
     for pin, table in pins.items():
         if not isinstance(table, dict) or table.get("direction") not in DIRECTIONS:
             raise CellError(f"{path}: pin {pin} needs a direction, one of {', '.join(DIRECTIONS)}")
-        if set(table) - {"direction", "function"}:
-            raise CellError(f"{path}: pin {pin} has keys {', '.join(sorted(set(table) - {'direction', 'function'}))}, "
-                            "and a pin takes direction and function")
+        if set(table) - {"direction", "function", "three_state"}:
+            raise CellError(f"{path}: pin {pin} has keys "
+                            f"{', '.join(sorted(set(table) - {'direction', 'function', 'three_state'}))}, and a pin takes "
+                            "direction, function and three_state")
         if table["direction"] == "input":
-            if "function" in table:
-                raise CellError(f"{path}: input pin {pin} has a function")
+            if "function" in table or "three_state" in table:
+                raise CellError(f"{path}: input pin {pin} has a function or a three_state")
             inputs.append(pin)
         else:
             if "function" not in table:
                 raise CellError(f"{path}: output pin {pin} has no function")
             outputs[pin] = Function(table["function"])
-    for pin, function in outputs.items():
+            if "three_state" in table:
+                three_states[pin] = Function(table["three_state"])
+    for pin, function in [*outputs.items(), *three_states.items()]:
         strangers = function.pins - set(inputs)
         if strangers:
             raise CellError(f"{path}: the function of {pin} reads {', '.join(sorted(strangers))}, which is no input")
@@ -323,19 +348,30 @@ def parse(text, path):
         if arc.timing_sense not in SENSES or arc.timing_type not in TIMING_TYPES:
             raise CellError(f"{path}: arc {arc.name} has timing_sense {arc.timing_sense!r} and timing_type "
                             f"{arc.timing_type!r}; this version takes {', '.join(SENSES)} and {', '.join(TIMING_TYPES)}")
+        if arc.three_state:
+            if arc.pin not in three_states:
+                raise CellError(f"{path}: arc {arc.name} is {arc.timing_type}, and pin {arc.pin} has no three_state")
+            if arc.related_pin not in three_states[arc.pin].pins:
+                raise CellError(f"{path}: arc {arc.name} is {arc.timing_type}, and the three_state of {arc.pin} "
+                                f"does not read {arc.related_pin}")
+            if arc.when:
+                raise CellError(f"{path}: arc {arc.name} is {arc.timing_type} and has a when; a three-state arc takes "
+                                "its side inputs for each output edge")
+            arc = dataclasses.replace(arc, name=f"{arc.name}_{arc.three_state}")
         arcs.append(arc)
     # A_Y, or A_Y_nBnC where another arc shares the pins
-    pairs = [(arc.related_pin, arc.pin) for arc in arcs]
-    arcs = [dataclasses.replace(arc, name=f"{arc.related_pin}_{arc.pin}" + (
+    pairs = [(arc.related_pin, arc.pin) for arc in arcs if not arc.three_state]
+    arcs = [arc if arc.three_state else dataclasses.replace(arc, name=f"{arc.related_pin}_{arc.pin}" + (
         f"_{_when_key(arc.when)}" if pairs.count((arc.related_pin, arc.pin)) > 1 and arc.when else ""))
         for arc in arcs]
     names = [arc.name for arc in arcs]
     if len(set(names)) != len(names):
         raise CellError(f"{path}: two arcs share a name among {', '.join(names)}")
-    cell = Cell(name, path, inputs, outputs, pg_pins, arcs, slews, loads, points)
+    cell = Cell(name, path, inputs, outputs, pg_pins, arcs, slews, loads, points, three_states=three_states)
     cell.indexes = _indexes(data.get("index", {}), cell, path)
     for arc in arcs:
-        arc.side_values(cell)
+        for edge in EDGES:
+            edge_state(cell, arc, edge)
         sense = edges(cell, arc)
         if arc.timing_sense != "non_unate" and sense["timing_sense"] != arc.timing_sense:
             raise CellError(f"{path}: arc {arc.name} is {sense['timing_sense']} by the function of {arc.pin}, and the "
@@ -449,10 +485,57 @@ def write_indexes(path, indexes, run):
         files.write_atomic(path, text)
 
 
+def _enabled(cell, pin, values):
+    three_state = cell.three_states.get(pin)
+    return three_state is None or not three_state(values)
+
+
+def edge_state(cell, arc, edge):
+    """How a copy of the arc makes its output edge: {side: {input: level}, related_rises, start, end}, the levels of
+    the output before and after the related pin's edge, None where it is high impedance. A combinational arc's side
+    inputs come from its when; a three-state arc takes the first side state, in binary order of the inputs, that
+    gives the edge: for an enable, the output enabled at the edge's final level (rise is Z to 1); for a disable, the
+    output driven at the level that it leaves (rise is 0 to Z)."""
+    if edge not in EDGES:
+        raise CellError(f"{cell.name} arc {arc.name}: an output edge is rise or fall, not {edge!r}")
+    rising = edge == "rise"
+    if not arc.three_state:
+        sense = edges(cell, arc)
+        related_rises = sense["high"] == rising
+        return {"side": arc.side_values(cell), "related_rises": related_rises, "start": not rising, "end": rising}
+    others = [pin for pin in cell.inputs if pin != arc.related_pin]
+    function = cell.function(arc.pin)
+    for levels in itertools.product((False, True), repeat=len(others)):
+        side = dict(zip(others, levels))
+        states = {level: _enabled(cell, arc.pin, {**side, arc.related_pin: level}) for level in (False, True)}
+        if states[False] == states[True]:
+            continue
+        # the related pin's level after its edge turns the output on (enable) or off (disable)
+        after = states[True] if arc.three_state == "enable" else not states[True]
+        related_rises = after
+        level_on = function({**side, arc.related_pin: related_rises if arc.three_state == "enable" else not related_rises})
+        if arc.three_state == "enable" and level_on == rising:
+            return {"side": side, "related_rises": related_rises, "start": None, "end": rising}
+        if arc.three_state == "disable" and level_on != rising:
+            return {"side": side, "related_rises": related_rises, "start": not rising, "end": None}
+    raise CellError(f"{cell.name} arc {arc.name}: no side state lets {arc.pin} make its {edge} edge as "
+                    f"{arc.timing_type} of {arc.related_pin}")
+
+
 def edges(cell, arc):
     """How the output moves when the related pin rises: {timing_sense, low, high}, the output level with the
-    related pin low and high and the side inputs as when sets them."""
+    related pin low and high and the side inputs as when sets them. A three-state arc's sense is positive where
+    its change of state follows a rise of the related pin."""
+    if arc.three_state:
+        rises = {edge_state(cell, arc, edge)["related_rises"] for edge in EDGES}
+        if len(rises) != 1:
+            raise CellError(f"{cell.name} arc {arc.name}: the related pin {arc.related_pin} turns {arc.pin} "
+                            f"{'on' if arc.three_state == 'enable' else 'off'} on either edge")
+        return {"timing_sense": "positive_unate" if rises.pop() else "negative_unate", "low": None, "high": None}
     side = arc.side_values(cell)
+    if not _enabled(cell, arc.pin, {**side, arc.related_pin: False}) or not _enabled(
+            cell, arc.pin, {**side, arc.related_pin: True}):
+        raise CellError(f"{cell.name} arc {arc.name}: {arc.pin} is high impedance when {arc.when or 'always'}")
     low = cell.function(arc.pin)({**side, arc.related_pin: False})
     high = cell.function(arc.pin)({**side, arc.related_pin: True})
     if low == high:

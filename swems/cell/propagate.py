@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from swems import counted, files
-from swems.cell import netlist as cell_netlist, timing
+from swems.cell import netlist as cell_netlist, pins, timing
 from swems.cell.description import CellError
 from swems.kit import library
 from swems.mismatch import card, device as device_module
@@ -23,6 +23,12 @@ SETTLE_TRANSITIONS = 4
 # window of the first run, which finds the slowest point's delays
 PROBE_HALF = 60e-9
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def arc_tables(arc):
+    """The tables of an arc, or of an arc's record, in record order: a disable arc has its delays alone."""
+    timing_type = arc.get("timing_type") if isinstance(arc, dict) else arc.timing_type
+    return TABLES[:2] if timing_type == "three_state_disable" else TABLES
 
 
 @dataclasses.dataclass
@@ -151,12 +157,15 @@ def window(runner, setup, arcs):
     """The half window of every deck of the cell, from the nominal run of each arc at its slowest point: the largest
     slew's ramp, then the slowest delay and SETTLE_TRANSITIONS of its output transitions."""
     cell = setup.cell
+    if set(cell.three_states) - set(cell.off_capacitance):
+        pins.measure_cell(runner, setup)
     slew, load = cell.slews[-1] * 1e-9, cell.loads[-1] * 1e-12
     probe = timing.Window(timing.ramp(slew) + PROBE_HALF)
     copies = [timing.Copy(f"w{number}{edge[0]}", arc, slew, load, (edge,), "") for number, arc in enumerate(arcs)
               for edge in timing.EDGES]
     found = run_copies(runner, setup, copies, probe, f"{cell.name} window")
-    longest = max(figures[delay] + SETTLE_TRANSITIONS * figures[transition]
+    # a disable copy has no transition, and its delay already ends on the way to the other rail
+    longest = max(figures[delay] + SETTLE_TRANSITIONS * figures.get(transition, figures[delay])
                   for figures in found.values() for delay, transition in timing.TABLES.values() if delay in figures)
     half = timing.ramp(slew) + longest
     return timing.Window(math.ceil(half / 1e-11) * 1e-11)
@@ -258,7 +267,7 @@ def record(setup, arc, index, points, window_, run, ngspice, cpu_seconds, decks)
         return [[value(points[(slew, load)]) for load in loads] for slew in slews]
 
     tables = {}
-    for table in TABLES:
+    for table in arc_tables(arc):
         tables[table] = {
             "nominal": grid(lambda found: found[table][0]),
             "sigma": grid(lambda found: sigma_of(found[table][1], setup.sets)),
@@ -311,7 +320,9 @@ def load_record(path):
             raise CellError(f"{path}: {what} is not a {shape[0]} by {shape[1]} table of finite numbers")
 
     names = [entry["name"] for entry in transistors]
-    for table in TABLES:
+    if not isinstance(data["arc"], dict) or not isinstance(data["arc"].get("timing_type"), str):
+        raise CellError(f"{path}: arc is not an arc with its timing_type")
+    for table in arc_tables(data["arc"]):
         if table not in data["tables"]:
             raise CellError(f"{path} lacks the {table} table")
         for part in ("nominal", "sigma"):

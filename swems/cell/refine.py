@@ -76,7 +76,7 @@ def judge(index, values, cell, round_):
     if point not in values:
         raise CellError(f"the middle {point} of the cell {cell} was not run")
     figures = {}
-    for table in TABLES:
+    for table in [table for table in TABLES if table in values[point]]:
         for part in PARTS:
             run = values[point][table][part]
             figures[(table, part)] = (reading(index, values, table, part, point), run, trigger(part, run))
@@ -192,7 +192,7 @@ def record(setup, arc, result, found, run, cpu_seconds, decks):
     points = []
     for kind, point in zip(description.POINT_KINDS, cell.points):
         tables = {}
-        for table in TABLES:
+        for table in propagate.arc_tables(arc):
             tables[table] = {part: {"reading": reading(result.index, result.values, table, part, point),
                                     "run": result.values[point][table][part]} for part in PARTS}
         points.append({"kind": kind, "point": list(point), "tables": tables})
@@ -200,7 +200,7 @@ def record(setup, arc, result, found, run, cpu_seconds, decks):
         "nominal": nominal, "slope_s_per_v": {name: slope for name, (slope, _) in per.items()},
         "second_difference_s": {name: second for name, (_, second) in per.items()}}
         for table, (nominal, per) in value.items()}} for point, value in found.items()]
-    return {"schema": 1, "cell": cell.name, "arc": arc.name, "run": run, "named_index": [cell.slews, cell.loads],
+    return {"schema": 1, "cell": cell.name, "arc": arc.name, "timing_type": arc.timing_type, "run": run, "named_index": [cell.slews, cell.loads],
             "index_1_ns": result.index[0], "index_2_pf": result.index[1], "rounds": result.rounds,
             "triggers": {part: {"share": share, "floor_s": floor} for part, (share, floor) in TRIGGERS.items()},
             "most_points": description.MOST_POINTS, "middles": middles, "worst": worst, "validation_points": points,
@@ -234,7 +234,8 @@ def load_record(path, cell_name, arc_name):
         kinds = [item["kind"] for item in data["validation_points"]]
         if kinds != list(description.POINT_KINDS):
             raise TypeError(f"its validation points are {kinds}, not {list(description.POINT_KINDS)}")
-        for table in TABLES:
+        # records written before three-state arcs hold combinational arcs alone
+        for table in propagate.arc_tables({"timing_type": data.get("timing_type", "combinational")}):
             for part in PARTS:
                 worst = data["worst"][table][part]
                 for key in ("reading", "run", "trigger", "of_trigger"):

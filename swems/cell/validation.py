@@ -37,7 +37,7 @@ def figures(cell, arcs):
     for arc in arcs:
         for number in range(len(cell.points)):
             for edge in timing.EDGES:
-                for table in timing.TABLES[edge]:
+                for table in timing.TABLES[edge][:1 if arc.three_state == "disable" else 2]:
                     found.append((f"{point_name(arc, number)}_{table}", table, arc, number))
     return found
 
