@@ -39,10 +39,11 @@ ci-fit: install
 # CI's fixed sample of cell arcs (signoff_config.CI_CELL_ARCS), on the switching sets of the cards that ci-fit wrote,
 # at the nodes of their committed indexes that the validation points read; --no-fit refuses a set missing from
 # a card instead of fitting it, so no card changes on the way to signoff
-CI_CELL := sky130_fd_sc_hd__nor3_2
-CI_CELL_ARCS := A_Y
+CI_CELLS := sky130_fd_sc_hd__nor3_2:A_Y sky130_fd_sc_hd__einvp_1:TE_Z_enable
 ci-cells: install
-	$(PYTHON) -m swems cell $(CI_CELL) --arcs $(CI_CELL_ARCS) --cards build/cards --validation-nodes --no-fit
+	for item in $(CI_CELLS); do \
+		$(PYTHON) -m swems cell $${item%%:*} --arcs $${item#*:} --cards build/cards --validation-nodes --no-fit || exit 1; \
+	done
 
 signoff: install
 	signoff run signoff/swems.toml
@@ -51,7 +52,7 @@ signoff: install
 # checks read
 # every cell of signoff_config.CELLS, each with all of its arcs on indexes chosen afresh, which swems cell --refine
 # writes into cells/CELL.toml; --no-fit, because release.toml judges the switching sets that the committed cards hold
-CELLS := sky130_fd_sc_hd__nor3_2
+CELLS := sky130_fd_sc_hd__nor3_2 sky130_fd_sc_hd__einvp_1
 release: install
 	$(PYTHON) -m swems.signoff_config --references
 	for cell in $(CELLS); do $(PYTHON) -m swems cell $$cell --refine --no-fit || exit 1; done

@@ -104,8 +104,12 @@ CI_KEY = f"{CI_SAMPLE[0]}_{geometry_key(*CI_SAMPLE[1:])}"
 CI_BENCH_DECK = f"signoff/decks/{CI_KEY}_ci.sp"
 
 # cells and the arcs of CI's fixed sample; the release runs every arc
-CELLS = ("sky130_fd_sc_hd__nor3_2",)
-CI_CELL_ARCS = {"sky130_fd_sc_hd__nor3_2": ("A_Y",)}
+CELLS = ("sky130_fd_sc_hd__nor3_2", "sky130_fd_sc_hd__einvp_1")
+# TE to Z enable carries the planted sign fault: its NMOS and PMOS push the rise delay opposite ways
+CI_CELL_ARCS = {"sky130_fd_sc_hd__nor3_2": ("A_Y",), "sky130_fd_sc_hd__einvp_1": ("TE_Z_enable",)}
+# the cards that the cell rows read: CI's refits, or the committed cards in the release
+CI_CELL_CARDS = "build/cards"
+FAULT_PLAYBACK_ROW = "einvp_1_playback.te_z_enable_cell_rise_slope"
 CELL_GOAL_PCT = 15
 CELL_GOAL_PS = 0.2
 # validated sigmas, delay or transition, that a run of signoff/release.toml found outside their goal: {(cell, figure):
@@ -337,7 +341,10 @@ def _faults():
                      fails=f"spec:{key}.pair.own_error")
             + ["# the plan's catcher of the pair fault: the OTA draws each matched pair's difference at the pair sigma"]
             + _table("fault", name="pair_difference_sigma_ota", patch="tests/faults/pair_difference_sigma.patch",
-                     fails=f"spec:{key}.ota5_offset.own_error"))
+                     fails=f"spec:{key}.ota5_offset.own_error")
+            + ["# on einvp_1 TE to Z rise the inverting NMOS and the output PMOS push the delay opposite ways"]
+            + _table("fault", name="nmos_pmos_signs_swapped", patch="tests/faults/nmos_pmos_signs_swapped.patch",
+                     fails=f"spec:{FAULT_PLAYBACK_ROW}"))
 
 
 class SwitchingGeometry(_Sized):
@@ -526,7 +533,7 @@ def cell_decks(root=Path("."), build="build"):
 def _cell_configuration(root, ci):
     """Benches, rows and goals of the cells' validation: signoff's 200-sample Monte Carlo of each point against the
     sigma that swems cell-sigma interpolates from the tables that this run built."""
-    from swems.cell import description, validation
+    from swems.cell import description, playback, validation
 
     lines = []
     for name in CELLS:
@@ -534,9 +541,22 @@ def _cell_configuration(root, ci):
         short = name.split("__")[-1]
         arcs = _cell_arcs(cell, ci)
         lines += _table("bench", name=short, deck=cell_deck_path(name, ci))
+        names = ",".join(arc.name for arc in arcs)
         lines += _table("bench", name=f"{short}_sigma",
-                        command=f"python -m swems --quiet cell-sigma {name} --arcs {','.join(arc.name for arc in arcs)}",
-                        minutes=10)
+                        command=f"python -m swems --quiet cell-sigma {name} --arcs {names}", minutes=10)
+        # the playback's own Monte Carlo reads each draw from instance names that signoff's runs renumber
+        lines += _table("bench", name=f"{short}_playback",
+                        command=f"python -m swems --quiet cell-playback {name} --arcs {names} --cards "
+                                f"{CI_CELL_CARDS if ci else 'cards'}",
+                        no_corners="it runs its own Monte Carlo of the kit's tt mismatch section at the corner of the "
+                                   "switching sets, which the cards name", minutes=20)
+        for arc in arcs:
+            for table in ("cell_rise", "cell_fall"):
+                lines += _table("spec", name=f"{short}_playback.{arc.name.lower()}_{table}_slope",
+                                figure=f"{short}_playback.{arc.name.lower()}_{table}_slope", min=playback.LIMITS[0],
+                                max=playback.LIMITS[1],
+                                about=f"regression slope of the kit's Monte Carlo {table} on the signed linear "
+                                      f"prediction, {arc.name} at the grid point")
         goals = []
         for figure, table, arc, number in validation.figures(cell, arcs):
             row = f"{short}.{figure}"

@@ -411,9 +411,10 @@ def test_configuration_step_refuses_an_unknown_option(capsys):
 
 def test_makefile_builds_the_cells_that_the_configurations_judge():
     text = (ROOT / "Makefile").read_text()
-    values = dict(re.findall(r"(?m)^(CI_CELL|CI_CELL_ARCS|CELLS) := (.*)$", text))
+    values = dict(re.findall(r"(?m)^(CI_CELLS|CELLS) := (.*)$", text))
     assert values["CELLS"].split() == list(signoff_config.CELLS)
-    assert {values["CI_CELL"]: tuple(values["CI_CELL_ARCS"].split(","))} == signoff_config.CI_CELL_ARCS
+    ci = dict(item.split(":") for item in values["CI_CELLS"].split())
+    assert {cell: tuple(arcs.split(",")) for cell, arcs in ci.items()} == signoff_config.CI_CELL_ARCS
 
 
 def test_ci_and_the_release_build_cells_without_fitting_a_set():

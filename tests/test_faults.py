@@ -46,7 +46,7 @@ def test_fault_list_matches_patches(name):
     assert {fault["patch"] for fault in faults} == {f"tests/faults/{patch.name}" for patch in PATCHES}
     assert {fault["name"] for fault in faults} == {"seed_reused", "seed_reused_reference", "seed_reused_switching",
                                                    "gate_source_dropped", "pair_difference_sigma",
-                                                   "pair_difference_sigma_ota"}
+                                                   "pair_difference_sigma_ota", "nmos_pmos_signs_swapped"}
 
 
 @pytest.mark.parametrize("name", CONFIGURATIONS)
@@ -66,7 +66,9 @@ def test_fault_reruns_stay_on_the_cheap_own_check():
     for fault in config["fault"]:
         if "fails" in fault:
             chosen = fnmatch.filter(rows, fault["fails"].partition(":")[2])
-            assert {rows[row]["figure"].split(".")[0] for row in chosen} == {"nfet_01v8_w1_l0p15_own"}, fault["name"]
+            # the playback reruns from the cache of CI's own run, since the patch leaves every deck as it was
+            cheap = "einvp_1_playback" if fault["name"] == "nmos_pmos_signs_swapped" else "nfet_01v8_w1_l0p15_own"
+            assert {rows[row]["figure"].split(".")[0] for row in chosen} == {cheap}, fault["name"]
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
@@ -171,3 +173,48 @@ def test_pair_fault_moves_the_pair_row(tmp_path):
     assert clean.returncode == 0 and planted.returncode == 0, clean.stderr + planted.stderr
     assert float(clean.stdout) == pytest.approx(28.284, rel=1e-4)
     assert float(planted.stdout) == pytest.approx(20.0, rel=1e-9)
+
+
+# NMOS and PMOS signs swapped
+
+SIGN_CODE = """
+import json
+from swems.cell import description, propagate
+from swems.spice.runner import Runner
+cell = description.load("{root}/cells/sky130_fd_sc_hd__einvp_1.toml")
+setup = propagate.setup(cell, "{root}/cards")
+runner = Runner("{build}", workers=2, progress=False)
+window = propagate.window(runner, setup, cell.arcs)
+found = propagate.run_points(runner, setup, cell.arc("TE_Z_enable"), window, [cell.points[0]])[cell.points[0]]
+print(json.dumps({{name: slope for name, (slope, _) in found["cell_rise"][1].items()}}))
+"""
+
+
+@pytest.mark.spice
+def test_sign_fault_turns_the_playback_of_einvp_1_te_to_z_rise(tmp_path):
+    code = SIGN_CODE.format(root=ROOT, build=tmp_path / "build")
+    clean = _python(ROOT, code)
+    assert clean.returncode == 0, clean.stderr
+    slopes = json.loads(clean.stdout)
+    # the inverting NMOS and the output PMOS push the rise opposite ways, which only this arc's playback can see
+    assert slopes["X5"] < 0 < slopes["X4"]
+    assert abs(slopes["X5"]) > 0.3 * abs(slopes["X4"])
+
+    planted = _python(_planted(tmp_path, "nmos_pmos_signs_swapped.patch"), code)
+    assert planted.returncode == 0, planted.stderr
+    swapped = json.loads(planted.stdout)
+    for name, slope in slopes.items():
+        sign = -1 if name in ("X1", "X3", "X5") else 1
+        assert swapped[name] == pytest.approx(sign * slope, rel=1e-12, abs=0)
+
+    # the playback's own Monte Carlo of 40 samples, from the cache of the clean run
+    command = ["-m", "swems", "--quiet", "--jobs", "2", "--build", str(tmp_path / "build"), "cell-playback",
+               "sky130_fd_sc_hd__einvp_1", "--arcs", "TE_Z_enable", "--samples", "40", "--cells", str(ROOT / "cells"),
+               "--cards", str(ROOT / "cards")]
+    found = {}
+    for where in (ROOT, tmp_path / "copy"):
+        done = subprocess.run([sys.executable, *command], cwd=where, capture_output=True, text=True, timeout=600)
+        assert done.returncode == 0, done.stderr
+        found[where] = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert 0.8 <= float(found[ROOT]["te_z_enable_cell_rise_slope"]) <= 1.2
+    assert float(found[tmp_path / "copy"]["te_z_enable_cell_rise_slope"]) < 0.8

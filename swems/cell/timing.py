@@ -62,8 +62,7 @@ class Copy:
         return TABLES[edge][:1] if self.disable else TABLES[edge]
 
     def names(self):
-        # a disable copy's delay ends at a level taken from its start
-        found = [f"{self.head}_start"] if self.checks or self.disable else []
+        found = [f"{self.head}_start"] if self.checks else []
         for number, edge in enumerate(self.edges):
             found += [f"{self.head}_{table}" for table in self.tables(edge)]
             if self.checks:
@@ -128,7 +127,9 @@ def _copy_lines(cell, netlist, copy, window, vdd):
         extra.append(f"r_{tag} out_{tag} {'0' if state['start'] else 'vdd'} {DISABLE_PULL:g}")
     else:
         start_level = vdd if state["start"] else 0.0
-    measures = [f"{head}_start find v(out_{tag}) at={starts[0]:.6g}"] if copy.checks or copy.disable else []
+    # a disable copy's delay ends at a level taken from its start, under the copy's own tag where nothing prints it
+    level_name = f"{head}_start" if copy.checks else f"{tag}_level"
+    measures = [f"{level_name} find v(out_{tag}) at={starts[0]:.6g}"] if copy.checks or copy.disable else []
     input_edge = "rise" if related_rises else "fall"
     ends = starts[1:] + [window.stop(len(copy.edges))]
     for number, edge in enumerate(copy.edges):
@@ -137,9 +138,9 @@ def _copy_lines(cell, netlist, copy, window, vdd):
         delay = TABLES[edge][0]
         if copy.disable:
             # 0 to Z rises from the driven low level, 1 to Z falls from the driven high level
-            measures.append(f"let {head}_end = {head}_start {'+' if edge == 'rise' else '-'} {DISABLE_MOVE * vdd:g}")
+            measures.append(f"let {tag}_end = {level_name} {'+' if edge == 'rise' else '-'} {DISABLE_MOVE * vdd:g}")
             measures.append(f"{head}_{delay} trig v(in_{tag}) val={half:g} {input_edge}={count} "
-                            f"targ v(out_{tag}) val=$&{head}_end {edge}={count}")
+                            f"targ v(out_{tag}) val=$&{tag}_end {edge}={count}")
         else:
             transition = TABLES[edge][1]
             measures.append(f"{head}_{delay} trig v(in_{tag}) val={half:g} {input_edge}={count} "
@@ -194,7 +195,7 @@ def read(copies, values, starts, vdd):
     found = {}
     for copy in copies:
         level = starts[copy.tag]
-        start = values[f"{copy.head}_start"] if copy.checks or copy.disable else None
+        start = values[f"{copy.head}_start"] if copy.checks else None
         band = DRIVEN if copy.disable else SETTLED
         if start is not None and not abs(start - level) <= band * vdd:
             where = f"within {DRIVEN:.0%} of the supply from its driven rail" if copy.disable else "at its rail"
