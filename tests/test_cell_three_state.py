@@ -292,6 +292,15 @@ def test_disable_settle_limit(einvp, edge, away):
         timing.read([copy], _disable_values(edge, d_settle0=moved - away * 1e-3), {"d": DRIVEN_LEVEL[edge]}, VDD)
 
 
+@pytest.mark.parametrize("edge, away", [("fall", -1), ("rise", 1)])
+def test_disable_settle_the_wrong_way_is_refused(einvp, edge, away):
+    copy = _copy(einvp, "TE_Z_disable", edge, "d")
+    start = _disable_values(edge)["d_start"]
+    wrong = start - away * (timing.DISABLE_MOVE * VDD + 1e-3)
+    with pytest.raises(CellError, match="less than 10% of the supply from its driven level"):
+        timing.read([copy], _disable_values(edge, d_settle0=wrong), {"d": DRIVEN_LEVEL[edge]}, VDD)
+
+
 @pytest.mark.parametrize("name", ["d_start", "d_cell_fall", "d_settle0"])
 def test_disable_missing_measure(einvp, name):
     values = _disable_values("fall")

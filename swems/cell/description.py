@@ -212,10 +212,8 @@ class Cell:
         return self.outputs[pin]
 
     def tables(self, arc):
-        """The tables of an arc: a disable arc has delays alone, because a high-impedance output has no slew."""
-        if arc.three_state == "disable":
-            return [TABLES[edge][0] for edge in EDGES]
-        return [table for edge in EDGES for table in TABLES[edge]]
+        """The tables of an arc, edge by edge."""
+        return [table for edge in EDGES for table in edge_tables(arc, edge)]
 
     def index(self, arc_name):
         """(index_1, index_2) of an arc: its committed index, or the named grid where it has none."""
@@ -301,10 +299,11 @@ def parse(text, path):
             outputs[pin] = Function(table["function"])
             if "three_state" in table:
                 three_states[pin] = Function(table["three_state"])
-    for pin, function in [*outputs.items(), *three_states.items()]:
+    for pin, function, what in [*((pin, function, "function") for pin, function in outputs.items()),
+                                 *((pin, function, "three_state") for pin, function in three_states.items())]:
         strangers = function.pins - set(inputs)
         if strangers:
-            raise CellError(f"{path}: the function of {pin} reads {', '.join(sorted(strangers))}, which is no input")
+            raise CellError(f"{path}: the {what} of {pin} reads {', '.join(sorted(strangers))}, which is no input")
 
     pg_pins = data["pg_pins"]
     if not isinstance(pg_pins, dict) or not pg_pins or not all(kind in PG_TYPES for kind in pg_pins.values()):
@@ -483,6 +482,13 @@ def write_indexes(path, indexes, run):
         text = "\n".join(lines) + "\n"
         parse(text, path)
         files.write_atomic(path, text)
+
+
+def edge_tables(arc, edge):
+    """The delay and transition tables of an output edge of an arc, or of an arc's record: a disable arc has its delay
+    alone, because a high-impedance output has no slew."""
+    timing_type = arc.get("timing_type") if isinstance(arc, dict) else arc.timing_type
+    return TABLES[edge][:1] if timing_type == "three_state_disable" else TABLES[edge]
 
 
 def _enabled(cell, pin, values):

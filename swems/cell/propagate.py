@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from swems import counted, files
-from swems.cell import netlist as cell_netlist, pins, timing
+from swems.cell import description, netlist as cell_netlist, pins, timing
 from swems.cell.description import CellError
 from swems.kit import library
 from swems.mismatch import card, device as device_module
@@ -26,9 +26,9 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def arc_tables(arc):
-    """The tables of an arc, or of an arc's record, in record order: a disable arc has its delays alone."""
-    timing_type = arc.get("timing_type") if isinstance(arc, dict) else arc.timing_type
-    return TABLES[:2] if timing_type == "three_state_disable" else TABLES
+    """The tables of an arc, or of an arc's record, in record order."""
+    found = {table for edge in timing.EDGES for table in description.edge_tables(arc, edge)}
+    return tuple(table for table in TABLES if table in found)
 
 
 @dataclasses.dataclass

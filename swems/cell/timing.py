@@ -59,7 +59,7 @@ class Copy:
         return self.arc.three_state == "disable"
 
     def tables(self, edge):
-        return TABLES[edge][:1] if self.disable else TABLES[edge]
+        return description.edge_tables(self.arc, edge)
 
     def names(self):
         found = [f"{self.head}_start"] if self.checks else []
@@ -206,7 +206,8 @@ def read(copies, values, starts, vdd):
             if copy.checks:
                 settled = values[f"{copy.head}_settle{number}"]
                 if copy.disable:
-                    if not abs(settled - start) >= DISABLE_MOVE * vdd:
+                    # 0 to Z is pulled up from its driven low, 1 to Z down from its driven high
+                    if not (settled - start if edge == "rise" else start - settled) >= DISABLE_MOVE * vdd:
                         raise CellError(f"copy {copy.tag} ({copy.arc.name}): at the end the output stands at "
                                         f"{settled:.4g} V, less than {DISABLE_MOVE:.0%} of the supply from its driven "
                                         f"level {start:.4g} V")

@@ -1,6 +1,6 @@
 """The validation deck that signoff runs with the kit's mismatch, and the interpolated sigmas it is judged against."""
 
-from swems.cell import tables, timing
+from swems.cell import description, tables, timing
 from swems.cell.description import CellError
 
 SAMPLES = 200
@@ -37,7 +37,7 @@ def figures(cell, arcs):
     for arc in arcs:
         for number in range(len(cell.points)):
             for edge in timing.EDGES:
-                for table in timing.TABLES[edge][:1 if arc.three_state == "disable" else 2]:
+                for table in description.edge_tables(arc, edge):
                     found.append((f"{point_name(arc, number)}_{table}", table, arc, number))
     return found
 
