@@ -497,6 +497,7 @@ def command_cell(args):
     noted = len(runner.noted)
     window = propagate.window(runner, setup, cell.arcs)
     window_starts = _transient_op_starts(runner, noted)
+    _save_pins(args, setup, runner)
     run = (f"swems cell {cell.name} --cards {args.cards}" + (" --refine" if args.refine else "")
            + (" --validation-nodes" if args.validation_nodes else ""))
     for arc in arcs:
@@ -528,6 +529,23 @@ def command_cell(args):
         print(f"{arc.name}: {counted(data['decks'], 'deck')} of {data['runs_per_point']} copies run and "
               f"{data['cache_hits']} taken from the cache, {data['cpu_seconds']:.0f} s of CPU, written to {path}",
               file=sys.stderr)
+
+
+def _save_pins(args, setup, runner):
+    """The capacitance of each three-state output with its driver off, for the Liberty, in BUILD/cells/CELL/pins.json."""
+    from swems.cell import pins, propagate
+
+    cell = setup.cell
+    if not cell.three_states:
+        return
+    found = pins.measure_cell(runner, setup)
+    path = pins.record_path(args.build, cell.name)
+    propagate.save(path, {"cell": cell.name, "run": f"swems cell {cell.name} --cards {args.cards}",
+                          "ngspice": ngspice_version(), "vdd": setup.vdd, "temp": setup.temp, "pins": found})
+    for pin, measured in found.items():
+        print(f"{cell.name}: {pin} takes {measured['capacitance'] * 1e15:.4g} fF with the driver off (rise "
+              f"{measured['rise_capacitance'] * 1e15:.4g} fF, fall {measured['fall_capacitance'] * 1e15:.4g} fF), "
+              f"written to {path}; its load index is the net's whole load", file=sys.stderr)
 
 
 def _transient_op_starts(runner, since):

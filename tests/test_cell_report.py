@@ -519,7 +519,7 @@ def test_main_writes_the_report(nor3, tmp_path, capsys):
     build, signoff = _project(tmp_path, nor3)
     assert _main(tmp_path, nor3, build, signoff) == 0
     text = (tmp_path / "cells.md").read_text()
-    assert text.startswith(f"# Cell sigma: {CELL}\n")
+    assert text.startswith(f"{report.TITLE}\n\n{report.INTRO}\n\n## {CELL}\n")
     assert "each with the figure furthest past it: A_Y (p2 rise_transition +20.0%)." in text
     for arc in nor3.arcs:
         assert f"| {arc.name} | {', '.join(f'{value:g}' for value in nor3.index(arc.name)[0])} | " in text
@@ -739,8 +739,10 @@ def test_every_release_miss_stands_in_pending_by_its_arc():
 
 def test_the_validation_decks_hold_every_arc_that_misses_as_well(monkeypatch, tmp_path):
     monkeypatch.setattr(signoff_config, "CELL_MISSES", {(CELL, "a_y_p2_fall_transition"): MISS})
-    # the window is the product of a nominal run, and any fixed one serves for the copies a deck holds
+    # the window is the product of a nominal run, and any fixed one serves for the copies a deck holds; einvp_1's
+    # decks need its pin capacitance, which that run measures, so nor3_2 stands alone here
     monkeypatch.setattr(propagate, "window", lambda runner, setup, arcs: timing.Window(20e-9))
+    monkeypatch.setattr(signoff_config, "CELLS", (CELL,))
     decks = signoff_config.cell_decks(ROOT, build=tmp_path / "build")
     release = decks[signoff_config.cell_deck_path(CELL, False)]
     assert all(f"{arc}_p0" in release for arc in ("a_y", "b_y", "c_y"))
@@ -771,3 +773,84 @@ def test_goal_formula_by_hand(configurations, monkeypatch, table, predicted, mea
     assert goal.get("max") == 1
     assert (value > goal["max"]) == (expected > 1)
     assert value == pytest.approx(abs(predicted - measured) / report.bound_of(measured), rel=1e-9)
+
+
+# the document of every cell
+
+def _section(name, body="text"):
+    return f"## {name}\n\n{body}\n"
+
+
+def test_place_keeps_the_cells_in_the_order_of_the_configurations():
+    einvp, nor3 = signoff_config.CELLS[1], signoff_config.CELLS[0]
+    text = report.place("", report.PLAYBACK, _section(report.PLAYBACK))
+    text = report.place(text, einvp, _section(einvp))
+    text = report.place(text, nor3, _section(nor3, "first"))
+    assert [line for line in text.splitlines() if line.startswith("## ")] == [
+        f"## {nor3}", f"## {einvp}", f"## {report.PLAYBACK}"]
+    again = report.place(text, nor3, _section(nor3, "second"))
+    assert "second" in again and "first" not in again and again.count(f"## {nor3}\n") == 1
+    assert report.place(again, nor3, _section(nor3, "second")) == again
+
+
+def test_sections_keep_the_subsections_of_a_cell():
+    name = signoff_config.CELLS[0]
+    text = report.place("", name, _section(name, "### Index\n\nrows"))
+    assert report.sections(text) == {name: f"## {name}\n\n### Index\n\nrows\n"}
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("# Other\n\nwords\n", "does not begin with"),
+    (f"{report.TITLE}\n\n{report.INTRO}\n\nstray\n## {CELL}\n", "before its first section"),
+    (f"{report.TITLE}\n\n{report.INTRO}\n\n## {CELL}\n\n## {CELL}\n", "two sections"),
+])
+def test_sections_refuse_a_garbled_report(text, expected):
+    with pytest.raises(report.ReportError, match=expected):
+        report.sections(text)
+
+
+def test_place_refuses_a_section_that_is_no_cell():
+    with pytest.raises(report.ReportError, match="neither cells of the configurations nor the playback"):
+        report.place("", "sky130_fd_sc_hd__nokit", _section("sky130_fd_sc_hd__nokit"))
+
+
+def _playback_record(slopes):
+    tables = {table: {"slope": slope, "intercept_s": 1e-14, "correlation": 0.99, "samples": 200}
+              for table, slope in slopes.items()}
+    return {"run": "swems cell-playback", "ngspice": "45",
+            "monte_carlo": {"samples": 200, "base_seed": 9300, "runs": 200, "cpu_seconds": 57.0, "cache_hits": 0},
+            "arcs": {"A_Y": {"sensitivity": {"runs": 0, "cpu_seconds": 0.0, "cache_hits": 2}, "tables": tables}}}
+
+
+@pytest.mark.parametrize("slopes, marked", [
+    ({"cell_rise": 0.8, "cell_fall": 1.2}, []),
+    ({"cell_rise": 0.7999, "cell_fall": 1.2}, ["cell_rise"]),
+    ({"cell_rise": 0.8, "cell_fall": 1.2001}, ["cell_fall"]),
+    ({"cell_rise": 1.2001, "cell_fall": 0.7999}, ["cell_rise", "cell_fall"]),
+])
+def test_playback_section_marks_a_slope_just_outside_each_limit(slopes, marked):
+    text = report.playback_section({CELL: _playback_record(slopes)})
+    found = [line.split(" | ")[2] for line in text.splitlines() if "(outside)" in line]
+    assert found == marked
+    assert "| 0 and 2 from the cache | 0 |" in text
+    assert "| 9300 to 9499 | 200 | 57 |" in text
+
+
+def test_playback_section_refuses_a_garbled_record():
+    record = _playback_record({"cell_rise": 1.0})
+    del record["monte_carlo"]["base_seed"]
+    with pytest.raises(report.ReportError, match="playback record of .* is not readable"):
+        report.playback_section({CELL: record})
+
+
+def test_main_playback_without_a_record(tmp_path, capsys):
+    assert report.main(["--playback", "--build", str(tmp_path / "build"), "--out", str(tmp_path / "cells.md")]) == 2
+    assert "no playback record of" in capsys.readouterr().err
+    assert not (tmp_path / "cells.md").exists()
+
+
+@pytest.mark.parametrize("argv", [[], [CELL, "--playback"], [CELL, "--signoff", "report.json"]])
+def test_main_takes_a_cell_with_its_signoff_report_or_the_playback_alone(argv):
+    with pytest.raises(SystemExit) as raised:
+        report.main(argv)
+    assert raised.value.code == 2

@@ -76,3 +76,9 @@ def measure_cell(runner, setup):
         found[pin] = measure(runner, cell, setup.netlist, pin, setup.models, setup.vdd, setup.temp)
         cell.off_capacitance[pin] = found[pin]["capacitance"]
     return found
+
+
+def record_path(build, cell_name):
+    from swems.cell import propagate
+
+    return propagate.record_path(build, cell_name, "pins")

@@ -277,6 +277,8 @@ def record(setup, arc, index, points, window_, run, ngspice, cpu_seconds, decks)
     return {"schema": SCHEMA, "cell": setup.cell.name, "arc": dataclasses.asdict(arc), "run": run, "ngspice": ngspice,
             "vdd": setup.vdd, "temp": setup.temp, "index_1_ns": list(slews), "index_2_pf": list(loads),
             "half_window_s": window_.half,
+            # the load index of a three-state output less this is the deck capacitor
+            "off_capacitance_f": dict(setup.cell.off_capacitance),
             "transistors": [{"name": t.name, "flavour": t.flavour, "w": t.w, "l": t.l, "sigma_v": sigmas[t.name],
                              "drain": t.drain, "gate": t.gate, "source": t.source} for t in setup.netlist.transistors],
             "runs_per_point": runs_per_point(setup), "decks": decks, "cpu_seconds": cpu_seconds, "tables": tables}

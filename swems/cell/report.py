@@ -133,7 +133,7 @@ def _node(axis, value):
 
 def _index_lines(refinements):
     nominal, sigma = (refine.TRIGGERS[part] for part in ("nominal", "sigma"))
-    lines = ["## Index", "",
+    lines = ["### Index", "",
              "Each arc's index starts from the named 5 by 5 grid. The ratio middle of every grid cell is run like a "
              "node, and where the bilinear reading of the cell's four corners misses that run by more than the trigger "
              f"({100 * nominal[0]:g}% or {nominal[1] * 1e12:g} ps on nominal delay and slew, {100 * sigma[0]:g}% or "
@@ -157,7 +157,7 @@ def _index_lines(refinements):
               "| arc | table | nominal at | nominal error | of trigger | sigma at | sigma error | of trigger | "
               "of the validation bound |", "|---|---|---|---|---|---|---|---|---|"]
     for name, found in refinements.items():
-        for table in propagate.TABLES:
+        for table in propagate.arc_tables({"timing_type": found.get("timing_type", "combinational")}):
             cells = []
             for part in ("nominal", "sigma"):
                 worst = found["worst"][table][part]
@@ -171,6 +171,29 @@ def _index_lines(refinements):
     return lines + [""]
 
 
+def _three_state_lines(cell, records):
+    """How the decks of a three-state output are loaded and measured, with the capacitance that its records used."""
+    from swems.cell import timing
+
+    lines = []
+    for pin in cell.three_states:
+        used = {record["off_capacitance_f"].get(pin) for record in records.values() if "off_capacitance_f" in record}
+        if len(used) != 1 or None in used:
+            raise ReportError(f"the records of {cell.name} do not all hold one capacitance of {pin} with the driver off")
+        capacitance = used.pop()
+        lines += [
+            f"{pin} has three states. Its load index is the whole load of the {pin} net, as OpenSTA sums it with the "
+            f"driver's own pin capacitance, so each deck's capacitor is the index less {pin}'s capacitance with the "
+            f"driver off, {capacitance * 1e15:.3g} fF (charge over swing, the mean over both ramps and every input "
+            f"state that turns {pin} off, in BUILD/cells/{cell.name}/pins.json). An enable copy holds {pin} at the "
+            f"other rail through a {timing.HOLD * 1e3:g} mS conductance that lets go "
+            f"{(timing.LEAD - timing.HOLD_UNTIL[1]) * 1e12:g} ps before the related pin moves, and its delay ends "
+            f"where {pin} crosses 50%. A disable copy drives {pin} into a {timing.DISABLE_PULL / 1e3:g} kOhm pull to "
+            f"the other rail, and its delay ends where {pin} has moved {timing.DISABLE_MOVE:.0%} of the supply from "
+            "its driven level. A disable arc has delay tables alone, 0 to Z as cell_rise and 1 to Z as cell_fall.", ""]
+    return lines
+
+
 def render(cell, records, costs, signoff_figures, signoff_run, short, refinements):
     arcs = [cell.arc(name) for name in records]
     for name, record in records.items():
@@ -181,7 +204,7 @@ def render(cell, records, costs, signoff_figures, signoff_run, short, refinement
             raise ReportError(f"{name}'s sensitivity record is not on the index that its refinement record chose")
     rows = validation_rows(cell, arcs, signoff_figures, short, refinements)
     misses = arc_misses(rows)
-    lines = [f"# Cell sigma: {cell.name}", ""]
+    lines = [f"## {cell.name}", ""]
     lines += [
         f"Each arc of {cell.name} is propagated by first-order sensitivity. Every transistor takes the switching set "
         "of its flavour and geometry, a gate source at the kit's threshold sigma with the drain share that follows "
@@ -204,6 +227,8 @@ def render(cell, records, costs, signoff_figures, signoff_run, short, refinement
         f"(ngspice {next(iter(records.values()))['ngspice']}). Validation: {signoff_run}.",
         ""]
 
+    lines += _three_state_lines(cell, records)
+
     from swems import signoff_config
 
     chosen = signoff_config.CI_CELL_ARCS.get(cell.name, ())
@@ -213,7 +238,7 @@ def render(cell, records, costs, signoff_figures, signoff_run, short, refinement
               "It runs the arc's validation rows, and `signoff/release.toml` holds every arc. The README gives what "
               "CI's run took and what the arc's tables took of it.", ""]
     lines += _index_lines(refinements)
-    lines += ["## Validation", "",
+    lines += ["### Validation", "",
               "| arc | point | table | predicted (ps) | stand-in at the point (ps) | Monte Carlo (ps) | 95% band (ps) | "
               "error | interpolation | rest | of bound | z | mean shift (ps) | nominal table |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -241,17 +266,17 @@ def render(cell, records, costs, signoff_figures, signoff_run, short, refinement
                   "reported without a bound until they pass, and the arc's other figures keep theirs.", "",
                   "| arc | measured |", "|---|---|"]
         lines += [f"| {arc} | {text} |" for arc, text in left]
-    lines += ["", "## Transistors that drive the spread", "",
+    lines += ["", "### Transistors that drive the spread", "",
               "Share of each transistor in the variance at the grid point p0, largest first, with every share of 5% "
               "or more.", "", "| arc | table | shares |", "|---|---|---|"]
     for name, record in records.items():
         middle = (_node(record["index_1_ns"], cell.points[0][0]), _node(record["index_2_pf"], cell.points[0][1]))
-        for table in propagate.TABLES:
+        for table in propagate.arc_tables(record["arc"]):
             found = shares(record, table, *middle)
             shown = ", ".join(f"{device} {100 * share:.0f}%" for device, share in found.items() if share >= 0.05)
             lines.append(f"| {name} | {table} | {shown} |")
 
-    lines += ["", "## Cost against the brute force", "",
+    lines += ["", "### Cost against the brute force", "",
               "Both sides of each row ran afresh in one command, with no cache, on the nodes of one arc's index as it "
               "stood then. The brute force is the kit's own mismatch Monte Carlo with a fresh parse of the kit's "
               "library for every sample.",
@@ -262,9 +287,9 @@ def render(cell, records, costs, signoff_figures, signoff_run, short, refinement
         lines.append(f"| {name} | {sense['decks']} | {sense['copies']} | {sense['cpu_seconds']:.0f} | {brute['decks']} | "
                      f"{brute['copies']} | {brute['cpu_seconds']:.0f} | {cost['cpu_ratio']:.1f} | `{cost['run']}` |")
 
-    lines += ["", "## Sigma tables", ""]
+    lines += ["", "### Sigma tables", ""]
     for name, record in records.items():
-        for table in propagate.TABLES:
+        for table in propagate.arc_tables(record["arc"]):
             lines += [f"{name} {table} sigma (ps), from `{record['run']}`:", "", *_grid_table(record, table), ""]
     return "\n".join(lines).rstrip() + "\n"
 
@@ -284,43 +309,161 @@ def _cost(path):
     return data
 
 
+TITLE = "# Cell sigma"
+INTRO = ("Each cell below has its own section, written by `python -m swems.cell.report CELL`, and the playback of "
+         "every cell comes last, written by `python -m swems.cell.report --playback`. Each section names the runs "
+         "that made its figures.")
+PLAYBACK = "Playback"
+
+
+def sections(text):
+    """{heading: section text} of a report, in order, each section from its '## ' line; the title and introduction
+    are refused where they differ from this version's."""
+    head = f"{TITLE}\n\n{INTRO}\n"
+    if not text.startswith(head):
+        raise ReportError(f"the report does not begin with {TITLE!r} and this version's introduction")
+    found, current = {}, None
+    for line in text[len(head):].splitlines(keepends=True):
+        if line.startswith("## "):
+            current = line[3:].strip()
+            if current in found:
+                raise ReportError(f"the report has two sections {current!r}")
+            found[current] = ""
+            continue
+        if current is None:
+            if line.strip():
+                raise ReportError(f"the report has {line.strip()!r} before its first section")
+            continue
+        found[current] += line
+    return {heading: f"## {heading}\n{body}" for heading, body in found.items()}
+
+
+def place(text, heading, section):
+    """The report with the section under heading replaced or added; cells in the order of the configurations, then
+    the playback."""
+    from swems import signoff_config
+
+    found = sections(text) if text else {}
+    found[heading] = section.rstrip("\n") + "\n"
+    order = list(signoff_config.CELLS) + [PLAYBACK]
+    unknown = [name for name in found if name not in order]
+    if unknown:
+        raise ReportError(f"the report has sections {', '.join(unknown)}, which are neither cells of the "
+                          "configurations nor the playback")
+    return f"{TITLE}\n\n{INTRO}\n\n" + "\n".join(found[name].rstrip("\n") + "\n" for name in order if name in found)
+
+
+def playback_section(records):
+    """The playback of each cell {cell name: playback record}: slope, intercept and correlation of every delay against
+    its prediction, with the runs and CPU that made them."""
+    from swems.cell import playback
+
+    low, high = playback.LIMITS
+    lines = [f"## {PLAYBACK}", "",
+             "Each arc's delays are played back sample by sample at the grid point p0. The project's own Monte Carlo of "
+             "the kit's mismatch section, in a deck whose instance names it knows, reads every transistor's delvto "
+             "draw with one `show m : delvto`. The draw less the instance's delvto in the nominal section, with its "
+             "sign flipped for either polarity, is that transistor's gate source, and the signed sensitivities of the "
+             "same point predict each sample's delay change. The slope of the Monte Carlo delays on the predictions "
+             f"must lie in {low:g} to {high:g} (signoff's spec rows of the playback benches). A sign error shows as "
+             "a slope far from 1 where sigma alone cannot show it.", "",
+             "The Monte Carlo runs and their CPU are those of the whole cell, every arc's copies in one deck; the "
+             "sensitivity runs are each arc's own.", "",
+             "| cell | arc | table | slope | intercept (ps) | correlation | samples | seeds | Monte Carlo runs | CPU (s) "
+             "| sensitivity runs | CPU (s) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    runs = []
+    for name, record in records.items():
+        try:
+            monte_carlo = record["monte_carlo"]
+            seeds = f"{monte_carlo['base_seed']} to {monte_carlo['base_seed'] + monte_carlo['samples'] - 1}"
+            for arc, found in record["arcs"].items():
+                sensitivity = found["sensitivity"]
+                for table, figure in found["tables"].items():
+                    mark = "" if low <= figure["slope"] <= high else " (outside)"
+                    lines.append(f"| {name} | {arc} | {table} | {figure['slope']:.4g}{mark} | "
+                                 f"{figure['intercept_s'] * 1e12:+.3g} | {figure['correlation']:.4f} | "
+                                 f"{figure['samples']} | {seeds} | {_runs(monte_carlo)} | "
+                                 f"{monte_carlo['cpu_seconds']:.0f} | {_runs(sensitivity)} | "
+                                 f"{sensitivity['cpu_seconds']:.0f} |")
+            runs.append(f"`{record['run']}` (ngspice {record['ngspice']})")
+        except (KeyError, TypeError) as error:
+            raise ReportError(f"the playback record of {name} is not readable: {error!r}") from None
+    lines += ["", f"Records: {'; '.join(runs)}."]
+    return "\n".join(lines) + "\n"
+
+
+def _runs(found):
+    hits = found.get("cache_hits", 0)
+    return f"{found['runs']}" + (f" and {hits} from the cache" if hits else "")
+
+
+def _write_section(out, heading, section):
+    path = Path(out)
+    text = path.read_text() if path.is_file() else ""
+    files.write_atomic(path, place(text, heading, section))
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m swems.cell.report", description="reports/cells.md from the sensitivity "
-                                     "records, the cost records and a signoff report of the validation rows")
-    parser.add_argument("cell", help="cell name, such as sky130_fd_sc_hd__nor3_2")
-    parser.add_argument("--signoff", required=True, metavar="PATH", help="report.json of the signoff run")
-    parser.add_argument("--run", required=True, metavar="TEXT", help="the signoff run, as the report names it")
+    parser = argparse.ArgumentParser(prog="python -m swems.cell.report", description="the section of one cell in "
+                                     "reports/cells.md, from its sensitivity, refinement and cost records and a signoff "
+                                     "report of its validation rows; or, with --playback, the playback of every cell")
+    parser.add_argument("cell", nargs="?", help="cell name, such as sky130_fd_sc_hd__nor3_2")
+    parser.add_argument("--playback", action="store_true", help="the playback section, from every cell's record")
+    parser.add_argument("--signoff", metavar="PATH", help="report.json of the signoff run")
+    parser.add_argument("--run", metavar="TEXT", help="the signoff run, as the report names it")
     parser.add_argument("--build", default="build", metavar="PATH", help="build folder (default build)")
     parser.add_argument("--cells", default="cells", metavar="PATH", help="cell descriptions (default cells)")
     parser.add_argument("--out", default="reports/cells.md", metavar="PATH", help="report (default reports/cells.md)")
     args = parser.parse_args(argv)
+    if args.playback == bool(args.cell) or (args.cell and not (args.signoff and args.run)):
+        parser.error("give a cell with --signoff and --run, or --playback alone")
     try:
-        cell = description.load(description.cell_path(args.cell, args.cells))
-        records = {arc.name: propagate.load_record(propagate.record_path(args.build, cell.name, arc.name))
-                   for arc in cell.arcs}
-        costs = {}
-        for arc in cell.arcs:
-            path = propagate.record_path(args.build, cell.name, f"{arc.name}_cost")
-            if path.is_file():
-                costs[arc.name] = _cost(path)
-        if not costs:
-            raise ReportError(f"no cost record of any arc of {cell.name}; run swems cell-cost first")
-        path = Path(args.signoff)
-        if not path.is_file():
-            raise ReportError(f"no signoff report at {path}")
-        try:
-            found = json.loads(path.read_text())["figures"]
-        except (json.JSONDecodeError, KeyError, TypeError) as error:
-            raise ReportError(f"{path} is not a signoff report with figures: {error}") from None
-        refinements = {arc.name: refine.load_record(refine.record_path(args.build, cell.name, arc.name), cell.name,
-                                                    arc.name) for arc in cell.arcs}
-        text = render(cell, records, costs, found, args.run, cell.name.split("__")[-1], refinements)
+        if args.playback:
+            from swems import signoff_config
+            from swems.cell import playback
+
+            records = {}
+            for name in signoff_config.CELLS:
+                path = playback.record_path(args.build, name)
+                if not path.is_file():
+                    raise ReportError(f"no playback record of {name} at {path}; run swems cell-playback {name} first")
+                try:
+                    records[name] = json.loads(path.read_text())
+                except json.JSONDecodeError as error:
+                    raise ReportError(f"{path} is not a playback record: {error}") from None
+            heading, text = PLAYBACK, playback_section(records)
+        else:
+            heading, text = _cell_section(args)
+        _write_section(args.out, heading, text)
     except SwemsError as error:
         print(f"python -m swems.cell.report: error: {error}", file=sys.stderr)
         return 2
-    files.write_atomic(args.out, text)
     print(f"wrote {args.out}", file=sys.stderr)
     return 0
+
+
+def _cell_section(args):
+    cell = description.load(description.cell_path(args.cell, args.cells))
+    records = {arc.name: propagate.load_record(propagate.record_path(args.build, cell.name, arc.name))
+               for arc in cell.arcs}
+    costs = {}
+    for arc in cell.arcs:
+        path = propagate.record_path(args.build, cell.name, f"{arc.name}_cost")
+        if path.is_file():
+            costs[arc.name] = _cost(path)
+    if not costs:
+        raise ReportError(f"no cost record of any arc of {cell.name}; run swems cell-cost first")
+    path = Path(args.signoff)
+    if not path.is_file():
+        raise ReportError(f"no signoff report at {path}")
+    try:
+        found = json.loads(path.read_text())["figures"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ReportError(f"{path} is not a signoff report with figures: {error}") from None
+    refinements = {arc.name: refine.load_record(refine.record_path(args.build, cell.name, arc.name), cell.name,
+                                                arc.name) for arc in cell.arcs}
+    return cell.name, render(cell, records, costs, found, args.run, cell.name.split("__")[-1], refinements)
 
 
 if __name__ == "__main__":

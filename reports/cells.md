@@ -1,4 +1,8 @@
-# Cell sigma: sky130_fd_sc_hd__nor3_2
+# Cell sigma
+
+Each cell below has its own section, written by `python -m swems.cell.report CELL`, and the playback of every cell comes last, written by `python -m swems.cell.report --playback`. Each section names the runs that made its figures.
+
+## sky130_fd_sc_hd__nor3_2
 
 Each arc of sky130_fd_sc_hd__nor3_2 is propagated by first-order sensitivity. Every transistor takes the switching set of its flavour and geometry, a gate source at the kit's threshold sigma with the drain share that follows it, and each node of the arc's index runs one nominal copy and two copies per transistor at plus and minus one sigma, 25 copies in one deck for each output edge. The sigma of a table entry is the root-sum-square of the half differences. The index runs in equal ratios over the kit's own range for the cell, with points added where the tables bend, and the tables are read back by bilinear interpolation.
 
@@ -8,7 +12,7 @@ Sensitivity records: swems cell sky130_fd_sc_hd__nor3_2 --cards cards --refine (
 
 CI builds the tables of A_Y of sky130_fd_sc_hd__nor3_2 afresh, on the switching sets that it has just refitted or copied, at the nodes of the committed index that the readings at the validation points take (`swems cell --validation-nodes`), which read there as the whole index does. It runs the arc's validation rows, and `signoff/release.toml` holds every arc. The README gives what CI's run took and what the arc's tables took of it.
 
-## Index
+### Index
 
 Each arc's index starts from the named 5 by 5 grid. The ratio middle of every grid cell is run like a node, and where the bilinear reading of the cell's four corners misses that run by more than the trigger (2.5% or 1 ps on nominal delay and slew, 2% or 0.05 ps on their sigma, the larger in each), both axes gain the middles of that cell's intervals. The new rows and columns are run with the middles of the cells they make. Refinement stops after 2 rounds or at 9 points an axis, and the index is committed in the cell description, so a later run takes its nodes alone.
 
@@ -35,7 +39,7 @@ The worst middle of each table on the final index, as the bilinear reading again
 | C_Y | rise_transition | (0.1671 ns, 0.0006935 pF) | -3.5% | 1.39 | (1.097 ns, 0.01824 pF) | +18.8% | 9.40 | 1.25 |
 | C_Y | fall_transition | (0.08929 ns, 0.01824 pF) | +2.1% | 0.84 | (0.3133 ns, 0.06684 pF) | +35.0% | 12.27 | 2.33 |
 
-## Validation
+### Validation
 
 | arc | point | table | predicted (ps) | stand-in at the point (ps) | Monte Carlo (ps) | 95% band (ps) | error | interpolation | rest | of bound | z | mean shift (ps) | nominal table |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -88,7 +92,7 @@ Arcs that the release left out of a Liberty's tables (`signoff/pending`). The fi
 | B_Y | b_y_p2_fall_transition 1.245 ps against 1.411 ps from the release deck (-11.7%, 0.78 of its bound) and 1.507 ps from a deck without A to Y (-17.4%, 1.16); the stand-in run at the point gives 1.289 ps |
 | C_Y | c_y_p2_fall_transition 1.315 ps against 1.449 ps from the release deck (-9.3%, 0.62 of its bound) and 1.561 ps from a deck without A to Y (-15.8%, 1.05); the stand-in run at the point gives 1.300 ps |
 
-## Transistors that drive the spread
+### Transistors that drive the spread
 
 Share of each transistor in the variance at the grid point p0, largest first, with every share of 5% or more.
 
@@ -107,7 +111,7 @@ Share of each transistor in the variance at the grid point p0, largest first, wi
 | C_Y | rise_transition | X10 20%, X1 20%, X5 18%, X3 18%, X2 12%, X6 12% |
 | C_Y | fall_transition | X11 45%, X9 36%, X10 12%, X1 6% |
 
-## Cost against the brute force
+### Cost against the brute force
 
 Both sides of each row ran afresh in one command, with no cache, on the nodes of one arc's index as it stood then. The brute force is the kit's own mismatch Monte Carlo with a fresh parse of the kit's library for every sample.
 
@@ -115,7 +119,7 @@ Both sides of each row ran afresh in one command, with no cache, on the nodes of
 |---|---|---|---|---|---|---|---|---|
 | B_Y | 162 | 4050 | 1444 | 200 | 32400 | 22657 | 15.7 | `swems cell-cost sky130_fd_sc_hd__nor3_2 --arcs B_Y --samples 200` |
 
-## Sigma tables
+### Sigma tables
 
 A_Y cell_rise sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards cards --refine`:
 
@@ -284,3 +288,26 @@ C_Y fall_transition sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards
 | 0.429 | 0.446 | 0.484 | 0.373 | 0.418 | 0.383 | 0.538 | 0.43 | 0.375 | 2.66 |
 | 0.8022 | 0.86 | 0.828 | 0.572 | 0.771 | 0.86 | 0.711 | 0.764 | 0.815 | 1.06 |
 | 1.5 | 0.773 | 0.948 | 1.19 | 1.23 | 1.42 | 1.46 | 1.45 | 1.47 | 1.62 |
+
+## Playback
+
+Each arc's delays are played back sample by sample at the grid point p0. The project's own Monte Carlo of the kit's mismatch section, in a deck whose instance names it knows, reads every transistor's delvto draw with one `show m : delvto`. The draw less the instance's delvto in the nominal section, with its sign flipped for either polarity, is that transistor's gate source, and the signed sensitivities of the same point predict each sample's delay change. The slope of the Monte Carlo delays on the predictions must lie in 0.8 to 1.2 (signoff's spec rows of the playback benches). A sign error shows as a slope far from 1 where sigma alone cannot show it.
+
+The Monte Carlo runs and their CPU are those of the whole cell, every arc's copies in one deck; the sensitivity runs are each arc's own.
+
+| cell | arc | table | slope | intercept (ps) | correlation | samples | seeds | Monte Carlo runs | CPU (s) | sensitivity runs | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__nor3_2 | A_Y | cell_rise | 1.004 | +0.0397 | 0.9989 | 200 | 9300 to 9499 | 200 | 115 | 2 | 11 |
+| sky130_fd_sc_hd__nor3_2 | A_Y | cell_fall | 1.005 | -0.0479 | 0.9997 | 200 | 9300 to 9499 | 200 | 115 | 2 | 11 |
+| sky130_fd_sc_hd__nor3_2 | B_Y | cell_rise | 0.9948 | +0.0261 | 0.9985 | 200 | 9300 to 9499 | 200 | 115 | 2 | 9 |
+| sky130_fd_sc_hd__nor3_2 | B_Y | cell_fall | 1 | -0.0387 | 0.9996 | 200 | 9300 to 9499 | 200 | 115 | 2 | 9 |
+| sky130_fd_sc_hd__nor3_2 | C_Y | cell_rise | 1.002 | +0.0475 | 0.9990 | 200 | 9300 to 9499 | 200 | 115 | 2 | 8 |
+| sky130_fd_sc_hd__nor3_2 | C_Y | cell_fall | 1.01 | -0.0361 | 0.9995 | 200 | 9300 to 9499 | 200 | 115 | 2 | 8 |
+| sky130_fd_sc_hd__einvp_1 | A_Z | cell_rise | 1.009 | +0.12 | 0.9995 | 200 | 9300 to 9499 | 200 | 57 | 0 and 2 from the cache | 0 |
+| sky130_fd_sc_hd__einvp_1 | A_Z | cell_fall | 0.9989 | +0.146 | 0.9994 | 200 | 9300 to 9499 | 200 | 57 | 0 and 2 from the cache | 0 |
+| sky130_fd_sc_hd__einvp_1 | TE_Z_enable | cell_rise | 1.023 | +0.21 | 0.9997 | 200 | 9300 to 9499 | 200 | 57 | 0 and 2 from the cache | 0 |
+| sky130_fd_sc_hd__einvp_1 | TE_Z_enable | cell_fall | 0.9982 | +0.129 | 0.9996 | 200 | 9300 to 9499 | 200 | 57 | 0 and 2 from the cache | 0 |
+| sky130_fd_sc_hd__einvp_1 | TE_Z_disable | cell_rise | 1.063 | +0.0265 | 0.9971 | 200 | 9300 to 9499 | 200 | 57 | 0 and 2 from the cache | 0 |
+| sky130_fd_sc_hd__einvp_1 | TE_Z_disable | cell_fall | 0.8803 | +0.044 | 0.9890 | 200 | 9300 to 9499 | 200 | 57 | 0 and 2 from the cache | 0 |
+
+Records: `swems cell-playback sky130_fd_sc_hd__nor3_2 --arcs A_Y,B_Y,C_Y --samples 200 --seed 9300 --cards cards` (ngspice 45); `swems cell-playback sky130_fd_sc_hd__einvp_1 --arcs A_Z,TE_Z_enable,TE_Z_disable --samples 200 --seed 9300 --cards cards` (ngspice 45).
