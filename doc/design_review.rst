@@ -60,9 +60,15 @@ covers it now. Findings whose part is not built yet name the step that will cove
    * - L1
      - Playback read ``delvto`` with the polarity's sign, so the slope fell below 0.8 on nor3_2.
      - high
-     - Minus ``delvto`` for both polarities, read in the project's own Monte Carlo. The fit's paired draws
-       already use minus (``delvto`` less its nominal value), finding C-R6.
-     - Playback comes with the cells (pending ``review:L1``).
+     - Minus (``delvto`` less its nominal value) for both polarities, read by one ``show m : delvto`` in the
+       project's own 200-sample Monte Carlo of the kit's mismatch section, whose instance names it knows. The
+       conversion (``swems/cell/playback.py``) shares no code with the propagation. The fit's paired draws use the
+       same rule, finding C-R6.
+     - ``tests/test_cell_playback.py``: the conversion on hand values, and by a second simulation (+10 mV of
+       ``delvto`` on one pfet_01v8_hvt of nor3_2 against a -10 mV gate source with its drain share, within 5%); a
+       slope just outside each limit, a sample without one transistor's draw. The release playback of nor3_2 and
+       einvp_1 gives slopes of 0.88 to 1.06 (``reports/cells.md``), and the fault ``nmos_pmos_signs_swapped``
+       turns einvp_1 TE to Z rise below 0.8 (``tests/test_faults.py``).
    * - L2
      - A fit accepted at 8% fails an independent 10% gate with probability 0.26.
      - medium
@@ -249,9 +255,14 @@ its cell-level part. Findings whose part is not built yet stand on ``signoff/pen
      - einvp_1 Z tables indexed by the deck capacitor count Z's own three-state capacitance twice in OpenSTA,
        about +23% on TE to Z rise.
      - high
-     - Index by total net load, with the deck capacitor less Z's capacitance measured with the driver off.
-       Comes with the einvp_1 step.
-     - Pending ``review:C-R3``.
+     - Index by total net load, with the deck capacitor the index less Z's capacitance with the driver off,
+       measured as charge over swing with TE low (1.41 fF on the kit's netlist, which has no wiring; the kit's
+       Liberty gives 1.93 fF). The first load, 2.426 fF, leaves about 1 fF of capacitor, and a load at or under
+       the pin's own capacitance is refused. ``swems cell`` writes the capacitance to
+       ``BUILD/cells/CELL/pins.json`` for the Liberty.
+     - ``tests/test_cell_three_state.py``: the deck capacitor on each side of the pin capacitance, and the
+       capacitance against a second simulation (a 1 uA current into the disabled Z, 0.4% apart). The OpenSTA
+       timing of einvp_1 driving inv_1 against ngspice comes with the Liberty (pending ``review:C-R3``).
    * - C-R4
      - dfxtp_1 has no DC function, and its clock-to-Q copy starts from whatever state the operating point
        found, so a one-sigma keeper step can leave Q still.
@@ -271,8 +282,9 @@ its cell-level part. Findings whose part is not built yet stand on ``signoff/pen
      - The fit's paired draw is minus (``delvto`` less its nominal value), with the nominal value read by an
        ``op`` run of the same instance on the nominal section. nfet_01v8 reads 0 there, so its card is
        unchanged. Playback takes the same rule when it is built.
-     - ``tests/test_nominal_delvto.py`` (the pfet_01v8_hvt draws' mean within three standard errors of zero).
-       Playback is pending ``review:L1``.
+     - ``tests/test_nominal_delvto.py`` (the pfet_01v8_hvt draws' mean within three standard errors of zero),
+       and for playback ``tests/test_cell_playback.py`` (the nominal run reads -14.0 mV on X6, a pfet_01v8_hvt of
+       nor3_2).
 
 Review of the bench changes
 ---------------------------
@@ -731,3 +743,50 @@ through them with the release run's records, synthetic functions through ``refin
      - Misses are listed per validated figure. Only that figure loses its bound, the arc's other figures keep theirs,
        and the arc leaves a Liberty's tables.
      - ``tests/test_cell_report.py::test_a_figure_that_misses_is_reported_without_a_bound_and_takes_its_arc_out``.
+
+Findings of the einvp_1 step
+----------------------------
+
+Building the three-state arcs and the playback turned up four cases that the plan did not name. None changes the
+plan's design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - E1
+     - An enable copy held at the other rail by ``.ic`` loses it where ngspice falls back on its transient operating
+       point: TE to Z enable fall at the grid point started at 0.96 V, and the fall transition measure failed.
+     - medium
+     - A 1 mS conductance to the starting rail, scaled by a source that falls to zero 25 ps before the related pin
+       moves, holds the output through either way to the operating point. The start check refuses an output off its
+       rail by more than 2% of the supply.
+     - ``tests/test_cell_three_state.py`` (the hold lines of each edge, and a start at the wrong rail refused); the
+       release refinement of einvp_1, every copy of it started at its rail.
+   * - E2
+     - A disable copy's pull resistor sets the level that the output leaves: einvp_1's two stacked pfets give 55 uA
+       at 0.9 V, so a 5 kOhm pull held Z driven high at 0.31 V, below the 10% it must then move.
+     - medium
+     - The pull is 100 kOhm, which leaves Z at 1.65 V driven high and 0.05 V driven low. The delay ends where Z has
+       moved 10% of the supply from the level measured at the edge, and a start more than 20% of the supply from
+       its rail, or an end on the wrong side of it, is refused.
+     - ``tests/test_cell_three_state.py`` (each limit from both sides, both edges).
+   * - E3
+     - TE to Z enable fall decks reach their operating point only through ngspice's transient operating point, 147
+       of the 294 decks of the release refinement.
+     - low
+     - Taken, because every copy of those decks checks its start and its settling, as the plan allows. The arc's
+       record names each deck.
+     - ``BUILD/cells/sky130_fd_sc_hd__einvp_1/TE_Z_enable.json`` (``transient_op_starts``).
+   * - E4
+     - A to Z fall_transition sigma at the last-interval point reads 7.65 ps from the 9 by 9 table where the
+       stand-in run at the point gives 6.16 ps and the 200-sample Monte Carlo 6.52 ps (+17.4%, 1.16 of the bound).
+     - medium
+     - None yet: refinement stops at nine points an axis, and the table bends inside the last interval. A to Z
+       leaves a Liberty's tables and stands on the list with its error.
+     - Pending ``cell:einvp_1:A_Z``; ``reports/cells.md``.
