@@ -12,8 +12,9 @@ drain-current spread where a cell transistor switches. The first cell, sky130_fd
 through first-order sensitivity to sigma tables of delay and output slew, judged by signoff's 200-sample Monte Carlo
 of the kit's netlist. Each arc's slew-load index starts from a 5 by 5 grid and gains points where its tables bend
 when the cell is characterised for release. A new cell takes one command: a transistor whose geometry no card
-holds gets its switching set fitted first (see "A new cell" under Cells). The other cells, playback and the Liberty
-come later. `signoff/pending`
+holds gets its switching set fitted first (see "A new cell" under Cells). The second cell, sky130_fd_sc_hd__einvp_1,
+adds a three-state output with its enable and disable arcs, and the sigma tables of both cells are played back sample
+by sample against the kit's draws, which is what shows a wrong sign. The other cells and the Liberty come later. `signoff/pending`
 lists every part of the requirements that is not built yet, every geometry whose fit missed, every bench that a card
 entry leaves out and every arc that the release run left out, with its error.
 
@@ -253,8 +254,8 @@ Each entry also names the parameters that the kit draws (`kit_varies`) and the d
 The switching sets sit in `[switching.KEY]` tables beside the `[geometry.KEY]` tables of the bench sets, with their
 share in `[switching.KEY.share]` and their biases in `fit_biases` and `judged_biases`. A geometry can have either set
 alone: special_nfet_01v8 0.36/0.15 has a switching set and no bench set. Every command that reads a card names the set
-that it reads on stderr. Cell propagation and playback will read the switching set only, and the device benches read
-the bench set only.
+that it reads on stderr. Cell propagation and playback read the switching set only, and the device benches read the
+bench set only.
 
 ## Commands
 
@@ -278,7 +279,9 @@ the bench set only.
 | `swems cell CELL [--arcs NAMES] [--cells PATH] [--cards PATH] [--no-fit] [--refine \| --validation-nodes]` | the switching set of every geometry that its card lacks, fitted into the card (refused by name with `--no-fit`), the DC truth table, then the signed sensitivities and sigma tables of the cell's arcs on their committed indexes, into `build/cells/CELL/ARC.json`; with `--refine`, each arc's index chosen afresh and written into `cells/CELL.toml`; with `--validation-nodes`, only the nodes that the validation points read |
 | `swems cell-sigma CELL [--arcs NAMES]` | the sigma and nominal value of every validation point, read from those tables by bilinear interpolation |
 | `swems cell-cost CELL [--arcs NAMES] [--samples N]` | the sensitivities of an arc and the kit's own Monte Carlo of the same grid points, both afresh, with their CPU |
-| `python -m swems.cell.report CELL --signoff PATH --run TEXT` | `reports/cells.md` from the records and a signoff report of the cell's validation rows |
+| `swems cell-playback CELL [--arcs NAMES] [--samples N] [--seed N] [--cards PATH]` | the kit's 200-sample mismatch Monte Carlo at each arc's grid point, played back through the signed sensitivities of the same point; prints the slope and correlation of each delay, into `build/cells/CELL/playback.json` |
+| `python -m swems.cell.report CELL --signoff PATH --run TEXT` | the cell's section of `reports/cells.md`, from its records and a signoff report of its validation rows |
+| `python -m swems.cell.report --playback` | the playback section of `reports/cells.md`, from the playback record of every cell |
 
 `swems --help` and `swems STEP --help` list every option with its default. The options `--build`, `-j`, `--kit`
 and `--quiet` go before or after the step. predict and check read the OTA mirror's entry from
@@ -309,6 +312,8 @@ reads, changes and writes back are held under a lock file beside them.
 | `build/report/FLAVOUR_sd_error.png` | histogram of the SD errors of a flavour, not committed |
 | `build/cells/CELL/ARC.json` | one arc's grid, nominal values, signed sensitivities a transistor, second differences and sigma tables, and the decks whose start came from ngspice's transient operating point (`transient_op_starts`) |
 | `build/cells/CELL/ARC_cost.json` | the CPU and deck counts of one arc's sensitivities against the kit's Monte Carlo of its index |
+| `build/cells/CELL/pins.json` | the capacitance of each three-state output with its driver off, for the Liberty |
+| `build/cells/CELL/playback.json` | the playback of every arc: slope, intercept and correlation of each delay, the sensitivities, predictions and delays of every sample, and the runs and CPU |
 | `build/cells/CELL/ARC_refine.json` | one arc's refinement: its rounds, every middle with its reading and run, the worst middle of each table, the stand-in at the validation points and every point's signed sensitivities |
 
 A reference file is refused, with its path, unless it holds exactly the samples that its run record names for every
@@ -428,15 +433,60 @@ inside its bound. The index is not the cause: at A to Y's point the table reads 
 point itself, and that run is -21.2% against the Monte Carlo. The output slope there answers the A-input NMOS pair
 quadratically, and first order cannot see it (`method:transition_second_order` in `signoff/pending`).
 
-CI builds nor3_2 A to Y at the validation nodes of its committed 9 by 9 index (`make ci-cells`, which passes
-`--validation-nodes` and `--no-fit`) on the switching sets of `build/cards/`, and runs its validation rows
-(`signoff/decks/cell_sky130_fd_sc_hd__nor3_2_ci.sp`). Eleven of its twelve figures gate, and the last-interval
-fall_transition sigma is reported while the arc stands in `signoff/pending`. The whole index of every arc is built by
-`make release`, and the release holds every arc. The results are in `reports/cells.md`.
+einvp_1 has one miss of the same kind at a different cause. Its A to Z fall_transition sigma at the last-interval
+point reads +17.4% against the Monte Carlo, because the 9 by 9 table bends inside the last interval (+24.2% on the
+stand-in run at the point, which itself is -5.5%). Every enable and disable figure is inside its bound.
+
+CI builds nor3_2 A to Y and einvp_1 TE to Z enable at the validation nodes of their committed 9 by 9 indexes (`make
+ci-cells`, which passes `--validation-nodes` and `--no-fit`) on the switching sets of `build/cards/`, runs their
+validation rows (`signoff/decks/cell_CELL_ci.sp`) and plays both arcs back. The last-interval fall_transition sigma
+of nor3_2 A to Y is reported while the arc stands in `signoff/pending`, and every other figure gates. The whole
+index of every arc is built by `make release`, and the release holds every arc. The results are in
+`reports/cells.md`.
 
 To leave CPU for the cell rows, CI's own device sample holds the benches of the plan's CI decks that the card entry
 of nfet_01v8 at 1/0.15 keeps (cs_open, cs_10k and the OTA, `signoff/decks/nfet_01v8_w1_l0p15_ci.sp`); the release
 runs every bench.
+
+### Three-state outputs
+
+einvp_1 drives Z only while TE is high, which its description gives as Liberty's `three_state = "(!TE)"` on pin Z.
+Its arcs are A to Z (`combinational`, `when = "TE"`) and TE to Z as `three_state_enable` and `three_state_disable`. A
+three-state arc has no `when`: for each output edge it takes the side state that makes the edge, A low for Z rising
+and A high for Z falling on enable. In Liberty's convention a disable arc's cell_rise is 0 to Z and its cell_fall 1 to
+Z, and it has no transition tables, because a high-impedance output has no slew.
+
+| arc | copy | delay from the related pin's 50% to |
+|---|---|---|
+| A to Z | TE high, Z into its load capacitor | Z at 50% |
+| TE to Z enable | Z held at the other rail by a 1 mS conductance that lets go 25 ps before TE moves | Z at 50% |
+| TE to Z disable | Z into a 100 kOhm pull to the other rail as well as its capacitor | Z 10% of the supply from the level it was driven to |
+
+The load index of Z is the whole load of its net, because OpenSTA adds a three-state driver's own pin capacitance to
+the net. Each deck's capacitor is the index less Z's capacitance with the driver off, which `swems cell` measures
+first as charge over swing with TE low (1.41 fF on the kit's netlist, the mean over both ramps and both levels of A)
+and writes to `build/cells/CELL/pins.json` for the Liberty. The grid's first load, 2.426 fF, leaves about 1 fF of
+capacitor, and a load at or under the pin capacitance is refused. The DC truth table reads Z twice at every input
+vector, pulled to each rail through 1 MOhm: driven, Z keeps the function's level, and off, it follows the pull.
+
+### Playback
+
+Sigma alone cannot show a wrong sign, so each arc is also played back sample by sample at its grid point. `swems
+cell-playback` runs its own 200-sample Monte Carlo of the kit's mismatch section (seeds 9300 on), one copy of the
+kit's cell for each arc and output edge in one deck, and reads every transistor's `delvto` draw with one `show m :
+delvto`. The draw less that instance's `delvto` in the nominal section, with its sign flipped for either polarity,
+is the transistor's gate source, and the signed sensitivities of the same point predict each sample's delay change.
+The regression slope of the Monte Carlo delays on the predictions must lie in 0.8 to 1.2, which a spec row of the
+cell's playback bench holds in both configurations. The conversion shares no code with the propagation.
+
+| cell | slopes of the release playback | correlations |
+|---|---|---|
+| nor3_2 | 0.995 to 1.010 | 0.998 and above |
+| einvp_1 | 0.880 (TE to Z disable fall) to 1.063 | 0.989 and above |
+
+The planted fault `nmos_pmos_signs_swapped` negates every NMOS slope. On einvp_1 TE to Z rise the NMOS that inverts TE
+and the output PMOS push the delay opposite ways (-0.119 and +0.149 ps/mV at the grid point), so the fault takes that
+slope below 0.8, and signoff's `[[fault]]` names its row.
 
 ### A new cell
 
