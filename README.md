@@ -37,6 +37,14 @@ Each time below is of one run named in its row. CPU is user plus system time of 
 
 | job | cores | wall time | CPU | run |
 |---|---|---|---|---|
+| `.ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 28 min 36 s | 3085 s | empty HOME, clean clone of 7bc427c, beside the einvp_1 runs below on the other six cores for its first 20 minutes |
+| its tests | 2 | 4 min 29 s | not kept apart | the same run |
+| its `make ci-cells` | 2 | not kept | 276 s of ngspice for nor3_2 A to Y, 82 s for einvp_1 TE to Z enable | the same run |
+| its `signoff run signoff/swems.toml` | 2 | spec 694 s (the playback benches 35 s and 26 s of ngspice), faults 143 s | not kept apart | the same run |
+| `swems cell sky130_fd_sc_hd__einvp_1 --refine` with an empty cache (`--build build/cold`), all three arcs | 3 (`taskset -c 2-7`, beside the cost run below) | not kept | 1187 s of ngspice (A to Z 314 s, TE to Z enable 550 s, disable 323 s) | the code of 7bc427c |
+| `swems cell-cost sky130_fd_sc_hd__einvp_1 --arcs TE_Z_enable` on the committed 9 by 9 index | 6 (`taskset -c 2-7`) | not kept | 243 s for the sensitivities against 7185 s for the kit's 200-sample Monte Carlo of the same 81 nodes, a ratio of 29.6 | the code of 7bc427c |
+| signoff run of the einvp_1 part of `signoff/release.toml`, `--only spec,goals` | 6 (`taskset -c 2-7`) | spec 51 s | not kept | the configuration of d24b6cc, which reports/cells.md names |
+| `swems cell-playback sky130_fd_sc_hd__nor3_2`, all three arcs | 3 | 57 s | 135 s, of which 115 s for the 200 Monte Carlo runs | the code of 533c937 |
 | `.ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 24 min 56 s | 2715 s | empty HOME, clean clone of 0080d2e, nothing else running |
 | its tests | 2 | 3 min 35 s | not kept apart | the same run |
 | its `swems cell sky130_fd_sc_hd__nor3_2 --arcs A_Y --validation-nodes --no-fit` (`make ci-cells`) | 2 | not kept | 202 s of ngspice | the same run |
@@ -84,7 +92,11 @@ and 75.2 minutes of CPU in all, and CI keeps one arc. The clean-clone CI of 0080
 cell (the hand check of the cell step's switching fit took 46 s of CPU, run alone), took 45.3 minutes of CPU. Every
 part of that run took less than in the run of a596d86 on the same work (the 50 decks of A to Y 202 s of ngspice
 against 556 s, the signoff spec rows 596 s against 955 s), so the difference lies in the machine and not in the
-work, and the budget is read from the slower runs.
+work. The clean-clone CI of 7bc427c, which adds einvp_1 TE to Z enable, the playback of both CI arcs and the sign
+fault, took 51.4 minutes of CPU and 28 min 36 s. Its nor3_2 A to Y took 276 s of ngspice, between the two runs
+above, and at the ratio between those two runs (1.66) the slowest machine seen would take about 85 minutes of CPU,
+over the budget, though still about 48 minutes of wall time. The next cell that joins CI must therefore make room
+first.
 
 `make run` rewrites the committed card, so `git diff cards/` after it shows what the refit changed (nothing,
 when the kit and ngspice are the ones that the card names).

@@ -289,6 +289,255 @@ C_Y fall_transition sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards
 | 0.8022 | 0.86 | 0.828 | 0.572 | 0.771 | 0.86 | 0.711 | 0.764 | 0.815 | 1.06 |
 | 1.5 | 0.773 | 0.948 | 1.19 | 1.23 | 1.42 | 1.46 | 1.45 | 1.47 | 1.62 |
 
+## sky130_fd_sc_hd__einvp_1
+
+Each arc of sky130_fd_sc_hd__einvp_1 is propagated by first-order sensitivity. Every transistor takes the switching set of its flavour and geometry, a gate source at the kit's threshold sigma with the drain share that follows it, and each node of the arc's index runs one nominal copy and two copies per transistor at plus and minus one sigma, 13 copies in one deck for each output edge. The sigma of a table entry is the root-sum-square of the half differences. The index runs in equal ratios over the kit's own range for the cell, with points added where the tables bend, and the tables are read back by bilinear interpolation.
+
+The judge is signoff's 200-sample mismatch Monte Carlo of the kit's netlist at three points per arc: a node of the grid (p0), a point a third of the way through the second interval of both axes (p1) and one five sixths of the way through the last interval of both axes (p2), in log terms, where refinement never puts a node. Delay and transition sigma must come within 15% or 0.2 ps of it, the larger. The band of a 200-sample SD is about plus or minus 10% at 95%, so the z-score (error over the SD's standard error) is shown beside each error. Each error is split at a stand-in run at the point itself: interpolation is the table against that run, and the rest is that run against the Monte Carlo. The two parts multiply, so (1 + error) is (1 + interpolation) times (1 + rest).
+
+Sensitivity records: swems cell sky130_fd_sc_hd__einvp_1 --cards cards --refine (ngspice 45). Validation: signoff 1.6c run of the einvp_1 part of signoff/release.toml of d24b6cc (written into build/probe/release_einvp_1.toml by the same function of swems.signoff_config, --only spec,goals), spec 6 of 6 and goals 29 of 30, on the records of swems cell sky130_fd_sc_hd__einvp_1 --refine at the code of c413e49; the miss, A_Z p2 fall_transition, is listed since. The records read here are those of the same command with an empty cache (--build build/cold) at the code of 7bc427c, whose readings at every point equal the sigmas that signoff's run printed.
+
+Z has three states. Its load index is the whole load of the Z net, as OpenSTA sums it with the driver's own pin capacitance, so each deck's capacitor is the index less Z's capacitance with the driver off, 1.41 fF (charge over swing, the mean over both ramps and every input state that turns Z off, in BUILD/cells/sky130_fd_sc_hd__einvp_1/pins.json). An enable copy holds Z at the other rail through a 1 mS conductance that lets go 25 ps before the related pin moves, and its delay ends where Z crosses 50%. A disable copy drives Z into a 100 kOhm pull to the other rail, and its delay ends where Z has moved 10% of the supply from its driven level. A disable arc has delay tables alone, 0 to Z as cell_rise and 1 to Z as cell_fall.
+
+CI builds the tables of TE_Z_enable of sky130_fd_sc_hd__einvp_1 afresh, on the switching sets that it has just refitted or copied, at the nodes of the committed index that the readings at the validation points take (`swems cell --validation-nodes`), which read there as the whole index does. It runs the arc's validation rows, and `signoff/release.toml` holds every arc. The README gives what CI's run took and what the arc's tables took of it.
+
+### Index
+
+Each arc's index starts from the named 5 by 5 grid. The ratio middle of every grid cell is run like a node, and where the bilinear reading of the cell's four corners misses that run by more than the trigger (2.5% or 1 ps on nominal delay and slew, 2% or 0.05 ps on their sigma, the larger in each), both axes gain the middles of that cell's intervals. The new rows and columns are run with the middles of the cells they make. Refinement stops after 2 rounds or at 9 points an axis, and the index is committed in the cell description, so a later run takes its nodes alone.
+
+| arc | index_1 (ns) | index_2 (pF) | round gains | points run | decks | CPU (s) |
+|---|---|---|---|---|---|---|
+| A_Z | 0.01, 0.01871, 0.035, 0.06535, 0.122, 0.2288, 0.429, 0.8022, 1.5 | 0.002426, 0.003737, 0.005756, 0.008867, 0.01366, 0.02104, 0.03241, 0.04993, 0.07691 | 1: 4 slews, 4 loads (13 of 16 middles past); 2: 0 slews, 0 loads (43 of 64 middles past) | 147 | 294 | 314 |
+| TE_Z_enable | 0.01, 0.01871, 0.035, 0.06535, 0.122, 0.2288, 0.429, 0.8022, 1.5 | 0.002426, 0.003737, 0.005756, 0.008867, 0.01366, 0.02104, 0.03241, 0.04993, 0.07691 | 1: 4 slews, 4 loads (13 of 16 middles past); 2: 0 slews, 0 loads (44 of 64 middles past) | 147 | 294 | 550 |
+| TE_Z_disable | 0.01, 0.01871, 0.035, 0.06535, 0.122, 0.2288, 0.429, 0.8022, 1.5 | 0.002426, 0.003737, 0.005756, 0.008867, 0.01366, 0.02104, 0.03241, 0.04993, 0.07691 | 1: 4 slews, 4 loads (16 of 16 middles past); 2: 0 slews, 0 loads (12 of 64 middles past) | 147 | 294 | 323 |
+
+The worst middle of each table on the final index, as the bilinear reading against the run at the middle and as a share of the trigger. A table still past its trigger is written as it is. The middles steer the index and are no verdict, because signoff judges the nominal tables and its Monte Carlo the sigma. The last column sets the sigma middle's error against the validation's bound of 15% or 0.2 ps, which the table alone uses up where it passes 1.
+
+| arc | table | nominal at | nominal error | of trigger | sigma at | sigma error | of trigger | of the validation bound |
+|---|---|---|---|---|---|---|---|---|
+| A_Z | cell_rise | (0.3133 ns, 0.003011 pF) | -2.1% | 0.83 | (0.5866 ns, 0.01695 pF) | +6.4% | 3.22 | 0.43 |
+| A_Z | cell_fall | (1.097 ns, 0.003011 pF) | -12.1% | 3.87 | (0.3133 ns, 0.02611 pF) | +6.0% | 3.00 | 0.40 |
+| A_Z | rise_transition | (0.5866 ns, 0.003011 pF) | -2.5% | 0.99 | (1.097 ns, 0.01695 pF) | +30.9% | 15.47 | 2.06 |
+| A_Z | fall_transition | (0.5866 ns, 0.003011 pF) | -2.1% | 0.85 | (1.097 ns, 0.06197 pF) | +25.9% | 12.95 | 1.73 |
+| TE_Z_enable | cell_rise | (1.097 ns, 0.003011 pF) | -2.9% | 1.14 | (0.02559 ns, 0.003011 pF) | +5.3% | 1.85 | 0.36 |
+| TE_Z_enable | cell_fall | (1.097 ns, 0.003011 pF) | -19.1% | 5.74 | (0.1671 ns, 0.01695 pF) | +3.7% | 1.83 | 0.24 |
+| TE_Z_enable | rise_transition | (1.097 ns, 0.004638 pF) | +0.5% | 0.21 | (0.04783 ns, 0.007144 pF) | +8.1% | 3.27 | 0.54 |
+| TE_Z_enable | fall_transition | (0.3133 ns, 0.003011 pF) | -1.3% | 0.53 | (1.097 ns, 0.02611 pF) | +12.4% | 5.46 | 0.82 |
+| TE_Z_disable | cell_rise | (0.08929 ns, 0.003011 pF) | +2.0% | 0.81 | (0.08929 ns, 0.004638 pF) | -6.0% | 2.79 | 0.40 |
+| TE_Z_disable | cell_fall | (0.5866 ns, 0.003011 pF) | -0.7% | 0.28 | (0.01368 ns, 0.06197 pF) | +4.4% | 1.17 | 0.29 |
+
+### Validation
+
+| arc | point | table | predicted (ps) | stand-in at the point (ps) | Monte Carlo (ps) | 95% band (ps) | error | interpolation | rest | of bound | z | mean shift (ps) | nominal table |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| A_Z | p0 (0.122 ns, 0.01366 pF) | cell_rise | 4.296 | 4.296 | 4.526 | 4.12 to 5.02 | -5.1% | +0.0% | -5.1% | 0.34 | -1.0 | 0.378 ± 0.63 | +0.0% |
+| A_Z | p0 (0.122 ns, 0.01366 pF) | rise_transition | 4.603 | 4.603 | 4.631 | 4.22 to 5.14 | -0.6% | +0.0% | -0.6% | 0.04 | -0.1 | 0.332 ± 0.64 | -0.0% |
+| A_Z | p0 (0.122 ns, 0.01366 pF) | cell_fall | 4.609 | 4.609 | 4.726 | 4.3 to 5.24 | -2.5% | -0.0% | -2.5% | 0.16 | -0.5 | 0.00455 ± 0.66 | -0.0% |
+| A_Z | p0 (0.122 ns, 0.01366 pF) | fall_transition | 2.423 | 2.423 | 2.555 | 2.33 to 2.83 | -5.1% | -0.0% | -5.1% | 0.34 | -1.0 | 0.264 ± 0.35 | +0.4% |
+| A_Z | p1 (0.0531 ns, 0.007678 pF) | cell_rise | 2.32 | 2.342 | 2.343 | 2.13 to 2.6 | -0.9% | -0.9% | -0.0% | 0.06 | -0.2 | 0.0236 ± 0.32 | +0.1% |
+| A_Z | p1 (0.0531 ns, 0.007678 pF) | rise_transition | 2.309 | 2.247 | 2.357 | 2.15 to 2.61 | -2.0% | +2.8% | -4.6% | 0.14 | -0.4 | -0.0484 ± 0.33 | +0.1% |
+| A_Z | p1 (0.0531 ns, 0.007678 pF) | cell_fall | 2.401 | 2.4 | 2.54 | 2.31 to 2.82 | -5.5% | +0.1% | -5.5% | 0.36 | -1.1 | 0.439 ± 0.35 | +0.0% |
+| A_Z | p1 (0.0531 ns, 0.007678 pF) | fall_transition | 1.493 | 1.553 | 1.576 | 1.44 to 1.75 | -5.3% | -3.9% | -1.5% | 0.35 | -1.1 | 0.312 ± 0.22 | +1.5% |
+| A_Z | p2 (1.217 ns, 0.06659 pF) | cell_rise | 23.99 | 23.97 | 23.86 | 21.7 to 26.5 | +0.5% | +0.1% | +0.4% | 0.03 | +0.1 | 0.373 ± 3.3 | +0.0% |
+| A_Z | p2 (1.217 ns, 0.06659 pF) | rise_transition | 21.41 | 21.82 | 22.63 | 20.6 to 25.1 | -5.4% | -1.8% | -3.6% | 0.36 | -1.1 | 0.533 ± 3.1 | +0.8% |
+| A_Z | p2 (1.217 ns, 0.06659 pF) | cell_fall | 38.83 | 38.64 | 39.34 | 35.8 to 43.6 | -1.3% | +0.5% | -1.8% | 0.09 | -0.3 | -2.46 ± 5.5 | -1.8% |
+| A_Z | p2 (1.217 ns, 0.06659 pF) | fall_transition | 7.649 | 6.157 | 6.517 | 5.94 to 7.23 | +17.4% | +24.2% | -5.5% | 1.16 (miss) | +3.5 | 0.0846 ± 0.9 | +0.3% |
+| TE_Z_enable | p0 (0.122 ns, 0.01366 pF) | cell_rise | 7.58 | 7.58 | 8.445 | 7.69 to 9.36 | -10.2% | +0.0% | -10.2% | 0.68 | -2.0 | 0.417 ± 1.2 | -0.0% |
+| TE_Z_enable | p0 (0.122 ns, 0.01366 pF) | rise_transition | 4.395 | 4.395 | 4.37 | 3.98 to 4.85 | +0.6% | -0.0% | +0.6% | 0.04 | +0.1 | 0.29 ± 0.61 | +0.0% |
+| TE_Z_enable | p0 (0.122 ns, 0.01366 pF) | cell_fall | 4.608 | 4.608 | 4.648 | 4.23 to 5.15 | -0.9% | -0.0% | -0.9% | 0.06 | -0.2 | -0.43 ± 0.64 | -0.0% |
+| TE_Z_enable | p0 (0.122 ns, 0.01366 pF) | fall_transition | 2.919 | 2.919 | 2.9 | 2.64 to 3.22 | +0.6% | -0.0% | +0.6% | 0.04 | +0.1 | -0.155 ± 0.4 | +0.0% |
+| TE_Z_enable | p1 (0.0531 ns, 0.007678 pF) | cell_rise | 3.658 | 3.592 | 3.723 | 3.39 to 4.13 | -1.8% | +1.8% | -3.5% | 0.12 | -0.4 | 0.436 ± 0.52 | -0.2% |
+| TE_Z_enable | p1 (0.0531 ns, 0.007678 pF) | rise_transition | 2.364 | 2.411 | 2.369 | 2.16 to 2.63 | -0.2% | -2.0% | +1.8% | 0.01 | -0.0 | 0.21 ± 0.33 | +0.2% |
+| TE_Z_enable | p1 (0.0531 ns, 0.007678 pF) | cell_fall | 2.318 | 2.274 | 2.398 | 2.18 to 2.66 | -3.3% | +2.0% | -5.2% | 0.22 | -0.7 | 0.305 ± 0.33 | -0.1% |
+| TE_Z_enable | p1 (0.0531 ns, 0.007678 pF) | fall_transition | 1.597 | 1.587 | 1.764 | 1.61 to 1.96 | -9.5% | +0.6% | -10.0% | 0.63 | -1.9 | 0.264 ± 0.24 | +0.8% |
+| TE_Z_enable | p2 (1.217 ns, 0.06659 pF) | cell_rise | 58.69 | 58.57 | 60.58 | 55.2 to 67.2 | -3.1% | +0.2% | -3.3% | 0.21 | -0.6 | 0.385 ± 8.4 | -0.2% |
+| TE_Z_enable | p2 (1.217 ns, 0.06659 pF) | rise_transition | 23.24 | 23.26 | 24.58 | 22.4 to 27.3 | -5.4% | -0.1% | -5.4% | 0.36 | -1.1 | 1.64 ± 3.4 | +0.0% |
+| TE_Z_enable | p2 (1.217 ns, 0.06659 pF) | cell_fall | 40.27 | 40.11 | 41.59 | 37.9 to 46.1 | -3.2% | +0.4% | -3.6% | 0.21 | -0.6 | 2.06 ± 5.8 | -1.3% |
+| TE_Z_enable | p2 (1.217 ns, 0.06659 pF) | fall_transition | 10.8 | 10.05 | 10.99 | 10 to 12.2 | -1.8% | +7.5% | -8.6% | 0.12 | -0.4 | 0.635 ± 1.5 | +0.5% |
+| TE_Z_disable | p0 (0.122 ns, 0.01366 pF) | cell_rise | 2.798 | 2.798 | 3.11 | 2.83 to 3.45 | -10.1% | +0.0% | -10.1% | 0.67 | -2.0 | -0.0351 ± 0.43 | -0.0% |
+| TE_Z_disable | p0 (0.122 ns, 0.01366 pF) | cell_fall | 2.472 | 2.472 | 2.19 | 1.99 to 2.43 | +12.9% | -0.0% | +12.9% | 0.86 | +2.6 | 0.117 ± 0.3 | -0.0% |
+| TE_Z_disable | p1 (0.0531 ns, 0.007678 pF) | cell_rise | 0.9573 | 0.9257 | 1.079 | 0.982 to 1.2 | -11.2% | +3.4% | -14.2% | 0.61 | -2.2 | -0.106 ± 0.15 | +0.1% |
+| TE_Z_disable | p1 (0.0531 ns, 0.007678 pF) | cell_fall | 1.494 | 1.465 | 1.32 | 1.2 to 1.46 | +13.2% | +2.0% | +11.0% | 0.87 | +2.6 | 0.0611 ± 0.18 | -0.1% |
+| TE_Z_disable | p2 (1.217 ns, 0.06659 pF) | cell_rise | 34.96 | 34.98 | 34.46 | 31.4 to 38.2 | +1.4% | -0.0% | +1.5% | 0.10 | +0.3 | -0.133 ± 4.8 | +0.7% |
+| TE_Z_disable | p2 (1.217 ns, 0.06659 pF) | cell_fall | 24.55 | 24.19 | 24.29 | 22.1 to 26.9 | +1.1% | +1.5% | -0.4% | 0.07 | +0.2 | -0.25 ± 3.4 | -0.2% |
+
+The mean shift is the Monte Carlo mean less signoff's nominal run of the same deck, with its 95% band. The last column is the nominal table's interpolated value against that nominal run.
+
+Arcs with a sigma past its bound in this run, each with the figure furthest past it: A_Z (p2 fall_transition +17.4%).
+
+Arcs that the release left out of a Liberty's tables (`signoff/pending`). The figures named are reported without a bound until they pass, and the arc's other figures keep theirs.
+
+| arc | measured |
+|---|---|
+| A_Z | a_z_p2_fall_transition 7.649 ps against 6.517 ps from the 200-sample Monte Carlo of the release deck (+17.4%, 1.16 of its bound); the stand-in run at the point gives 6.157 ps, so the table adds +24.2% and the first-order stand-in -5.5% |
+
+### Transistors that drive the spread
+
+Share of each transistor in the variance at the grid point p0, largest first, with every share of 5% or more.
+
+| arc | table | shares |
+|---|---|---|
+| A_Z | cell_rise | X0 82%, X4 18% |
+| A_Z | cell_fall | X3 95%, X1 5% |
+| A_Z | rise_transition | X0 67%, X4 33% |
+| A_Z | fall_transition | X3 66%, X1 34% |
+| TE_Z_enable | cell_rise | X5 76%, X0 17%, X4 8% |
+| TE_Z_enable | cell_fall | X1 86%, X3 14% |
+| TE_Z_enable | rise_transition | X0 68%, X4 32% |
+| TE_Z_enable | fall_transition | X3 84%, X1 16% |
+| TE_Z_disable | cell_rise | X1 99% |
+| TE_Z_disable | cell_fall | X2 86%, X4 14% |
+
+### Cost against the brute force
+
+Both sides of each row ran afresh in one command, with no cache, on the nodes of one arc's index as it stood then. The brute force is the kit's own mismatch Monte Carlo with a fresh parse of the kit's library for every sample.
+
+| arc | sensitivity decks | copies | CPU (s) | Monte Carlo decks | copies | CPU (s) | ratio | run |
+|---|---|---|---|---|---|---|---|---|
+| TE_Z_enable | 162 | 2106 | 243 | 200 | 32400 | 7185 | 29.6 | `swems cell-cost sky130_fd_sc_hd__einvp_1 --arcs TE_Z_enable --samples 200` |
+
+### Sigma tables
+
+A_Z cell_rise sigma (ps), from `swems cell sky130_fd_sc_hd__einvp_1 --cards cards --refine`:
+
+| slew (ns) \ load (pF) | 0.002426 | 0.003737 | 0.005756 | 0.008867 | 0.01366 | 0.02104 | 0.03241 | 0.04993 | 0.07691 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.666 | 1.07 | 1.66 | 2.55 | 3.9 | 6.01 | 9.22 | 14.2 | 21.8 |
+| 0.01871 | 0.692 | 1.1 | 1.68 | 2.59 | 3.97 | 6.03 | 9.26 | 14.2 | 21.8 |
+| 0.035 | 0.715 | 1.11 | 1.72 | 2.63 | 3.98 | 6.06 | 9.29 | 14.3 | 21.9 |
+| 0.06535 | 0.817 | 1.22 | 1.83 | 2.67 | 4.09 | 6.2 | 9.42 | 14.4 | 22 |
+| 0.122 | 1.4 | 1.42 | 2.04 | 2.93 | 4.3 | 6.4 | 9.63 | 14.6 | 22.2 |
+| 0.2288 | 2.53 | 2.57 | 2.71 | 3.35 | 4.71 | 6.84 | 10.1 | 15 | 22.7 |
+| 0.429 | 4.68 | 4.66 | 4.81 | 4.95 | 5.61 | 7.65 | 10.9 | 15.9 | 23.5 |
+| 0.8022 | 9.34 | 8.73 | 8.67 | 8.87 | 9.12 | 9.57 | 12.5 | 17.5 | 25.1 |
+| 1.5 | 20.2 | 18 | 16.7 | 16.3 | 16.4 | 16.8 | 17.5 | 20.6 | 28.1 |
+
+A_Z cell_fall sigma (ps), from `swems cell sky130_fd_sc_hd__einvp_1 --cards cards --refine`:
+
+| slew (ns) \ load (pF) | 0.002426 | 0.003737 | 0.005756 | 0.008867 | 0.01366 | 0.02104 | 0.03241 | 0.04993 | 0.07691 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.681 | 0.976 | 1.42 | 2.06 | 3.06 | 4.56 | 6.91 | 10.6 | 16.1 |
+| 0.01871 | 0.775 | 1.09 | 1.53 | 2.18 | 3.18 | 4.72 | 7.05 | 10.7 | 16.3 |
+| 0.035 | 1.15 | 1.29 | 1.74 | 2.41 | 3.4 | 4.94 | 7.28 | 10.9 | 16.5 |
+| 0.06535 | 2.05 | 2.12 | 2.17 | 2.82 | 3.82 | 5.34 | 7.7 | 11.3 | 16.9 |
+| 0.122 | 3.69 | 3.79 | 3.89 | 3.99 | 4.61 | 6.15 | 8.49 | 12.1 | 17.7 |
+| 0.2288 | 6.61 | 6.88 | 7.04 | 7.2 | 7.35 | 7.68 | 10 | 13.6 | 19.2 |
+| 0.429 | 11.8 | 12.2 | 12.7 | 13 | 13.3 | 13.6 | 13.9 | 16.5 | 22 |
+| 0.8022 | 20.6 | 21.7 | 22.6 | 23.5 | 24 | 24.5 | 25.1 | 25.7 | 27.4 |
+| 1.5 | 36.2 | 38.1 | 40 | 41.7 | 43.2 | 44.5 | 45.5 | 46.5 | 47.4 |
+
+A_Z rise_transition sigma (ps), from `swems cell sky130_fd_sc_hd__einvp_1 --cards cards --refine`:
+
+| slew (ns) \ load (pF) | 0.002426 | 0.003737 | 0.005756 | 0.008867 | 0.01366 | 0.02104 | 0.03241 | 0.04993 | 0.07691 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.558 | 0.99 | 1.61 | 2.95 | 4.49 | 7.09 | 11.1 | 17.3 | 26.9 |
+| 0.01871 | 0.551 | 0.885 | 1.66 | 2.58 | 4.3 | 7.08 | 11.1 | 17.4 | 26.9 |
+| 0.035 | 0.539 | 0.912 | 1.61 | 2.58 | 4.6 | 7.01 | 11.1 | 17.4 | 26.9 |
+| 0.06535 | 0.4 | 0.831 | 1.66 | 2.82 | 4.4 | 7.14 | 11.1 | 17.4 | 26.9 |
+| 0.122 | 0.307 | 0.588 | 1.47 | 2.7 | 4.6 | 7.1 | 11.1 | 17.3 | 26.9 |
+| 0.2288 | 0.561 | 0.677 | 0.979 | 2.1 | 4.48 | 7.14 | 11.1 | 17.3 | 26.9 |
+| 0.429 | 1.53 | 1.39 | 1.14 | 1.37 | 3.38 | 6.39 | 11.1 | 17.3 | 26.9 |
+| 0.8022 | 3.67 | 3.6 | 2.81 | 2.29 | 2.15 | 4.53 | 9.25 | 16.9 | 26.9 |
+| 1.5 | 5.61 | 7.09 | 7.18 | 6.2 | 4.91 | 4.13 | 6.2 | 13.1 | 24.7 |
+
+A_Z fall_transition sigma (ps), from `swems cell sky130_fd_sc_hd__einvp_1 --cards cards --refine`:
+
+| slew (ns) \ load (pF) | 0.002426 | 0.003737 | 0.005756 | 0.008867 | 0.01366 | 0.02104 | 0.03241 | 0.04993 | 0.07691 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.365 | 0.727 | 1.23 | 2.11 | 3.31 | 5.24 | 8.22 | 12.7 | 19.8 |
+| 0.01871 | 0.359 | 0.731 | 1.25 | 2.12 | 3.3 | 5.25 | 8.18 | 12.7 | 19.7 |
+| 0.035 | 0.173 | 0.506 | 1.19 | 2.1 | 3.32 | 5.25 | 8.18 | 12.7 | 19.8 |
+| 0.06535 | 0.203 | 0.29 | 0.733 | 1.68 | 3.32 | 5.2 | 8.18 | 12.7 | 19.7 |
+| 0.122 | 0.213 | 0.323 | 0.508 | 0.932 | 2.42 | 4.83 | 8.23 | 12.7 | 19.8 |
+| 0.2288 | 0.38 | 0.365 | 0.585 | 0.829 | 1.29 | 3.23 | 6.88 | 12.6 | 19.7 |
+| 0.429 | 0.798 | 0.814 | 0.793 | 0.973 | 1.28 | 1.82 | 4.25 | 9.68 | 18.5 |
+| 0.8022 | 1.34 | 1.37 | 1.53 | 1.53 | 1.76 | 2.09 | 2.91 | 5.18 | 13 |
+| 1.5 | 1.51 | 2.38 | 2.8 | 2.94 | 3.02 | 3.17 | 3.72 | 4.82 | 6.78 |
+
+TE_Z_enable cell_rise sigma (ps), from `swems cell sky130_fd_sc_hd__einvp_1 --cards cards --refine`:
+
+| slew (ns) \ load (pF) | 0.002426 | 0.003737 | 0.005756 | 0.008867 | 0.01366 | 0.02104 | 0.03241 | 0.04993 | 0.07691 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 1.29 | 1.5 | 1.89 | 2.63 | 3.88 | 5.95 | 9.11 | 14 | 21.6 |
+| 0.01871 | 1.48 | 1.67 | 2.03 | 2.73 | 3.93 | 5.99 | 9.14 | 14 | 21.7 |
+| 0.035 | 2.13 | 2.26 | 2.53 | 3.12 | 4.21 | 6.18 | 9.26 | 14.1 | 21.7 |
+| 0.06535 | 3.7 | 3.76 | 3.96 | 4.31 | 5.2 | 6.88 | 9.75 | 14.5 | 21.9 |
+| 0.122 | 6.64 | 6.66 | 6.76 | 6.96 | 7.58 | 8.81 | 11.2 | 15.5 | 22.6 |
+| 0.2288 | 12 | 12 | 12 | 12.1 | 12.5 | 13.3 | 15 | 18.4 | 24.7 |
+| 0.429 | 21.4 | 21.4 | 21.5 | 21.6 | 21.7 | 22.2 | 23.2 | 25.6 | 30.4 |
+| 0.8022 | 37.9 | 38 | 38 | 38.1 | 38.2 | 38.4 | 39.1 | 40.5 | 43.7 |
+| 1.5 | 66.7 | 67 | 67.1 | 67.2 | 67.2 | 67.3 | 67.7 | 68.5 | 70.5 |
+
+TE_Z_enable cell_fall sigma (ps), from `swems cell sky130_fd_sc_hd__einvp_1 --cards cards --refine`:
+
+| slew (ns) \ load (pF) | 0.002426 | 0.003737 | 0.005756 | 0.008867 | 0.01366 | 0.02104 | 0.03241 | 0.04993 | 0.07691 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.564 | 0.806 | 1.2 | 1.84 | 2.8 | 4.34 | 6.66 | 10.3 | 15.9 |
+| 0.01871 | 0.74 | 0.957 | 1.34 | 1.95 | 2.9 | 4.42 | 6.74 | 10.4 | 16 |
+| 0.035 | 1.22 | 1.29 | 1.61 | 2.17 | 3.08 | 4.59 | 6.87 | 10.5 | 16.1 |
+| 0.06535 | 2.15 | 2.2 | 2.33 | 2.7 | 3.55 | 4.92 | 7.2 | 10.7 | 16.3 |
+| 0.122 | 3.89 | 3.93 | 4.02 | 4.19 | 4.61 | 5.81 | 7.89 | 11.3 | 16.8 |
+| 0.2288 | 7.15 | 7.2 | 7.27 | 7.41 | 7.65 | 8.13 | 9.71 | 12.8 | 18 |
+| 0.429 | 13.2 | 13.3 | 13.4 | 13.5 | 13.7 | 14.1 | 14.7 | 16.5 | 21 |
+| 0.8022 | 24.5 | 24.6 | 24.7 | 24.8 | 25.1 | 25.5 | 25.9 | 26.8 | 28.6 |
+| 1.5 | 45.6 | 45.7 | 45.8 | 46 | 46.2 | 46.6 | 47.1 | 47.9 | 49.2 |
+
+TE_Z_enable rise_transition sigma (ps), from `swems cell sky130_fd_sc_hd__einvp_1 --cards cards --refine`:
+
+| slew (ns) \ load (pF) | 0.002426 | 0.003737 | 0.005756 | 0.008867 | 0.01366 | 0.02104 | 0.03241 | 0.04993 | 0.07691 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.518 | 0.897 | 1.67 | 2.95 | 4.49 | 7.16 | 11.1 | 17.3 | 26.9 |
+| 0.01871 | 0.462 | 0.914 | 1.7 | 2.73 | 4.54 | 7.14 | 11.1 | 17.3 | 26.9 |
+| 0.035 | 0.462 | 0.915 | 1.7 | 2.75 | 4.54 | 7.13 | 11.1 | 17.4 | 26.9 |
+| 0.06535 | 0.528 | 1.01 | 1.68 | 2.81 | 4.48 | 7.12 | 11.1 | 17.3 | 26.9 |
+| 0.122 | 0.501 | 0.885 | 1.65 | 2.87 | 4.39 | 7.17 | 11.1 | 17.4 | 26.9 |
+| 0.2288 | 0.504 | 0.979 | 1.73 | 2.84 | 4.35 | 7.18 | 11.1 | 17.4 | 26.9 |
+| 0.429 | 0.458 | 0.948 | 1.69 | 2.65 | 4.31 | 7.13 | 11.1 | 17.3 | 26.9 |
+| 0.8022 | 0.459 | 0.876 | 1.56 | 2.79 | 4.37 | 7.12 | 11.1 | 17.3 | 26.9 |
+| 1.5 | 0.682 | 0.976 | 1.5 | 2.63 | 4.45 | 7.05 | 11.1 | 17.3 | 26.9 |
+
+TE_Z_enable fall_transition sigma (ps), from `swems cell sky130_fd_sc_hd__einvp_1 --cards cards --refine`:
+
+| slew (ns) \ load (pF) | 0.002426 | 0.003737 | 0.005756 | 0.008867 | 0.01366 | 0.02104 | 0.03241 | 0.04993 | 0.07691 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.386 | 0.728 | 1.18 | 2.13 | 3.33 | 5.23 | 8.2 | 12.7 | 19.8 |
+| 0.01871 | 0.305 | 0.682 | 1.22 | 2.06 | 3.33 | 5.22 | 8.17 | 12.7 | 19.8 |
+| 0.035 | 0.173 | 0.575 | 1.17 | 1.99 | 3.33 | 5.24 | 8.14 | 12.7 | 19.8 |
+| 0.06535 | 0.104 | 0.336 | 0.981 | 1.89 | 3.2 | 5.22 | 8.14 | 12.8 | 19.7 |
+| 0.122 | 0.21 | 0.215 | 0.576 | 1.42 | 2.92 | 5.01 | 8.17 | 12.7 | 19.8 |
+| 0.2288 | 0.385 | 0.262 | 0.311 | 0.882 | 1.98 | 4.28 | 7.63 | 12.6 | 19.8 |
+| 0.429 | 0.669 | 0.469 | 0.322 | 0.562 | 1.29 | 2.86 | 6.03 | 11.3 | 19.1 |
+| 0.8022 | 1.1 | 0.807 | 0.601 | 0.565 | 0.901 | 1.85 | 4.06 | 8.19 | 16.5 |
+| 1.5 | 1.94 | 1.35 | 1.04 | 0.861 | 0.918 | 1.4 | 2.74 | 5.38 | 11.4 |
+
+TE_Z_disable cell_rise sigma (ps), from `swems cell sky130_fd_sc_hd__einvp_1 --cards cards --refine`:
+
+| slew (ns) \ load (pF) | 0.002426 | 0.003737 | 0.005756 | 0.008867 | 0.01366 | 0.02104 | 0.03241 | 0.04993 | 0.07691 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.291 | 0.308 | 0.291 | 0.256 | 0.221 | 0.202 | 0.235 | 0.352 | 0.562 |
+| 0.01871 | 0.183 | 0.263 | 0.269 | 0.238 | 0.193 | 0.142 | 0.126 | 0.223 | 0.429 |
+| 0.035 | 0.446 | 0.479 | 0.493 | 0.48 | 0.464 | 0.434 | 0.392 | 0.363 | 0.408 |
+| 0.06535 | 1.67 | 1.32 | 1.32 | 1.25 | 1.2 | 1.16 | 1.12 | 1.06 | 0.988 |
+| 0.122 | 3.53 | 3.44 | 3.32 | 2.98 | 2.8 | 2.7 | 2.6 | 2.5 | 2.37 |
+| 0.2288 | 6.84 | 6.75 | 6.67 | 6.52 | 6.45 | 5.81 | 5.61 | 5.39 | 5.17 |
+| 0.429 | 13.1 | 12.9 | 12.8 | 12.7 | 12.5 | 12.4 | 11.9 | 11.2 | 10.8 |
+| 0.8022 | 24.2 | 24.3 | 24.2 | 24.1 | 24 | 23.7 | 23.5 | 22.8 | 21.8 |
+| 1.5 | 45.5 | 45.7 | 45.5 | 45.5 | 45.3 | 45 | 44.7 | 44.3 | 43.3 |
+
+TE_Z_disable cell_fall sigma (ps), from `swems cell sky130_fd_sc_hd__einvp_1 --cards cards --refine`:
+
+| slew (ns) \ load (pF) | 0.002426 | 0.003737 | 0.005756 | 0.008867 | 0.01366 | 0.02104 | 0.03241 | 0.04993 | 0.07691 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 1.17 | 1.2 | 1.25 | 1.25 | 1.28 | 1.31 | 1.35 | 1.42 | 1.55 |
+| 0.01871 | 1.17 | 1.21 | 1.22 | 1.24 | 1.22 | 1.22 | 1.21 | 1.23 | 1.32 |
+| 0.035 | 1.27 | 1.3 | 1.31 | 1.31 | 1.31 | 1.3 | 1.28 | 1.27 | 1.33 |
+| 0.06535 | 1.59 | 1.6 | 1.62 | 1.62 | 1.6 | 1.58 | 1.56 | 1.56 | 1.59 |
+| 0.122 | 2.45 | 2.46 | 2.48 | 2.45 | 2.47 | 2.46 | 2.44 | 2.42 | 2.44 |
+| 0.2288 | 4.17 | 4.17 | 4.16 | 4.19 | 4.15 | 4.17 | 4.16 | 4.15 | 4.14 |
+| 0.429 | 7.55 | 7.54 | 7.53 | 7.55 | 7.53 | 7.53 | 7.52 | 7.52 | 7.51 |
+| 0.8022 | 14.7 | 14.7 | 14.7 | 14.7 | 14.7 | 14.8 | 14.8 | 14.8 | 14.8 |
+| 1.5 | 30.7 | 30.8 | 30.9 | 30.9 | 30.9 | 31 | 31.1 | 31.2 | 31.2 |
+
 ## Playback
 
 Each arc's delays are played back sample by sample at the grid point p0. The project's own Monte Carlo of the kit's mismatch section, in a deck whose instance names it knows, reads every transistor's delvto draw with one `show m : delvto`. The draw less the instance's delvto in the nominal section, with its sign flipped for either polarity, is that transistor's gate source, and the signed sensitivities of the same point predict each sample's delay change. The slope of the Monte Carlo delays on the predictions must lie in 0.8 to 1.2 (signoff's spec rows of the playback benches). A sign error shows as a slope far from 1 where sigma alone cannot show it.
