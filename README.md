@@ -44,7 +44,7 @@ Each time below is of one run named in its row. CPU is user plus system time of 
 | `swems cell sky130_fd_sc_hd__einvp_1 --refine` with an empty cache (`--build build/cold`), all three arcs | 3 (`taskset -c 2-7`, beside the cost run below) | not kept | 1187 s of ngspice (A to Z 314 s, TE to Z enable 550 s, disable 323 s) | the code of 7bc427c |
 | `swems cell-cost sky130_fd_sc_hd__einvp_1 --arcs TE_Z_enable` on the committed 9 by 9 index | 6 (`taskset -c 2-7`) | not kept | 243 s for the sensitivities against 7185 s for the kit's 200-sample Monte Carlo of the same 81 nodes, a ratio of 29.6 | the code of 7bc427c |
 | signoff run of the einvp_1 part of `signoff/release.toml`, `--only spec,goals` | 6 (`taskset -c 2-7`) | spec 51 s | not kept | the configuration of d24b6cc, which reports/cells.md names |
-| `swems cell-playback sky130_fd_sc_hd__nor3_2`, all three arcs | 3 | 57 s | 135 s, of which 115 s for the 200 Monte Carlo runs | the code of 533c937 |
+| `swems cell-playback sky130_fd_sc_hd__nor3_2`, all three arcs | 3 | 57 s | 135 s of user time, of which 115 s of ngspice for the 200 Monte Carlo runs | the code of 533c937 |
 | `.ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 24 min 56 s | 2715 s | empty HOME, clean clone of 0080d2e, nothing else running |
 | its tests | 2 | 3 min 35 s | not kept apart | the same run |
 | its `swems cell sky130_fd_sc_hd__nor3_2 --arcs A_Y --validation-nodes --no-fit` (`make ci-cells`) | 2 | not kept | 202 s of ngspice | the same run |
