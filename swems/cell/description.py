@@ -516,13 +516,13 @@ def edge_state(cell, arc, edge):
         states = {level: _enabled(cell, arc.pin, {**side, arc.related_pin: level}) for level in (False, True)}
         if states[False] == states[True]:
             continue
-        # the related pin's level after its edge turns the output on (enable) or off (disable)
-        after = states[True] if arc.three_state == "enable" else not states[True]
-        related_rises = after
-        level_on = function({**side, arc.related_pin: related_rises if arc.three_state == "enable" else not related_rises})
-        if arc.three_state == "enable" and level_on == rising:
+        # the related pin's level that drives the output: an enable moves to it, a disable leaves it
+        driving = states[True]
+        related_rises = driving if arc.three_state == "enable" else not driving
+        driven = function({**side, arc.related_pin: driving})
+        if arc.three_state == "enable" and driven == rising:
             return {"side": side, "related_rises": related_rises, "start": None, "end": rising}
-        if arc.three_state == "disable" and level_on != rising:
+        if arc.three_state == "disable" and driven != rising:
             return {"side": side, "related_rises": related_rises, "start": not rising, "end": None}
     raise CellError(f"{cell.name} arc {arc.name}: no side state lets {arc.pin} make its {edge} edge as "
                     f"{arc.timing_type} of {arc.related_pin}")

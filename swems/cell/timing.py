@@ -93,10 +93,9 @@ def _copy_lines(cell, netlist, copy, window, vdd):
     for first, second in zip(copy.edges, copy.edges[1:]):
         if first == second:
             raise CellError(f"copy {copy.tag}: an output can't {first} twice in a row")
-    states = [description.edge_state(cell, arc, edge) for edge in copy.edges]
     if arc.three_state and len(copy.edges) > 1:
         raise CellError(f"copy {copy.tag}: a three-state copy makes one output edge, not {len(copy.edges)}")
-    state = states[0]
+    state = description.edge_state(cell, arc, copy.edges[0])
     assigned = {pin: "vdd" if level else "0" for pin, level in state["side"].items()}
     assigned |= {arc.related_pin: f"in_{copy.tag}", arc.pin: f"out_{copy.tag}"}
     nodes = cell_netlist.port_nodes(cell, netlist, assigned, copy.tag)
