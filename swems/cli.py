@@ -494,10 +494,11 @@ def command_cell(args):
     truth.check(runner, cell, setup.netlist, setup.models, setup.vdd, setup.temp)
     print(f"{cell.name}: the transistor netlist gives the function at all {2 ** len(cell.inputs)} input vectors",
           file=sys.stderr)
+    # the pins first, because a three-state output's decks take its capacitance off their load index
+    _save_pins(args, setup, runner)
     noted = len(runner.noted)
     window = propagate.window(runner, setup, cell.arcs)
     window_starts = _transient_op_starts(runner, noted)
-    _save_pins(args, setup, runner)
     run = (f"swems cell {cell.name} --cards {args.cards}" + (" --refine" if args.refine else "")
            + (" --validation-nodes" if args.validation_nodes else ""))
     for arc in arcs:
