@@ -37,6 +37,10 @@ Each time below is of one run named in its row. CPU is user plus system time of 
 
 | job | cores | wall time | CPU | run |
 |---|---|---|---|---|
+| `.ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 28 min 35 s | 3096 s | empty HOME, clean clone of cff8229, nothing else running |
+| its tests | 2 | 4 min 33 s | not kept apart | the same run |
+| its `make ci-cells` | 2 | not kept | 210 s of ngspice for nor3_2 A to Y, 75 s for einvp_1 TE to Z enable | the same run |
+| its `signoff run signoff/swems.toml` | 2 | spec 718 s, faults 145 s | not kept apart | the same run |
 | `.ci/run` (`make test`) | 2 (`taskset -c 0,1`) | 28 min 36 s | 3085 s | empty HOME, clean clone of 7bc427c, beside the einvp_1 runs below on the other six cores for its first 20 minutes |
 | its tests | 2 | 4 min 29 s | not kept apart | the same run |
 | its `make ci-cells` | 2 | not kept | 276 s of ngspice for nor3_2 A to Y, 82 s for einvp_1 TE to Z enable | the same run |
@@ -93,8 +97,9 @@ cell (the hand check of the cell step's switching fit took 46 s of CPU, run alon
 part of that run took less than in the run of a596d86 on the same work (the 50 decks of A to Y 202 s of ngspice
 against 556 s, the signoff spec rows 596 s against 955 s), so the difference lies in the machine and not in the
 work. The clean-clone CI of 7bc427c, which adds einvp_1 TE to Z enable, the playback of both CI arcs and the sign
-fault, took 51.4 minutes of CPU and 28 min 36 s. Its nor3_2 A to Y took 276 s of ngspice, between the two runs
-above, and at the ratio between those two runs (1.66) the slowest machine seen would take about 85 minutes of CPU,
+fault, took 51.4 minutes of CPU and 28 min 36 s, and that of cff8229, with nothing else running, 51.6 minutes and
+28 min 35 s. Their nor3_2 A to Y took 276 s and 210 s of ngspice, between the two runs above, and at the ratio
+between those two runs (1.66) the slowest machine seen would take about 85 minutes of CPU,
 over the budget, though still about 48 minutes of wall time. The next cell that joins CI must therefore make room
 first.
 
