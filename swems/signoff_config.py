@@ -554,7 +554,7 @@ def _cell_configuration(root, ci):
                         no_corners="it runs its own Monte Carlo of the kit's tt mismatch section at the corner of the "
                                    "switching sets, which the cards name", minutes=20)
         for arc in arcs:
-            for table in ("cell_rise", "cell_fall"):
+            for table in playback.DELAYS:
                 lines += _table("spec", name=f"{short}_playback.{arc.name.lower()}_{table}_slope",
                                 figure=f"{short}_playback.{arc.name.lower()}_{table}_slope", min=playback.LIMITS[0],
                                 max=playback.LIMITS[1],

@@ -17,6 +17,8 @@ SCHEMA = 1
 SAMPLES = 200
 BASE_SEED = 9300
 LIMITS = (0.8, 1.2)
+# the delay of each output edge, which the playback judges
+DELAYS = tuple(timing.TABLES[edge][0] for edge in timing.EDGES)
 SHOW = "show m : delvto"
 # ngspice's show prints at most this many characters of a device name
 NAME_WIDTH = 21
