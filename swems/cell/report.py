@@ -214,14 +214,14 @@ def render(cell, records, costs, signoff_figures, signoff_run, short, refinement
         "the kit's own range for the cell, with points added where the tables bend, and the tables are read back by "
         "bilinear interpolation.",
         "",
-        "The judge is signoff's 200-sample mismatch Monte Carlo of the kit's netlist at three points per arc: a node of "
-        "the grid (p0), a point a third of the way through the second interval of both axes (p1) and one five sixths "
-        "of the way through the last interval of both axes (p2), in log terms, where refinement never puts a node. "
-        "Delay and transition sigma must come within 15% or 0.2 ps of it, the larger. The band of a 200-sample SD is "
-        "about plus or minus 10% at 95%, so the z-score (error over the SD's standard error) is shown beside each "
-        "error. Each error is split at a stand-in run at the point itself: interpolation is the table against that "
-        "run, and the rest is that run against the Monte Carlo. The two parts multiply, so (1 + error) is (1 + "
-        "interpolation) times (1 + rest).",
+        "The judge is signoff's 200-sample mismatch Monte Carlo of the kit's schematic netlist, which has no layout "
+        "parasitics, at three points per arc: a node of the grid (p0), a point a third of the way through the second "
+        "interval of both axes (p1) and one five sixths of the way through the last interval of both axes (p2), in "
+        "log terms, where refinement never puts a node. Delay and transition sigma must come within 15% or 0.2 ps of "
+        "it, the larger. The band of a 200-sample SD is about plus or minus 10% at 95%, so the z-score (error over the "
+        "SD's standard error) is shown beside each error. Each error is split at a stand-in run at the point itself: "
+        "interpolation is the table against that run, and the rest is that run against the Monte Carlo. The two parts "
+        "multiply, so (1 + error) is (1 + interpolation) times (1 + rest).",
         "",
         f"Sensitivity records: {', '.join(sorted({record['run'] for record in records.values()}))} "
         f"(ngspice {next(iter(records.values()))['ngspice']}). Validation: {signoff_run}.",

@@ -10,13 +10,13 @@ nfet_01v8_lvt, pfet_01v8 and nfet_g5v0d10v5 at four geometries each, and special
 source at the kit's own threshold sigma and a drain share that follows the device's bias, fitted to the kit's
 drain-current spread where a cell transistor switches. The first cell, sky130_fd_sc_hd__nor3_2, takes those sets
 through first-order sensitivity to sigma tables of delay and output slew, judged by signoff's 200-sample Monte Carlo
-of the kit's netlist. Each arc's slew-load index starts from a 5 by 5 grid and gains points where its tables bend
-when the cell is characterised for release. A new cell takes one command: a transistor whose geometry no card
+of the kit's schematic netlist. Each arc's slew-load index starts from a 5 by 5 grid and gains points where its tables
+bend when the cell is characterised for release. A new cell takes one command: a transistor whose geometry no card
 holds gets its switching set fitted first (see "A new cell" under Cells). The second cell, sky130_fd_sc_hd__einvp_1,
 adds a three-state output with its enable and disable arcs, and the sigma tables of both cells are played back sample
-by sample against the kit's draws, which is what shows a wrong sign. The other cells and the Liberty come later. `signoff/pending`
-lists every part of the requirements that is not built yet, every geometry whose fit missed, every bench that a card
-entry leaves out and every arc that the release run left out, with its error.
+by sample against the kit's draws, which is what shows a wrong sign. The other cells and the Liberty come later.
+`signoff/pending` lists every part of the requirements that is not built yet, every geometry whose fit missed, every
+bench that a card entry leaves out and every arc that the release run left out, with its error.
 
 ## Two commands
 
@@ -388,7 +388,10 @@ copies of a deck share the solver's time points, so the small differences betwee
 Every copy starts from the operating point and switches once, as signoff's own runs do. The transient length is that
 of the slowest grid point (its ramp, delay and four output transitions), and each copy must start at its rail and
 settle within 2% of the other, or the run is an error with its deck kept in `build/failed/`. The sigma of an entry is
-the root-sum-square of the half differences.
+the root-sum-square of the half differences. Every cell run, the tables, their validation and the pin capacitance
+alike, uses the kit's schematic netlist (`sky130_fd_sc_hd.spice`), which has no layout parasitics, so the tables
+describe that netlist and not the drawn cell. Against a Monte Carlo of the drawn cell's extracted netlist, the delay
+sigma at small loads fails the bound, the tables reading low.
 
 ### The index of an arc
 
@@ -448,7 +451,9 @@ against signoff's Monte Carlo on all three arcs (A to Y -17.0% in the release de
 -9.3% there and -17.4% and -15.8% in a deck without A to Y), while every delay sigma and every other point is
 inside its bound. The index is not the cause: at A to Y's point the table reads +5.3% against the stand-in run at the
 point itself, and that run is -21.2% against the Monte Carlo. The output slope there answers the A-input NMOS pair
-quadratically, and first order cannot see it (`method:transition_second_order` in `signoff/pending`).
+quadratically, and first order cannot see it (`method:transition_second_order` in `signoff/pending`). It fails by more
+at the tables' slow, light corner (1.5 ns into 0.5 fF), where the output moves while the input is still mid-rail, and
+no validation point lies there.
 
 einvp_1 has one miss of the same kind at a different cause. Its A to Z fall_transition sigma at the last-interval
 point reads +17.4% against the Monte Carlo, because the 9 by 9 table bends inside the last interval (+24.2% on the
@@ -481,10 +486,10 @@ Z, and it has no transition tables, because a high-impedance output has no slew.
 
 The load index of Z is the whole load of its net, because OpenSTA adds a three-state driver's own pin capacitance to
 the net. Each deck's capacitor is the index less Z's capacitance with the driver off, which `swems cell` measures
-first as charge over swing with TE low (1.41 fF on the kit's netlist, the mean over both ramps and both levels of A)
-and writes to `build/cells/CELL/pins.json` for the Liberty. The grid's first load, 2.426 fF, leaves about 1 fF of
-capacitor, and a load at or under the pin capacitance is refused. The DC truth table reads Z twice at every input
-vector, pulled to each rail through 1 MOhm: driven, Z keeps the function's level, and off, it follows the pull.
+first as charge over swing with TE low (1.41 fF on the kit's schematic netlist, the mean over both ramps and both
+levels of A) and writes to `build/cells/CELL/pins.json` for the Liberty. The grid's first load, 2.426 fF, leaves about
+1 fF of capacitor, and a load at or under the pin capacitance is refused. The DC truth table reads Z twice at every
+input vector, pulled to each rail through 1 MOhm: driven, Z keeps the function's level, and off, it follows the pull.
 
 ### Playback
 

@@ -6,7 +6,7 @@ Each cell below has its own section, written by `python -m swems.cell.report CEL
 
 Each arc of sky130_fd_sc_hd__nor3_2 is propagated by first-order sensitivity. Every transistor takes the switching set of its flavour and geometry, a gate source at the kit's threshold sigma with the drain share that follows it, and each node of the arc's index runs one nominal copy and two copies per transistor at plus and minus one sigma, 25 copies in one deck for each output edge. The sigma of a table entry is the root-sum-square of the half differences. The index runs in equal ratios over the kit's own range for the cell, with points added where the tables bend, and the tables are read back by bilinear interpolation.
 
-The judge is signoff's 200-sample mismatch Monte Carlo of the kit's netlist at three points per arc: a node of the grid (p0), a point a third of the way through the second interval of both axes (p1) and one five sixths of the way through the last interval of both axes (p2), in log terms, where refinement never puts a node. Delay and transition sigma must come within 15% or 0.2 ps of it, the larger. The band of a 200-sample SD is about plus or minus 10% at 95%, so the z-score (error over the SD's standard error) is shown beside each error. Each error is split at a stand-in run at the point itself: interpolation is the table against that run, and the rest is that run against the Monte Carlo. The two parts multiply, so (1 + error) is (1 + interpolation) times (1 + rest).
+The judge is signoff's 200-sample mismatch Monte Carlo of the kit's schematic netlist, which has no layout parasitics, at three points per arc: a node of the grid (p0), a point a third of the way through the second interval of both axes (p1) and one five sixths of the way through the last interval of both axes (p2), in log terms, where refinement never puts a node. Delay and transition sigma must come within 15% or 0.2 ps of it, the larger. The band of a 200-sample SD is about plus or minus 10% at 95%, so the z-score (error over the SD's standard error) is shown beside each error. Each error is split at a stand-in run at the point itself: interpolation is the table against that run, and the rest is that run against the Monte Carlo. The two parts multiply, so (1 + error) is (1 + interpolation) times (1 + rest).
 
 Sensitivity records: swems cell sky130_fd_sc_hd__nor3_2 --cards cards --refine (ngspice 45). Validation: signoff 1.6c run of the nor3_2 part of signoff/release.toml of 9283aab (written into build/probe/release_nor3_2.toml by the same function of swems.signoff_config, --only spec,goals), goals 33 of 33, on the records of swems cell sky130_fd_sc_hd__nor3_2 --refine at the code of 9283aab before its commit; every figure equals that of the first run of the same deck, made while the three last-interval fall_transition figures still had their bound.
 
@@ -293,7 +293,7 @@ C_Y fall_transition sigma (ps), from `swems cell sky130_fd_sc_hd__nor3_2 --cards
 
 Each arc of sky130_fd_sc_hd__einvp_1 is propagated by first-order sensitivity. Every transistor takes the switching set of its flavour and geometry, a gate source at the kit's threshold sigma with the drain share that follows it, and each node of the arc's index runs one nominal copy and two copies per transistor at plus and minus one sigma, 13 copies in one deck for each output edge. The sigma of a table entry is the root-sum-square of the half differences. The index runs in equal ratios over the kit's own range for the cell, with points added where the tables bend, and the tables are read back by bilinear interpolation.
 
-The judge is signoff's 200-sample mismatch Monte Carlo of the kit's netlist at three points per arc: a node of the grid (p0), a point a third of the way through the second interval of both axes (p1) and one five sixths of the way through the last interval of both axes (p2), in log terms, where refinement never puts a node. Delay and transition sigma must come within 15% or 0.2 ps of it, the larger. The band of a 200-sample SD is about plus or minus 10% at 95%, so the z-score (error over the SD's standard error) is shown beside each error. Each error is split at a stand-in run at the point itself: interpolation is the table against that run, and the rest is that run against the Monte Carlo. The two parts multiply, so (1 + error) is (1 + interpolation) times (1 + rest).
+The judge is signoff's 200-sample mismatch Monte Carlo of the kit's schematic netlist, which has no layout parasitics, at three points per arc: a node of the grid (p0), a point a third of the way through the second interval of both axes (p1) and one five sixths of the way through the last interval of both axes (p2), in log terms, where refinement never puts a node. Delay and transition sigma must come within 15% or 0.2 ps of it, the larger. The band of a 200-sample SD is about plus or minus 10% at 95%, so the z-score (error over the SD's standard error) is shown beside each error. Each error is split at a stand-in run at the point itself: interpolation is the table against that run, and the rest is that run against the Monte Carlo. The two parts multiply, so (1 + error) is (1 + interpolation) times (1 + rest).
 
 Sensitivity records: swems cell sky130_fd_sc_hd__einvp_1 --cards cards --refine (ngspice 45). Validation: signoff 1.6c run of the einvp_1 part of signoff/release.toml of d24b6cc (written into build/probe/release_einvp_1.toml by the same function of swems.signoff_config, --only spec,goals), spec 6 of 6 and goals 29 of 30, on the records of swems cell sky130_fd_sc_hd__einvp_1 --refine at the code of c413e49; the miss, A_Z p2 fall_transition, is listed since. The records read here are those of the same command with an empty cache (--build build/cold) at the code of 7bc427c, whose readings at every point equal the sigmas that signoff's run printed.
 
